@@ -1,0 +1,44 @@
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/deltank.toml
+TYPICAL := tt_027C_1v80
+LOCK_RUN := build/signoff/deltank.sim.loop_lock/spec/loop_lock/$(TYPICAL)
+
+.PHONY: all cosim top lock pytest signoff test dco-steps time-slice clean
+
+all: cosim top
+
+# BUILD
+cosim: build/cosim/deltank_cosim.vvp
+
+build/cosim/deltank_cosim.vvp: $(wildcard rtl/*.sv) scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
+
+top:
+	$(PYTHON) scripts/gen_top.py --check || { echo "circuits/deltank.sp is stale: run $(PYTHON) scripts/gen_top.py" >&2; exit 1; }
+
+# MAIN RUN: typical lock from preset codes, with its plot
+lock: all
+	$(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL)
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/loop_cycles.txt doc/lock_transient.png
+
+# TESTS
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+# LONGER RUNS, recorded in doc/notes/simulation-time.md
+dco-steps: all
+	bash scripts/dco_step_compare.sh
+
+time-slice: all
+	bash scripts/time_slice.sh ss_125C_1v71
+
+clean:
+	rm -rf build

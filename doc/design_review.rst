@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it (headroom, range, stability and start-up
+at the worst corner, the logic's sequences, the CPU time of the longest run)
+and reported only faults they could show. A second reading of the plan and the
+specification added six cases (S1 to S6) that were found by reading, without
+simulation. The table keeps each case, its severity, the fix or the reason for
+none, and the test or run that covers it. "Exists" says whether that test is in
+the project now; a case whose part is not built yet is also listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - Gains set for one cycle of latency peak at 1.86 dB at fine gain x0.7 and
+       reach 5.7 MHz at x1.3.
+     - serious
+     - Gains set in the sampled domain with two cycles of latency (0.10
+       proportional, 0.0011 integral a cycle) and a KDCO estimate that holds
+       the loop gain within 15 %.
+     - model rows bandwidth and peaking at gain x0.85, x1.0, x1.15; a pytest
+       on the type-II peaking of 1.25 dB at zeta = 1
+     - no
+   * - R2
+     - The filter does not fit in half a reference period at the slow corner.
+     - serious
+     - The TDC registers its own code on done, the logic reads it at the next
+       rising edge, and the code changes one cycle later.
+     - ``tests/test_rtl_latency.py`` counts two cycles from a TDC change to a
+       fine-code change; the flow's setup slack
+     - latency test yes, flow no
+   * - R3
+     - Acquisition from an arbitrary divider phase hops away from the right
+       band in most starts.
+     - serious
+     - Divider restart on a reference edge, integrator and hops frozen while
+       the code saturates, hops only on a confirmed count.
+     - model and logic bench sweeping start phase and band residual
+     - no
+   * - R4
+     - The band search bounces between two bands when the target lies midway.
+     - serious
+     - Successive approximation with windows of 64, 64, 128, 256, 512 and 512
+       cycles, ending on a bracket.
+     - model and logic bench with the target midway between bands
+     - no
+   * - R5
+     - A 12 ps typical step exceeds 18 ps at the slow corner.
+     - serious
+     - 9 ps at typical, devices of twice the minimum area, N = 64.
+     - ``tdc`` bench at three corners and ten mismatch samples; slow-cold
+       crossing run
+     - bench yes, crossing no
+   * - R6
+     - The TDC lock point and a vdd/2 input threshold move with the supply.
+     - serious
+     - Zero-skew pre-delays in the TDC and a reference buffer that compares
+       the input with its own filtered mean.
+     - ``tdc`` bench prints the lock point in ps/mV; ``ref_buffer`` bench
+       prints its delay in ps/mV; the model's supply sweep
+     - supply runs yes, model no
+   * - R7
+     - The integer fine code limit-cycles across one TDC bin.
+     - serious
+     - 8 fractional bits and a first-order sigma-delta with LFSR dither.
+     - ``tests/test_sigma_delta.py``: the modulator, and a quantised loop with
+       and without it
+     - yes
+   * - R8
+     - Trapezoidal integration runs the tank 5 MHz slow at 50 steps a cycle.
+     - serious
+     - Frequency and fine step at T_DCO/200; ``loop_lock`` finds its preset
+       codes inside itself at the step of its loop run.
+     - ``dco`` bench at T_DCO/200; one code at 50 and 200 steps, recorded in
+       ``doc/notes/simulation-time.md``; lock10's spur at both steps
+     - dco yes, lock10 no
+   * - R9
+     - The CI time table did not add up.
+     - moderate
+     - A 20 ns slice of the whole loop timed at the slow corner, and the bench
+       list restated from it.
+     - ``make time-slice``, recorded in ``doc/notes/simulation-time.md``
+     - yes
+   * - R10
+     - Normalisation had no path to the TDC and an integer mean.
+     - moderate
+     - Identical muxes on both TDC inputs (mode 0 and mode 1), period_codes
+       rounded.
+     - ``tdc`` bench in mode 1; a pytest holding period_codes to T_DCO/step
+       within half a code
+     - mode 1 yes, pytest no
+   * - R11
+     - Loss of the reference is never detected.
+     - moderate
+     - A reference-activity counter on the divider clock.
+     - logic bench with the reference stopped for 1 us
+     - no
+   * - R12
+     - The coarse range is thin at the slow corner.
+     - moderate
+     - 3.50 to 4.20 GHz at typical, MIM at most 40 % of the top-code tank.
+     - ``dco`` bench at the slow corner; crossing runs of slow transistors with
+       low capacitors and the reverse
+     - bench yes, crossings no
+   * - R13
+     - Agreement judged in codes has no room at the slow corner.
+     - moderate
+     - Compare DCO-edge phase in ps.
+     - ``agreement`` bench
+     - no
+   * - R14
+     - A fine step taken from the end codes is only a mean.
+     - moderate
+     - Every fine code of the band that holds 3.84 GHz, and the end codes of
+       every band.
+     - ``dco`` bench; a planted oversized unit
+     - bench yes, fault no
+   * - R15
+     - Power read from ngspice leaves out the logic.
+     - moderate
+     - Add the logic's power from OpenSTA with the run's activity.
+     - ``lock10`` prints both parts
+     - no

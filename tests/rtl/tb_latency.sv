@@ -1,0 +1,88 @@
+// Counts reference cycles from a TDC code step to the first fine-code change.
+
+`timescale 1ps/1ps
+
+module tb_latency;
+
+  localparam int PERIOD = 8333;
+  localparam int DONE_DELAY = 2000;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [63:0] therm;
+  logic [5:0]  coarse;
+  logic [62:0] fine;
+  logic        div_rst;
+  logic        tdc_mode;
+  logic        bias_en;
+  logic [6:0]  tdc_code;
+
+  deltank_logic dut (
+    .clk_ref,
+    .rst_n,
+    .therm,
+    .preset_coarse (6'd20),
+    .preset_fine   (6'd32),
+    .coarse,
+    .fine,
+    .div_rst,
+    .tdc_mode,
+    .bias_en,
+    .tdc_code
+  );
+
+  always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+  function automatic logic [63:0] ones(input int count);
+    return (count >= 64) ? '1 : (64'd1 << count) - 64'd1;
+  endfunction
+
+  function automatic int units(input logic [62:0] lines);
+    units = 0;
+    for (int i = 0; i < 63; i++)
+      units += lines[i];
+  endfunction
+
+  // STEP AND COUNT
+  // The new code is applied a few ns after edge k, as the TDC register does,
+  // and the fine code is compared after each later edge.
+  task automatic step_code(input string name, input int code);
+    logic [62:0] previous;
+    int          code_cycles;
+    int          fine_cycles;
+    int          cycle;
+
+    previous = fine;
+    code_cycles = -1;
+    fine_cycles = -1;
+    #(DONE_DELAY) therm = ones(code);
+
+    for (cycle = 1; cycle <= 6; cycle++) begin
+      @(posedge clk_ref);
+      #1;
+      if (code_cycles < 0 && tdc_code == code)
+        code_cycles = cycle;
+      if (fine_cycles < 0 && fine != previous)
+        fine_cycles = cycle;
+    end
+
+    $display("%s_code_cycles=%0d", name, code_cycles);
+    $display("%s_latency_cycles=%0d", name, fine_cycles);
+    $display("%s_units_before=%0d", name, units(previous));
+    $display("%s_units_after=%0d", name, units(fine));
+  endtask
+
+  initial begin
+    therm = ones(16);
+    repeat (3) @(posedge clk_ref);
+    #(PERIOD / 4) rst_n = 1'b1;
+    repeat (20) @(posedge clk_ref);
+
+    step_code("up", 26);
+    #2000 therm = ones(16);
+    repeat (10) @(posedge clk_ref);
+    step_code("down", 6);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,71 @@
+// Replays a TDC code sequence and prints the fine lines after every edge.
+
+`timescale 1ps/1ps
+
+module tb_trace;
+
+  localparam int PERIOD = 8333;
+  localparam int DONE_DELAY = 2000;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [63:0] therm;
+  logic [5:0]  preset_fine;
+  logic [5:0]  coarse;
+  logic [62:0] fine;
+  logic        div_rst;
+  logic        tdc_mode;
+  logic        bias_en;
+  logic [6:0]  tdc_code;
+  string       codes_file;
+  int          handle;
+  int          code;
+  int          preset;
+
+  deltank_logic dut (
+    .clk_ref,
+    .rst_n,
+    .therm,
+    .preset_coarse (6'd20),
+    .preset_fine,
+    .coarse,
+    .fine,
+    .div_rst,
+    .tdc_mode,
+    .bias_en,
+    .tdc_code
+  );
+
+  always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+  function automatic logic [63:0] ones(input int count);
+    return (count >= 64) ? '1 : (64'd1 << count) - 64'd1;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("codes=%s", codes_file) || !$value$plusargs("preset=%d", preset))
+      $fatal(1, "usage: +codes=FILE +preset=N");
+    handle = $fopen(codes_file, "r");
+    if (handle == 0)
+      $fatal(1, "cannot open %s", codes_file);
+
+    preset_fine = 6'(preset);
+    therm = ones(16);
+    repeat (3) @(posedge clk_ref);
+    #(PERIOD / 4) rst_n = 1'b1;
+
+    // FIRST ACTIVE EDGE
+    wait (dut.track === 1'b1);
+
+    // REPLAY
+    while ($fscanf(handle, "%d", code) == 1) begin
+      #(DONE_DELAY) therm = ones(code);
+      @(posedge clk_ref);
+      #1 $display("%0d %h", tdc_code, fine);
+    end
+
+    $fclose(handle);
+    $finish;
+  end
+
+endmodule
