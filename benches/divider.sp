@@ -1,16 +1,12 @@
 Divider chain and retimer: division, restart latency and retimer windows
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 wire_scale=1.0
-.temp 27
 .param fdco=3.84e9
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../circuits/div_cml2.sp
-.include ../circuits/cml_to_cmos.sp
-.include ../circuits/div_tspc2.sp
-.include ../circuits/retimer.sp
-.include ../circuits/divider.sp
+.include circuits/div_cml2.sp
+.include circuits/cml_to_cmos.sp
+.include circuits/div_tspc2.sp
+.include circuits/retimer.sp
+.include circuits/divider.sp
 
 * SUPPLY AND HALF-RAIL REFERENCE
 Vsupply vdd 0 {vdd}
@@ -38,7 +34,7 @@ Xdivider dco_p dco_n ibias_cml ibias_rt rst ckr ckr_late vdd 0 divider
 Cckr ckr 0 5f
 Cckr_late ckr_late 0 5f
 
-.tran 1.302p 24n
+.tran 1.302p 26n
 
 .control
 run
@@ -54,12 +50,20 @@ meas tran tank_b when dco_diff=0 fall=40
 let tdco = (tank_b - tank_a)/20
 
 * DIVISION AND RESTART
+* The first stage of the retimer is not clocked while ck4 rests in reset, so it may hold a
+* stale low and give one early ckr edge. Latency is taken to the edge after div32 rises.
 meas tran rst_fall when v(rst)=v(half) fall=1
 meas tran div32_first when v(xdivider.div32)=v(half) rise=1 td=$&rst_fall
 meas tran div32_second when v(xdivider.div32)=v(half) rise=2 td=$&rst_fall
-meas tran ckr_first when v(ckr)=v(half) rise=1 td=$&rst_fall
-meas tran ckr_second when v(ckr)=v(half) rise=2 td=$&rst_fall
-meas tran late_first when v(ckr_late)=v(half) rise=1 td=$&rst_fall
+meas tran ckr_any when v(ckr)=v(half) rise=1 td=$&rst_fall
+meas tran ckr_first when v(ckr)=v(half) rise=1 td=$&div32_first
+meas tran ckr_second when v(ckr)=v(half) rise=2 td=$&div32_first
+meas tran late_first when v(ckr_late)=v(half) rise=1 td=$&div32_first
+if ckr_any < div32_first
+  let early_ckr_edge = 1
+else
+  let early_ckr_edge = 0
+end
 let div32_ratio = (div32_second - div32_first)/tdco
 let ckr_ratio = (ckr_second - ckr_first)/tdco
 let late_cycles = (late_first - ckr_first)/tdco
@@ -117,13 +121,14 @@ let margin[7] = setup_late_ps
 let retimer_margin_ps = vecmin(margin)
 
 * SUPPLY CURRENT
-meas tran supply_ma avg i(vsupply) from=12n to=24n
+meas tran supply_ma avg i(vsupply) from=14n to=26n
 let divider_ma = -supply_ma*1e3
 
 echo "div32_ratio = $&div32_ratio"
 echo "ckr_ratio = $&ckr_ratio"
 echo "late_cycles = $&late_cycles"
 echo "latency_ps = $&latency_ps"
+echo "early_ckr_edge = $&early_ckr_edge"
 echo "latency_cycles = $&latency_cycles"
 echo "ckr_from_dco_ps = $&ckr_from_dco_ps"
 echo "hold_ck4_ps = $&hold_ck4_ps"

@@ -285,7 +285,7 @@ def comparisons(waves, vdd):
     sample = ref + 1.5 * T_REF
     keep = sample < t[-1]
     bits_read = measure.sample_bits(t, {f"code{i}": waves[f"code{i}"] for i in range(CODE_BITS)}, sample[keep], half)
-    codes = sum(bits_read[f"code{i}"].astype(int) << i for i in range(CODE_BITS))
+    codes = bits_read @ (1 << np.arange(CODE_BITS))
     return release[0], ref, skew, codes
 
 

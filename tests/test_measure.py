@@ -1,0 +1,175 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from deltank import measure
+
+CASES = Path(__file__).parent / "cases"
+F_DCO = 3.84e9
+
+
+def sine(frequency, cycles, points_per_cycle=200, delay=0.0):
+    t = np.arange(cycles * points_per_cycle + 1) / (frequency * points_per_cycle)
+    return t, np.sin(2 * np.pi * frequency * (t - delay))
+
+
+# READ_WRDATA
+
+def test_wrdata_pairs_map_to_names_in_order():
+    data = measure.read_wrdata(CASES / "wrdata_two_vectors.txt", ["v(a)", "v(b)"])
+    assert np.allclose(data["time"], [0, 1e-10, 2e-10, 3e-10, 4e-10], rtol=0, atol=1e-22)
+    assert np.allclose(data["v(a)"], [0, 0.25, 0.5, 0.75, 1.0])
+    assert np.allclose(data["v(b)"], 1.8)
+
+
+def test_wrdata_swapped_names_swap_columns():
+    data = measure.read_wrdata(CASES / "wrdata_two_vectors.txt", ["v(b)", "v(a)"])
+    assert data["v(b)"][-1] == pytest.approx(1.0)
+    assert data["v(a)"][-1] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["wrdata_missing.txt", "wrdata_empty.txt", "wrdata_short_row.txt",
+                                  "wrdata_garbled.txt", "wrdata_backwards.txt"])
+def test_wrdata_bad_file_raises(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name, ["v(a)", "v(b)"])
+
+
+def test_wrdata_wrong_vector_count_raises():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "wrdata_two_vectors.txt", ["v(a)"])
+
+
+# CROSSINGS
+
+def test_sine_crossings_rise_and_fall_at_known_times():
+    t, v = sine(F_DCO, 4)
+    period = 1 / F_DCO
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    # The first point sits exactly on zero and is not counted as a crossing.
+    assert np.allclose(rises, period * np.arange(1, 4), rtol=0, atol=1e-16)
+    assert np.allclose(falls, period * (np.arange(4) + 0.5), rtol=0, atol=1e-16)
+
+
+def test_ramp_crossing_is_interpolated():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 0.4, 1.2])
+    assert measure.crossings(t, v, 0.9, "rise") == pytest.approx([1.625e-9], rel=1e-12)
+    assert measure.crossings(t, v, 0.9, "fall").size == 0
+    assert measure.crossings(t[::-1] * -1, v[::-1], 0.9, "fall") == pytest.approx([-1.625e-9], rel=1e-12)
+
+
+def test_crossings_bad_edge_or_shape_raises():
+    t, v = sine(F_DCO, 2)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.0, "both")
+    with pytest.raises(ValueError):
+        measure.crossings(t, v[:-1], 0.0)
+
+
+# FREQUENCY
+
+def test_dco_sine_frequency():
+    t, v = sine(F_DCO, 40, delay=13e-12)
+    assert measure.frequency_hz(t, v, 0.0, 0.0, t[-1]) == pytest.approx(F_DCO, rel=1e-6)
+
+
+def test_frequency_uses_the_window_only():
+    t1, v1 = sine(F_DCO, 20)
+    t2, v2 = sine(F_DCO / 2, 20)
+    t = np.concatenate([t1, t1[-1] + t2[1:]])
+    v = np.concatenate([v1, v2[1:]])
+    assert measure.frequency_hz(t, v, 0.0, 0.0, t1[-1]) == pytest.approx(F_DCO, rel=1e-6)
+    assert measure.frequency_hz(t, v, 0.0, t1[-1] + 1e-15, t[-1]) == pytest.approx(F_DCO / 2, rel=1e-6)
+
+
+def test_frequency_with_too_few_cycles_raises():
+    t, v = sine(F_DCO, 10)
+    with pytest.raises(ValueError):
+        measure.frequency_hz(t, v, 0.0, 0.0, 2.5 / F_DCO)
+
+
+# PHASE ERRORS
+
+def test_late_ckr_reads_positive():
+    ref = np.arange(5) / 120e6
+    assert np.allclose(measure.phase_errors_ps(ref, ref + 100e-12), 100.0)
+
+
+def test_early_ckr_reads_negative():
+    ref = np.arange(5) / 120e6
+    assert np.allclose(measure.phase_errors_ps(ref, ref - 100e-12), -100.0)
+
+
+def test_nearest_ckr_edge_is_taken_per_reference_edge():
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    ckr = np.array([9.95e-9, 10.3e-9, 20.02e-9, 29.7e-9, 30.4e-9])
+    assert measure.phase_errors_ps(ref, ckr) == pytest.approx([-50.0, 20.0, -300.0], abs=1e-6)
+    assert measure.phase_errors_ps(ref, ckr[::-1]) == pytest.approx([-50.0, 20.0, -300.0], abs=1e-6)
+
+
+def test_phase_errors_without_edges_raise():
+    with pytest.raises(ValueError):
+        measure.phase_errors_ps([1e-9], [])
+    with pytest.raises(ValueError):
+        measure.phase_errors_ps([], [1e-9])
+
+
+# THERMOMETER CODE AND SAMPLING
+
+def test_thermometer_code_counts_ones():
+    assert measure.thermometer_code([1, 1, 1, 0, 0, 0]) == 3
+    assert measure.thermometer_code([0] * 64) == 0
+    words = np.array([[1] * 16 + [0] * 48, [1] * 20 + [0] * 44])
+    assert list(measure.thermometer_code(words)) == [16, 20]
+
+
+def test_thermometer_code_rejects_non_bits():
+    with pytest.raises(ValueError):
+        measure.thermometer_code([1, 2, 0])
+    with pytest.raises(ValueError):
+        measure.thermometer_code([])
+
+
+def test_sample_bits_reads_each_node_at_each_time():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    nodes = {
+        "therm0": np.array([0.0, 1.8, 1.8, 1.8]),
+        "therm1": np.array([0.0, 0.0, 1.8, 1.8]),
+        "therm2": np.array([1.8, 0.0, 0.0, 0.0]),
+    }
+    bits = measure.sample_bits(t, nodes, [0.9e-9, 2.5e-9], 0.9)
+    assert bits.tolist() == [[1, 0, 0], [1, 1, 0]]
+    assert list(measure.thermometer_code(bits)) == [1, 2]
+
+
+def test_sample_bits_outside_the_waveform_raises():
+    t = np.array([0.0, 1e-9])
+    with pytest.raises(ValueError):
+        measure.sample_bits(t, {"therm0": np.array([0.0, 1.8])}, [2e-9], 0.9)
+    with pytest.raises(ValueError):
+        measure.sample_bits(t, {"therm0": np.array([0.0, 1.8, 1.8])}, [0.5e-9], 0.9)
+
+
+# RESIDUAL
+
+def test_residual_takes_the_largest_error_of_the_last_codes():
+    early_worst = [16, 18, 16, 15, 16, 16, 16, 16, 16, 16]
+    late_worst = [16, 16, 16, 16, 16, 16, 16, 16, 15, 18]
+    assert measure.residual_lsb(early_worst, 16) == 2
+    assert measure.residual_lsb(late_worst, 16) == 2
+    assert measure.residual_lsb([16, 16, 16, 16, 16, 16, 16, 16, 13, 17], 16) == 3
+    assert measure.residual_lsb([17, 16, 16, 16, 16, 16, 16, 16, 16, 13], 16) == 3
+
+
+def test_residual_ignores_codes_before_the_last():
+    codes = [40, 30] + [16] * 9 + [17]
+    assert measure.residual_lsb(codes, 16) == 1
+    assert measure.residual_lsb(codes, 16, last=12) == 24
+
+
+def test_residual_with_too_few_codes_raises():
+    with pytest.raises(ValueError):
+        measure.residual_lsb([16] * 9, 16)
