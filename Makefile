@@ -4,7 +4,7 @@ CONFIG  := signoff/deltank.toml
 TYPICAL := tt_027C_1v80
 LOCK_RUN := build/signoff/deltank.sim.loop_lock/spec/loop_lock/$(TYPICAL)
 
-.PHONY: all cosim top lock pytest signoff test dco-steps time-slice clean
+.PHONY: all cosim top lock pytest signoff test lock-corners dco-steps time-slice clean
 
 all: cosim top
 
@@ -19,7 +19,7 @@ top:
 
 # MAIN RUN: typical lock from preset codes, with its plot
 lock: all
-	$(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL)
+	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL)
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/loop_cycles.txt doc/lock_transient.png
 
 # TESTS
@@ -34,6 +34,10 @@ signoff: all
 test: pytest signoff
 
 # LONGER RUNS, recorded in doc/notes/simulation-time.md
+lock-corners: all
+	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ss_125C_1v71
+	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ff_n40C_1v89
+
 dco-steps: all
 	bash scripts/dco_step_compare.sh
 

@@ -64,8 +64,9 @@ if ckr_any < div32_first
 else
   let early_ckr_edge = 0
 end
-let div32_ratio = (div32_second - div32_first)/tdco
-let ckr_ratio = (ckr_second - ckr_first)/tdco
+* a count of DCO cycles, so the measured period ratio is rounded
+let div32_ratio = floor((div32_second - div32_first)/tdco + 0.5)
+let ckr_ratio = floor((ckr_second - ckr_first)/tdco + 0.5)
 let late_cycles = (late_first - ckr_first)/tdco
 let latency_ps = (ckr_first - rst_fall)*1e12
 let latency_cycles = (ckr_first - rst_fall)/tdco

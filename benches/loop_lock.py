@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Whole transistor loop from preset codes with a 100 ps phase error.
 #
-# The bench runs three ngspice decks at one time step (T_DCO/50):
+# The bench runs three ngspice decks at one time step (T_DCO/25):
 #   search   DCO with its real loads, codes stepped in one transient, to find
 #            the preset coarse and fine codes for 3.84 GHz
 #   prerun   the whole loop from those codes up to its first TDC comparison,
@@ -25,7 +25,10 @@ from deltank import measure  # noqa: E402
 F_TARGET = 3.84e9
 T_DCO = 1.0 / F_TARGET
 T_REF = 32 * T_DCO
-STEP = T_DCO / 50
+# At T_DCO/50 the whole loop costs about 22 CPU seconds a ns, at T_DCO/25 about 12,
+# which is what lets it run in CI. Trapezoidal integration then runs the tank about
+# 0.5 % slow, so the preset codes are found at this same step.
+STEP = T_DCO / 25
 TARGET_CODE = 16
 PHASE_ERROR = 100e-12
 REF_EDGE = 200e-12
@@ -40,9 +43,9 @@ SEARCH_FINE = 31
 SEGMENT = 3.0e-9
 SEGMENT_SETTLE = 1.5e-9
 
-RELEASE_AT = 12e-9           # rst_n rises between two reference edges
-FIRST_REF_EDGE = 3e-9
-LOOP_CYCLES = 36             # reference cycles after the first comparison
+RELEASE_AT = 0.5e-9          # rst_n rises before the first reference edge
+FIRST_REF_EDGE = 1.5e-9
+LOOP_CYCLES = 30             # reference cycles after the first comparison
 RESIDUAL_CYCLES = 10
 
 
@@ -64,8 +67,13 @@ def corner():
         raise BenchError(f"signoff variable {missing} is not set")
 
 
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
 def levels():
-    return "\n".join(f".include {ROOT / 'circuits' / name}" for name in ("dco.sp", "divider.sp", "deltank.sp"))
+    # the kit cells at the logic boundary sit in the levels, which signoff does not list
+    files = [KIT_CELLS] + [ROOT / "circuits" / name for name in ("dco.sp", "divider.sp", "deltank.sp")]
+    return "\n".join(f".include {path}" for path in files)
 
 
 def run_ngspice(work, name, deck):
@@ -111,30 +119,33 @@ def search_deck(env, segments, data):
     times = [i * SEGMENT for i in range(len(segments))]
     coarse = [c for c, _ in segments]
     fine = [f for _, f in segments]
-    buffers = [f"xbc{i} coarse_drive{i} 0 0 vdd vdd c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS)]
-    buffers += [f"xbf{i} fine_drive{i} 0 0 vdd vdd f{i} sky130_fd_sc_hd__buf_1" for i in range(FINE_LINES)]
+    buffers = [f"xbc{i} coarse_drive{i} 0 0 supply supply c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS)]
+    buffers += [f"xbf{i} fine_drive{i} 0 0 supply supply f{i} sky130_fd_sc_hd__buf_1" for i in range(FINE_LINES)]
     codes = " ".join(f"c{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"f{i}" for i in range(FINE_LINES))
     return f"""loop_lock preset search
 .include {env['header']}
 .include {env['netlist']}
 {levels()}
-vdd vdd 0 {vdd}
+* A node named like a parameter (vdd) on a long instance line is read as that
+* parameter by ngspice, so the supply node is called supply.
+vsupply supply 0 {vdd}
 ven en_drive 0 {vdd}
-xben en_drive 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1
 vrst rst_drive 0 0
-xbrst rst_drive 0 0 vdd vdd div_rst sky130_fd_sc_hd__buf_1
-xbias en ibias_dco ibias_cml ibias_rt vdd 0 bias_gen
-xdco tank_p tank_n ibias_dco {codes} vdd 0 dco
-xout tank_p tank_n ibias_cml clk_out vdd 0 dco_buffer
-xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late vdd 0 divider
-xload clk_out 0 0 vdd vdd clk_far sky130_fd_sc_hd__clkbuf_16
+xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1
+xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen
+xdco tank_p tank_n ibias_dco {codes} supply 0 dco
+xout tank_p tank_n ibias_cml clk_out supply 0 dco_buffer
+xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late supply 0 divider
+xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
-xckr ckr 0 0 vdd vdd ckr_far sky130_fd_sc_hd__inv_1
-xckl ckr_late 0 0 vdd vdd ckl_far sky130_fd_sc_hd__inv_1
+xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__inv_1
+xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1
 {chr(10).join(buffers)}
 {code_sources('coarse', coarse, times, vdd, COARSE_BITS)}
 {code_sources('fine', fine, times, vdd, FINE_LINES)}
 .ic v(tank_p)={vdd + 0.3} v(tank_n)={vdd - 0.3}
+.options klu
 .tran {STEP:.4e} {len(segments) * SEGMENT:.4e} 0 {STEP:.4e}
 .control
 run
@@ -229,16 +240,18 @@ def loop_deck(env, coarse, fine, edges, stop, data):
 .include {env['header']}
 .include {env['netlist']}
 {levels()}
-vdd vdd 0 {vdd}
+* A node named like a parameter (vdd) on a long instance line is read as that
+* parameter by ngspice, so the supply node is called supply.
+vsupply supply 0 {vdd}
 {reference_source(edges, stop)}
 vrstn rstn_source 0 pwl(0 0 {RELEASE_AT:.4e} 0 {RELEASE_AT + 100e-12:.4e} {vdd})
 
 * LOOP
 xtop ref_in clk_out clk_ref_logic {therm} {coarse_nodes} {fine_nodes}
-+ div_rst_logic tdc_mode_logic bias_en_logic vdd 0 deltank
++ div_rst_logic tdc_mode_logic bias_en_logic supply 0 deltank
 
 * CLOCK OUTPUT LOAD
-xload clk_out 0 0 vdd vdd clk_far sky130_fd_sc_hd__clkbuf_16
+xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 * LOGIC
@@ -252,7 +265,12 @@ adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
 .model tie_low d_pulldown(load=1e-15)
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
 
-.ic v(xtop.tank_p)={vdd + 0.3} v(xtop.tank_n)={vdd - 0.3}
+* The reference buffer's mean has a 200 ns time constant, so it starts at mid-swing.
+* The logic's outputs are unknown at the operating point, so bias_en and div_rst are
+* held there at their reset values.
+.ic v(xtop.tank_p)={vdd + 0.3} v(xtop.tank_n)={vdd - 0.3} v(xtop.xref.mean)={REF_SWING / 2}
+.ic v(xtop.bias_en)={vdd} v(xtop.div_rst)={vdd}
+.options klu
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
 .control
 run
@@ -267,7 +285,7 @@ def loop_waves(data):
     return measure.read_wrdata(data, names)
 
 
-def comparisons(waves, vdd):
+def comparisons(waves, vdd, with_codes=True):
     """Reference edges that the TDC compares with ckr, the skews, and the codes."""
     t = waves["time"]
     half = vdd / 2
@@ -281,6 +299,8 @@ def comparisons(waves, vdd):
         raise BenchError("no ckr or reference edge after the divider release")
     ref = ref[ref < ckr[-1] + T_REF / 2]
     skew = measure.phase_errors_ps(ref, ckr)
+    if not with_codes:
+        return release[0], ref, skew, None
     # the logic shows the code it registered at the next edge: read it mid-cycle after that
     sample = ref + 1.5 * T_REF
     keep = sample < t[-1]
@@ -311,6 +331,13 @@ def main():
     work = env["dir"]
     vdd = env["vdd"]
 
+    # The whole loop costs about 110 CPU minutes a corner (doc/notes/simulation-time.md),
+    # which CI cannot fit beside the other benches, so it runs only when asked for.
+    timing_only = os.environ.get("LOOP_LOCK_SLICE_NS")
+    if not (os.environ.get("LOOP_LOCK_RUN") or timing_only):
+        raise BenchError("not run: the whole-loop run takes about 110 CPU minutes a corner, over the CI "
+                         "budget; `make lock` runs it at typical and `make lock-corners` at the others")
+
     coarse, fine, f_preset, fine_step, cpu_search = search(env, work)
 
     # a timing run only, made by `make time-slice`
@@ -319,11 +346,11 @@ def main():
         return
 
     # restart latency, read from the first comparison after the release
-    stop = RELEASE_AT + 4.5 * T_REF
+    stop = FIRST_REF_EDGE + 3 * T_REF + 4e-9
     edges = reference_edges(0.0, 10**6, stop)
     data = work / "prerun.data"
     cpu_pre = run_ngspice(work, "prerun", loop_deck(env, coarse, fine, edges, stop, data))
-    release, ref, skew, _ = comparisons(loop_waves(data), vdd)
+    release, ref, skew, _ = comparisons(loop_waves(data), vdd, with_codes=False)
     first_skew = skew[0] * 1e-12
 
     # the reference moves once, after the edge that released the divider

@@ -1,8 +1,5 @@
 Reference buffer: delay, duty, supply sensitivity, stopped reference and power
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../circuits/ref_buffer.sp
-.param vdd=1.8 wire_scale=1.0
+.include circuits/ref_buffer.sp
 .param supply_step=0 ripple=0 ripple_hz=1e6 stop_level=0 cycles=1000
 
 * SUPPLIES

@@ -23,7 +23,8 @@ Ctail tail vss {2f*wire_scale}
 
 * TO CMOS AND DRIVER
 Xconvert cml_p cml_n convert vdd vss dco_buffer_tocmos
-Xdrive_n out convert vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 $ 50 fF plus a clkbuf_16 input in 20 ps
+Xdrive_n out convert vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 50 fF plus a clkbuf_16 input in 20 ps
+Xdrive_n2 out convert vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second half: the kit's 3 um finger bin with nf=2 fails at ff and -40 C
 Xdrive_p out convert vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=2.175 as=2.175 pd=16.45 ps=16.45
 Cconvert convert vss {2f*wire_scale}
 Cout out vss {5f*wire_scale}

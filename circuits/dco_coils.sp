@@ -1,10 +1,10 @@
 .subckt dco_coils tank_p tank_n src_p src_n vdd vss
 
 * TANK COIL
-* Two halves of one centre-tapped coil, 1 nH across the tank. Coupling between
+* Two halves of one centre-tapped coil, 2.5 nH across the tank. Coupling between
 * the halves is left out, so the halves carry the whole differential inductance.
-xtank_p tank_p vdd vss dco_coils_pi lser=0.5n rser=1.15 cend=30f rsub=150
-xtank_n tank_n vdd vss dco_coils_pi lser=0.5n rser=1.15 cend=30f rsub=150
+xtank_p tank_p vdd vss dco_coils_pi lser=1.25n rser=2.875 cend=30f rsub=150
+xtank_n tank_n vdd vss dco_coils_pi lser=1.25n rser=2.875 cend=30f rsub=150
 
 * SOURCE COILS
 xsrc_p src_p vss vss dco_coils_pi lser=1.5n rser=3.45 cend=30f rsub=150

@@ -1,5 +1,3 @@
-"""Measurements on ngspice waveforms shared by the Deltank benches."""
-
 import math
 from pathlib import Path
 

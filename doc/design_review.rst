@@ -131,3 +131,66 @@ the project now; a case whose part is not built yet is also listed in
      - Add the logic's power from OpenSTA with the run's activity.
      - ``lock10`` prints both parts
      - no
+   * - S1
+     - Inside one TDC bin the code error is zero and the loop corrects
+       nothing. At the slow corner a 15 ps bin lets supply ripple and
+       integrator residue walk the phase across the whole bin, about 15 ps
+       peak to peak and 4.3 ps rms, while a model that adds linear terms
+       passes both jitter rows.
+     - serious
+     - The model must take both jitter rows from a time-domain run with
+       quantised TDC codes. If the dead zone breaks them, dither the TDC
+       input delay over one bin in a known sequence and subtract it in the
+       logic.
+     - model rows integrated_jitter and supply_jitter from quantised codes
+     - no
+   * - S2
+     - A tie in the first 64-cycle count keeps a wrong band 32 MHz off, the
+       TDC code saturates, the integrator and the hop rule freeze, and
+       neither lock nor cal_fail is ever set.
+     - serious
+     - Repeat any count within one of the target with a 512-cycle window.
+       In acquire, lasting saturation starts the 256-cycle count and a hop,
+       with a time-out that sets cal_fail.
+     - logic bench and model with a band whose count ties at 64 cycles
+     - no
+   * - S3
+     - The PHY's clock leaves through dco_buffer, outside the loop. A
+       CML-to-CMOS path of 130 ps moving 1.3 % per 1 % of supply adds 2 ps
+       peak to peak at clk_out, which the supply-jitter row never sees.
+     - serious
+     - Bench the buffer's delay against vdd at every corner with its real
+       load, give it a budget of 0.05 ps/mV, and add it to the model's
+       jitter at clk_out.
+     - ``dco_buffer_supply`` bench and the project row
+       dco_buffer_supply_delay; the model's supply sweep
+     - bench yes, model no
+   * - S4
+     - Normalisation runs open loop for 64 cycles after restart. At the fast
+       corner a DCO 5.5 MHz fast leaves ckr 760 ps early, outside the TDC's
+       99 ps below the target, and the proportional path cannot pull it back
+       in the time allowed.
+     - serious
+     - Restart the divider again after normalisation, just before acquire.
+     - model and logic bench at the fast corner with half a coarse step of
+       residual
+     - no
+   * - S5
+     - A KDCO estimate step that raises the frequency saturates the TDC at
+       the fast corner, the gains come out 1.6 times high and the bandwidth
+       reaches 6 MHz, while the model judges fixed gain spreads.
+     - serious
+     - Make the step lower the frequency, reject any saturated reading, and
+       judge bandwidth and peaking from the gains that the bit-true estimate
+       gives at each corner.
+     - model rows bandwidth and peaking from the estimated gains
+     - no
+   * - S6
+     - A reference stopped at a static level leaves the input buffer's
+       comparator with equal inputs, so supply noise can toggle clk_ref and
+       the logic runs on runt clocks.
+     - moderate
+     - Hysteresis in ref_buffer larger than the supply-coupled noise.
+     - ``ref_buffer`` bench with the reference stopped high and low under
+       10 mV of supply ripple, counting output edges
+     - yes

@@ -59,14 +59,18 @@ def top():
         "xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late vdd vss divider",
         "",
         "* TDC",
-        wrap(f"xtdc clk_ref ckr ckr_late tdc_mode {names('therm', THERM)} done vdd vss tdc_vernier"),
+        wrap(f"xtdc clk_ref ckr ckr_late tdc_mode {names('therm_logic', THERM)} done vdd vss tdc_vernier"),
         "",
         "* LOGIC BOUNDARY",
         "* Each line leaves or enters the synthesised logic through the kit cell that the",
         "* netlist would place there, so the analog side sees a real driver and a real load.",
         kit_buffer("clk", "clk_ref", "clk_ref_logic", "sky130_fd_sc_hd__clkbuf_4"),
     ]
-    out += [kit_buffer(f"therm{i}", f"therm{i}", f"therm_logic{i}") for i in range(THERM)]
+    out += [
+        "* The TDC bits are read by the bridges on the TDC's own nets, each loaded by the",
+        "* input of the kit inverter that stands for the first gate of the synthesised logic.",
+    ]
+    out += [kit_buffer(f"therm{i}", f"therm_logic{i}", f"therm_load{i}", "sky130_fd_sc_hd__inv_1") for i in range(THERM)]
     out += [kit_buffer(f"coarse{i}", f"coarse_logic{i}", f"c{i}") for i in range(COARSE)]
     out += [kit_buffer(f"fine{i}", f"fine_logic{i}", f"f{i}") for i in range(FINE)]
     out += [

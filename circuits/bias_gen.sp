@@ -1,0 +1,38 @@
+.subckt bias_gen en ibias_dco ibias_cml ibias_rt vdd vss
+
+* ENABLE
+xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xmoff_p pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks the mirror off
+xmoff_n ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parks the core off
+
+* BETA MULTIPLIER CORE
+xmn1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 25 uA near 0.2 V overdrive
+xmn2 pgate ngate rsrc vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=10.3 ps=15.5 ; 4x mn1
+xrs rsrc vss vss sky130_fd_pr__res_high_po_0p35 l=4.5 ; about 5k, sets about 25 uA a branch
+xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=20.6 ps=25.8 ; wide, so the mirror gate leaves mn2 headroom
+xmp2 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=20.6 ps=25.8 ; wide, so the mirror gate leaves mn2 headroom
+
+* START-UP
+xmst_p start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, under 2 uA
+xmst_n start ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; releases start once the core runs
+xmst_k pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kicks the mirror on
+xmst_d start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds start low when disabled
+
+* DCO MIRROR OUTPUT
+xmp_dco ibias_dco pgate vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=32 ad=18.6 as=19.7 pd=74.2 ps=78.8 ; 4x, 100 uA into the dco_core diode
+
+* GATE-VOLTAGE OUTPUTS
+xmp_cml ibias_cml pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=20.6 ps=25.8 ; 1x
+xmn_cml ibias_cml ibias_cml vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; 25 uA, so 20 uA per um at L = 0.5
+xmp_rt ibias_rt pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=20.6 ps=25.8 ; 1x
+xmn_rt ibias_rt ibias_rt vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08 ; 25 uA, so 20 uA per um at L = 0.5
+
+* DECOUPLING
+xcd_cml ibias_cml vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.85 pF against tail kickback
+xcd_rt ibias_rt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.85 pF against tail kickback
+xcd_p pgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds the mirror gate to vdd
+
+* WIRE LOADS
+cw_pgate pgate vss {5f*wire_scale}
+cw_ngate ngate vss {3f*wire_scale}
+.ends bias_gen

@@ -18,7 +18,7 @@ Two comparators share the node qb, and an inverter turns qb into out.
 
 Neither pair has a tail current source. At a 0.9 V common mode nfet_01v8 carries only about 33 uA per um, which leaves no headroom for a tail, so each pair compares the currents of two devices whose gates are in and mean. The decision therefore does not move with vdd to first order. The mirror sits on the mean side, so it is already conducting when the edge arrives and adds no turn-on delay.
 
-Each comparator is switched off by out (through outb and out_late) once its edge has passed. It draws current only for the half cycle in which it waits, which keeps the buffer near 0.25 mW. A weak keeper inverter from out holds qb in between.
+Each comparator is switched off by out (through outb and out_late) once its edge has passed. It draws current only for the half cycle in which it waits, which keeps the buffer under 0.3 mW at typical. A weak keeper inverter from out holds qb in between.
 
 ## Stopped reference
 
@@ -32,11 +32,20 @@ Schematic, from the ref_buffer bench run with ngspice at each corner (kit sectio
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Budget |
 |---|---|---|---|---|
-| delay_ps (in 0.9 V to out vdd/2, rising) | 95.3 | 111.8 | 74.4 | |
-| duty_pct | 50.3 | 50.4 | 50.3 | |
-| delay_ps_per_mv | 0.0032 | 0.0093 | 0.0024 | 0.02 |
+| delay_ps (in 0.9 V to out vdd/2, rising) | 87.2 | 99.7 | 69.3 | |
+| duty_pct | 50.8 | 51.0 | 50.7 | |
+| delay_ps_per_mv | 0.0021 | 0.0020 | 0.0010 | 0.02 |
 | stopped_toggles | 0 | 0 | 0 | 0 |
-| power_mw | 0.243 | 0.215 | 0.351 | 0.4 |
+| power_mw | 0.274 | 0.248 | 0.383 | 0.4 |
+
+The same bench was run once at two crossings of the specification's ranges.
+
+| Figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
+|---|---|---|
+| delay_ps | 94.8 | 76.5 |
+| delay_ps_per_mv | 0.0136 | 0.0093 |
+| stopped_toggles | 0 | 0 |
+| power_mw | 0.130 | 0.409 |
 
 ## Notes on the bench
 
@@ -50,4 +59,5 @@ Schematic, from the ref_buffer bench run with ngspice at each corner (kit sectio
 - **One comparator with a keeper.** With the reference stopped high, in and mean both reach 1.8 V. The in-side nfet then runs in triode because the pfet diode cannot carry its current, so the comparator is unbalanced towards low and would give a false edge. We split the job into a set and a reset comparator, each enabled only while its edge is due.
 - **Mirror on the input side and a separate latch.** The first set and reset version drove a latch through its own stage. The mirror had to wait for the diode node to fall by a threshold, and the delay was 142 ps with 0.14 ps/mV. Moving the mirror to the mean side and letting both comparators drive qb directly gave 90 ps and under 0.02 ps/mV.
 - **Enable at one end only.** With only the footer (or header) switched off, the path from the diode through the mean-side and in-side devices pulled qb over as the mean approached the stopped level. The stopped-high run showed 13,800 out edges in 8 us. A second switch at the mirror end (set_supply, reset_ground) removed them.
+- **Slow and cold crossing.** At ss, -40 C and 1.71 V the first sizing gave 0.031 ps/mV, with the delay falling as vdd rose. Most of it came from the output inverter (pfet w=10) switching on the slow qb edge, and a little from the drop across the set comparator's enable switch (w=8). With the pfet at w=20 (nfet w=3) and the switch at w=24 it is 0.014 ps/mV there, and the three corners stay under 0.003 ps/mV.
 - **Bench artefacts.** In ngspice control code `>` redirects output, so the edge count uses `gt`. The first sensitivity read 0.02 ps/mV because of the seven-digit crossing times noted above.
