@@ -22,13 +22,32 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), made by the named bench through `signoff`. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest DCO frequency | at most 3.76 GHz | 3.619 GHz | see CI | see CI | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.069 GHz | see CI | see CI | `dco` |
+| Band overlap | at least 30 % of a fine range | 26.8 %, open | | | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.43 MHz | | | `dco` |
+| Widest TDC bin | at most 18 ps | 9.7 ps | 11.4 ps | 8.5 ps | `tdc` |
+| TDC range | at least 260.5 ps | 574 ps | 682 ps | 488 ps | `tdc` |
+| Widest TDC bin, 3 mismatch samples | at most 18 ps | 12.0 ps | | | `tdc` |
+| Whole loop, code error over the last ten cycles | at most 1 LSB | LOCK_RESULT | not run | not run | `loop_lock` |
+| Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
+| Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
+| Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
+| Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
+
+The loop model, the settling and ten-cycle runs, the logic's own testbench and flow, and the layout are not built yet, so bandwidth, jitter, spur, power and cold start have no figure.
 
 ## Running it
 
 The main job is the typical-corner lock run. It builds the co-simulation library, runs the whole transistor loop from preset codes with a 100 ps phase error, and writes the lock transient to `doc/lock_transient.png`:
 
     make lock
+
+It takes about two hours of one core, because the loop has about 3,600 transistors and the TDC alone 2,500. CI therefore does not run it, and the `loop_lock` rows stay in `signoff/pending` until a smaller TDC brings the run within the CI budget. `make lock-corners` runs the slow and fast corners.
 
 The tests are run by:
 

@@ -30,20 +30,25 @@ The `dco` testbench runs one transient at T_DCO/200 with every load in place. ng
 
 ## Results
 
-All figures are from the schematic. The first table is from `signoff sim signoff/deltank.toml dco --corner tt_027C_1v80` with the testbench above.
+All figures are from the schematic. The first table is from `signoff sim signoff/deltank.toml dco --corner tt_027C_1v80` with the 6.3 fF coarse unit and the testbench above.
 
 | Figure | Value |
 |---|---|
-| f_low_ghz | 3.4420 |
-| f_high_ghz | 4.3163 |
-| overlap_pct | -7.19 (band 29 against band 30), misses the 30 % limit |
-| fine_step_mhz | 0.587 |
-| Lock band | 28, fine 0 to 63 from 3.8509 to 3.8288 GHz |
-| Code nearest 3.84 GHz | coarse 28, fine 29, 3.8401 GHz |
-| Fine step near 3.84 GHz | 0.35 MHz a unit (average over band 28) |
-| CPU time | 1542 s for the corner |
+| f_low_ghz | 3.6191 (coarse 63, fine 63) |
+| f_high_ghz | 4.0691 (coarse 0, fine 0) |
+| overlap_pct | 26.83 (band 15 against band 16), misses the 30 % limit |
+| fine_step_mhz | 0.433 (fine 0 to 1 of the lock band) |
+| Lock band | 30, fine 0 to 63 from 3.8457 to 3.8245 GHz |
+| Code nearest 3.84 GHz | coarse 30, fine 17, 3.8399 GHz |
+| Fine step near 3.84 GHz | 0.34 MHz a unit (0.29 to 0.39 MHz between fine 13 and 21), 0.338 MHz average over band 30 |
+| Fine range | 16.5 to 27.0 MHz a band, 21.3 MHz in band 30 |
+| Coarse step (top to top) | 6.8 MHz on average, 10.6 to 15.6 MHz at carries into bit 2 and above |
+| Coarse MIM against the top-code tank | 0.40 pF a side against 1.55 pF (3.619 GHz with 1.25 nH), 26 % |
+| CPU time | 2286 s for the corner |
 
-Older figures, from runs of the earlier testbench at tt_027C_1v80 unless stated:
+The same command with the 12 fF coarse unit and one-period windows gave f_low_ghz 3.4420, f_high_ghz 4.3163, overlap_pct -7.19 (band 29 against band 30) and fine_step_mhz 0.587 in 1542 CPU seconds. Its lock band was 28, with coarse 28, fine 29 at 3.8401 GHz.
+
+Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C_1v80 unless stated:
 
 | Figure | Value | Run |
 |---|---|---|
@@ -60,12 +65,12 @@ Older figures, from runs of the earlier testbench at tt_027C_1v80 unless stated:
 - The tank swings 1.25 V peak a side at typical with the real loads (tank_p from 0.43 V to 2.93 V), not 0.5 V. Drain and load gates see more than the 1.8 V rating at the peak. With no tail source, a pair whose small-signal loop gain exceeds about 1.5 keeps growing until M1 and M2 reach triode. Holding 0.5 V needs a tail (the source coils returning to a current source) or an amplitude loop that acts on the gate bias before start-up completes.
 - The pair runs near 0.08 mA/µm rather than 0.15 mA/µm. At 0.15 µm and that density the devices are velocity saturated, so loop gain follows width, and a loop gain of 2 at the slow corner needed 27 µm a side.
 - bias_gen moves 17 %/V with vdd against the 2 %/V budget. Cascodes on the mirror are the next step.
-- Band overlap misses at typical (-7.2 % at band 29, and under 30 % at most carries of bit 1 and above). The measured fine range is 10 to 35 MHz a band and the coarse step 4 to 27 MHz, which is wider scatter than the bank can make, so part of it is the measurement (next item). A smaller coarse unit (about 6 fF instead of 12 fF, with the switch halved and the fixed capacitor raised to keep 3.6 to 4.1 GHz) would bring the fine range to about three coarse steps. The banks have not been changed yet.
-- A single-period window is not accurate enough. Fine steps in band 28 alternate between 0.13 and 0.59 MHz around a 0.35 MHz mean, because div_cml2 loads alternate tank cycles differently, so odd and even periods differ. Every code needs an even number of periods (two at least), and a code after a change of several coarse bits needs about 1 ns before the swing has recovered. Both add time.
-- The testbench takes 1542 CPU seconds a corner, against about 720 s wanted. A time point costs about 18 ms, and device evaluation is about 80 % of it (the 69 line buffers and 63 fine-unit inverters are most of the devices), so KLU only saves the factor and solve time (about 20 %). With two-period windows the sweep would need about 35 CPU minutes, which is past the 30-minute limit of the testbench.
+- Band overlap misses at typical by a small margin (26.8 % at band 15 against band 16). Carries into bit 2 and above step the tank by 10.6 to 15.6 MHz against 4 to 8 MHz inside a group of eight bands, so the upper bits are larger than their binary weight. The lower bits carry more switch junction and wire capacitance a unit in the off state. Trimming the MIM of bits 2 to 5 by a few percent, or adding a dummy off-state load to bits 0 and 1, should bring every carry under 0.7 of the fine range.
+- The testbench takes 2286 CPU seconds at typical, above the 35 minutes wanted. A time point costs about 18 ms, and device evaluation is about 80 % of it (the 69 line buffers and 63 fine-unit inverters are most of the devices), so KLU only saves the factor and solve time (about 20 %). The two-period windows and the longer settling after carries set the length.
+- Fine steps in band 30 still show a small pattern repeating every three codes (about 0.39, 0.35 and 0.25 MHz). It is much smaller than the alternation seen with one-period windows, and every step stays under 0.45 MHz.
 - ss_125C_1v71 and ff_n40C_1v89 have not been run with this testbench.
-- The coarse bank's MIM (0.76 pF a side) is 44 % of the top-code tank (1.70 pF a side at 3.456 GHz with 1.25 nH), above the 40 % budget, and about 90 % of that tank is MIM once the fixed capacitor is counted. At ss_125C_1v71 the top code still reaches 4.08 GHz. The smaller coarse unit above would also bring the bank under 40 %.
-- Pushing is -9.9 MHz/V at coarse 27, fine 32, against the 6 MHz/V budget. Its source has not been split between the swing, the pair junctions and the loads yet.
+- The coarse bank's MIM is 26 % of the top-code tank. At ss_125C_1v71 the 12 fF design fell by 1.5 % at the top code and 5.4 % at the bottom code against typical. If the 6.3 fF design moves the same way, coarse 0, fine 0 lands near 3.85 GHz there, under the 3.92 GHz limit, and the lowest band end near 3.57 GHz, where a band-end segment can hold under two periods.
+- Pushing was -9.9 MHz/V at coarse 27, fine 32 of the 12 fF design, against the 6 MHz/V budget. Its source has not been split between the swing, the pair junctions and the loads yet.
 - At ff_n40C_1v89 the probe stopped before the transient, because a dco_buffer device selects a kit bin with negative mobility at -40 C. The ff band ends are not known yet.
 
 ## Failures met
@@ -78,7 +83,9 @@ Older figures, from runs of the earlier testbench at tt_027C_1v80 unless stated:
 - With 24 kΩ gate resistors the gate bias settled with a time constant near 8 ns, and the frequency still drifted by 0.7 MHz a ns after a 6 ns start. This read as a false fine step of 1.35 MHz. The resistors are now 4.7 kΩ, which costs under 2 % of loop gain at the slow corner.
 - In bias_gen, pfet mirrors of 4/2 µm left mn2 at 0.23 V of drain, so the current moved 19 %/V. Wider pfets raised that node to 0.66 V, but the sensitivity only fell to 17 %/V.
 - KLU alone did not bring the testbench near its time budget. On this deck it cut a 2 ns run from 29.1 s to 24.2 s of analysis, because device evaluation dominates. `bypass=1` and `reltol=2e-3` changed the Newton iterations by under 2 %.
-- Carries into coarse bit 3 and above switch the small bits off before the large ones turn on, so the tank briefly runs near 4.1 GHz. The swing then takes about 1 ns to recover, and a code measured 0.8 ns after a carry still read 9 MHz high. Those codes now get 0.5 ns more, which is still short.
+- Carries into coarse bit 3 and above switch the small bits off before the large ones turn on, so the tank briefly runs near 4.1 GHz. The swing then takes about 1 ns to recover, and a code measured 0.8 ns after a carry still read 9 MHz high. Those codes now get 1.0 ns more.
 - Switching all 63 fine lines at once left a drift of about 1 MHz/ns for the next nanosecond. The band ends are ordered so that this happens only twice in the sweep.
 - After the start-up the frequency falls by about 5 MHz with a time constant near 3 ns before it settles. The sweep starts at band 32, and the lock band is reached through a short jump from band 31, so this tail falls on the band ends and not on the fine sweep.
-
+- With one-period windows the fine steps in band 28 alternated between 0.13 and 0.59 MHz around a 0.35 MHz mean, because div_cml2 loads alternate tank cycles differently. Band ends after carries into bit 3 and above scattered because the swing had not recovered. Every code is now measured over two whole periods, and carries get 1.0 ns more.
+- With 12 fF coarse units the fine range was only 1.3 to 1.8 coarse steps, and overlap_pct was -7.19 at typical. The unit is now 6.3 fF with the switch halved.
+- A first fixed capacitor of 15.8 × 15.8 µm put coarse 0, fine 0 at 4.006 GHz (single-code run of the earlier testbench, 6 ns), lower than planned. 15.5 × 15.5 µm centres the range.
