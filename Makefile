@@ -4,7 +4,7 @@ CONFIG  := signoff/deltank.toml
 TYPICAL := tt_027C_1v80
 LOCK_RUN := build/signoff/deltank.sim.loop_lock/spec/loop_lock/$(TYPICAL)
 
-.PHONY: all cosim top lock pytest signoff test lock-corners dco-steps time-slice clean
+.PHONY: all cosim top lock pytest signoff test lock-corners time-slice clean
 
 all: cosim top
 
@@ -37,9 +37,6 @@ test: pytest signoff
 lock-corners: all
 	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ss_125C_1v71
 	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ff_n40C_1v89
-
-dco-steps: all
-	bash scripts/dco_step_compare.sh
 
 time-slice: all
 	bash scripts/time_slice.sh ss_125C_1v71

@@ -66,9 +66,10 @@ the project now; a case whose part is not built yet is also listed in
      - serious
      - Zero-skew pre-delays in the TDC and a reference buffer that compares
        the input with its own filtered mean.
-     - ``tdc`` bench prints the lock point in ps/mV; ``ref_buffer`` bench
-       prints its delay in ps/mV; the model's supply sweep
-     - supply runs yes, model no
+     - ``ref_buffer`` bench prints its delay in ps/mV (project row
+       ref_buffer_supply); a TDC supply bench for the lock point in ps/mV
+       (one hand run so far); the model's supply sweep
+     - reference buffer yes, TDC and model no
    * - R7
      - The integer fine code limit-cycles across one TDC bin.
      - serious
@@ -89,7 +90,8 @@ the project now; a case whose part is not built yet is also listed in
      - moderate
      - A 20 ns slice of the whole loop timed at the slow corner, and the bench
        list restated from it.
-     - ``make time-slice``, recorded in ``doc/notes/simulation-time.md``
+     - ``make time-slice``, recorded in ``doc/notes/simulation-time.md``,
+       where the CI table is restated; the whole loop does not fit in CI
      - yes
    * - R10
      - Normalisation had no path to the TDC and an integer mean.

@@ -9,7 +9,7 @@ Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequen
 | T_DCO/50 | 3.852848 GHz | 63 s | 1,358 |
 | T_DCO/200 | 3.857112 GHz | 138 s | 5,390 |
 
-The two differ by 4.26 MHz, close to the 4.7 MHz that (ωh)²/12 predicts. These runs are `benches/dco.py --code 27 32` with `--steps 50` and with the default, at typical, made while the DCO's gate resistors were 24 kΩ (now 4.7 kΩ); the difference depends on the step, not on that change.
+The two differ by 4.26 MHz, close to the 4.7 MHz that (ωh)²/12 predicts. These runs are `benches/dco.py --code 27 32` with `--steps 50` and with the default, started by hand inside a `signoff sim` run folder's environment at typical, made while the DCO's gate resistors were 24 kΩ (now 4.7 kΩ); the difference depends on the step, not on that change.
 
 ## Whole loop
 
