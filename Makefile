@@ -26,10 +26,12 @@ lock: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Six at a time: a TDC run holds about 2.5 GB, and eight of them with the rest
+# outgrow the machine's 24 GB.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j 6
 
 test: pytest signoff
 

@@ -15,7 +15,7 @@ FINE_UNITS = 63
 COARSE_CODES = 64
 
 START_NS = 4.0          # first code: start-up and bias settling
-END_NS = 0.78           # each band end, 2.5 periods at 3.57 GHz and the line delay
+END_NS = 0.84           # each band end, 2.5 periods at 3.3 GHz (slow corner) and the line delay
 CARRY_NS = 1.0          # added where coarse bit 3 or above, or every fine line, changes
 JUMP_NS = 2.0           # first fine code, after the jump to the lock band
 FINE_NS = 0.74          # each fine code, 2.5 periods at 3.78 GHz and the line delay
