@@ -33,7 +33,7 @@ Every figure below is from the schematic (no block is drawn yet), made by the na
 | Widest TDC bin | at most 18 ps | 9.7 ps | 11.4 ps | 8.5 ps | `tdc` |
 | TDC range | at least 260.5 ps | 574 ps | 682 ps | 488 ps | `tdc` |
 | Widest TDC bin, 3 mismatch samples | at most 18 ps | 12.0 ps | | | `tdc` |
-| Whole loop, code error over the last ten cycles | at most 1 LSB | LOCK_RESULT | not run | not run | `loop_lock` |
+| Whole loop, code error over the last ten cycles | at most 1 LSB | not run in CI, open | not run | not run | `loop_lock` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
