@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main(source, target):
+def main(source, target, title="Typical-corner lock from preset codes (schematic, loop_lock)"):
     cycles = np.loadtxt(source, ndmin=2)
     if cycles.shape[0] < 2 or cycles.shape[1] != 3:
         raise SystemExit(f"{source}: expected three columns and more than one cycle")
@@ -22,12 +22,12 @@ def main(source, target):
     codes.axhline(16, color="grey", linewidth=0.5)
     codes.set_ylabel("TDC code")
     codes.set_xlabel("time (ns)")
-    phase.set_title("Typical-corner lock from preset codes (schematic, loop_lock)")
+    phase.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py loop_cycles.txt out.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py loop_cycles.txt out.png [title]")
+    main(*sys.argv[1:])

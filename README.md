@@ -26,18 +26,20 @@ Every figure below is from the schematic (no block is drawn yet), made by the na
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency | at most 3.76 GHz | 3.619 GHz | see CI | see CI | `dco` |
-| Highest DCO frequency | at least 3.92 GHz | 4.069 GHz | see CI | see CI | `dco` |
-| Band overlap | at least 30 % of a fine range | 26.8 %, open | | | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.43 MHz | | | `dco` |
+| Lowest DCO frequency | at most 3.76 GHz | 3.619 GHz | 3.415 GHz | 3.870 GHz, open | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.069 GHz | 3.861 GHz, open | 4.295 GHz | `dco` |
+| Band overlap | at least 30 % of a fine range | 26.8 %, open | | not measured | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.43 MHz | | not measured | `dco` |
 | Widest TDC bin | at most 18 ps | 9.7 ps | 11.4 ps | 8.5 ps | `tdc` |
 | TDC range | at least 260.5 ps | 574 ps | 682 ps | 488 ps | `tdc` |
-| Widest TDC bin, 3 mismatch samples | at most 18 ps | 12.0 ps | | | `tdc` |
-| Whole loop, code error over the last ten cycles | at most 1 LSB | not run in CI, open | not run | not run | `loop_lock` |
+| Widest TDC bin, mismatch samples | at most 18 ps | 12.6 ps (worst of samples 1 to 7) | | | `tdc` |
+| Whole loop, code error over the last ten cycles | at most 1 LSB | not run in CI, open (a 112 ns hand run falls from 100 to 33 ps in 8 cycles) | not run | not run | `loop_lock` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
+
+At ff_n40C_1v89 no coarse band holds 3.84 GHz, so the `dco` bench stops before its fine sweep there: the tuning range of about 12 % is narrower than the spread of the corners.
 
 The loop model, the settling and ten-cycle runs, the logic's own testbench and flow, and the layout are not built yet, so bandwidth, jitter, spur, power and cold start have no figure.
 
@@ -47,7 +49,7 @@ The main job is the typical-corner lock run. It builds the co-simulation library
 
     make lock
 
-It takes about two hours of one core, because the loop has about 3,600 transistors and the TDC alone 2,500. CI therefore does not run it, and the `loop_lock` rows stay in `signoff/pending` until a smaller TDC brings the run within the CI budget. `make lock-corners` runs the slow and fast corners.
+It takes about two hours of one core, because the loop has about 3,600 transistors and the TDC alone 2,500. CI therefore does not run it, and the `loop_lock` rows stay in `signoff/pending` until a smaller TDC brings the run within the CI budget. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from a hand run of the same loop deck cut to 112 ns (`doc/notes/loop.md`), which shows the first nine cycles of the correction and not yet the locked residual.
 
 The tests are run by:
 

@@ -68,10 +68,10 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 - Band overlap misses at typical by a small margin (26.8 % at band 15 against band 16). Carries into bit 2 and above step the tank by 10.6 to 15.6 MHz against 4 to 8 MHz inside a group of eight bands, so the upper bits are larger than their binary weight. The lower bits carry more switch junction and wire capacitance a unit in the off state. Trimming the MIM of bits 2 to 5 by a few percent, or adding a dummy off-state load to bits 0 and 1, should bring every carry under 0.7 of the fine range.
 - The testbench takes 2286 CPU seconds at typical, above the 35 minutes wanted. A time point costs about 18 ms, and device evaluation is about 80 % of it (the 69 line buffers and 63 fine-unit inverters are most of the devices), so KLU only saves the factor and solve time (about 20 %). The two-period windows and the longer settling after carries set the length.
 - Fine steps in band 30 still show a small pattern repeating every three codes (about 0.39, 0.35 and 0.25 MHz). It is much smaller than the alternation seen with one-period windows, and every step stays under 0.45 MHz.
-- ss_125C_1v71 and ff_n40C_1v89 have not been run with this testbench.
-- The coarse bank's MIM is 26 % of the top-code tank. At ss_125C_1v71 the 12 fF design fell by 1.5 % at the top code and 5.4 % at the bottom code against typical. If the 6.3 fF design moves the same way, coarse 0, fine 0 lands near 3.85 GHz there, under the 3.92 GHz limit, and the lowest band end near 3.57 GHz, where a band-end segment can hold under two periods.
+- The band ends at the three corners, read from the `ends.txt` of each corner's `dco` run in a CI trial (`signoff run`, 6.3 fF design): 3.619 to 4.069 GHz at typical, 3.415 to 3.861 GHz at ss_125C_1v71 and 3.870 to 4.295 GHz at ff_n40C_1v89. The tuning range of about 12 % is narrower than the corner spread of about 11 % plus the margin that 3.76 and 3.92 GHz need, so f_high misses at ss and f_low at ff, and at ff no band holds 3.84 GHz and the testbench stops before its fine sweep. The coarse bank needs more range while keeping three coarse steps a fine range, so the fine unit must grow with it.
+- The coarse bank's MIM is 26 % of the top-code tank. The band-end segments are now 0.84 ns, long enough for two periods down to 3.3 GHz, because the slow corner reaches 3.415 GHz.
 - Pushing was -9.9 MHz/V at coarse 27, fine 32 of the 12 fF design, against the 6 MHz/V budget. Its source has not been split between the swing, the pair junctions and the loads yet.
-- At ff_n40C_1v89 the probe stopped before the transient, because a dco_buffer device selects a kit bin with negative mobility at -40 C. The ff band ends are not known yet.
+- At ff_n40C_1v89 an earlier probe stopped before the transient, because a dco_buffer device selected a kit bin with negative mobility at -40 C. That device is now two single-finger halves.
 
 ## Failures met
 
@@ -88,4 +88,5 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 - After the start-up the frequency falls by about 5 MHz with a time constant near 3 ns before it settles. The sweep starts at band 32, and the lock band is reached through a short jump from band 31, so this tail falls on the band ends and not on the fine sweep.
 - With one-period windows the fine steps in band 28 alternated between 0.13 and 0.59 MHz around a 0.35 MHz mean, because div_cml2 loads alternate tank cycles differently. Band ends after carries into bit 3 and above scattered because the swing had not recovered. Every code is now measured over two whole periods, and carries get 1.0 ns more.
 - With 12 fF coarse units the fine range was only 1.3 to 1.8 coarse steps, and overlap_pct was -7.19 at typical. The unit is now 6.3 fF with the switch halved.
+- Halving the coarse unit fixed the fine-range ratio but narrowed the tuning range to about 12 %, which no longer covers the corners (see the open items).
 - A first fixed capacitor of 15.8 × 15.8 µm put coarse 0, fine 0 at 4.006 GHz (single-code run of the earlier testbench, 6 ns), lower than planned. 15.5 × 15.5 µm centres the range.

@@ -20,3 +20,23 @@ The logic holds the divider in reset until the first reference edge after its re
 - **Kit cells in command benches.** `$SIGNOFF_NETLIST` carries only the kit cells used inside listed blocks, and the levels and benches use kit buffers of their own, so the command benches include the kit's standard-cell SPICE themselves.
 - **First codes after a restart.** While the divider is held, the TDC reads saturated codes, and the retimer passes one false ckr edge right after the release. The filter waits until the first code measured against the real ckr edge, so these never reach the fine code.
 - **CPU time.** The whole loop has about 3,500 transistors, 2,500 of them in the TDC. With the default SPARSE solver a 20 ns slice had not finished after 10 minutes; with KLU (`.options klu`) it took 300 s, about 75 ms a time point on a busy machine. `.options bypass=1` gained 5 %, so it is not used.
+
+## Runs so far
+
+No whole `loop_lock` run has finished yet. The first was stopped by the bench's old 30-minute limit, and a hand run of its loop deck was ended by the machine running out of memory while sign-off ran its TDC samples in parallel (each TDC run holds about 2.5 GB, which is why `make signoff` now runs six benches at a time).
+
+The one finished whole-loop run is a hand run of the same loop deck cut to 112 ns, made at typical on the schematic with the earlier coarse bank (12 fF units), the preset codes that the bench's search found (coarse 27, fine 15) and the reference moved by its prerun. It took 2,122 CPU s for 19,928 time points at T_DCO/25.
+
+| Cycle | Reference edge (ns) | ckr − ref (ps) | TDC code |
+|---|---|---|---|
+| 0 | 28.84 | 100.5 | 26 |
+| 1 | 37.17 | 96.7 | 27 |
+| 2 | 45.51 | 93.4 | 27 |
+| 3 | 53.84 | 83.1 | 25 |
+| 4 | 62.17 | 72.4 | 24 |
+| 5 | 70.51 | 60.8 | 23 |
+| 6 | 78.84 | 51.0 | 22 |
+| 7 | 87.17 | 41.8 | 20 |
+| 8 | 95.51 | 32.7 | 20 |
+
+The first comparison reads 100.5 ps, as the prerun set it up. The filter acts from cycle 3, and from there the phase error falls by 9 to 12 ps a cycle, about 0.12 of the error, which is what the proportional gain gives at the fine step this DCO has. The loop corrects with the right sign on transistors, but the run is too short to show the residual over ten locked cycles, so `lock_typical` has no figure yet. `doc/lock_transient.png` plots these cycles.
