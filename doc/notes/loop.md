@@ -25,7 +25,7 @@ The logic holds the divider in reset until the first reference edge after its re
 
 No whole `loop_lock` run has finished yet. The first was stopped by the bench's old 30-minute limit, and a hand run of its loop deck was ended by the machine running out of memory while sign-off ran its TDC samples in parallel (each TDC run holds about 2.5 GB, which is why `make signoff` now runs six benches at a time).
 
-The one finished whole-loop run is a hand run of the same loop deck cut to 112 ns, made at typical on the schematic with the earlier coarse bank (12 fF units), the preset codes that the bench's search found (coarse 27, fine 15) and the reference moved by its prerun. It took 2,122 CPU s for 19,928 time points at T_DCO/25.
+The one finished whole-loop run is a hand run of the same loop deck cut to 112 ns, made at typical on the schematic with the earlier coarse bank (12 fF units), the preset codes that the bench's search found (coarse 27, fine 16) and the reference moved by its prerun. It took 2,122 CPU s for 19,928 time points at T_DCO/25.
 
 | Cycle | Reference edge (ns) | ckr − ref (ps) | TDC code |
 |---|---|---|---|
