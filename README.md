@@ -22,17 +22,17 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the named bench through `signoff`. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (41 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest DCO frequency | at most 3.76 GHz | 3.619 GHz | 3.415 GHz | 3.870 GHz, open | `dco` |
 | Highest DCO frequency | at least 3.92 GHz | 4.069 GHz | 3.861 GHz, open | 4.295 GHz | `dco` |
-| Band overlap | at least 30 % of a fine range | 26.8 %, open | | not measured | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.43 MHz | | not measured | `dco` |
+| Band overlap | at least 30 % of a fine range | 26.2 %, open | 38.0 % | not measured | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.42 MHz | 0.89 MHz | not measured | `dco` |
 | Widest TDC bin | at most 18 ps | 9.7 ps | 11.4 ps | 8.5 ps | `tdc` |
 | TDC range | at least 260.5 ps | 574 ps | 682 ps | 488 ps | `tdc` |
-| Widest TDC bin, mismatch samples | at most 18 ps | 12.6 ps (worst of samples 1 to 7) | | | `tdc` |
+| Widest TDC bin, 10 mismatch samples | at most 18 ps | 12.6 ps (worst sample) | | | `tdc` |
 | Whole loop, code error over the last ten cycles | at most 1 LSB | not run in CI, open (a 112 ns hand run falls from 100 to 33 ps in 8 cycles) | not run | not run | `loop_lock` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
