@@ -47,3 +47,5 @@ A window figure is the time from the data crossing to the sampling clock edge on
 - The reset device first sat in parallel with a data transistor at 2 um and lost to it. Fix: 4 um straight from master_n to vss.
 - The ck2 flop first captured on the rising edge of ck2_p. slow_p moves 300 to 550 ps after that edge over the corners, so the hold side fell to 22 ps at ss. Fix: capture on the falling edge.
 - The late DCO flop first took early directly. Its master closes on the edge that moves early, so the hold side was 36 ps at tt. Fix: one latch open on dco_n in front of it.
+
+- The divider bench read the ckr period as 32.0001 DCO cycles at ss_125C_1v71 and missed the exact-32 row on numerical noise. The ratio is a count, so the bench now rounds the measured period ratio to the nearest whole cycle.

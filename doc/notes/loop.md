@@ -16,6 +16,7 @@ The logic holds the divider in reset until the first reference edge after its re
 
 - **Operating point.** The first whole-loop deck never found its operating point (dynamic and true gmin stepping failed for minutes). The cause was the supply fault below, which left every block floating. Once the supply was connected the operating point converged, and the run starts from it with `.ic` only on the tank and on the reference buffer's mean.
 - **Node named like a parameter.** ngspice read the node `vdd` on the top-level instance line of `deltank` as the parameter `vdd` and made a new, floating node called `{vdd}`, so no block inside had a supply. It happens only on long instance lines: with a test subcircuit it appeared between 90 and 100 ports, and `deltank` has 141. The decks now name the supply node `supply`. A subcircuit may still call its own port `vdd`.
+- **DCO dying at the start.** The logic's outputs are unknown at the operating point, so bias_en read low there, bias_gen started only after the first event, and the DCO's oscillation decayed for about 25 ns before its bias arrived (ckr never rose in a 26 ns test). The loop deck now holds bias_en and div_rst at their reset values with `.ic` at the operating point.
 - **Reference buffer start.** The buffer's mean has a 200 ns time constant. Started from zero it would move the reference threshold through the whole run, so the mean starts at half the reference swing.
 - **Kit cells in command benches.** `$SIGNOFF_NETLIST` carries only the kit cells used inside listed blocks, and the levels and benches use kit buffers of their own, so the command benches include the kit's standard-cell SPICE themselves.
 - **First codes after a restart.** While the divider is held, the TDC reads saturated codes, and the retimer passes one false ckr edge right after the release. The filter waits until the first code measured against the real ckr edge, so these never reach the fine code.
