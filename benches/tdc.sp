@@ -26,7 +26,7 @@ Vmode modesrc 0 pwl(0 0 {5.7n+tper} 0 {5.8n+tper} {vdd})
 Xbmode modesrc 0 0 vdrv vdrv mode sky130_fd_sc_hd__buf_1
 
 * DUT AND LOADS
-Xdut ref ckr ckr_late mode therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63 done vtdc 0 tdc_vernier
+Xdut ref ckr ckr_late mode therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 done vtdc 0 tdc_vernier
 Xload0 therm0 0 0 vdrv vdrv load0 sky130_fd_sc_hd__buf_1
 Xload1 therm1 0 0 vdrv vdrv load1 sky130_fd_sc_hd__buf_1
 Xload2 therm2 0 0 vdrv vdrv load2 sky130_fd_sc_hd__buf_1
@@ -67,30 +67,6 @@ Xload36 therm36 0 0 vdrv vdrv load36 sky130_fd_sc_hd__buf_1
 Xload37 therm37 0 0 vdrv vdrv load37 sky130_fd_sc_hd__buf_1
 Xload38 therm38 0 0 vdrv vdrv load38 sky130_fd_sc_hd__buf_1
 Xload39 therm39 0 0 vdrv vdrv load39 sky130_fd_sc_hd__buf_1
-Xload40 therm40 0 0 vdrv vdrv load40 sky130_fd_sc_hd__buf_1
-Xload41 therm41 0 0 vdrv vdrv load41 sky130_fd_sc_hd__buf_1
-Xload42 therm42 0 0 vdrv vdrv load42 sky130_fd_sc_hd__buf_1
-Xload43 therm43 0 0 vdrv vdrv load43 sky130_fd_sc_hd__buf_1
-Xload44 therm44 0 0 vdrv vdrv load44 sky130_fd_sc_hd__buf_1
-Xload45 therm45 0 0 vdrv vdrv load45 sky130_fd_sc_hd__buf_1
-Xload46 therm46 0 0 vdrv vdrv load46 sky130_fd_sc_hd__buf_1
-Xload47 therm47 0 0 vdrv vdrv load47 sky130_fd_sc_hd__buf_1
-Xload48 therm48 0 0 vdrv vdrv load48 sky130_fd_sc_hd__buf_1
-Xload49 therm49 0 0 vdrv vdrv load49 sky130_fd_sc_hd__buf_1
-Xload50 therm50 0 0 vdrv vdrv load50 sky130_fd_sc_hd__buf_1
-Xload51 therm51 0 0 vdrv vdrv load51 sky130_fd_sc_hd__buf_1
-Xload52 therm52 0 0 vdrv vdrv load52 sky130_fd_sc_hd__buf_1
-Xload53 therm53 0 0 vdrv vdrv load53 sky130_fd_sc_hd__buf_1
-Xload54 therm54 0 0 vdrv vdrv load54 sky130_fd_sc_hd__buf_1
-Xload55 therm55 0 0 vdrv vdrv load55 sky130_fd_sc_hd__buf_1
-Xload56 therm56 0 0 vdrv vdrv load56 sky130_fd_sc_hd__buf_1
-Xload57 therm57 0 0 vdrv vdrv load57 sky130_fd_sc_hd__buf_1
-Xload58 therm58 0 0 vdrv vdrv load58 sky130_fd_sc_hd__buf_1
-Xload59 therm59 0 0 vdrv vdrv load59 sky130_fd_sc_hd__buf_1
-Xload60 therm60 0 0 vdrv vdrv load60 sky130_fd_sc_hd__buf_1
-Xload61 therm61 0 0 vdrv vdrv load61 sky130_fd_sc_hd__buf_1
-Xload62 therm62 0 0 vdrv vdrv load62 sky130_fd_sc_hd__buf_1
-Xload63 therm63 0 0 vdrv vdrv load63 sky130_fd_sc_hd__buf_1
 
 .options method=trap klu
 
@@ -102,7 +78,7 @@ set num_threads=1
 * slow corner. Nothing is taken from the warm-up, because the first cycle after the operating
 * point reads wider bins. A 7 ps step keeps every arrival within 0.6 ps and every bin within
 * 0.2 ps of a 1 ps step.
-tran 1p 25n 0 7p
+tran 1p 22.5n 0 7p
 
 * INPUT EDGES
 meas tran vsup find v(vtdc) at=8n
@@ -123,7 +99,7 @@ let read3 = done3 + 300p
 let code2 = 0
 let code3 = 0
 let k = 0
-while k < 64
+while k < 40
   meas tran bit2 find v(therm$&k) at=$&read2
   meas tran bit3 find v(therm$&k) at=$&read3
   if bit2 > half
@@ -136,15 +112,15 @@ while k < 64
 end
 let zero_skew_code = code2
 let mode1_code = code3
-let period_codes = code3 - 16
-print zero_skew_code mode1_code period_codes
+let period_codes = code3 - 8
+print zero_skew_code mode1_code
 
 * LINE ARRIVALS
 * gap is the stop arrival less the start arrival at each arbiter, both at half supply.
-let gap2 = vector(64)
-let gap3 = vector(64)
+let gap2 = vector(40)
+let gap3 = vector(40)
 let k = 0
-while k < 64
+while k < 40
   meas tran start2 when v(xdut.s$&k)=$&half rise=2
   meas tran stop2 when v(xdut.f$&k)=$&half rise=2
   meas tran start3 when v(xdut.s$&k)=$&half rise=3
@@ -173,13 +149,15 @@ let threshold_high_ps = threshold_high*1e12
 print threshold_low_ps threshold_high_ps
 
 * CODE BINS
-* Each bin comes from the cycle whose transition lies nearer, because an arbiter loads its
-* start node a little differently once the stop edge has passed.
-let bins = vector(63)
+* A stage shapes the codes only while its arbiter reads 1, because every transition further
+* down the line happens with the start edge still ahead at that stage. Once the stop edge
+* leads, the bin widens the further it leads. Each bin is therefore taken from cycle 2 below
+* the zero-skew code and from cycle 3 above it.
+let bins = vector(39)
 let k = 0
-while k < 63
+while k < 39
   let kn = k + 1
-  if abs(k + 0.5 - code2) <= abs(k + 0.5 - code3)
+  if k < code2
     let bins[k] = gap2[k] - gap2[kn]
   else
     let bins[k] = gap3[k] - gap3[kn]
@@ -188,15 +166,21 @@ while k < 63
 end
 let step_ps = vecmax(bins)*1e12
 let narrowest_step_ps = vecmin(bins)*1e12
-let range_ps = mean(bins)*63e12
+let range_ps = mean(bins)*39e12
 let mean_step_ps = mean(bins)*1e12
 print step_ps narrowest_step_ps mean_step_ps range_ps
 
+* PERIOD
+meas tran ckrsrc3 when v(ckrsrc)=$&half rise=3
+meas tran latesrc3 when v(latesrc)=$&half rise=3
+let period_ratio = (latesrc3 - ckrsrc3)/mean(bins)
+print period_codes period_ratio
+
 * LOCK POINT
-* The loop settles where the code averages 16, at the centre of code 16. It is given as the
+* The loop settles where the code averages 8, at the centre of code 8. It is given as the
 * skew of the ckr source against the ref source, like zero_skew_code, and uses the middle of
 * the threshold bracket.
-let lock_ps = (threshold_low + threshold_high - gap2[15] - gap2[16])*0.5e12
+let lock_ps = (threshold_low + threshold_high - gap2[7] - gap2[8])*0.5e12
 print lock_ps
 
 * POWER

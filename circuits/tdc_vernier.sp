@@ -10,22 +10,13 @@ Cout out vss {1f*wire_scale}
 .ends tdc_vernier_fast
 
 .subckt tdc_vernier_slow in mid out vdd vss
-Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same cell as the fast line, the arbiter load makes the step
+Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same input stage as the fast cell
 Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; rise close to fall
-Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same as the first inverter
-Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; same as the first inverter
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; weaker than the fast cell, adds about 2 ps to the step
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; same ratio as the first inverter
 Cmid mid vss {0.5f*wire_scale}
 Cout out vss {1f*wire_scale}
 .ends tdc_vernier_slow
-
-.subckt tdc_vernier_trim in mid out vdd vss
-Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same input stage as the line cells
-Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; same input stage as the line cells
-Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 ; weak, delays the start path about 11 ps a cell
-Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 ; same ratio as the line cells
-Cmid mid vss {0.5f*wire_scale}
-Cout out vss {1f*wire_scale}
-.ends tdc_vernier_trim
 
 * ARBITER
 
@@ -82,19 +73,17 @@ Xfast f_in f_mid f_out vdd vss tdc_vernier_fast
 Ctherm therm vss {3f*wire_scale}
 .ends tdc_vernier_stage
 
-* The pre-delay stages swap the lines (start on the fast cell, stop on the slow one) and
-* keep an unread arbiter, so every cell sees the same load as in the measuring stages.
+* The pre-delay stages swap the lines (start on the fast cell, stop on the slow one) and keep
+* an arbiter whose output is not read, so every slow cell sees the same load as in the
+* measuring stages. The arbiter's second input is tied low and the start line carries a plain
+* gate of the same size. Wired to the start line, that input loaded it more when the edges were
+* close (mode 0) than a DCO period apart (mode 1), and mode 1 read about half a code high.
 .subckt tdc_vernier_prestage start_in stop_in start_out stop_out vdd vss
-Xarbiter stop_in start_in stop_in unused_a unused_b vdd vss tdc_vernier_arbiter
+Xarbiter stop_in vss stop_in unused_a unused_b vdd vss tdc_vernier_arbiter
+Xstartload vss start_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same gate as an arbiter input
 Xfast start_in start_mid start_out vdd vss tdc_vernier_fast
 Xslow stop_in stop_mid stop_out vdd vss tdc_vernier_slow
 .ends tdc_vernier_prestage
-
-.subckt tdc_vernier_prestart start_in stop_in start_out stop_out vdd vss
-Xarbiter stop_in start_in stop_in unused_a unused_b vdd vss tdc_vernier_arbiter
-Xtrim start_in start_mid start_out vdd vss tdc_vernier_trim
-Xslow stop_in stop_mid stop_out vdd vss tdc_vernier_slow
-.ends tdc_vernier_prestart
 
 * INPUT MUX
 
@@ -114,7 +103,7 @@ Cout out vss {2f*wire_scale}
 
 * TOP
 
-.subckt tdc_vernier ref ckr ckr_late mode therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63 done vdd vss
+.subckt tdc_vernier ref ckr ckr_late mode therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 done vdd vss
 
 * MODE SELECT
 Xmodeinvn mode_b mode vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the two select gates
@@ -124,27 +113,25 @@ Xmuxstop ckr ckr_late mode mode_b stop vdd vss tdc_vernier_mux
 Cmode mode vss {5f*wire_scale}
 Cmode_b mode_b vss {5f*wire_scale}
 
+* PIN LOAD DUMMIES
+* ckr drives an input of each mux. ref and ckr_late each drive a second gate whose other input
+* is tied low, so every pin carries one selected and one deselected input and the dummies never
+* switch.
+Xrefdummy ref vss ref_dummy vdd vss tdc_vernier_gate
+Xlatedummy ckr_late vss late_dummy vdd vss tdc_vernier_gate
+
 * ZERO-SKEW PRE-DELAYS
-* Without a trim the start edge reaches the arbiters about 22 ps too early at zero skew. The ckr
-* pin carries two mux inputs, and the pre-delay fast cells see a lighter arbiter load than the
-* line cells. The first two start cells therefore have a weak output stage (tdc_vernier_trim),
-* which puts zero skew in the middle of code 16.
-Xpre0 start stop start1 stop1 vdd vss tdc_vernier_prestart
-Xpre1 start1 stop1 start2 stop2 vdd vss tdc_vernier_prestart
+* These need no trim cell. The stop mux output drives the first pre-delay arbiter and lags the
+* start mux output by about one step, and the last stage gains almost nothing because its fast
+* cell drives the first line arbiter. Zero skew lands near the middle of code 8 at every corner.
+Xpre0 start stop start1 stop1 vdd vss tdc_vernier_prestage
+Xpre1 start1 stop1 start2 stop2 vdd vss tdc_vernier_prestage
 Xpre2 start2 stop2 start3 stop3 vdd vss tdc_vernier_prestage
 Xpre3 start3 stop3 start4 stop4 vdd vss tdc_vernier_prestage
 Xpre4 start4 stop4 start5 stop5 vdd vss tdc_vernier_prestage
 Xpre5 start5 stop5 start6 stop6 vdd vss tdc_vernier_prestage
 Xpre6 start6 stop6 start7 stop7 vdd vss tdc_vernier_prestage
-Xpre7 start7 stop7 start8 stop8 vdd vss tdc_vernier_prestage
-Xpre8 start8 stop8 start9 stop9 vdd vss tdc_vernier_prestage
-Xpre9 start9 stop9 start10 stop10 vdd vss tdc_vernier_prestage
-Xpre10 start10 stop10 start11 stop11 vdd vss tdc_vernier_prestage
-Xpre11 start11 stop11 start12 stop12 vdd vss tdc_vernier_prestage
-Xpre12 start12 stop12 start13 stop13 vdd vss tdc_vernier_prestage
-Xpre13 start13 stop13 start14 stop14 vdd vss tdc_vernier_prestage
-Xpre14 start14 stop14 start15 stop15 vdd vss tdc_vernier_prestage
-Xpre15 start15 stop15 s0 f0 vdd vss tdc_vernier_prestage
+Xpre7 start7 stop7 s0 f0 vdd vss tdc_vernier_prestage
 
 * LINES
 Xstage0 s0 f0 s1 f1 done therm0 vdd vss tdc_vernier_stage
@@ -187,41 +174,17 @@ Xstage36 s36 f36 s37 f37 done therm36 vdd vss tdc_vernier_stage
 Xstage37 s37 f37 s38 f38 done therm37 vdd vss tdc_vernier_stage
 Xstage38 s38 f38 s39 f39 done therm38 vdd vss tdc_vernier_stage
 Xstage39 s39 f39 s40 f40 done therm39 vdd vss tdc_vernier_stage
-Xstage40 s40 f40 s41 f41 done therm40 vdd vss tdc_vernier_stage
-Xstage41 s41 f41 s42 f42 done therm41 vdd vss tdc_vernier_stage
-Xstage42 s42 f42 s43 f43 done therm42 vdd vss tdc_vernier_stage
-Xstage43 s43 f43 s44 f44 done therm43 vdd vss tdc_vernier_stage
-Xstage44 s44 f44 s45 f45 done therm44 vdd vss tdc_vernier_stage
-Xstage45 s45 f45 s46 f46 done therm45 vdd vss tdc_vernier_stage
-Xstage46 s46 f46 s47 f47 done therm46 vdd vss tdc_vernier_stage
-Xstage47 s47 f47 s48 f48 done therm47 vdd vss tdc_vernier_stage
-Xstage48 s48 f48 s49 f49 done therm48 vdd vss tdc_vernier_stage
-Xstage49 s49 f49 s50 f50 done therm49 vdd vss tdc_vernier_stage
-Xstage50 s50 f50 s51 f51 done therm50 vdd vss tdc_vernier_stage
-Xstage51 s51 f51 s52 f52 done therm51 vdd vss tdc_vernier_stage
-Xstage52 s52 f52 s53 f53 done therm52 vdd vss tdc_vernier_stage
-Xstage53 s53 f53 s54 f54 done therm53 vdd vss tdc_vernier_stage
-Xstage54 s54 f54 s55 f55 done therm54 vdd vss tdc_vernier_stage
-Xstage55 s55 f55 s56 f56 done therm55 vdd vss tdc_vernier_stage
-Xstage56 s56 f56 s57 f57 done therm56 vdd vss tdc_vernier_stage
-Xstage57 s57 f57 s58 f58 done therm57 vdd vss tdc_vernier_stage
-Xstage58 s58 f58 s59 f59 done therm58 vdd vss tdc_vernier_stage
-Xstage59 s59 f59 s60 f60 done therm59 vdd vss tdc_vernier_stage
-Xstage60 s60 f60 s61 f61 done therm60 vdd vss tdc_vernier_stage
-Xstage61 s61 f61 s62 f62 done therm61 vdd vss tdc_vernier_stage
-Xstage62 s62 f62 s63 f63 done therm62 vdd vss tdc_vernier_stage
-Xstage63 s63 f63 s64 f64 done therm63 vdd vss tdc_vernier_stage
 
 * LINE ENDS AND DONE
 * The line ends carry a spare arbiter and cell so that the last stage is loaded like the
 * others. The spare slow cell also gives the last arbiter time to resolve before done.
-Xendarbiter s64 f64 s64 spare_a spare_b vdd vss tdc_vernier_arbiter
-Xendslow s64 dm1 d1 vdd vss tdc_vernier_slow
-Xendfast f64 fem fe vdd vss tdc_vernier_fast
+Xendarbiter s40 f40 s40 spare_a spare_b vdd vss tdc_vernier_arbiter
+Xendslow s40 dm1 d1 vdd vss tdc_vernier_slow
+Xendfast f40 fem fe vdd vss tdc_vernier_fast
 Xdonen1 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first of a taper of about five
 Xdonep1 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; rise close to fall
-Xdonen2 done d2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; drives 64 flop clocks and the wire
-Xdonep2 done d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 ; drives 64 flop clocks and the wire
+Xdonen2 done d2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; drives 40 flop clocks and the wire
+Xdonep2 done d2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 ; drives 40 flop clocks and the wire
 Cd2 d2 vss {2f*wire_scale}
-Cdone done vss {40f*wire_scale}
+Cdone done vss {25f*wire_scale}
 .ends tdc_vernier
