@@ -3,10 +3,10 @@ Deltank behavioural loop around the loop logic
 .param vdd=1.8
 .param tref={1/120e6}
 .param f_dco=3.84e9
-.param fine_step=0.45e6
+.param fine_step=0.34e6
 .param f_offset=0.7e6
 .param skew_start=100
-.param tdc_step=9
+.param tdc_step=11
 .options method=trap
 
 * SUPPLY AND PRESETS
@@ -20,9 +20,10 @@ rref ref_source ref 50
 cref ref 0 20f
 
 * LOGIC
-* The vectors follow the pin map of deltank_cosim: clk_ref, rst_n, therm[63:0],
-* preset_coarse (20) and preset_fine (32) in, and coarse, fine[62:0], div_rst,
-* tdc_mode, bias_en and the registered code out, each LSB first.
+* The vectors follow the pin map of deltank_cosim: clk_ref, rst_n, therm[39:0],
+* preset_coarse (20) and preset_fine (0x214D, 33.30 units) in, and coarse,
+* fine[62:0], div_rst, tdc_mode, bias_en, the registered code and acquiring out,
+* each LSB first.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 .model loop_logic d_cosim simulation="ivlng" sim_args=["build/cosim/deltank_cosim.vvp"] delay=5p
@@ -32,32 +33,26 @@ ain [ref rst_n therm0 therm1 therm2 therm3 therm4 therm5
 + therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21
 + therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29
 + therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37
-+ therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45
-+ therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53
-+ therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61
-+ therm62 therm63 0 0 vdd 0 vdd 0
-+ 0 0 0 0 0 vdd]
++ therm38 therm39 0 0 vdd 0 vdd 0
++ vdd 0 vdd vdd 0 0 vdd 0
++ vdd 0 0 0 0 vdd]
 + [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12 d_therm13
 + d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19 d_therm20 d_therm21
 + d_therm22 d_therm23 d_therm24 d_therm25 d_therm26 d_therm27 d_therm28 d_therm29
 + d_therm30 d_therm31 d_therm32 d_therm33 d_therm34 d_therm35 d_therm36 d_therm37
-+ d_therm38 d_therm39 d_therm40 d_therm41 d_therm42 d_therm43 d_therm44 d_therm45
-+ d_therm46 d_therm47 d_therm48 d_therm49 d_therm50 d_therm51 d_therm52 d_therm53
-+ d_therm54 d_therm55 d_therm56 d_therm57 d_therm58 d_therm59 d_therm60 d_therm61
-+ d_therm62 d_therm63 d_preset_coarse0 d_preset_coarse1 d_preset_coarse2 d_preset_coarse3 d_preset_coarse4 d_preset_coarse5
-+ d_preset_fine0 d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5] to_logic
++ d_therm38 d_therm39 d_preset_coarse0 d_preset_coarse1 d_preset_coarse2 d_preset_coarse3 d_preset_coarse4 d_preset_coarse5
++ d_preset_fine0 d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7
++ d_preset_fine8 d_preset_fine9 d_preset_fine10 d_preset_fine11 d_preset_fine12 d_preset_fine13] to_logic
 
 alogic [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12 d_therm13
 + d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19 d_therm20 d_therm21
 + d_therm22 d_therm23 d_therm24 d_therm25 d_therm26 d_therm27 d_therm28 d_therm29
 + d_therm30 d_therm31 d_therm32 d_therm33 d_therm34 d_therm35 d_therm36 d_therm37
-+ d_therm38 d_therm39 d_therm40 d_therm41 d_therm42 d_therm43 d_therm44 d_therm45
-+ d_therm46 d_therm47 d_therm48 d_therm49 d_therm50 d_therm51 d_therm52 d_therm53
-+ d_therm54 d_therm55 d_therm56 d_therm57 d_therm58 d_therm59 d_therm60 d_therm61
-+ d_therm62 d_therm63 d_preset_coarse0 d_preset_coarse1 d_preset_coarse2 d_preset_coarse3 d_preset_coarse4 d_preset_coarse5
-+ d_preset_fine0 d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5]
++ d_therm38 d_therm39 d_preset_coarse0 d_preset_coarse1 d_preset_coarse2 d_preset_coarse3 d_preset_coarse4 d_preset_coarse5
++ d_preset_fine0 d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7
++ d_preset_fine8 d_preset_fine9 d_preset_fine10 d_preset_fine11 d_preset_fine12 d_preset_fine13]
 + [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine1
 + d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
 + d_fine10 d_fine11 d_fine12 d_fine13 d_fine14 d_fine15 d_fine16 d_fine17
@@ -67,7 +62,7 @@ alogic [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_fine42 d_fine43 d_fine44 d_fine45 d_fine46 d_fine47 d_fine48 d_fine49
 + d_fine50 d_fine51 d_fine52 d_fine53 d_fine54 d_fine55 d_fine56 d_fine57
 + d_fine58 d_fine59 d_fine60 d_fine61 d_fine62 d_div_rst d_tdc_mode d_bias_en
-+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6] loop_logic
++ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring] loop_logic
 
 aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine1
 + d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
@@ -78,7 +73,7 @@ aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine
 + d_fine42 d_fine43 d_fine44 d_fine45 d_fine46 d_fine47 d_fine48 d_fine49
 + d_fine50 d_fine51 d_fine52 d_fine53 d_fine54 d_fine55 d_fine56 d_fine57
 + d_fine58 d_fine59 d_fine60 d_fine61 d_fine62 d_div_rst d_tdc_mode d_bias_en
-+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6]
++ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring]
 + [coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1
 + fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
@@ -88,7 +83,7 @@ aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49
 + fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
 + fine58 fine59 fine60 fine61 fine62 div_rst tdc_mode bias_en
-+ code0 code1 code2 code3 code4 code5 code6] from_logic
++ code0 code1 code2 code3 code4 code5 acquiring] from_logic
 
 * DCO AND DIVIDER
 * Modelled in the phase domain. The DCO runs at f_dco + (32 - units) fine_step
@@ -121,83 +116,59 @@ bmeasured measured_copy 0 v = v(measured)
 sdone measured_copy held done 0 sample
 cheld held 0 1p
 
-* therm_k is high while the skew is at least (k - 15) steps, so zero skew reads 16
-btherm0 therm0 0 v = {vdd} * u(v(held) - {tdc_step} * (-15) + 1e-6)
-btherm1 therm1 0 v = {vdd} * u(v(held) - {tdc_step} * (-14) + 1e-6)
-btherm2 therm2 0 v = {vdd} * u(v(held) - {tdc_step} * (-13) + 1e-6)
-btherm3 therm3 0 v = {vdd} * u(v(held) - {tdc_step} * (-12) + 1e-6)
-btherm4 therm4 0 v = {vdd} * u(v(held) - {tdc_step} * (-11) + 1e-6)
-btherm5 therm5 0 v = {vdd} * u(v(held) - {tdc_step} * (-10) + 1e-6)
-btherm6 therm6 0 v = {vdd} * u(v(held) - {tdc_step} * (-9) + 1e-6)
-btherm7 therm7 0 v = {vdd} * u(v(held) - {tdc_step} * (-8) + 1e-6)
-btherm8 therm8 0 v = {vdd} * u(v(held) - {tdc_step} * (-7) + 1e-6)
-btherm9 therm9 0 v = {vdd} * u(v(held) - {tdc_step} * (-6) + 1e-6)
-btherm10 therm10 0 v = {vdd} * u(v(held) - {tdc_step} * (-5) + 1e-6)
-btherm11 therm11 0 v = {vdd} * u(v(held) - {tdc_step} * (-4) + 1e-6)
-btherm12 therm12 0 v = {vdd} * u(v(held) - {tdc_step} * (-3) + 1e-6)
-btherm13 therm13 0 v = {vdd} * u(v(held) - {tdc_step} * (-2) + 1e-6)
-btherm14 therm14 0 v = {vdd} * u(v(held) - {tdc_step} * (-1) + 1e-6)
-btherm15 therm15 0 v = {vdd} * u(v(held) - {tdc_step} * (0) + 1e-6)
-btherm16 therm16 0 v = {vdd} * u(v(held) - {tdc_step} * (1) + 1e-6)
-btherm17 therm17 0 v = {vdd} * u(v(held) - {tdc_step} * (2) + 1e-6)
-btherm18 therm18 0 v = {vdd} * u(v(held) - {tdc_step} * (3) + 1e-6)
-btherm19 therm19 0 v = {vdd} * u(v(held) - {tdc_step} * (4) + 1e-6)
-btherm20 therm20 0 v = {vdd} * u(v(held) - {tdc_step} * (5) + 1e-6)
-btherm21 therm21 0 v = {vdd} * u(v(held) - {tdc_step} * (6) + 1e-6)
-btherm22 therm22 0 v = {vdd} * u(v(held) - {tdc_step} * (7) + 1e-6)
-btherm23 therm23 0 v = {vdd} * u(v(held) - {tdc_step} * (8) + 1e-6)
-btherm24 therm24 0 v = {vdd} * u(v(held) - {tdc_step} * (9) + 1e-6)
-btherm25 therm25 0 v = {vdd} * u(v(held) - {tdc_step} * (10) + 1e-6)
-btherm26 therm26 0 v = {vdd} * u(v(held) - {tdc_step} * (11) + 1e-6)
-btherm27 therm27 0 v = {vdd} * u(v(held) - {tdc_step} * (12) + 1e-6)
-btherm28 therm28 0 v = {vdd} * u(v(held) - {tdc_step} * (13) + 1e-6)
-btherm29 therm29 0 v = {vdd} * u(v(held) - {tdc_step} * (14) + 1e-6)
-btherm30 therm30 0 v = {vdd} * u(v(held) - {tdc_step} * (15) + 1e-6)
-btherm31 therm31 0 v = {vdd} * u(v(held) - {tdc_step} * (16) + 1e-6)
-btherm32 therm32 0 v = {vdd} * u(v(held) - {tdc_step} * (17) + 1e-6)
-btherm33 therm33 0 v = {vdd} * u(v(held) - {tdc_step} * (18) + 1e-6)
-btherm34 therm34 0 v = {vdd} * u(v(held) - {tdc_step} * (19) + 1e-6)
-btherm35 therm35 0 v = {vdd} * u(v(held) - {tdc_step} * (20) + 1e-6)
-btherm36 therm36 0 v = {vdd} * u(v(held) - {tdc_step} * (21) + 1e-6)
-btherm37 therm37 0 v = {vdd} * u(v(held) - {tdc_step} * (22) + 1e-6)
-btherm38 therm38 0 v = {vdd} * u(v(held) - {tdc_step} * (23) + 1e-6)
-btherm39 therm39 0 v = {vdd} * u(v(held) - {tdc_step} * (24) + 1e-6)
-btherm40 therm40 0 v = {vdd} * u(v(held) - {tdc_step} * (25) + 1e-6)
-btherm41 therm41 0 v = {vdd} * u(v(held) - {tdc_step} * (26) + 1e-6)
-btherm42 therm42 0 v = {vdd} * u(v(held) - {tdc_step} * (27) + 1e-6)
-btherm43 therm43 0 v = {vdd} * u(v(held) - {tdc_step} * (28) + 1e-6)
-btherm44 therm44 0 v = {vdd} * u(v(held) - {tdc_step} * (29) + 1e-6)
-btherm45 therm45 0 v = {vdd} * u(v(held) - {tdc_step} * (30) + 1e-6)
-btherm46 therm46 0 v = {vdd} * u(v(held) - {tdc_step} * (31) + 1e-6)
-btherm47 therm47 0 v = {vdd} * u(v(held) - {tdc_step} * (32) + 1e-6)
-btherm48 therm48 0 v = {vdd} * u(v(held) - {tdc_step} * (33) + 1e-6)
-btherm49 therm49 0 v = {vdd} * u(v(held) - {tdc_step} * (34) + 1e-6)
-btherm50 therm50 0 v = {vdd} * u(v(held) - {tdc_step} * (35) + 1e-6)
-btherm51 therm51 0 v = {vdd} * u(v(held) - {tdc_step} * (36) + 1e-6)
-btherm52 therm52 0 v = {vdd} * u(v(held) - {tdc_step} * (37) + 1e-6)
-btherm53 therm53 0 v = {vdd} * u(v(held) - {tdc_step} * (38) + 1e-6)
-btherm54 therm54 0 v = {vdd} * u(v(held) - {tdc_step} * (39) + 1e-6)
-btherm55 therm55 0 v = {vdd} * u(v(held) - {tdc_step} * (40) + 1e-6)
-btherm56 therm56 0 v = {vdd} * u(v(held) - {tdc_step} * (41) + 1e-6)
-btherm57 therm57 0 v = {vdd} * u(v(held) - {tdc_step} * (42) + 1e-6)
-btherm58 therm58 0 v = {vdd} * u(v(held) - {tdc_step} * (43) + 1e-6)
-btherm59 therm59 0 v = {vdd} * u(v(held) - {tdc_step} * (44) + 1e-6)
-btherm60 therm60 0 v = {vdd} * u(v(held) - {tdc_step} * (45) + 1e-6)
-btherm61 therm61 0 v = {vdd} * u(v(held) - {tdc_step} * (46) + 1e-6)
-btherm62 therm62 0 v = {vdd} * u(v(held) - {tdc_step} * (47) + 1e-6)
-btherm63 therm63 0 v = {vdd} * u(v(held) - {tdc_step} * (48) + 1e-6)
+* therm_k is high while the skew is at least (k - 7) steps, so zero skew reads 8
+btherm0 therm0 0 v = {vdd} * u(v(held) - {tdc_step} * (-7) + 1e-6)
+btherm1 therm1 0 v = {vdd} * u(v(held) - {tdc_step} * (-6) + 1e-6)
+btherm2 therm2 0 v = {vdd} * u(v(held) - {tdc_step} * (-5) + 1e-6)
+btherm3 therm3 0 v = {vdd} * u(v(held) - {tdc_step} * (-4) + 1e-6)
+btherm4 therm4 0 v = {vdd} * u(v(held) - {tdc_step} * (-3) + 1e-6)
+btherm5 therm5 0 v = {vdd} * u(v(held) - {tdc_step} * (-2) + 1e-6)
+btherm6 therm6 0 v = {vdd} * u(v(held) - {tdc_step} * (-1) + 1e-6)
+btherm7 therm7 0 v = {vdd} * u(v(held) - {tdc_step} * (0) + 1e-6)
+btherm8 therm8 0 v = {vdd} * u(v(held) - {tdc_step} * (1) + 1e-6)
+btherm9 therm9 0 v = {vdd} * u(v(held) - {tdc_step} * (2) + 1e-6)
+btherm10 therm10 0 v = {vdd} * u(v(held) - {tdc_step} * (3) + 1e-6)
+btherm11 therm11 0 v = {vdd} * u(v(held) - {tdc_step} * (4) + 1e-6)
+btherm12 therm12 0 v = {vdd} * u(v(held) - {tdc_step} * (5) + 1e-6)
+btherm13 therm13 0 v = {vdd} * u(v(held) - {tdc_step} * (6) + 1e-6)
+btherm14 therm14 0 v = {vdd} * u(v(held) - {tdc_step} * (7) + 1e-6)
+btherm15 therm15 0 v = {vdd} * u(v(held) - {tdc_step} * (8) + 1e-6)
+btherm16 therm16 0 v = {vdd} * u(v(held) - {tdc_step} * (9) + 1e-6)
+btherm17 therm17 0 v = {vdd} * u(v(held) - {tdc_step} * (10) + 1e-6)
+btherm18 therm18 0 v = {vdd} * u(v(held) - {tdc_step} * (11) + 1e-6)
+btherm19 therm19 0 v = {vdd} * u(v(held) - {tdc_step} * (12) + 1e-6)
+btherm20 therm20 0 v = {vdd} * u(v(held) - {tdc_step} * (13) + 1e-6)
+btherm21 therm21 0 v = {vdd} * u(v(held) - {tdc_step} * (14) + 1e-6)
+btherm22 therm22 0 v = {vdd} * u(v(held) - {tdc_step} * (15) + 1e-6)
+btherm23 therm23 0 v = {vdd} * u(v(held) - {tdc_step} * (16) + 1e-6)
+btherm24 therm24 0 v = {vdd} * u(v(held) - {tdc_step} * (17) + 1e-6)
+btherm25 therm25 0 v = {vdd} * u(v(held) - {tdc_step} * (18) + 1e-6)
+btherm26 therm26 0 v = {vdd} * u(v(held) - {tdc_step} * (19) + 1e-6)
+btherm27 therm27 0 v = {vdd} * u(v(held) - {tdc_step} * (20) + 1e-6)
+btherm28 therm28 0 v = {vdd} * u(v(held) - {tdc_step} * (21) + 1e-6)
+btherm29 therm29 0 v = {vdd} * u(v(held) - {tdc_step} * (22) + 1e-6)
+btherm30 therm30 0 v = {vdd} * u(v(held) - {tdc_step} * (23) + 1e-6)
+btherm31 therm31 0 v = {vdd} * u(v(held) - {tdc_step} * (24) + 1e-6)
+btherm32 therm32 0 v = {vdd} * u(v(held) - {tdc_step} * (25) + 1e-6)
+btherm33 therm33 0 v = {vdd} * u(v(held) - {tdc_step} * (26) + 1e-6)
+btherm34 therm34 0 v = {vdd} * u(v(held) - {tdc_step} * (27) + 1e-6)
+btherm35 therm35 0 v = {vdd} * u(v(held) - {tdc_step} * (28) + 1e-6)
+btherm36 therm36 0 v = {vdd} * u(v(held) - {tdc_step} * (29) + 1e-6)
+btherm37 therm37 0 v = {vdd} * u(v(held) - {tdc_step} * (30) + 1e-6)
+btherm38 therm38 0 v = {vdd} * u(v(held) - {tdc_step} * (31) + 1e-6)
+btherm39 therm39 0 v = {vdd} * u(v(held) - {tdc_step} * (32) + 1e-6)
 
 * OBSERVATION
-bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6)) / {vdd}
+bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / {vdd}
 bcoarse coarse 0 v = (v(coarse0) + 2*v(coarse1) + 4*v(coarse2) + 8*v(coarse3) + 16*v(coarse4) + 32*v(coarse5)) / {vdd}
 
 .control
 * 150 reference cycles, sampled once a cycle 1.1 ns before each ref crossing
 tran 8.333333333n 1.25u 0 50p
-linearize v(code) v(units) v(skew) v(held) v(coarse) v(div_rst) v(tdc_mode) v(bias_en)
+linearize v(code) v(units) v(skew) v(held) v(coarse) v(div_rst) v(tdc_mode) v(bias_en) v(acquiring)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_behavioural.txt v(code) v(units) v(skew) v(held) v(coarse) v(div_rst) v(tdc_mode) v(bias_en)
+wrdata loop_behavioural.txt v(code) v(units) v(skew) v(held) v(coarse) v(div_rst) v(tdc_mode) v(bias_en) v(acquiring)
 quit
 .endc
 

@@ -84,6 +84,8 @@ def phase_errors_ps(ref_edges, ckr_edges):
     ckr_edges = np.sort(np.asarray(ckr_edges, dtype=float))
     if ref_edges.size == 0 or ckr_edges.size == 0:
         raise ValueError("need at least one reference edge and one ckr edge")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(ckr_edges))):
+        raise ValueError("an edge time is not finite")
 
     after = np.clip(np.searchsorted(ckr_edges, ref_edges), 0, len(ckr_edges) - 1)
     before = np.clip(after - 1, 0, len(ckr_edges) - 1)
@@ -137,4 +139,6 @@ def residual_lsb(codes, target, last=10):
         raise ValueError("last must be at least 1")
     if codes.ndim != 1 or codes.size < last:
         raise ValueError(f"{codes.size} codes given, need at least {last}")
+    if not (np.all(np.isfinite(codes)) and math.isfinite(target)):
+        raise ValueError("a code or the target is not finite")
     return float(np.max(np.abs(codes[-last:] - target)))

@@ -9,7 +9,7 @@ module fine_modulator #(
   input  logic               rst_n,
   input  logic               run,
   input  logic signed [23:0] word,
-  input  logic [5:0]         preset_fine,
+  input  logic [5:0]         preset,        // integer part of the preset
   output logic [62:0]        fine
 );
 
@@ -52,9 +52,13 @@ module fine_modulator #(
                  (units_raw > 63) ? 6'd63 : 6'(units_raw);
 
   // THERMOMETER OUTPUT
-  always_ff @(posedge clk_ref) begin
-    for (int i = 0; i < 63; i++)
-      fine[i] <= run ? (i < units) : (i < preset_fine);
+  // 32 units in reset, so the lines are known before the first clock edge.
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
+      fine <= 63'((64'd1 << 32) - 64'd1);
+    else
+      for (int i = 0; i < 63; i++)
+        fine[i] <= run ? (i < units) : (i < preset);
   end
 
 endmodule

@@ -2,21 +2,23 @@
 
 `timescale 1ps/1ps
 
-module loop_filter (
+module loop_filter #(
+  parameter logic [5:0] TARGET = 6'd8,
+  parameter logic [5:0] STAGES = 6'd40
+) (
   input  logic               clk_ref,
   input  logic               rst_n,
   input  logic               run,
-  input  logic [6:0]         code,
-  input  logic [5:0]         preset_fine,
+  input  logic [5:0]         code,
+  input  logic [13:0]        preset_fine,   // fine units, 8 fractional bits
   input  logic [12:0]        norm,
   input  logic [7:0]         kp_mantissa,
   input  logic [4:0]         kp_shift,
   input  logic [7:0]         ki_mantissa,
   input  logic [4:0]         ki_shift,
-  output logic signed [23:0] word          // fine units, 8 fractional bits
+  output logic signed [23:0] word           // fine units, 8 fractional bits
 );
 
-  localparam logic [6:0] TARGET = 7'd16;
   localparam int GUARD_BITS = 8;
   localparam logic signed [31:0] INTEGRATOR_MAX = (32'sd64 << 16) - 32'sd1;
 
@@ -30,7 +32,7 @@ module loop_filter (
   logic               saturated;
 
   // PHASE ERROR
-  assign error = $signed({1'b0, code}) - $signed({1'b0, TARGET});
+  assign error = $signed({2'b0, code}) - $signed({2'b0, TARGET});
   assign phase = error * $signed({1'b0, norm});
 
   // GAINS
@@ -38,9 +40,9 @@ module loop_filter (
   assign integral_step = (phase * $signed({1'b0, ki_mantissa})) >>> ki_shift;
 
   // INTEGRATOR
-  // A code of 0 or 64 says only that the phase is off the TDC range, so the
+  // A code of 0 or 40 says only that the phase is off the TDC range, so the
   // integrator holds there to avoid winding up on a false error.
-  assign saturated = (code == 7'd0) || (code == 7'd64);
+  assign saturated = (code == 6'd0) || (code == STAGES);
   assign integrator_sum = integrator - integral_step;
 
   always_comb begin
@@ -54,11 +56,13 @@ module loop_filter (
       integrator_next = integrator_sum;
   end
 
+  // The preset keeps its fraction, which reaches the modulator on the first
+  // active edge.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
       integrator <= 32'sd32 << 16;
     else if (!run)
-      integrator <= $signed({10'b0, preset_fine, 16'b0});
+      integrator <= $signed({10'b0, preset_fine, 8'b0});
     else
       integrator <= integrator_next;
   end

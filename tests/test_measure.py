@@ -117,13 +117,22 @@ def test_phase_errors_without_edges_raise():
         measure.phase_errors_ps([], [1e-9])
 
 
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_phase_errors_with_non_finite_edges_raise(bad):
+    ref = np.arange(5) / 120e6
+    with pytest.raises(ValueError):
+        measure.phase_errors_ps(np.append(ref, bad), ref + 100e-12)
+    with pytest.raises(ValueError):
+        measure.phase_errors_ps(ref, np.append(ref + 100e-12, bad))
+
+
 # THERMOMETER CODE AND SAMPLING
 
 def test_thermometer_code_counts_ones():
     assert measure.thermometer_code([1, 1, 1, 0, 0, 0]) == 3
-    assert measure.thermometer_code([0] * 64) == 0
-    words = np.array([[1] * 16 + [0] * 48, [1] * 20 + [0] * 44])
-    assert list(measure.thermometer_code(words)) == [16, 20]
+    assert measure.thermometer_code([0] * 40) == 0
+    words = np.array([[1] * 8 + [0] * 32, [1] * 20 + [0] * 20])
+    assert list(measure.thermometer_code(words)) == [8, 20]
 
 
 def test_thermometer_code_rejects_non_bits():
@@ -156,20 +165,30 @@ def test_sample_bits_outside_the_waveform_raises():
 # RESIDUAL
 
 def test_residual_takes_the_largest_error_of_the_last_codes():
-    early_worst = [16, 18, 16, 15, 16, 16, 16, 16, 16, 16]
-    late_worst = [16, 16, 16, 16, 16, 16, 16, 16, 15, 18]
-    assert measure.residual_lsb(early_worst, 16) == 2
-    assert measure.residual_lsb(late_worst, 16) == 2
-    assert measure.residual_lsb([16, 16, 16, 16, 16, 16, 16, 16, 13, 17], 16) == 3
-    assert measure.residual_lsb([17, 16, 16, 16, 16, 16, 16, 16, 16, 13], 16) == 3
+    early_worst = [8, 10, 8, 7, 8, 8, 8, 8, 8, 8]
+    late_worst = [8, 8, 8, 8, 8, 8, 8, 8, 7, 10]
+    assert measure.residual_lsb(early_worst, 8) == 2
+    assert measure.residual_lsb(late_worst, 8) == 2
+    assert measure.residual_lsb([8, 8, 8, 8, 8, 8, 8, 8, 5, 9], 8) == 3
+    assert measure.residual_lsb([9, 8, 8, 8, 8, 8, 8, 8, 8, 5], 8) == 3
 
 
 def test_residual_ignores_codes_before_the_last():
-    codes = [40, 30] + [16] * 9 + [17]
-    assert measure.residual_lsb(codes, 16) == 1
-    assert measure.residual_lsb(codes, 16, last=12) == 24
+    codes = [40, 30] + [8] * 9 + [9]
+    assert measure.residual_lsb(codes, 8) == 1
+    assert measure.residual_lsb(codes, 8, last=12) == 32
 
 
 def test_residual_with_too_few_codes_raises():
     with pytest.raises(ValueError):
-        measure.residual_lsb([16] * 9, 16)
+        measure.residual_lsb([8] * 9, 8)
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_residual_with_non_finite_input_raises(bad):
+    with pytest.raises(ValueError):
+        measure.residual_lsb([8] * 9 + [bad], 8)
+    with pytest.raises(ValueError):
+        measure.residual_lsb([bad] + [8] * 10, 8)
+    with pytest.raises(ValueError):
+        measure.residual_lsb([8] * 10, bad)

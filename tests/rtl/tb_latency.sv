@@ -9,32 +9,34 @@ module tb_latency;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
-  logic [63:0] therm;
+  logic [39:0] therm;
   logic [5:0]  coarse;
   logic [62:0] fine;
   logic        div_rst;
   logic        tdc_mode;
   logic        bias_en;
-  logic [6:0]  tdc_code;
+  logic [5:0]  tdc_code;
+  logic        acquiring;
 
   deltank_logic dut (
     .clk_ref,
     .rst_n,
     .therm,
     .preset_coarse (6'd20),
-    .preset_fine   (6'd32),
+    .preset_fine   ({6'd32, 8'd0}),
     .coarse,
     .fine,
     .div_rst,
     .tdc_mode,
     .bias_en,
-    .tdc_code
+    .tdc_code,
+    .acquiring
   );
 
   always #(PERIOD / 2) clk_ref = ~clk_ref;
 
-  function automatic logic [63:0] ones(input int count);
-    return (count >= 64) ? '1 : (64'd1 << count) - 64'd1;
+  function automatic logic [39:0] ones(input int count);
+    return (count >= 40) ? '1 : (40'd1 << count) - 40'd1;
   endfunction
 
   function automatic int units(input logic [62:0] lines);
@@ -53,6 +55,7 @@ module tb_latency;
     int          cycle;
 
     previous = fine;
+    $display("%s_acquiring=%0d", name, acquiring);
     code_cycles = -1;
     fine_cycles = -1;
     #(DONE_DELAY) therm = ones(code);
@@ -73,15 +76,15 @@ module tb_latency;
   endtask
 
   initial begin
-    therm = ones(16);
+    therm = ones(8);
     repeat (3) @(posedge clk_ref);
     #(PERIOD / 4) rst_n = 1'b1;
     repeat (20) @(posedge clk_ref);
 
-    step_code("up", 26);
-    #2000 therm = ones(16);
+    step_code("up", 18);
+    #2000 therm = ones(8);
     repeat (10) @(posedge clk_ref);
-    step_code("down", 6);
+    step_code("down", 2);
     $finish;
   end
 

@@ -1,4 +1,4 @@
-// Checks the wrapper's outputs for unknown bits in and after reset.
+// Checks the wrapper's outputs for unknown bits and values in and after reset.
 
 `timescale 1ps/1ps
 
@@ -6,23 +6,23 @@ module tb_reset;
 
   localparam int PERIOD = 8333;
 
-  logic [0:77] din;    // indices as in the SPICE vectors
+  logic [0:61] din;    // indices as in the SPICE vectors
   logic [0:78] dout;
   int          unknown_bits = 0;
   int          wrong_values = 0;
   logic        clk_ref = 1'b0;
+  logic        clock_on = 1'b0;
 
   deltank_cosim dut (
     .din_0  (din[0:31]),
-    .din_1  (din[32:63]),
-    .din_2  (din[64:77]),
+    .din_1  (din[32:61]),
     .dout_0 (dout[0:31]),
     .dout_1 (dout[32:63]),
     .dout_2 (dout[64:78])
   );
 
   always #(PERIOD / 2) begin
-    clk_ref = ~clk_ref;
+    clk_ref = clock_on ? ~clk_ref : 1'b0;
     din[0] = clk_ref;
   end
 
@@ -36,7 +36,7 @@ module tb_reset;
   endtask
 
   task automatic set_therm(input int code);
-    for (int j = 0; j < 64; j++)
+    for (int j = 0; j < 40; j++)
       din[2 + j] = (j < code);
   endtask
 
@@ -46,38 +46,65 @@ module tb_reset;
       field += int'(dout[low + j]) << j;
   endfunction
 
+  task automatic expect_outputs(input string phase, input int coarse, input int fine_units,
+                                input int code);
+    logic wrong;
+    wrong = field(0, 6) != coarse || field(72, 6) != code
+            || dout[69] !== 1'b1 || dout[70] !== 1'b0 || dout[71] !== 1'b1
+            || dout[78] !== 1'b0;
+    for (int i = 0; i < 63; i++)
+      wrong |= dout[6 + i] !== (i < fine_units);
+    if (wrong) begin
+      wrong_values++;
+      $display("wrong %s outputs %b", phase, dout);
+    end
+  endtask
+
   initial begin
     din[0] = 1'b0;
-    din[1] = 1'b0;
-    set_therm(16);
-    for (int j = 0; j < 6; j++) begin
-      din[66 + j] = 6'd41 >> j & 1;
-      din[72 + j] = 6'd9 >> j & 1;
-    end
+    din[1] = 1'b1;
+    set_therm(13);
+    for (int j = 0; j < 6; j++)
+      din[42 + j] = 6'd41 >> j & 1;
+    for (int j = 0; j < 14; j++)
+      din[48 + j] = 14'h0980 >> j & 1;    // 9.5 units
 
-    // BEFORE THE FIRST EDGE
-    // The code registers load their presets on clock edges only, so this
-    // check must see unknown bits. It proves that the check can fail.
-    if ($test$plusargs("before_clock")) begin
-      #1 check("before_clock");
+    // NO RESET
+    // With rst_n never asserted the registers stay unknown, which proves that
+    // the check can fail.
+    if ($test$plusargs("no_reset")) begin
+      #1 check("no_reset");
       $display("unknown_bits=%0d", unknown_bits);
       $finish;
     end
 
-    // IN RESET
+    // RESET WITH THE CLOCK STOPPED
+    #1 din[1] = 1'b0;
+    #1 check("stopped_clock");
+    expect_outputs("stopped_clock", 32, 32, 8);
+
+    // RESET WITH THE CLOCK RUNNING
+    clock_on = 1'b1;
     repeat (2) @(posedge clk_ref);
     #1 check("reset");
-    if (field(0, 6) != 41 || field(6, 32) != 32'h1ff || field(38, 31) != 0
-        || dout[69] !== 1'b1 || dout[70] !== 1'b0 || dout[71] !== 1'b1) begin
-      wrong_values++;
-      $display("wrong reset outputs %b", dout);
-    end
+    expect_outputs("reset", 32, 32, 8);
 
-    // AFTER RELEASE
-    #(PERIOD / 3) din[1] = 1'b1;
+    // RELEASE WITH THE CLOCK STOPPED
+    clock_on = 1'b0;
+    #(2 * PERIOD) din[1] = 1'b1;
+    #1 check("released");
+    expect_outputs("released", 32, 32, 8);
+
+    // FIRST EDGE
+    clock_on = 1'b1;
+    @(posedge clk_ref);
+    #1 check("first_edge");
+    expect_outputs("first_edge", 41, 9, 13);
+
+    // RUN
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge clk_ref);
-      #(PERIOD / 4) set_therm(cycle % 40);
+      #(PERIOD / 4) set_therm(cycle % 41);
       check("run");
     end
 
