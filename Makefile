@@ -17,10 +17,13 @@ build/cosim/deltank_cosim.vvp: $(wildcard rtl/*.sv) scripts/build_cosim.sh
 top:
 	$(PYTHON) scripts/gen_top.py --check || { echo "circuits/deltank.sp is stale: run $(PYTHON) scripts/gen_top.py" >&2; exit 1; }
 
-# MAIN RUN: typical lock from preset codes, with its plot
+# MAIN RUN: typical lock from preset codes, with its figures and plot
+# The plot is written whether or not the row is met, and the run's status is kept.
 lock: all
-	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL)
-	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/loop_cycles.txt doc/lock_transient.png
+	@status=0; $(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL) || status=$$?; \
+	cat $(LOCK_RUN)/command.log; \
+	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/loop_cycles.txt doc/lock_transient.png || status=1; \
+	exit $$status
 
 # TESTS
 pytest: all
@@ -37,8 +40,7 @@ test: pytest signoff
 
 # LONGER RUNS, recorded in doc/notes/simulation-time.md
 lock-corners: all
-	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ss_125C_1v71
-	LOOP_LOCK_RUN=1 $(SIGNOFF) sim $(CONFIG) loop_lock --corner ff_n40C_1v89
+	$(SIGNOFF) sim $(CONFIG) loop_lock --corner ss_125C_1v71,ff_n40C_1v89 -j 2
 
 time-slice: all
 	bash scripts/time_slice.sh ss_125C_1v71

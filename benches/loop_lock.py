@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-# Whole transistor loop from preset codes with a 100 ps phase error.
-#
-# The bench runs three ngspice decks at one time step (T_DCO/25):
-#   search   DCO with its real loads, codes stepped in one transient, to find
-#            the preset coarse and fine codes for 3.84 GHz
-#   prerun   the whole loop from those codes up to its first TDC comparison,
-#            to read the restart latency of divider and retimer
-#   loop     the whole loop again, with the reference moved after the release
-#            edge so that ckr lags it by 100 ps, run until settled
-# and prints residual_lsb, the largest |code - 16| over the last ten cycles.
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -25,27 +16,36 @@ from deltank import measure  # noqa: E402
 F_TARGET = 3.84e9
 T_DCO = 1.0 / F_TARGET
 T_REF = 32 * T_DCO
-# At T_DCO/50 the whole loop costs about 22 CPU seconds a ns, at T_DCO/25 about 12,
-# which is what lets it run in CI. Trapezoidal integration then runs the tank about
-# 0.5 % slow, so the preset codes are found at this same step.
+# Trapezoidal integration runs the tank slow by about (2 pi h / T)^2 / 12, so every
+# deck of this bench uses one step, and the preset is read in the loop deck itself.
 STEP = T_DCO / 25
-TARGET_CODE = 16
+TARGET_CODE = 8
 PHASE_ERROR = 100e-12
 REF_EDGE = 200e-12
 REF_SWING = 1.8
 COARSE_BITS = 6
 FINE_LINES = 63
-THERM_BITS = 64
-CODE_BITS = 7
+FINE_FRACTION_BITS = 8
+PRESET_FINE_BITS = 6 + FINE_FRACTION_BITS
+THERM_BITS = 40
+CODE_BITS = 6
 
 SEARCH_COARSE = (0, 21, 42, 63)
 SEARCH_FINE = 31
+# The bias nets and the swing take about 10 ns to settle after the operating point, and
+# read several MHz high before that, so each search deck holds its first code that long.
+WARM_UP = 10.0e-9
 SEGMENT = 3.0e-9
 SEGMENT_SETTLE = 1.5e-9
+PRERUNS = 3
 
 RELEASE_AT = 0.5e-9          # rst_n rises before the first reference edge
 FIRST_REF_EDGE = 1.5e-9
-LOOP_CYCLES = 30             # reference cycles after the first comparison
+# Counting from 0, the presets load on edge 0, the divider leaves reset on edge 2, edge 3
+# makes the first comparison and the fine code first moves on edge 5. Edges 3 to 4 hold
+# one whole cycle at the preset code with every block running.
+PRESET_WINDOW = (3, 4)
+LOOP_CYCLES = 24             # reference cycles after the first comparison
 RESIDUAL_CYCLES = 10
 
 
@@ -87,15 +87,42 @@ def run_ngspice(work, name, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "simulation interrupted" in text or "Error:" in text:
         raise BenchError(f"ngspice failed in {name}, see {log}")
+    # d_cosim only warns when the logic's vectors do not match the deck's bridges
+    if "mismatched" in text:
+        raise BenchError(f"the logic's pin map does not match the deck in {name}, see {log}")
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+USAGE = {
+    "points": "Transient timepoints",
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "load_s": "Transient load time",
+    "analysis_s": "Transient analysis time",
+}
+
+
+def usage(work, name):
+    """The transient figures that `rusage all` wrote to a deck's log."""
+    text = (work / f"{name}.log").read_text(errors="replace")
+    found = {}
+    for key, label in USAGE.items():
+        match = re.search(rf"^{label} = (\S+)", text, re.M)
+        if not match:
+            raise BenchError(f"{name}.log has no '{label}' line from rusage")
+        found[key] = float(match.group(1))
+    return found
 
 
 def bits(value, count):
     return [(value >> i) & 1 for i in range(count)]
 
 
+# PRESET SEARCH
+
 def code_sources(prefix, codes, times, vdd, count):
-    """PWL sources that step a code through kit buffers at the given times."""
+    """PWL sources that step a code at the given times."""
     lines = []
     for bit in range(count):
         points = []
@@ -106,28 +133,28 @@ def code_sources(prefix, codes, times, vdd, count):
                 points.append(f"0 {new}")
             elif new != level:
                 points.append(f"{when:.6e} {level}")
-                points.append(f"{when + 50e-12:.6e} {new}")
+                points.append(f"{when + 40e-12:.6e} {new}")
             level = new
         lines.append(f"v{prefix}{bit} {prefix}_drive{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 
 
-# PRESET SEARCH
+def segment_ends(count):
+    return [WARM_UP + (i + 1) * SEGMENT for i in range(count)]
+
 
 def search_deck(env, segments, data):
     vdd = env["vdd"]
-    times = [i * SEGMENT for i in range(len(segments))]
+    times = [0.0] + segment_ends(len(segments))[:-1]
     coarse = [c for c, _ in segments]
     fine = [f for _, f in segments]
+    # coarse lines pass a kit buffer as in the top level, fine lines drive the bank's own inverters
     buffers = [f"xbc{i} coarse_drive{i} 0 0 supply supply c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS)]
-    buffers += [f"xbf{i} fine_drive{i} 0 0 supply supply f{i} sky130_fd_sc_hd__buf_1" for i in range(FINE_LINES)]
-    codes = " ".join(f"c{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"f{i}" for i in range(FINE_LINES))
+    codes = " ".join(f"c{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"fine_drive{i}" for i in range(FINE_LINES))
     return f"""loop_lock preset search
 .include {env['header']}
 .include {env['netlist']}
 {levels()}
-* A node named like a parameter (vdd) on a long instance line is read as that
-* parameter by ngspice, so the supply node is called supply.
 vsupply supply 0 {vdd}
 ven en_drive 0 {vdd}
 xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1
@@ -141,12 +168,21 @@ xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__inv_1
 xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1
+* the top level's wire loads on the tank, 8 fF a side, move it by about 11 MHz
+cw_tank_p tank_p 0 {{8f*wire_scale}}
+cw_tank_n tank_n 0 {{8f*wire_scale}}
+cw_ckr ckr 0 {{10f*wire_scale}}
+cw_ckr_late ckr_late 0 {{10f*wire_scale}}
+cw_ibias_dco ibias_dco 0 {{10f*wire_scale}}
+cw_ibias_cml ibias_cml 0 {{20f*wire_scale}}
+cw_ibias_rt ibias_rt 0 {{15f*wire_scale}}
 {chr(10).join(buffers)}
 {code_sources('coarse', coarse, times, vdd, COARSE_BITS)}
 {code_sources('fine', fine, times, vdd, FINE_LINES)}
 .ic v(tank_p)={vdd + 0.3} v(tank_n)={vdd - 0.3}
 .options klu
-.tran {STEP:.4e} {len(segments) * SEGMENT:.4e} 0 {STEP:.4e}
+.save v(tank_p) v(tank_n)
+.tran {STEP:.4e} {segment_ends(len(segments))[-1]:.4e} 0 {STEP:.4e}
 .control
 run
 wrdata {data} v(tank_p) v(tank_n)
@@ -159,12 +195,11 @@ def segment_frequencies(data, count):
     waves = measure.read_wrdata(data, ["tank_p", "tank_n"])
     t = waves["time"]
     diff = waves["tank_p"] - waves["tank_n"]
-    return [measure.frequency_hz(t, diff, 0.0, i * SEGMENT + SEGMENT_SETTLE, (i + 1) * SEGMENT)
-            for i in range(count)]
+    return [measure.frequency_hz(t, diff, 0.0, end - SEGMENT + SEGMENT_SETTLE, end) for end in segment_ends(count)]
 
 
 def search(env, work):
-    """Preset codes for 3.84 GHz: coarse from four bands, then fine in that band."""
+    """Coarse code and fine step near 3.84 GHz, from the DCO level alone."""
     cpu = 0.0
     first = [(c, SEARCH_FINE) for c in SEARCH_COARSE]
     data = work / "search1.data"
@@ -187,8 +222,7 @@ def search(env, work):
     if step <= 0:
         raise BenchError("fine code does not lower the DCO frequency")
     fine = SEARCH_FINE + (freqs[best] - F_TARGET) / step
-    fine = int(round(min(max(fine, 0), 62)))
-    return coarse, fine, freqs[best], step, cpu
+    return coarse, min(max(fine, 0.0), 62.0), freqs[best], step, cpu
 
 
 # WHOLE LOOP
@@ -205,10 +239,10 @@ def reference_edges(shift, shift_after, stop):
         k += 1
 
 
-def reference_source(edges, stop):
+def reference_source(edges):
     half = REF_EDGE / 2
     points = ["0 0"]
-    for i, t in enumerate(edges):
+    for t in edges:
         points.append(f"{t - half:.6e} 0")
         points.append(f"{t + half:.6e} {REF_SWING}")
         fall = t + T_REF / 2
@@ -217,25 +251,31 @@ def reference_source(edges, stop):
     return f"vref ref_source 0 pwl({' '.join(points)})\nrref ref_source ref_in 50"
 
 
-def loop_deck(env, coarse, fine, edges, stop, data):
+def fine_word(units):
+    """Preset fine code in fine units as the logic's 6.8 fixed-point word."""
+    word = int(round(units * 2**FINE_FRACTION_BITS))
+    return min(max(word, 0), (62 << FINE_FRACTION_BITS) + 2**FINE_FRACTION_BITS - 1)
+
+
+def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False):
     vdd = env["vdd"]
     therm = " ".join(f"therm_logic{i}" for i in range(THERM_BITS))
     coarse_nodes = " ".join(f"coarse_logic{i}" for i in range(COARSE_BITS))
     fine_nodes = " ".join(f"fine_logic{i}" for i in range(FINE_LINES))
-    digital_in = ["d_clk", "d_rstn"] + [f"d_therm{i}" for i in range(THERM_BITS)]
-    presets = []
-    for i, bit in enumerate(bits(coarse, COARSE_BITS)):
-        presets.append((f"d_pcoarse{i}", bit))
-    for i, bit in enumerate(bits(fine, 6)):
-        presets.append((f"d_pfine{i}", bit))
-    digital_in += [name for name, _ in presets]
+    presets = [(f"d_pcoarse{i}", bit) for i, bit in enumerate(bits(coarse, COARSE_BITS))]
+    presets += [(f"d_pfine{i}", bit) for i, bit in enumerate(bits(fine_word(fine), PRESET_FINE_BITS))]
+    sampled = ["d_clk", "d_rstn"] + [f"d_therm{i}" for i in range(THERM_BITS)]
+    digital_in = sampled + [name for name, _ in presets]
     tie = "\n".join(f"a{name} {name} {'tie_high' if bit else 'tie_low'}" for name, bit in presets)
     digital_out = ([f"d_coarse{i}" for i in range(COARSE_BITS)] + [f"d_fine{i}" for i in range(FINE_LINES)]
-                   + ["d_divrst", "d_mode", "d_biasen"] + [f"d_code{i}" for i in range(CODE_BITS)])
+                   + ["d_divrst", "d_mode", "d_biasen"] + [f"d_code{i}" for i in range(CODE_BITS)] + ["d_acquiring"])
     analog_out = ([f"coarse_logic{i}" for i in range(COARSE_BITS)] + [f"fine_logic{i}" for i in range(FINE_LINES)]
-                  + ["div_rst_logic", "tdc_mode_logic", "bias_en_logic"] + [f"code{i}" for i in range(CODE_BITS)])
+                  + ["div_rst_logic", "tdc_mode_logic", "bias_en_logic"] + [f"code{i}" for i in range(CODE_BITS)] + ["acquiring"])
     vvp = ROOT / "build" / "cosim" / "deltank_cosim.vvp"
-    saved = " ".join(["v(xtop.clk_ref)", "v(xtop.ckr)", "v(xtop.div_rst)"] + [f"v(code{i})" for i in range(CODE_BITS)])
+    saved = (["v(xtop.clk_ref)", "v(xtop.ckr)", "v(xtop.div_rst)", "v(acquiring)"] + [f"v(code{i})" for i in range(CODE_BITS)]
+             + [f"v(fine_logic{i})" for i in range(FINE_LINES)])
+    if with_tank:
+        saved += ["v(xtop.tank_p)", "v(xtop.tank_n)"]
     return f"""loop_lock whole loop
 .include {env['header']}
 .include {env['netlist']}
@@ -243,7 +283,7 @@ def loop_deck(env, coarse, fine, edges, stop, data):
 * A node named like a parameter (vdd) on a long instance line is read as that
 * parameter by ngspice, so the supply node is called supply.
 vsupply supply 0 {vdd}
-{reference_source(edges, stop)}
+{reference_source(edges)}
 vrstn rstn_source 0 pwl(0 0 {RELEASE_AT:.4e} 0 {RELEASE_AT + 100e-12:.4e} {vdd})
 
 * LOOP
@@ -255,7 +295,7 @@ xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 * LOGIC
-aadc [clk_ref_logic rstn_source {therm}] [{' '.join(digital_in[:2 + THERM_BITS])}] to_logic
+aadc [clk_ref_logic rstn_source {therm}] [{' '.join(sampled)}] to_logic
 {tie}
 alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic
 adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
@@ -266,64 +306,94 @@ adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
 
 * The reference buffer's mean has a 200 ns time constant, so it starts at mid-swing.
-* The logic's outputs are unknown at the operating point, so bias_en and div_rst are
-* held there at their reset values.
+* The bridges show 0 V at the operating point, because the logic's reset values arrive
+* with its first event, so bias_en and div_rst start at those values.
 .ic v(xtop.tank_p)={vdd + 0.3} v(xtop.tank_n)={vdd - 0.3} v(xtop.xref.mean)={REF_SWING / 2}
 .ic v(xtop.bias_en)={vdd} v(xtop.div_rst)={vdd}
 .options klu
+.save {' '.join(saved)}
 .tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
 .control
+* XSPICE lowers trtol to 1 when the deck holds A devices, which held the step below
+* its maximum and rejected a quarter of the points. 7 is the analog default.
+set xtrtol=7
 run
-wrdata {data} {saved}
+wrdata {data} {' '.join(saved)}
+rusage all
 .endc
 .end
 """
 
 
-def loop_waves(data):
-    names = ["clk_ref", "ckr", "div_rst"] + [f"code{i}" for i in range(CODE_BITS)]
+def loop_waves(data, with_tank=False):
+    names = (["clk_ref", "ckr", "div_rst", "acquiring"] + [f"code{i}" for i in range(CODE_BITS)]
+             + [f"fine{i}" for i in range(FINE_LINES)])
+    if with_tank:
+        names += ["tank_p", "tank_n"]
     return measure.read_wrdata(data, names)
 
 
-def comparisons(waves, vdd, with_codes=True):
-    """Reference edges that the TDC compares with ckr, the skews, and the codes."""
+def reference_rises(waves, vdd):
+    return measure.crossings(waves["time"], waves["clk_ref"], vdd / 2, "rise")
+
+
+def comparisons(waves, vdd):
+    """Reference edges that the TDC compares with ckr, and the skews."""
     t = waves["time"]
     half = vdd / 2
     release = measure.crossings(t, waves["div_rst"], half, "fall")
     if len(release) == 0:
         raise BenchError("the logic never released the divider")
-    ref = measure.crossings(t, waves["clk_ref"], half, "rise")
+    ref = reference_rises(waves, vdd)
     ckr = measure.crossings(t, waves["ckr"], half, "rise")
     ref = ref[ref > release[0] + T_REF / 2]
     if len(ckr) == 0 or len(ref) == 0:
         raise BenchError("no ckr or reference edge after the divider release")
     ref = ref[ref < ckr[-1] + T_REF / 2]
-    skew = measure.phase_errors_ps(ref, ckr)
-    if not with_codes:
-        return release[0], ref, skew, None
-    # the logic shows the code it registered at the next edge: read it mid-cycle after that
-    sample = ref + 1.5 * T_REF
-    keep = sample < t[-1]
-    bits_read = measure.sample_bits(t, {f"code{i}": waves[f"code{i}"] for i in range(CODE_BITS)}, sample[keep], half)
-    codes = bits_read @ (1 << np.arange(CODE_BITS))
-    return release[0], ref, skew, codes
+    return release[0], ref, measure.phase_errors_ps(ref, ckr)
 
 
-def data_rows(work, name):
-    for line in (work / f"{name}.log").read_text(errors="replace").splitlines():
-        if line.startswith("No. of Data Rows"):
-            return int(line.split(":")[1])
-    raise BenchError(f"{name}.log gives no point count")
+def cycle_readings(waves, vdd, ref):
+    """The TDC code of every comparison, the fine units that it led to, and whether
+    the logic was still acquiring when it set them.
+
+    The logic shows a code from the edge after its measurement and sets the fine
+    lines from it two edges after that, so both are read mid-cycle.
+    """
+    t = waves["time"]
+    half = vdd / 2
+    code_at = ref + 1.5 * T_REF
+    code_at = code_at[code_at < t[-1]]
+    code_bits = measure.sample_bits(t, {f"code{i}": waves[f"code{i}"] for i in range(CODE_BITS)}, code_at, half)
+    codes = code_bits @ (1 << np.arange(CODE_BITS))
+    units_at = ref + 2.5 * T_REF
+    units_at = units_at[units_at < t[-1]]
+    lines = measure.sample_bits(t, {f"fine{i}": waves[f"fine{i}"] for i in range(FINE_LINES)}, units_at, half)
+    acquiring = measure.sample_bits(t, {"acquiring": waves["acquiring"]}, units_at, half)[:, 0]
+    return codes, lines.sum(axis=1), acquiring
+
+
+def preset_frequency(waves, vdd):
+    """DCO frequency over the whole reference cycle that still runs at the preset code."""
+    edges = reference_rises(waves, vdd)
+    first, last = PRESET_WINDOW
+    if len(edges) <= last:
+        raise BenchError(f"{len(edges)} reference edges, the preset window needs {last + 1}")
+    diff = waves["tank_p"] - waves["tank_n"]
+    return measure.frequency_hz(waves["time"], diff, 0.0, edges[first], edges[last])
 
 
 def time_slice(env, work, coarse, fine, length):
-    """CPU time of a slice of the whole-loop deck, for the simulation-time record."""
+    """Cost of a slice of the whole-loop deck, for the simulation-time record."""
     edges = reference_edges(0.0, 10**6, length)
     data = work / "slice.data"
     cpu = run_ngspice(work, "slice", loop_deck(env, coarse, fine, edges, length, data))
+    cost = usage(work, "slice")
     print(f"slice_ns = {length * 1e9:.0f}")
     print(f"slice_cpu_s = {cpu:.1f}")
-    print(f"slice_points = {data_rows(work, 'slice')}")
+    print(f"slice_points = {cost['points']:.0f}")
+    print(f"slice_rejected = {cost['rejected']:.0f}")
+    print(f"slice_iterations = {cost['iterations']:.0f}")
 
 
 def main():
@@ -331,54 +401,100 @@ def main():
     work = env["dir"]
     vdd = env["vdd"]
 
-    # The whole loop costs about 110 CPU minutes a corner (doc/notes/simulation-time.md),
-    # which CI cannot fit beside the other benches, so it runs only when asked for.
-    timing_only = os.environ.get("LOOP_LOCK_SLICE_NS")
-    if not (os.environ.get("LOOP_LOCK_RUN") or timing_only):
-        raise BenchError("not run: the whole-loop run takes about 110 CPU minutes a corner, over the CI "
-                         "budget; `make lock` runs it at typical and `make lock-corners` at the others")
+    coarse, search_fine, f_search, fine_step, cpu_search = search(env, work)
+    cpu_pre = 0.0
 
-    coarse, fine, f_preset, fine_step, cpu_search = search(env, work)
-
-    # a timing run only, made by `make time-slice`
     if os.environ.get("LOOP_LOCK_SLICE_NS"):
-        time_slice(env, work, coarse, fine, float(os.environ["LOOP_LOCK_SLICE_NS"]) * 1e-9)
+        time_slice(env, work, coarse, search_fine, float(os.environ["LOOP_LOCK_SLICE_NS"]) * 1e-9)
         return
 
-    # restart latency, read from the first comparison after the release
-    stop = FIRST_REF_EDGE + 3 * T_REF + 4e-9
-    edges = reference_edges(0.0, 10**6, stop)
-    data = work / "prerun.data"
-    cpu_pre = run_ngspice(work, "prerun", loop_deck(env, coarse, fine, edges, stop, data))
-    release, ref, skew, _ = comparisons(loop_waves(data), vdd, with_codes=False)
+    # PRERUN
+    # The whole loop from an integer fine code, up to the edge that ends the preset
+    # window, gives the DCO frequency with the loop's own loads and step, and the skew of
+    # the first comparison. The fraction that the search's step adds takes the DCO to
+    # 3.84 GHz, and it is loaded into the integrator. The divider's first edge depends on
+    # the DCO phase at its release, so the loop must run the prerun's integer code, and a
+    # preset more than 0.4 unit outside that integer code gets a prerun of its own.
+    fine = int(np.floor(search_fine))
+    readings = []
+    for prerun in range(1, PRERUNS + 1):
+        stop = FIRST_REF_EDGE + PRESET_WINDOW[1] * T_REF + 0.3e-9
+        edges = reference_edges(0.0, 10**6, stop)
+        data = work / f"prerun{prerun}.data"
+        cpu_pre += run_ngspice(work, f"prerun{prerun}", loop_deck(env, coarse, fine, edges, stop, data, with_tank=True))
+        waves = loop_waves(data, with_tank=True)
+        f_prerun = preset_frequency(waves, vdd)
+        release, ref, skew = comparisons(waves, vdd)
+        # the bank is not linear, so a second prerun gives the local step
+        readings.append((fine, f_prerun))
+        slope = fine_step
+        if len(readings) > 1 and readings[-1][0] != readings[-2][0]:
+            slope = (readings[-2][1] - readings[-1][1]) / (readings[-1][0] - readings[-2][0])
+            if slope <= 0:
+                raise BenchError(f"fine codes {readings[-2][0]} and {readings[-1][0]} do not order the frequency")
+        preset = fine + (f_prerun - F_TARGET) / slope
+        if not 0.0 <= preset <= 62.0:
+            raise BenchError(f"the preset fine code {preset:.2f} lies outside the bank "
+                             f"({f_prerun / 1e6:.1f} MHz at coarse {coarse}, fine {fine})")
+        # clipping to this integer part costs at most 0.4 unit, under 0.2 MHz
+        if fine - 0.4 <= preset <= fine + 1.4:
+            preset = min(max(preset, fine), fine + 1 - 2.0**-FINE_FRACTION_BITS)
+            break
+        fine = int(np.floor(preset))
+    else:
+        raise BenchError(f"the preset's integer part still moved after {PRERUNS} preruns")
     first_skew = skew[0] * 1e-12
 
-    # the reference moves once, after the edge that released the divider
+    # LOOP
+    # The reference moves once, after the edge that released the divider, so that the
+    # first comparison reads PHASE_ERROR.
     release_edge = int(np.searchsorted(np.array(edges), release)) - 1
     shift = first_skew - PHASE_ERROR
-    stop = ref[0] + shift + LOOP_CYCLES * T_REF + 2e-9
+    stop = ref[0] + shift + LOOP_CYCLES * T_REF + 2.5 * T_REF + 0.5e-9
     edges = reference_edges(shift, release_edge, stop)
     data = work / "loop.data"
-    cpu_loop = run_ngspice(work, "loop", loop_deck(env, coarse, fine, edges, stop, data))
-    release, ref, skew, codes = comparisons(loop_waves(data), vdd)
+    cpu_loop = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True))
+    cost = usage(work, "loop")
+    waves = loop_waves(data, with_tank=True)
+    f_loop_preset = preset_frequency(waves, vdd)
+    release, ref, skew = comparisons(waves, vdd)
+    codes, units, acquiring = cycle_readings(waves, vdd, ref)
+    count = min(len(codes), len(units))
 
-    if len(codes) < RESIDUAL_CYCLES + 5:
-        raise BenchError(f"only {len(codes)} codes were read")
-    residual = measure.residual_lsb(codes, TARGET_CODE, RESIDUAL_CYCLES)
+    with open(work / "loop_cycles.txt", "w") as table:
+        table.write("# reference edge (ns), ckr minus reference (ps), TDC code, fine units set from it, "
+                    "acquire gains\n")
+        table.write(f"# target code {TARGET_CODE}, preset fine {preset:.3f} units\n")
+        for row in zip(ref[:count] * 1e9, skew[:count], codes[:count], units[:count], acquiring[:count]):
+            table.write("{:.4f} {:.3f} {:d} {:d} {:d}\n".format(*row))
+
+    if count < RESIDUAL_CYCLES + 5:
+        raise BenchError(f"only {count} cycles were read")
+    residual = measure.residual_lsb(codes[:count], TARGET_CODE, RESIDUAL_CYCLES)
+    locked_units = float(np.mean(units[count - RESIDUAL_CYCLES:count]))
 
     print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {fine}")
-    print(f"preset_mhz = {f_preset / 1e6:.3f}")
+    print(f"preset_fine = {preset:.3f}")
+    print(f"search_mhz = {f_search / 1e6:.3f}")
     print(f"search_fine_step_mhz = {fine_step / 1e6:.4f}")
+    print(f"preruns = {prerun}")
+    print(f"prerun_mhz = {f_prerun / 1e6:.3f}")
+    print(f"loop_preset_mhz = {f_loop_preset / 1e6:.3f}")
+    print(f"preset_error_mhz = {(locked_units - preset) * fine_step / 1e6:.3f}")
+    print(f"drift_ps = {skew[1] - skew[0]:.2f}")
     print(f"initial_error_ps = {skew[0]:.1f}")
-    print(f"final_error_ps = {np.mean(skew[-RESIDUAL_CYCLES:]):.2f}")
+    print(f"final_error_ps = {np.mean(skew[count - RESIDUAL_CYCLES:count]):.2f}")
+    print(f"locked_fine_units = {locked_units:.2f}")
+    print(f"acquire_cycles = {int(np.sum(acquiring[:count]))}")
     print(f"residual_lsb = {residual}")
-    print(f"cycles_run = {len(codes)}")
+    print(f"cycles_run = {count}")
     print(f"cpu_search_s = {cpu_search:.0f}")
     print(f"cpu_prerun_s = {cpu_pre:.0f}")
     print(f"cpu_loop_s = {cpu_loop:.0f}")
-    np.savetxt(work / "loop_cycles.txt", np.column_stack([ref[:len(codes)] * 1e9, skew[:len(codes)], codes]),
-               header="reference edge (ns), ckr minus reference (ps), TDC code", fmt="%.4f")
+    print(f"loop_points = {cost['points']:.0f}")
+    print(f"loop_rejected = {cost['rejected']:.0f}")
+    print(f"loop_iterations = {cost['iterations']:.0f}")
+    print(f"loop_ms_per_point = {cost['analysis_s'] / cost['points'] * 1e3:.1f}")
 
 
 if __name__ == "__main__":

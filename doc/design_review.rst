@@ -6,10 +6,11 @@ They worked concrete cases through it (headroom, range, stability and start-up
 at the worst corner, the logic's sequences, the CPU time of the longest run)
 and reported only faults they could show. A second reading of the plan and the
 specification added six cases (S1 to S6) that were found by reading, without
-simulation. The table keeps each case, its severity, the fix or the reason for
-none, and the test or run that covers it. "Exists" says whether that test is in
-the project now; a case whose part is not built yet is also listed in
-``signoff/pending``.
+simulation. The first landed loop was then read block by block (R16 to R28),
+and the revised plan once more (R29 to R33). The table keeps each case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+"Exists" says whether that test is in the project now; a case whose part is not
+built yet is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +134,155 @@ the project now; a case whose part is not built yet is also listed in
      - Add the logic's power from OpenSTA with the run's activity.
      - ``lock10`` prints both parts
      - no
+   * - R16
+     - The whole transistor loop costs about 106 ms a time point and 110 CPU
+       minutes a locking run, twice what its size predicts, so it cannot run
+       in CI.
+     - serious
+     - XSPICE lowers trtol to 1 in any deck with A devices, which held the
+       step below its maximum and rejected a quarter of the points, so the
+       loop decks set xtrtol back to 7. A 40-stage TDC of at most 1,600
+       MOSFETs, the fine lines straight into the bank's own kit inverters,
+       and ``.save`` of the written nodes only.
+     - ``loop_lock`` prints CPU time, points, rejected points and Newton
+       iterations; rows lock_typical and lock_corners in CI
+     - yes
+   * - R17
+     - A preset 1.6 MHz off leaves about 40 ps of phase that the integral
+       path removes only over about 100 cycles.
+     - serious
+     - The preset's frequency is read in the loop deck itself over a whole
+       reference cycle before the filter acts, its fraction is loaded into
+       the integrator, and the gains are restated for 0.34 MHz a unit.
+     - ``loop_lock`` prints the frequency of the preset in the prerun and in
+       the loop run, the drift before the filter acts and the preset's error
+       read from the locked fine code
+     - yes
+   * - R18
+     - The ones count and the filter do not fit one reference cycle at the
+       slow corner once the TDC's done strobe comes 7.1 ns after ref.
+     - serious
+     - Capture the raw code at edge k+1, convert it in the next cycle and
+       update the DCO code at k+3, with the gains restated for that latency.
+     - RTL latency bench counting three cycles, an STA slack target, the
+       flow's setup slack
+     - no
+   * - R19
+     - The bank codes are unknown during reset.
+     - moderate
+     - Coarse and fine reset asynchronously to mid codes and load the presets
+       on the first edge.
+     - ``tests/rtl/tb_reset.sv`` reads no unknown output in reset with the
+       clock stopped; a planted patch that drops one reset
+     - reset test yes, planted patch no
+   * - R20
+     - The tank swings 1.25 V a side around vdd and overstresses M1, M2 and
+       the fine-bank gates.
+     - serious
+     - Centre tap on a regulated 1.35 V rail and the swing set by a current.
+     - project row of the largest device voltages over a settled cycle
+     - no
+   * - R21
+     - The off coarse bank forward-biases its junctions at full swing and
+       turns amplitude into frequency.
+     - serious
+     - Off bottom plates held high through at least 100 kOhm, wider switches,
+       identical unit cells.
+     - ``dco`` bench prints the tank amplitude at both end codes and pushing
+       at three codes
+     - no
+   * - R22
+     - Supply jitter cannot close with the tank on the shared supply.
+     - serious
+     - ``dco_ldo`` feeding the tank, bank drivers and the buffer's CML stages.
+     - LDO bench (PSRR and rail at three corners), pushing on both supplies,
+       the model's supply sweep
+     - no
+   * - R23
+     - The tuning range is narrower than the corner spread and carries step
+       the tank unevenly.
+     - moderate
+     - 3.50 to 4.20 GHz at typical with unit cells of about 10 fF and a fine
+       unit of 0.5 to 0.57 MHz.
+     - ``dco`` rows at three corners
+     - bench yes, rows not met
+   * - R24
+     - The divider and dco_buffer_supply benches drive their blocks with a
+       swing and a bias that the product never gives them.
+     - moderate
+     - Drive each at the corner's tank swing and bias it from bias_gen.
+     - those benches
+     - no
+   * - R25
+     - Mode 1 reads 8 % low at the slow corner because ckr carries a second
+       mux input.
+     - moderate
+     - Dummy mux inputs on ref and ckr_late, so every pin carries the same
+       load.
+     - ``tdc`` bench prints period_codes and T_DCO over the mean step at three
+       corners
+     - yes
+   * - R26
+     - The retimer's ck2 flop loses its hold side at the fast corner.
+     - moderate
+     - Clock that flop from div_cml2's master outputs and move the
+       DCO-clocked flops to the other edge.
+     - ``divider`` bench window after aperture from 3.5 to 4.2 GHz
+     - no
+   * - R27
+     - Measurements pass NaN through, the quantised-loop pytest has one cycle
+       less latency than the RTL, and the notes disagree on the loop's step.
+     - moderate
+     - Raise on non-finite input, align the test with the RTL, restate the
+       notes from one run each.
+     - pytest cases with NaN input
+     - yes
+   * - R28
+     - The reference buffer's start from a discharged mean is untested.
+     - moderate
+     - A case with no ``.ic`` that counts edges over 2 us.
+     - ``ref_buffer`` bench
+     - no
+   * - R29
+     - A reference made from the beta multiplier's current cannot hold the
+       rail over temperature.
+     - serious
+     - A bandgap on pnp_05v5 and res_high_po, within 3 %.
+     - project rows for vref and the rail at both temperature and supply
+       limits
+     - no
+   * - R30
+     - A bare tail current does not hold the swing over the band and
+       temperature.
+     - serious
+     - An amplitude loop holding 0.45 V a side within 5 %.
+     - device-voltage and amplitude rows at both end codes and every corner
+     - no
+   * - R31
+     - With target 8 a code saturated low cannot pull a DCO 9.4 MHz fast back
+       into range, and acquisition times out.
+     - serious
+     - While saturated the integrator steps a quarter unit a cycle toward that
+       side, and the KDCO step goes toward the side with room.
+     - model and logic bench sweeping the band residual over 10 MHz either
+       way at the fast corner's step
+     - no
+   * - R32
+     - The CPU cap does not close from the listed levers.
+     - serious
+     - One kit inverter a fine line, slices timed at two steps, lock10 at the
+       coarsest step whose spur agrees with a T_DCO/200 run, the CI table
+       restated.
+     - every long bench prints its CPU time and points;
+       ``doc/notes/simulation-time.md``
+     - loop_lock yes, other benches no
+   * - R33
+     - A fine range of 1.4 coarse steps gives 28.6 % overlap.
+     - moderate
+     - A fine range of at least 1.5 times the widest coarse step at every
+       corner.
+     - ``dco`` rows
+     - bench yes, row not met
    * - S1
      - Inside one TDC bin the code error is zero and the loop corrects
        nothing. At the slow corner a 15 ps bin lets supply ripple and

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Write circuits/deltank.sp, the top level of the analog loop.
 
-The top level is mostly repetition (one kit buffer for each of the 63 fine
-lines and one kit cell for each of the 64 TDC bits), so it is generated.
+The top level is mostly repetition (one kit cell for each of the 40 TDC bits and
+wide instance lines), so it is generated.
 """
 import pathlib
 import sys
@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 COARSE = 6
 FINE = 63
-THERM = 64
+THERM = 40
 
 
 def names(prefix, count):
@@ -52,7 +52,9 @@ def top():
         "xref ref_in clk_ref vdd vss ref_buffer",
         "",
         "* OSCILLATOR AND OUTPUT",
-        wrap(f"xdco tank_p tank_n ibias_dco {names('c', COARSE)} {names('f', FINE)} vdd vss dco"),
+        "* The fine lines enter the bank directly, because the kit inverter of each bank unit",
+        "* is the cell that the synthesised logic drives.",
+        wrap(f"xdco tank_p tank_n ibias_dco {names('c', COARSE)} {names('fine_logic', FINE)} vdd vss dco"),
         "xout tank_p tank_n ibias_cml clk_out vdd vss dco_buffer",
         "",
         "* DIVIDER AND RETIMER",
@@ -72,7 +74,6 @@ def top():
     ]
     out += [kit_buffer(f"therm{i}", f"therm_logic{i}", f"therm_load{i}", "sky130_fd_sc_hd__inv_1") for i in range(THERM)]
     out += [kit_buffer(f"coarse{i}", f"coarse_logic{i}", f"c{i}") for i in range(COARSE)]
-    out += [kit_buffer(f"fine{i}", f"fine_logic{i}", f"f{i}") for i in range(FINE)]
     out += [
         kit_buffer("divrst", "div_rst_logic", "div_rst"),
         kit_buffer("mode", "tdc_mode_logic", "tdc_mode"),

@@ -1,6 +1,6 @@
 # Simulation time and step
 
-Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequency that a bench reads depends on its time step. The DCO bench measures at T_DCO/200 (1.302 ps), and `loop_lock` finds its preset codes at T_DCO/50, the step of its own loop run. Every run here is single-threaded ngspice 45 with KLU, on the schematic, on a machine shared with other runs.
+Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequency that a bench reads depends on its time step. The DCO bench measures at T_DCO/200 (1.302 ps). Every deck of `loop_lock` runs at T_DCO/25 (10.42 ps), and the bench reads its preset in the loop deck itself. Every run here is single-threaded ngspice 45 with KLU, on the schematic.
 
 ## One DCO code at two steps
 
@@ -9,27 +9,28 @@ Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequen
 | T_DCO/50 | 3.852848 GHz | 63 s | 1,358 |
 | T_DCO/200 | 3.857112 GHz | 138 s | 5,390 |
 
-The two differ by 4.26 MHz, close to the 4.7 MHz that (ωh)²/12 predicts. These runs are `benches/dco.py --code 27 32` with `--steps 50` and with the default, started by hand inside a `signoff sim` run folder's environment at typical, made while the DCO's gate resistors were 24 kΩ (now 4.7 kΩ); the difference depends on the step, not on that change.
+The two differ by 4.26 MHz, close to the 4.7 MHz that (ωh)²/12 predicts. These runs are `benches/dco.py --code 27 32` with `--steps 50` and with the default, started by hand inside a `signoff sim` run folder's environment at typical, made while the DCO's gate resistors were 24 kΩ (now 4.7 kΩ). The difference depends on the step, not on that change.
+
+## Time step in the loop deck
+
+ngspice lowers the truncation-error tolerance trtol from 7 to 1 in any deck that holds XSPICE A devices, and says so in its log ("Reducing trtol to 1 for xspice 'A' devices"). The loop deck holds the bridges and the d_cosim instance, so its step was set by the tank's truncation error at about 9 ps instead of the 10.4 ps maximum, and about a quarter of all time points were rejected. The TDC and DCO benches hold no A devices and run at trtol 7. The loop decks now set `xtrtol=7`, which is the same tolerance that the block benches use.
+
+The step also moves the tank's frequency. With trtol at 1 the step wandered with the activity of the blocks, so the preset search (no A devices, fixed step) and the loop deck ran the same codes at different frequencies. At a held step both decks warp the tank alike.
+
+We timed 20 ns of the first loop deck (64-stage TDC, 3,453 MOSFETs) at typical from the start of the run. The divider is held in reset until 18 ns, so these slices show mostly the DCO and the TDC's start line. The logic library in these runs had already moved to the 40-bit pin map, so d_cosim warned of mismatched vector widths and the logic's outputs are not those of a loop run. The cost per point and the step do not depend on that.
+
+| Max step | trtol | Points (rejected) | Newton iterations | Transient CPU | Tank at 14 to 18 ns |
+|---|---|---|---|---|---|
+| T_DCO/25 | 1 (XSPICE default) | 3,098 (703) | 12,313 | 210 s | 3598.8 MHz |
+| T_DCO/33 | 1 | 2,947 (265) | 11,637 | 194 s | 3602.1 MHz |
+| T_DCO/25 | 7 (xtrtol) | 1,964 (3) | 8,465 | 122 s | 3594.6 MHz |
+| T_DCO/50 | 7 (xtrtol) | 3,878 (1) | 14,220 | 224 s | |
+
+Restoring trtol makes the loop deck 1.7 times faster at T_DCO/25, and T_DCO/50 costs 1.8 times T_DCO/25. The tank frequencies follow the mean step (about 8.9, 7.9 and 10.4 ps), as the (ωh)²/12 rule predicts. The matrix load is 78 % of the transient time, so the cost is device evaluation, about 3.8 µs a MOSFET and Newton iteration.
 
 ## Whole loop
 
-The whole loop has about 3,600 transistors, 2,500 of them in the TDC, and 20,000 circuit equations. Its cost is almost all device evaluation (two thirds of the analysis time is matrix load), and ngspice expands every kit transistor into a model of its own, so the process holds about 3 GB.
-
 | Run | Corner | Step | Simulated | CPU | Time points |
 |---|---|---|---|---|---|
-| 20 ns slice (`make time-slice`) | ss_125C_1v71 | T_DCO/25 | 20 ns | 338 s | 2,298 |
-| `loop_lock` prerun | tt_027C_1v80 | T_DCO/25 | 30.5 ns | about 650 s | 4,047 |
-| 12 ns test deck, KLU | tt_027C_1v80 | T_DCO/25 | 12 ns | 149 s (transient) | 1,433 |
-
-The CPU figures include parsing (about 20 s) and the operating point (about 60 s). At T_DCO/50 the same deck took about 22 CPU s a simulated ns on a busy machine, twice the cost at T_DCO/25, because the steps are held at the maximum nearly all the time. With the default SPARSE solver a 20 ns slice had not finished after 10 minutes; KLU is set in every whole-loop deck.
-
-`loop_lock` needs a search (about 3 minutes), the prerun up to the first comparison (about 11 minutes) and about 280 ns of loop (about 100 minutes), so about two hours of one core at typical. That does not fit in CI beside the other benches, so CI does not run it, and the plan's time table is restated here:
-
-| CI bench | Runs | CPU a run | Note |
-|---|---|---|---|
-| `tdc` | 3 corners and 10 samples | about 6.5 min | 7 ps step, three cycles |
-| `dco` | 3 corners | about 26 to 35 min | T_DCO/200, 192 codes |
-| `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 2.5 min | |
-| `loop_lock` | not run in CI | about 2 h | `make lock` |
-
-The whole-loop cost falls with the TDC's transistor count, which is where the next saving must come from.
+| 20 ns slice of the first loop (`make time-slice`) | ss_125C_1v71 | T_DCO/25, trtol 1 | 20 ns | 338 s | 2,298 |
+| first whole `loop_lock` run, 64-stage TDC, trtol 1 | tt_027C_1v80 | T_DCO/25 | 281 ns | 73 min | 37,338 |
