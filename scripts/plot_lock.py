@@ -34,8 +34,10 @@ def main(source, target, title="Typical-corner lock from preset codes (schematic
     codes.set_ylabel("TDC code")
     fine.step(time_ns, units, where="post")
     if acquiring.any():
+        end = time_ns[np.nonzero(acquiring)[0][-1]]
         for axis in (phase, codes, fine):
-            axis.axvspan(time_ns[0], time_ns[np.nonzero(acquiring)[0][-1]], color="grey", alpha=0.15, linewidth=0)
+            axis.axvspan(time_ns[0], end, color="grey", alpha=0.15, linewidth=0)
+        phase.text(end, 0.9, " acquire gains ", transform=phase.get_xaxis_transform(), ha="right", va="top", fontsize=8)
     fine.set_ylabel("fine units")
     fine.set_xlabel("reference edge (ns)")
     phase.set_title(title, fontsize=9)

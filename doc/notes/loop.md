@@ -31,3 +31,27 @@ The bench prints the preset, the frequency of the search, of every prerun and of
 - **Divider start phase.** The first loop run used a fine code 23 units away from its prerun's. The divider's first edge then came one DCO cycle later, and the first comparison read 307 ps instead of 100. The loop deck now runs exactly the integer code of its last prerun.
 
 ## Runs
+
+All runs are on the schematic at T_DCO/25, from `signoff sim signoff/deltank.toml loop_lock --corner CORNER` on this revision of the loop (40-stage TDC, trtol restored).
+
+| Figure | tt_027C_1v80, acquire | tt_027C_1v80, tracking gains only | ff_n40C_1v89, tracking gains only |
+|---|---|---|---|
+| preset (coarse, fine) | 25, 26.224 | 25, 26.224 | 63, 52.512 |
+| search, first prerun, loop run at the preset's integer code (MHz) | 3838.5, 3840.1, 3840.1 | 3838.5, 3840.1, 3840.1 | 3857.0, 3836.9, 3841.6 |
+| preruns | 1 | 1 | 3 |
+| first comparison | 99.7 ps | 99.7 ps | 101.6 ps |
+| drift before the filter acts | −0.31 ps a cycle | −0.31 ps a cycle | −3.11 ps a cycle |
+| cycles at acquire gains | 11 | none | none |
+| last ten codes | 7 | 8, then 7 from cycle 26 | 6 |
+| mean skew over the last ten cycles | −17.4 ps | −11.1 ps | −21.8 ps |
+| preset error from the locked fine code | −0.01 MHz | −0.21 MHz | +0.74 MHz |
+| residual_lsb | 1 | 1 | 2 |
+| cycles run | 25 | 31 | 31 |
+| CPU: search, preruns, loop | 56 s, 222 s, 1,614 s | 51 s, 228 s, 1,915 s | 56 s, 623 s, 1,606 s |
+| loop points, rejected, Newton iterations | 24,556, 2, 139,190 | 29,484, 2, 167,200 | 29,510, 12, 137,750 |
+
+The two typical runs differ only in the logic. The "tracking gains only" runs were made with the logic before the acquire step was added, and with a 30-cycle loop deck. At acquire gains the phase is inside one code after nine cycles against about eighteen. Both runs end one code below the target with the skew still creeping negative. The integrator took up the area of the 100 ps start, and at 0.0011 of the error a cycle it gives that back only over about a hundred cycles. The loop parks at the edge of the dead zone of the target code in the meantime. This is the phase-step response of the type-II loop with a quantised detector, and it stays inside the row's one code.
+
+The skew is read at the TDC's pins (clk_ref and ckr at half supply). Code 8 spans about −12 to −1 ps there, against −4 to +7 ps in the `tdc` bench with kit buffers on the pins, so the lock point is offset by about 6 ps by the edges that the reference buffer and the retimer give.
+
+The fast-corner run is made with the tracking gains only and with the older prerun rule (a quarter unit of tolerance and the search's mean step). It needed three preruns because the fine step at code 52 (0.30 MHz) is well below the search's mean. Its loop run read the preset 1.4 MHz faster than its last prerun at the same code, so the first cycles drifted 3.1 ps a cycle before the filter acted, and the last ten codes did not settle within one. The cause is not known yet. At ss_125C_1v71 the bench stops after its first prerun, because the fastest code of the DCO reaches only about 3.83 GHz in the loop deck (`lock_corners` in `signoff/pending`).
