@@ -8,7 +8,7 @@ Every analog block is a hand-written ngspice subcircuit on SKY130 devices (`circ
 ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
                                                              |
                                                              v
-        +--> dco_buffer -> clk_out (PHY)          ckr ---> tdc_vernier --> therm[63:0] --> logic
+        +--> dco_buffer -> clk_out (PHY)          ckr ---> tdc_vernier --> therm[39:0] --> logic
         |                                    ckr_late --->   (mode)
    DCO: dco_core + dco_coils + dco_coarse_bank + dco_fine_bank
         |                                                  ^
@@ -16,46 +16,49 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
         ^                                                             |
    bias_gen (beta multiplier) feeds DCO, CML and retimer tails        |
                                                                       |
-   logic (clk_ref): PI filter, fine-code sigma-delta, decoder --------+--> coarse[5:0], fine[62:0]
-                                                                          through kit buffers
+   logic (clk_ref): PI filter with acquire gains,                     |
+   fine-code sigma-delta, decoder ------------------------------------+--> coarse[5:0] through kit buffers,
+                                                                          fine[62:0] into the bank's inverters
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (41 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (44 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency | at most 3.76 GHz | 3.619 GHz | 3.415 GHz | 3.870 GHz, open | `dco` |
-| Highest DCO frequency | at least 3.92 GHz | 4.069 GHz | 3.861 GHz, open | 4.295 GHz | `dco` |
-| Band overlap | at least 30 % of a fine range | 26.2 %, open | 38.0 % | not measured | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.42 MHz | 0.89 MHz | not measured | `dco` |
-| Widest TDC bin | at most 18 ps | 9.7 ps | 11.4 ps | 8.5 ps | `tdc` |
-| TDC range | at least 260.5 ps | 574 ps | 682 ps | 488 ps | `tdc` |
-| Widest TDC bin, 10 mismatch samples | at most 18 ps | 12.6 ps (worst sample) | | | `tdc` |
-| Whole loop, code error over the last ten cycles | at most 1 LSB | not run in CI, open (a 112 ns hand run falls from 100 to 33 ps in 8 cycles) | not run | not run | `loop_lock` |
+| Lowest DCO frequency | at most 3.76 GHz | 3.610 GHz | 3.407 GHz | not measured, open | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.057 GHz | 3.852 GHz, open | not measured, open | `dco` |
+| Band overlap | at least 30 % of a fine range | 26.1 %, open | 38.3 % | not measured, open | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.40 MHz | 0.92 MHz | not measured, open | `dco` |
+| Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
+| TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
+| Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 2 LSB, open | `loop_lock` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
-At ff_n40C_1v89 no coarse band holds 3.84 GHz, so the `dco` bench stops before its fine sweep there: the tuning range of about 12 % is narrower than the spread of the corners.
+At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco` bench stops before its fine sweep there. The tuning range of about 12 % is narrower than the spread of the corners. The whole loop runs at T_DCO/25, where trapezoidal integration slows the tank by about 20 MHz, so at ff the loop finds 3.84 GHz in its lowest band, and at ss its fastest code reaches only about 3.83 GHz.
+
+At typical the whole loop starts from coarse 25 and fine 26.22, with the preset's frequency read in the loop deck (3840.08 MHz at fine 26), and the first comparison reads 99.7 ps. It is inside one code after nine cycles at acquire gains and holds code 7 over the last ten of 24 cycles, with ckr 17 ps ahead of clk_ref at the TDC's pins while the integrator gives back the area of the start. The run took 32 CPU minutes. At ff the loop is inside one code after eight cycles but overshoots to code 6 and leaves it only on cycle 17, so the last ten cycles read 2 LSB. Its loop run read the preset 1.4 MHz faster than the prerun at the same code. The DCO at ff swings by about 4 MHz within each reference cycle (4 ns windows of the prerun, flat within 0.2 MHz at typical), so its mean over a cycle depends on where ckr falls against the reference. The cause of that swing is not found yet (`doc/notes/loop.md`).
 
 The loop model, the settling and ten-cycle runs, the logic's own testbench and flow, and the layout are not built yet, so bandwidth, jitter, spur, power and cold start have no figure.
 
 ## Running it
 
-The main job is the typical-corner lock run. It builds the co-simulation library, runs the whole transistor loop from preset codes with a 100 ps phase error, and writes the lock transient to `doc/lock_transient.png`:
+The main job is the typical-corner lock run. It builds the co-simulation library, runs the whole transistor loop from preset codes with a 100 ps phase error, prints its figures, and writes the lock transient to `doc/lock_transient.png` whether or not the row is met:
 
     make lock
 
-It takes about two hours of one core, because the loop has about 3,600 transistors and the TDC alone 2,500. CI therefore does not run it, and the `loop_lock` rows stay in `signoff/pending` until a smaller TDC brings the run within the CI budget. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from a hand run of the same loop deck cut to 112 ns (`doc/notes/loop.md`), which shows the first nine cycles of the correction and not yet the locked residual.
+It takes about 32 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 24 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
 
 The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner.
+This runs pytest on the measurements, the logic and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included.
 
 ## Tools
 

@@ -50,8 +50,25 @@ All runs are on the schematic at T_DCO/25, from `signoff sim signoff/deltank.tom
 | CPU: search, preruns, loop | 56 s, 222 s, 1,614 s | 51 s, 228 s, 1,915 s | 56 s, 623 s, 1,606 s |
 | loop points, rejected, Newton iterations | 24,556, 2, 139,190 | 29,484, 2, 167,200 | 29,510, 12, 137,750 |
 
-The two typical runs differ only in the logic. The "tracking gains only" runs were made with the logic before the acquire step was added, and with a 30-cycle loop deck. At acquire gains the phase is inside one code after nine cycles against about eighteen. Both runs end one code below the target with the skew still creeping negative. The integrator took up the area of the 100 ps start, and at 0.0011 of the error a cycle it gives that back only over about a hundred cycles. The loop parks at the edge of the dead zone of the target code in the meantime. This is the phase-step response of the type-II loop with a quantised detector, and it stays inside the row's one code.
+In the first three cycles at acquire gains the fine code sits at 0, because nine codes of error at 2.94 units a code ask for 26.5 units below a preset of 26.2. The bank then limits the first correction to about 9 MHz, which costs little here. The two typical runs differ only in the logic. The "tracking gains only" runs were made with the logic before the acquire step was added, and with a 30-cycle loop deck. At acquire gains the phase is inside one code after nine cycles against about eighteen. Both runs end one code below the target with the skew still creeping negative. The integrator took up the area of the 100 ps start, and at 0.0011 of the error a cycle it gives that back only over about a hundred cycles. The loop parks at the edge of the dead zone of the target code in the meantime. This is the phase-step response of the type-II loop with a quantised detector, and it stays inside the row's one code.
 
 The skew is read at the TDC's pins (clk_ref and ckr at half supply). Code 8 spans about −12 to −1 ps there, against −4 to +7 ps in the `tdc` bench with kit buffers on the pins, so the lock point is offset by about 6 ps by the edges that the reference buffer and the retimer give.
 
 The fast-corner run is made with the tracking gains only and with the older prerun rule (a quarter unit of tolerance and the search's mean step). It needed three preruns because the fine step at code 52 (0.30 MHz) is well below the search's mean. Its loop run read the preset 1.4 MHz faster than its last prerun at the same code, so the first cycles drifted 3.1 ps a cycle before the filter acted, and the last ten codes did not settle within one. The cause is not known yet. At ss_125C_1v71 the bench stops after its first prerun, because the fastest code of the DCO reaches only about 3.83 GHz in the loop deck (`lock_corners` in `signoff/pending`).
+
+### Sign-off run
+
+The whole `signoff run` on a clean clone of this revision gave, on the schematic:
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| preset (coarse, fine) | 25, 26.224 | stops: 3829.7 MHz at coarse 0, fine 0 | 63, 52.568 |
+| preruns, prerun and loop frequency at the preset's integer code | 1, 3840.08 and 3840.07 MHz | 1 | 2, 3840.19 and 3841.60 MHz |
+| drift before the filter acts | −0.31 ps a cycle | | −3.11 ps a cycle |
+| cycles at acquire gains | 11 | | 20 |
+| last ten codes | 7 | | 6, 6, then 7 |
+| preset error from the locked fine code | −0.01 MHz | | +0.75 MHz |
+| residual_lsb | 1 | not measured | 2 |
+| CPU: search, preruns, loop | 60 s, 243 s, 1,684 s | | 53 s, 490 s, 1,447 s |
+
+The typical figures repeat the `signoff sim` run above to the last digit. At ff the DCO frequency in 4 ns windows of the prerun moves between 3838 and 3843 MHz from one part of the reference cycle to the next, while at typical it stays within 0.2 MHz. The mean over one cycle therefore depends on where ckr and the TDC's activity fall against the reference, and the loop run, whose reference is moved by 2.3 ns, read its preset 1.4 MHz faster than the prerun at the same code. We have not found which block couples into the tank at that corner. It is a candidate for a reference spur, and `lock10` must look at it.
