@@ -172,9 +172,10 @@ built yet is also listed in ``signoff/pending``.
      - moderate
      - Coarse and fine reset asynchronously to mid codes and load the presets
        on the first edge.
-     - ``tests/rtl/tb_reset.sv`` reads no unknown output in reset with the
-       clock stopped; a planted patch that drops one reset
-     - reset test yes, planted patch no
+     - ``logic_reset`` bench (``tests/rtl/tb_reset.sv``) reads no unknown
+       output in reset with the clock stopped; the planted fault
+       coarse_reset_dropped drops the coarse register's asynchronous reset
+     - yes
    * - R20
      - The tank swings 1.25 V a side around vdd and overstresses M1, M2 and
        the fine-bank gates.

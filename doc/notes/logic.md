@@ -150,6 +150,8 @@ The exit rule looks only at the phase, so acquire can end while the integrator i
 
 `python3 -m pytest -q tests` runs 73 cases, and all pass.
 
+The sign-off bench `logic_reset` (`benches/logic_reset.py`) builds the same tb_reset.sv with the RTL and prints `unknown_bits` and `wrong_values`. Its fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`) takes the asynchronous reset out of the coarse register, and in a patched copy the bench reads 6 unknown bits and 1 wrong value.
+
 The noise-free quantised loop has 11 ps TDC bins, 0.738 ps fine steps and an offset that needs 31.37 units. The TDC code is held for one edge before the logic reads it, so the loop has the two cycles of latency of the RTL. Edge 0 is the filter's first active edge.
 
 | Quantised loop from 100 ps, with modulator | Tracking gains only | With acquire |
