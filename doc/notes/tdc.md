@@ -17,7 +17,7 @@ With 40 stages the first arbiters no longer reset before `done` rises, but only 
 
 An arbiter does not flip where the two edges cross half supply together. Its tail turns on early in the start edge, and it reads 1 only when the start edge leads by a few ps at half supply (the threshold bracket in the results). This offset is common to all stages, so it moves the whole code and leaves the bins alone.
 
-The delay of a stage depends a little on how far apart its two edges are. While the start edge leads by more than about 100 ps, the bins are 11.0 to 11.4 ps at typical. Close to a transition they are 11.2 to 11.7 ps, and once the stop edge leads they widen with the lead, up to 12.2 ps (all from the typical sign-off run below). Only stages whose arbiter reads 1 shape the code, because every transition further down the line happens with the start edge still ahead at those stages.
+The delay of a stage depends a little on how far apart its two edges are. While the start edge leads by more than about 100 ps, the bins are 11.0 to 11.4 ps at typical. Close to a transition they are 11.2 to 11.7 ps, and once the stop edge is ahead they widen as its margin grows, up to 12.2 ps (all from the typical sign-off run below). Only stages whose arbiter reads 1 shape the code, because every transition further down the line happens with the start edge still ahead at those stages.
 
 ### Zero-skew pre-delays
 
