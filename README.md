@@ -23,7 +23,7 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (44 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (48 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
