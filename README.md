@@ -43,7 +43,7 @@ Every figure below is from the schematic (no block is drawn yet), made by the na
 
 At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco` bench stops before its fine sweep there. The tuning range of about 12 % is narrower than the spread of the corners. The whole loop runs at T_DCO/25, where trapezoidal integration slows the tank by about 20 MHz, so at ff the loop finds 3.84 GHz in its lowest band, and at ss its fastest code reaches only about 3.83 GHz.
 
-At typical the whole loop starts from coarse 25 and fine 26.22, with the preset's frequency read in the loop deck (3840.08 MHz at fine 26), and the first comparison reads 99.7 ps. It is inside one code after nine cycles at acquire gains and holds code 7 over the last ten of 24 cycles, with ckr 17 ps ahead of clk_ref at the TDC's pins while the integrator gives back the area of the start. The run took 32 CPU minutes. At ff the loop is inside one code after eight cycles but overshoots to code 6 and leaves it only on cycle 17, so the last ten cycles read 2 LSB. Its loop run read the preset 1.4 MHz faster than the prerun at the same code. The DCO at ff swings by about 4 MHz within each reference cycle (4 ns windows of the prerun, flat within 0.2 MHz at typical), so its mean over a cycle depends on where ckr falls against the reference. The cause of that swing is not found yet (`doc/notes/loop.md`).
+At typical the whole loop starts from coarse 25 and fine 26.22, with the preset's frequency read in the loop deck (3840.08 MHz at fine 26), and the first comparison reads 99.7 ps. It is inside one code after nine cycles at acquire gains and holds code 7 over the last ten of 24 cycles, with ckr 17 ps ahead of clk_ref at the TDC's pins while the integrator gives back the area of the start. The run took 33 CPU minutes, and 34 in a later sign-off run on a fully loaded machine. At ff the loop is inside one code after eight cycles but overshoots to code 6 and leaves it only on cycle 17, so the last ten cycles read 2 LSB. Its loop run read the preset 1.4 MHz faster than the prerun at the same code. The DCO at ff swings by about 4 MHz within each reference cycle (4 ns windows of the prerun, flat within 0.2 MHz at typical), so its mean over a cycle depends on where ckr falls against the reference. The cause of that swing is not found yet (`doc/notes/loop.md`).
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
@@ -55,7 +55,7 @@ The main job is the typical-corner lock run. It builds the co-simulation library
 
     make lock
 
-It takes about 32 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 24 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
+It takes about 33 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 24 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
 
 The tests are run by:
 

@@ -44,7 +44,7 @@ The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit e
 |---|---|---|---|
 | `tdc` | 3 corners and 10 samples | about 2.2 min | 40 stages, three cycles at a 7 ps step |
 | `dco` | 3 corners | about 26 to 35 min | T_DCO/200, 192 codes; stops early at ff_n40C_1v89 |
-| `loop_lock` | 3 corners | about 32 min at tt, 4 min at ss (stops after the first prerun), about 40 min at ff (three preruns) | T_DCO/25 |
+| `loop_lock` | 3 corners | about 33 min at tt, 4 min at ss (stops after the first prerun), about 33 min at ff (two preruns) | T_DCO/25 |
 | `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 2.5 min | |
 
-Sign-off runs six benches at a time, so the whole loop sets the length of a CI run.
+Sign-off runs six benches at a time, so the whole loop sets the length of a CI run, 44 to 48 minutes on 8 cores.
