@@ -187,3 +187,4 @@ Note that the noise-free loop with the modulator still walks slowly across the b
 - Braces are not evaluated in the `.control` section, so `tran {tref} ...` aborted the run. The control section uses numbers.
 - ngspice exits with status 0 when d_cosim cannot open the .vvp file and only warns about mismatched port counts. The behavioural test therefore also fails on "Unable to open" and "mismatched" in the log.
 - At 5 ps into every run d_cosim warns once that an output was scheduled with a delay of −0.01 ps. It comes from the initial outputs and has no effect on the run.
+- Acquire ends on phase alone, after four codes in a row within one of the target. In the behavioural deck, whose DCO starts 0.7 MHz off, acquire ended before the integrator had taken up that offset, the phase share of the offset doubled at the tracking gains, and the code left the window again on cycles 35 to 38. The last ten cycles still hold within one code. In the transistor loop the preset is read to about 0.01 MHz, so this does not show there. The full sequencer's exit must also wait for the integrator, and that is listed with the sequencer in `signoff/pending`.

@@ -34,7 +34,7 @@ Restoring trtol makes the loop deck 1.7 times faster at T_DCO/25, and T_DCO/50 c
 |---|---|---|---|---|---|
 | 20 ns slice of the first loop (`make time-slice`) | ss_125C_1v71 | T_DCO/25, trtol 1 | 20 ns | 338 s | 2,298 |
 | first whole `loop_lock` run, 64-stage TDC, trtol 1 | tt_027C_1v80 | T_DCO/25 | 281 ns | 73 min | 37,338 |
-| `loop_lock` search, prerun and 24-cycle loop, 40-stage TDC, xtrtol 7, acquire gains | tt_027C_1v80 | T_DCO/25 | 250 ns loop | 56 s, 222 s, 1,614 s (31.5 min) | 24,556 (2 rejected) |
+| `loop_lock` search, prerun and 24-cycle loop, 40-stage TDC, xtrtol 7, acquire gains (`signoff sim signoff/deltank.toml loop_lock --corner tt_027C_1v80`) | tt_027C_1v80 | T_DCO/25 | 250 ns loop | 56 s, 222 s, 1,614 s (31.5 min) | 24,556 (2 rejected) |
 
 The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit equations, and its process peaks at 1.8 GB. A point costs 65 ms, with 5.7 Newton iterations and 8.3 ms a matrix load. That is more iterations than the 20 ns slices above, because the divider, retimer and TDC all switch in every cycle of a loop run. The loop deck costs about 6.5 CPU s a simulated ns, against 21 in the first loop.
 
