@@ -1,0 +1,1073 @@
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
+
+import dco  # noqa: E402
+import loop_lock  # noqa: E402
+from deltank import measure  # noqa: E402
+
+F_TARGET = 3.84e9
+T_DCO = 1.0 / F_TARGET
+F_REF = 120e6
+DIVIDE = 32
+STEPS = {"fine": T_DCO / 200, "loop": T_DCO / 25}
+FINE_UNITS = 63
+COARSE_BITS = 6
+TDC_STAGES = 40
+TDC_TARGET = 8
+BAND_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+
+# DCO schedule (ns)
+START_NS = 4.0
+LOOP_WARM_UP_NS = 10.0      # bias nets read several MHz high before 10 ns
+END_NS = 0.84
+CARRY_NS = 1.0
+JUMP_NS = 2.0
+FINE_NS = 1.04              # four periods, the last two measured
+HOLD_NS = 2.0
+SWEEP_LINES = 8             # codes base .. base + 8 in the lock band
+# The estimate from the lock band's ends reads 2 to 4 codes high at tt and ss, so the
+# codes run from 6 below it to 2 above, and the hold sits 2 below it.
+SWEEP_BELOW = 6
+HOLD_OFFSET = 4
+LOOP_SWEEP = (-3, 5)        # fine codes around the preset, from floor(preset)
+HOLD_PERIODS = 6
+
+# impulse sensitivity
+KICKS = 20
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 3.0          # whole periods between kicks, plus 1/KICKS for the phase spread
+KICK_SETTLE = 1.0           # periods after a kick left out of the phase fit
+KICK_GUARD_NS = 2.0
+
+# supply
+PUSH_V = 0.02
+PUSH_SETTLE_NS = 4.0
+PUSH_MEASURE_NS = 2.0
+TDC_STEP_MV = 10.0
+BUFFER_STEP_MV = 10.0
+
+# noise
+NOISE_PHASES = 12
+
+FINE_TDC_STEP = 7e-12       # the TDC bench's own step, within 0.2 ps of a 1 ps step on every bin
+# The reference buffer's mean starts settled, so the sixth edge serves as well as
+# the eighteenth of its bench, in a third of the run.
+REF_EDGE = 6
+REF_STOP_NS = 60
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ENVIRONMENT
+
+def corner_environment():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "vdd": "SIGNOFF_VDD",
+             "corner": "SIGNOFF_CORNER", "temp": "SIGNOFF_TEMP"}
+    found = {}
+    for key, name in names.items():
+        value = os.environ.get(name)
+        if not value:
+            raise FitError(f"{name} is not set")
+        found[key] = value
+    found["vdd"] = float(found["vdd"])
+    found["temp"] = float(found["temp"])
+    return found
+
+
+def levels():
+    files = [loop_lock.KIT_CELLS] + [ROOT / "circuits" / name for name in ("dco.sp", "divider.sp")]
+    return "\n".join(f".include {path}" for path in files)
+
+
+def run_batch(work, name, deck):
+    cpu = loop_lock.run_ngspice(work, name, deck)
+    print(f"{name}: {cpu:.1f} CPU s", file=sys.stderr, flush=True)
+    return cpu
+
+
+def log_value(work, name, key):
+    text = (work / f"{name}.log").read_text(errors="replace")
+    match = re.search(rf"^\s*{key}\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise FitError(f"{name}.log has no {key}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise FitError(f"{key} in {name}.log is not a number") from None
+    if not math.isfinite(value):
+        raise FitError(f"{key} in {name}.log is not finite")
+    return value
+
+
+def subckt_line(netlist, cell, instance):
+    """Parameters of one instance line of a cell in the corner's netlist."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif inside and words[0].lower() == instance:
+            return line.split(";")[0].split()
+    raise FitError(f"no {instance} in {cell}")
+
+
+def device_parameters(words):
+    return " ".join(word for word in words if "=" in word)
+
+
+def device_width(words):
+    for word in words:
+        if word.startswith("w="):
+            return float(word[2:])
+    raise FitError(f"no width in {' '.join(words)}")
+
+
+# DCO DECK
+
+def line_pwl(levels_, times_ns, vdd):
+    points = [(0.0, levels_[0])]
+    for index in range(1, len(levels_)):
+        if levels_[index] != levels_[index - 1]:
+            t = times_ns[index] * 1e-9
+            points.append((t, levels_[index - 1]))
+            points.append((t + dco.EDGE_PS * 1e-12, levels_[index]))
+    if len(points) == 1:
+        return f"dc {vdd * levels_[0]:.4f}"
+    return "pwl(" + " ".join(f"{t:.6g} {vdd * level:.4f}" for t, level in points) + ")"
+
+
+def supply_pwl(vdd, step_at_ns):
+    if step_at_ns is None:
+        return f"dc {vdd:.4f}"
+    t = step_at_ns * 1e-9
+    return f"pwl(0 {vdd:.4f} {t:.6g} {vdd:.4f} {t + 100e-12:.6g} {vdd + PUSH_V:.4f})"
+
+
+def kick_signs(count):
+    return [1 if k % 2 == 0 else -1 for k in range(count)]
+
+
+def kick_pwl(times):
+    peak = 2.0 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for t, sign in zip(times, kick_signs(len(times))):
+        points.append(f"{t:.6g} 0 {t + KICK_WIDTH / 2:.6g} {sign * peak:.6g} {t + KICK_WIDTH:.6g} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def dco_deck(env, schedule, push_at_ns=None, kicks=()):
+    """schedule: list of (start_ns, coarse_code, fine_line_levels) as driven by the sources.
+
+    Each coarse and fine line has a dc source in series, which alter can set between
+    parts of the run once the codes that follow are known.
+    """
+    vdd = env["vdd"]
+    times = [start for start, _, _ in schedule]
+    lines = [
+        "fit dco codes",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        levels(),
+        "",
+        "* SUPPLY",
+        f"vsupply supply 0 {supply_pwl(vdd, push_at_ns)}",
+        f"ven en_drive 0 {vdd}",
+        "xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1",
+        f"vrst rst_drive 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+        "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
+        "",
+        "* DCO WITH THE TOP LEVEL'S LOADS",
+        "xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen",
+        "xdco tank_p tank_n ibias_dco " + " ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
+        + " ".join(f"f{u}" for u in range(FINE_UNITS)) + " supply 0 dco",
+        "xout tank_p tank_n ibias_cml clk_out supply 0 dco_buffer",
+        "xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late supply 0 divider",
+        "xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16",
+        "cload clk_out 0 50f",
+        "xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__inv_1",
+        "xckr_logic ckr 0 0 supply supply ckr_logic sky130_fd_sc_hd__clkbuf_1",
+        "xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1",
+        "cw_tank_p tank_p 0 {8f*wire_scale}",
+        "cw_tank_n tank_n 0 {8f*wire_scale}",
+        "cw_ckr ckr 0 {10f*wire_scale}",
+        "cw_ckr_late ckr_late 0 {10f*wire_scale}",
+        "cw_ibias_dco ibias_dco 0 {10f*wire_scale}",
+        "cw_ibias_cml ibias_cml 0 {20f*wire_scale}",
+        "cw_ibias_rt ibias_rt 0 {15f*wire_scale}",
+        "",
+        "* BANK CODES",
+    ]
+    # Coarse lines pass a kit buffer as in the top level. Fine lines drive the
+    # bank's own inverters, as the logic does.
+    for bit in range(COARSE_BITS):
+        levels_ = [(coarse >> bit) & 1 for _, coarse, _ in schedule]
+        lines.append(f"vc{bit} c{bit}_sweep 0 {line_pwl(levels_, times, vdd)}")
+        lines.append(f"vlock{bit} c{bit}_drive c{bit}_sweep dc 0")
+        lines.append(f"xbc{bit} c{bit}_drive 0 0 supply supply c{bit} sky130_fd_sc_hd__buf_1")
+    for unit in range(FINE_UNITS):
+        levels_ = [fine[unit] for _, _, fine in schedule]
+        lines.append(f"vf{unit} f{unit}_sweep 0 {line_pwl(levels_, times, vdd)}")
+        lines.append(f"vbase{unit} f{unit} f{unit}_sweep dc 0")
+    if kicks:
+        lines += ["", "* CHARGE KICKS", f"ikick 0 tank_p {kick_pwl(kicks)}"]
+    saved = ["v(tank_p)", "v(tank_n)", "v(ckr)", "v(xdiv.xretimer.early_p)", "v(xdiv.xretimer.early_n)",
+             "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)"]
+    lines += [
+        "",
+        # A small split only, because a larger one drives tens of mA through the coil
+        # series resistance and makes a long, stiff start.
+        f".ic v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
+        ".options method=trap klu",
+        ".save " + " ".join(saved),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+DCO_VECTORS = ["tank_p", "tank_n", "ckr", "early_p", "early_n", "gate_p", "src_p", "ibias"]
+
+
+class Pipe(dco.Simulator):
+    """dco.Simulator that also stops on an ngspice error inside a command."""
+
+    def command(self, *commands):
+        start = self.log.tell()
+        super().command(*commands)
+        self.log.flush()
+        text = (self.folder / "ngspice.log").read_text(errors="replace")[start:]
+        # A stop condition ends the run with the same words as a failure, so those
+        # words count only where no stop was met.
+        paused = "condition met" in text
+        for pattern in ("Error", "error:", "aborted", "interrupted", "too small"):
+            if pattern in text and not (paused and pattern in ("interrupted", "Error")):
+                raise FitError(f"ngspice reported '{pattern}' in {self.folder / 'ngspice.log'}")
+
+    def waves(self, name, saved):
+        path = self.folder / name
+        path.unlink(missing_ok=True)
+        self.command(f"wrdata {name} " + " ".join(saved))
+        if not path.exists():
+            raise FitError(f"no data written in {self.folder}")
+        return measure.read_wrdata(path, DCO_VECTORS)
+
+
+def thermometer(code):
+    return [1 if line < code else 0 for line in range(FINE_UNITS)]
+
+
+def relative_lines(offset, sweep_lines):
+    """Fine levels that the sources give while alter holds the base lines."""
+    return [1 if line < min(offset, sweep_lines) else 0 for line in range(FINE_UNITS)]
+
+
+def code_changed(previous, code):
+    return bool((previous[0] ^ code[0]) >> 3) or abs(previous[1] - code[1]) > 1
+
+
+def window_frequency(tank_times, tank_values, start_s, stop_s, periods):
+    """Frequency over the last `periods` whole periods before stop_s."""
+    crossings = [t for t in dco.zero_crossings(tank_times, tank_values) if start_s < t <= stop_s]
+    count = 2 * periods + 1
+    if len(crossings) < count:
+        raise FitError(f"under {periods} periods between {start_s * 1e9:.2f} and {stop_s * 1e9:.2f} ns")
+    window = crossings[-count:]
+    return periods / (window[-1] - window[0])
+
+
+# DCO REDUCTIONS
+
+def interpolate_bands(codes, f_low, f_high):
+    """f at fine 0 and 63 for every coarse code, linear in 1/f^2 between measured codes."""
+    codes = np.asarray(codes, dtype=float)
+    for values in (f_low, f_high):
+        if len(values) != len(codes) or not np.all(np.isfinite(values)) or np.any(np.asarray(values) <= 0):
+            raise FitError("band table is incomplete or not finite")
+    if np.any(np.diff(codes) <= 0):
+        raise FitError("coarse codes must ascend")
+    every = np.arange(int(codes[0]), int(codes[-1]) + 1)
+    fine0 = 1.0 / np.sqrt(np.interp(every, codes, 1.0 / np.square(f_low)))
+    fine63 = 1.0 / np.sqrt(np.interp(every, codes, 1.0 / np.square(f_high)))
+    return every, fine0, fine63
+
+
+def choose_band(every, fine0, fine63, target=F_TARGET):
+    """Band whose range centre lies nearest the target among those that hold it,
+    else the band with the nearest end. Returns (band, holds)."""
+    holding = [i for i in range(len(every)) if fine63[i] <= target <= fine0[i]]
+    if holding:
+        best = min(holding, key=lambda i: abs(0.5 * (fine0[i] + fine63[i]) - target))
+        return int(every[best]), True
+    distance = [min(abs(fine0[i] - target), abs(fine63[i] - target)) for i in range(len(every))]
+    return int(every[int(np.argmin(distance))]), False
+
+
+def fine_estimate(f_fine0, f_fine63, target=F_TARGET):
+    """Fine code that holds the target, linear in 1/f^2 across the band."""
+    if not (math.isfinite(f_fine0) and math.isfinite(f_fine63)) or f_fine0 <= f_fine63:
+        raise FitError("the fine bank does not lower the frequency")
+    span = 1.0 / f_fine63**2 - 1.0 / f_fine0**2
+    return FINE_UNITS * (1.0 / target**2 - 1.0 / f_fine0**2) / span
+
+
+def mean_fine_step(codes, frequencies):
+    """Mean frequency decrease per fine unit, from a least-squares line."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.size != frequencies.size:
+        raise FitError("need two or more fine codes with one frequency each")
+    if not np.all(np.isfinite(frequencies)):
+        raise FitError("a fine-code frequency is not finite")
+    slope = np.polyfit(codes, frequencies, 1)[0]
+    if slope >= 0:
+        raise FitError("the fine code does not lower the frequency")
+    return float(-slope)
+
+
+def line_residual(codes, frequencies):
+    """rms distance of the frequencies from their least-squares line."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    fit_line = np.polyval(np.polyfit(codes, frequencies, 1), codes)
+    return float(np.sqrt(np.mean(np.square(frequencies - fit_line))))
+
+
+def cycle_spread(times, values, start_s, stop_s):
+    """Peak-to-peak spread of the period and of the cycle peak inside a window."""
+    rises = measure.crossings(times, values, 0.0, "rise")
+    rises = rises[(rises > start_s) & (rises < stop_s)]
+    if rises.size < 4:
+        raise FitError("under three cycles in the window")
+    peaks = [values[(times >= a) & (times < b)].max() for a, b in zip(rises[:-1], rises[1:])]
+    return float(np.ptp(np.diff(rises))), float(np.ptp(peaks))
+
+
+def nearest_code(codes, frequencies, target=F_TARGET):
+    index = int(np.argmin(np.abs(np.asarray(frequencies) - target)))
+    return int(codes[index])
+
+
+# IMPULSE SENSITIVITY
+
+def phase_steps(crossings, kicks, period, signs=None, settle=KICK_SETTLE):
+    """Shift of the later zero crossings that a positive kick would cause at the
+    phase of each kick (s, positive is later).
+
+    crossings: zero crossings of the differential tank (both directions), with at
+    least a few periods before the first kick and after the last. signs: the sign
+    of each kick's charge. The fit has an offset, a period and a steady drift of the
+    period for the whole record and one step per kick, and leaves out the crossings
+    within `settle` periods after a kick. Kicks of alternating sign keep the steps
+    from adding up to a ramp that the period and its drift could absorb.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    signs = np.ones(kicks.size) if signs is None else np.asarray(signs, dtype=float)
+    if crossings.size < 8 or kicks.size == 0:
+        raise FitError("too few crossings or no kicks")
+    if signs.size != kicks.size or not np.all(np.abs(signs) == 1):
+        raise FitError("every kick needs a sign of +1 or -1")
+    if not (np.all(np.isfinite(crossings)) and np.all(np.isfinite(kicks)) and math.isfinite(period)):
+        raise FitError("a crossing, kick or period is not finite")
+    if np.any(np.diff(crossings) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise FitError("crossings and kicks must ascend")
+    if kicks[0] - crossings[0] < 3 * period or crossings[-1] - kicks[-1] < 3 * period:
+        raise FitError("need three periods without kicks at both ends")
+
+    index = np.rint((crossings - crossings[0]) / (period / 2))
+    if np.any(np.diff(index) != 1):
+        raise FitError("a zero crossing is missing or doubled")
+    keep = np.ones(crossings.size, dtype=bool)
+    for kick in kicks:
+        keep &= ~((crossings > kick) & (crossings < kick + settle * period))
+    span = index[-1]
+    columns = [np.ones(crossings.size), index / span, (index / span) ** 2]
+    for kick, sign in zip(kicks, signs):
+        columns.append(sign * (crossings > kick).astype(float))
+    matrix = np.column_stack(columns)[keep]
+    solution, *_ = np.linalg.lstsq(matrix, crossings[keep] - crossings[0], rcond=None)
+    return solution[3:]
+
+
+def kick_phases(crossings, kicks, period):
+    """Phase of each kick in cycles after the last rising crossing of tank_p - tank_n."""
+    crossings = np.asarray(crossings, dtype=float)
+    phases = []
+    for kick in kicks:
+        before = crossings[crossings <= kick]
+        if before.size == 0:
+            raise FitError("a kick comes before the first crossing")
+        phases.append(((kick - before[-1]) / period) % 1.0)
+    return np.array(phases)
+
+
+def isf_summary(delays, period, charge):
+    """Phase shift per charge (rad/C) from the crossing delays of each kick:
+    its rms and its mean (the dc part)."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise FitError("need two or more finite kick delays")
+    if not (period > 0 and charge > 0):
+        raise FitError("period and charge must be positive")
+    advance = -2.0 * math.pi * delays / period / charge
+    return float(np.sqrt(np.mean(advance**2))), float(np.mean(advance))
+
+
+# DIVIDER LATENCY
+
+def ckr_latencies(times, tank, early, ckr, vdd, start_s, stop_s, period):
+    """Time from the falling tank crossing that launches each ckr edge to that edge."""
+    tank_falls = measure.crossings(times, tank, 0.0, "fall")
+    early_rises = measure.crossings(times, early, 0.0, "rise")
+    ckr_rises = measure.crossings(times, ckr, vdd / 2, "rise")
+    latencies = []
+    for edge in ckr_rises[(ckr_rises > start_s) & (ckr_rises < stop_s)]:
+        earlier = early_rises[early_rises < edge]
+        if earlier.size == 0:
+            continue
+        launch = tank_falls[tank_falls > earlier[-1] - period]
+        if launch.size == 0 or launch[0] > edge:
+            continue
+        latencies.append(edge - launch[0])
+    if not latencies:
+        raise FitError("no ckr edge with its launching DCO edge in the window")
+    return np.array(latencies)
+
+
+# DCO RUNS
+
+def fine_dco(env, work):
+    folder = work / "dco"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    step = STEPS["fine"]
+
+    # band ends, then the lock band's ends, then its codes around 3.84 GHz
+    ends = [(c, 0) for c in BAND_CODES] + [(c, FINE_UNITS) for c in reversed(BAND_CODES)]
+    starts, pause_one = dco.segment_times(ends, START_NS, END_NS)
+    last_coarse = ends[-1][0]
+    schedule = [(t, c, thermometer(f)) for t, (c, f) in zip(starts, ends)]
+
+    lock_ends = [(None, FINE_UNITS), (None, 0)]
+    # The swing recovers slowly after all fine lines switch, and the fine code is
+    # estimated from these two, so both get the time of a jump.
+    lock_starts = [pause_one, pause_one + JUMP_NS + CARRY_NS]
+    pause_two = lock_starts[1] + JUMP_NS + CARRY_NS
+    schedule += [(t, last_coarse, thermometer(f)) for t, (_, f) in zip(lock_starts, lock_ends)]
+
+    sweep_starts = [pause_two + JUMP_NS + (j - 1) * FINE_NS if j else pause_two for j in range(SWEEP_LINES + 1)]
+    sweep_stop = sweep_starts[-1] + FINE_NS
+    hold_start = sweep_stop
+    kick_start = hold_start + HOLD_NS
+    schedule += [(t, last_coarse, relative_lines(j, SWEEP_LINES)) for j, t in enumerate(sweep_starts)]
+    schedule.append((hold_start, last_coarse, relative_lines(HOLD_OFFSET, SWEEP_LINES)))
+    spacing = (KICK_SPACING + 1.0 / KICKS) * T_DCO
+    kicks = [kick_start * 1e-9 + k * spacing for k in range(KICKS)]
+    kick_stop = kicks[-1] * 1e9 + KICK_GUARD_NS
+    push_at = kick_stop
+    stop = push_at + PUSH_SETTLE_NS + PUSH_MEASURE_NS
+
+    text, saved = dco_deck(env, schedule, push_at_ns=push_at, kicks=kicks)
+    deck = folder / "codes.sp"
+    deck.write_text(text)
+    before = os.times()
+    pipe = Pipe(folder, deck)
+    try:
+        pipe.command("set num_threads=1", f"stop when time > {pause_one}n",
+                     f"tran {step:.6g} {stop:.6g}n 0 {step:.6g}")
+        waves = pipe.waves("ends.txt", saved)
+        diff = list(waves["tank_p"] - waves["tank_n"])
+        times = list(waves["time"])
+        frequencies = dco.segment_frequencies((times, diff), starts, pause_one)
+        f_low = [f for (c, f_code), f in zip(ends, frequencies) if f_code == 0]
+        f_high = list(reversed([f for (c, f_code), f in zip(ends, frequencies) if f_code == FINE_UNITS]))
+        every, fine0, fine63 = interpolate_bands(BAND_CODES, f_low, f_high)
+        band, band_holds = choose_band(every, fine0, fine63)
+        alters = [f"alter vlock{bit} dc = {vdd * (((band >> bit) & 1) - ((last_coarse >> bit) & 1)):.4f}"
+                  for bit in range(COARSE_BITS)]
+        pipe.command("delete all", *alters, f"stop when time > {pause_two}n", "resume")
+
+        waves = pipe.waves("lock_band.txt", saved)
+        diff = list(waves["tank_p"] - waves["tank_n"])
+        times = list(waves["time"])
+        lock_frequencies = dco.segment_frequencies((times, diff), lock_starts, pause_two)
+        f_band63, f_band0 = lock_frequencies
+        estimate = fine_estimate(f_band0, f_band63)
+        base = int(round(estimate)) - SWEEP_BELOW
+        base = min(max(base, 0), FINE_UNITS - SWEEP_LINES)
+        alters = [f"alter vbase{SWEEP_LINES + line} dc = {vdd:.4f}" for line in range(base)]
+        pipe.command("delete all", *alters, "resume")
+
+        waves = pipe.waves("codes.txt", saved)
+    finally:
+        pipe.close()
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"dco fine run: {cpu:.1f} CPU s", file=sys.stderr, flush=True)
+
+    times = waves["time"]
+    diff = waves["tank_p"] - waves["tank_n"]
+    sweep_codes = [base + j for j in range(SWEEP_LINES + 1)]
+    sweep_frequencies = dco.segment_frequencies((list(times), list(diff)), sweep_starts, sweep_stop)
+    hold_code = base + HOLD_OFFSET
+    f_hold = window_frequency(times, diff, hold_start * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
+    f_after = window_frequency(times, diff, kicks[-1], kick_stop * 1e-9, HOLD_PERIODS)
+    f_push = window_frequency(times, diff, (stop - PUSH_MEASURE_NS) * 1e-9, stop * 1e-9, HOLD_PERIODS)
+
+    # kicks
+    crossings = np.concatenate([measure.crossings(times, diff, 0.0, "rise"),
+                                measure.crossings(times, diff, 0.0, "fall")])
+    crossings.sort()
+    period = 1.0 / f_hold
+    train = crossings[(crossings > kick_start * 1e-9 - HOLD_NS * 0.5e-9) & (crossings < kick_stop * 1e-9)]
+    delays = phase_steps(train, kicks, period, kick_signs(len(kicks)))
+    rises = measure.crossings(times, diff, 0.0, "rise")
+    phases = kick_phases(rises, kicks, period)
+    isf_rms, isf_dc = isf_summary(delays, period, KICK_CHARGE)
+
+    # divider latency from the tank, ckr and the retimer's early stage, before the supply step
+    early = waves["early_p"] - waves["early_n"]
+    latency = ckr_latencies(times, diff, early, waves["ckr"], vdd, sweep_starts[0] * 1e-9, push_at * 1e-9, period)
+
+    swing = tank_swing(times, waves["tank_p"], hold_start * 1e-9, kick_start * 1e-9)
+    period_spread, peak_spread = cycle_spread(times, diff, kicks[-1], push_at * 1e-9)
+    bias_points = cycle_points(waves, hold_start * 1e-9, kick_start * 1e-9, period)
+
+    return {
+        "every": every, "fine0": fine0, "fine63": fine63,
+        "f_low": f_low, "f_high": f_high,
+        "band": band, "band_holds": band_holds,
+        "f_band_fine0": f_band0, "f_band_fine63": f_band63, "estimate": estimate,
+        "sweep_codes": sweep_codes, "sweep_frequencies": sweep_frequencies,
+        "hold_code": hold_code, "f_hold": f_hold, "f_after": f_after, "f_push": f_push,
+        "delays": delays, "phases": phases, "isf_rms": isf_rms, "isf_dc": isf_dc,
+        "latency": latency, "swing": swing, "bias_points": bias_points, "cpu": cpu,
+        "period_spread": period_spread, "peak_spread": peak_spread,
+    }
+
+
+def loop_dco(env, work, preset):
+    """Codes around the preset at the loop deck's step, with the preset band's ends."""
+    folder = work / "dco_loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    coarse, fine = preset
+    first = int(math.floor(fine)) + LOOP_SWEEP[0]
+    codes = [c for c in range(first, int(math.floor(fine)) + LOOP_SWEEP[1] + 1) if 0 <= c <= FINE_UNITS]
+    segments = [(coarse, FINE_UNITS), (coarse, 0)] + [(coarse, c) for c in codes]
+    starts = [0.0]
+    time = LOOP_WARM_UP_NS
+    for previous, code in zip(segments, segments[1:]):
+        starts.append(time)
+        time += FINE_NS + (CARRY_NS if code_changed(previous, code) else 0.0)
+    stop = time
+    schedule = [(t, c, thermometer(f)) for t, (c, f) in zip(starts, segments)]
+    text, saved = dco_deck(env, schedule)
+    step = STEPS["loop"]
+    text = text.replace(".end\n", f".tran {step:.4e} {stop * 1e-9:.4e} 0 {step:.4e}\n.control\nset num_threads=1\n"
+                        f"run\nwrdata codes.txt {' '.join(saved)}\n.endc\n.end\n")
+    cpu = run_batch(folder, "codes", text)
+    waves = measure.read_wrdata(folder / "codes.txt", DCO_VECTORS)
+    times = waves["time"]
+    diff = waves["tank_p"] - waves["tank_n"]
+    frequencies = dco.segment_frequencies((list(times), list(diff)), starts, stop)
+    period = 1.0 / frequencies[-1]
+    early = waves["early_p"] - waves["early_n"]
+    latency = ckr_latencies(times, diff, early, waves["ckr"], vdd, starts[2] * 1e-9, stop * 1e-9, period)
+    return {
+        "every": np.array([coarse]), "fine0": np.array([frequencies[1]]), "fine63": np.array([frequencies[0]]),
+        "band": coarse, "band_holds": frequencies[0] <= F_TARGET <= frequencies[1],
+        "sweep_codes": codes, "sweep_frequencies": frequencies[2:], "latency": latency, "cpu": cpu,
+    }
+
+
+def tank_swing(times, tank_p, start_s, stop_s):
+    inside = (times > start_s) & (times < stop_s)
+    if not np.any(inside):
+        raise FitError("no tank samples in the hold window")
+    values = tank_p[inside]
+    return float(0.5 * (values.max() - values.min()))
+
+
+def cycle_points(waves, start_s, stop_s, period):
+    """Node voltages of M1 at NOISE_PHASES phases of the last whole cycle of the window."""
+    times = waves["time"]
+    diff = waves["tank_p"] - waves["tank_n"]
+    rises = measure.crossings(times, diff, 0.0, "rise")
+    rises = rises[(rises > start_s) & (rises < stop_s - period)]
+    if rises.size == 0:
+        raise FitError("no whole cycle in the hold window")
+    at = rises[-1] + period * np.arange(NOISE_PHASES) / NOISE_PHASES
+    return [{"drain": float(np.interp(t, times, waves["tank_p"])),
+             "gate": float(np.interp(t, times, waves["gate_p"])),
+             "source": float(np.interp(t, times, waves["src_p"]))} for t in at]
+
+
+# TDC
+
+def tdc_deck(env, step, supply_offset_mv, stop):
+    source = (BENCHES / "tdc.sp").read_text()
+    body = source.split(".control")[0]
+    kept = []
+    for line in body.splitlines()[1:]:
+        if line.startswith(".include"):
+            continue
+        if line.startswith("Vtdc "):
+            line = f"Vtdc vtdc 0 {{vdd+{supply_offset_mv * 1e-3:.4f}}}"
+        kept.append(line)
+    nodes = (["v(ref)", "v(ckr)", "v(done)", "v(vtdc)"] + [f"v(xdut.s{k})" for k in range(TDC_STAGES)]
+             + [f"v(xdut.f{k})" for k in range(TDC_STAGES)] + [f"v(therm{k})" for k in range(TDC_STAGES)])
+    return "\n".join(["fit tdc bins", f".include {env['header']}", f".include {env['netlist']}",
+                      f".include {loop_lock.KIT_CELLS}", *kept,
+                      ".control", "set num_threads=1", f"tran 1p {stop:.4e} 0 {step:.4e}",
+                      "wrdata tdc.txt " + " ".join(nodes), ".endc", ".end", ""]), nodes
+
+
+TDC_VECTORS = (["ref", "ckr", "done", "vtdc"] + [f"s{k}" for k in range(TDC_STAGES)]
+               + [f"f{k}" for k in range(TDC_STAGES)] + [f"therm{k}" for k in range(TDC_STAGES)])
+
+
+def tdc_cycles(waves, cycles):
+    """Registered codes and start-to-stop gaps at every stage for the given cycles (1 = first)."""
+    t = waves["time"]
+    half = 0.5 * float(np.median(waves["vtdc"]))
+    done = measure.crossings(t, waves["done"], half, "rise")
+    result = {}
+    for cycle in cycles:
+        if done.size < cycle:
+            raise FitError(f"done rose {done.size} times, cycle {cycle} needs {cycle}")
+        read = done[cycle - 1] + 300e-12
+        bits = measure.sample_bits(t, {f"therm{k}": waves[f"therm{k}"] for k in range(TDC_STAGES)}, [read], half)
+        code = measure.thermometer_code(bits[0])
+        gaps = []
+        for k in range(TDC_STAGES):
+            start = measure.crossings(t, waves[f"s{k}"], half, "rise")
+            stop = measure.crossings(t, waves[f"f{k}"], half, "rise")
+            if start.size < cycle or stop.size < cycle:
+                raise FitError(f"stage {k} has no edge in cycle {cycle}")
+            gaps.append(stop[cycle - 1] - start[cycle - 1])
+        result[cycle] = (code, np.array(gaps))
+    return result
+
+
+def tdc_reduce(gap_zero, gap_period, zero_code, period_code):
+    """Code transitions (s of ckr after ref) from the stage gaps of a zero-skew cycle
+    and a mode-1 cycle, as the TDC bench takes its bins.
+
+    gap_zero, gap_period: stop arrival less start arrival at each arbiter (s).
+    zero_code, period_code: registered codes of those cycles.
+    """
+    gap_zero = np.asarray(gap_zero, dtype=float)
+    gap_period = np.asarray(gap_period, dtype=float)
+    stages = gap_zero.size
+    if stages < 2 or gap_period.size != stages:
+        raise FitError("gap lists are missing or of unequal length")
+    if not (np.all(np.isfinite(gap_zero)) and np.all(np.isfinite(gap_period))):
+        raise FitError("a gap is not finite")
+    if not (1 <= zero_code < stages and 1 <= period_code < stages):
+        raise FitError(f"codes {zero_code} and {period_code} leave no bracket")
+
+    # The arbiters read 1 once the gap passes a threshold of a few ps. The last 1
+    # and first 0 of both registered codes bracket it.
+    low = max(gap_zero[zero_code], gap_period[period_code])
+    high = min(gap_zero[zero_code - 1], gap_period[period_code - 1])
+    if low > high:
+        raise FitError("the two cycles give no common threshold bracket")
+    threshold = 0.5 * (low + high)
+
+    bins = np.where(np.arange(stages - 1) < zero_code, gap_zero[:-1] - gap_zero[1:],
+                    gap_period[:-1] - gap_period[1:])
+    if np.any(bins <= 0):
+        raise FitError("a bin is not positive, so the lines do not converge")
+    edges = threshold - gap_zero[0] + np.concatenate([[0.0], np.cumsum(bins)])
+    return {
+        "edges": edges, "bins": bins, "threshold": threshold, "bracket": (low, high),
+        "lock": 0.5 * (edges[TDC_TARGET - 1] + edges[TDC_TARGET]),
+        "mean_step": float(np.mean(bins)),
+    }
+
+
+def lock_point_shift(gap_nominal, gap_raised):
+    """Move of the code-8 centre between two supplies, with the arbiter threshold
+    held: the mean of the gap change at stages 7 and 8, negated."""
+    a = np.asarray(gap_nominal, dtype=float)
+    b = np.asarray(gap_raised, dtype=float)
+    if a.size <= TDC_TARGET or b.size != a.size or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise FitError("gap lists are missing, short or not finite")
+    return -0.5 * ((b[TDC_TARGET - 1] - a[TDC_TARGET - 1]) + (b[TDC_TARGET] - a[TDC_TARGET]))
+
+
+def tdc_slew(waves, stage, cycle):
+    """Slope (V/s) of a start node at half supply, and the slow cell's delay to the next stage."""
+    t = waves["time"]
+    half = 0.5 * float(np.median(waves["vtdc"]))
+    here = measure.crossings(t, waves[f"s{stage}"], half, "rise")[cycle - 1]
+    after = measure.crossings(t, waves[f"s{stage + 1}"], half, "rise")[cycle - 1]
+    slope = np.gradient(waves[f"s{stage}"], t)
+    return float(np.interp(here, t, slope)), float(after - here)
+
+
+def run_tdc(env, work, step):
+    folder = work / "tdc"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, _ = tdc_deck(env, step, 0.0, 22.5e-9)
+    cpu = run_batch(folder, "tdc", deck)
+    waves = measure.read_wrdata(folder / "tdc.txt", TDC_VECTORS)
+    cycles = tdc_cycles(waves, (2, 3))
+    (zero_code, gap_zero), (mode1_code, gap_period) = cycles[2], cycles[3]
+    reduced = tdc_reduce(gap_zero, gap_period, zero_code, mode1_code)
+    reduced.update({"zero_code": zero_code, "mode1_code": mode1_code, "gap_zero": gap_zero, "cpu": cpu})
+    reduced["slew"], reduced["stage_delay"] = tdc_slew(waves, TDC_TARGET, 2)
+    return reduced
+
+
+def run_tdc_supply(env, work, step, gap_zero):
+    folder = work / "tdc_supply"
+    folder.mkdir(parents=True, exist_ok=True)
+    # cycle 2 only: its zero-skew gaps set the lock point
+    deck, _ = tdc_deck(env, step, TDC_STEP_MV, 14.5e-9)
+    cpu = run_batch(folder, "tdc", deck)
+    waves = measure.read_wrdata(folder / "tdc.txt", TDC_VECTORS)
+    _, gap_raised = tdc_cycles(waves, (2,))[2]
+    return lock_point_shift(gap_zero, gap_raised) * 1e12 / TDC_STEP_MV, cpu
+
+
+# BUFFERS
+
+def corner_includes(text, env):
+    """A bench deck with the corner's netlist in place of its schematic include."""
+    text, count = re.subn(r"^\.include circuits/\S+", f".include {env['netlist']}", text, count=1, flags=re.M)
+    if count != 1:
+        raise FitError("the bench deck has no cell include")
+    return text
+
+
+def run_dco_buffer(env, work):
+    folder = work / "dco_buffer"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = corner_includes((BENCHES / "dco_buffer_supply.sp").read_text(), env)
+    lines = text.splitlines()
+    deck = "\n".join([lines[0], f".include {env['header']}", f".include {loop_lock.KIT_CELLS}"] + lines[1:]
+                     ).replace(".control", ".control\nset num_threads=1")
+    cpu = run_batch(folder, "buffer", deck + "\n")
+    return log_value(folder, "buffer", "delay_ps_per_mv"), log_value(folder, "buffer", "delay_ps"), cpu
+
+
+def ref_buffer_deck(env):
+    text = corner_includes((BENCHES / "ref_buffer.sp").read_text(), env)
+    body = text.split(".control")[0].splitlines()
+    return "\n".join([body[0], f".include {env['header']}", f".include {loop_lock.KIT_CELLS}"] + body[1:]) + "\n"
+
+
+def run_ref_buffer(env, work):
+    folder = work / "ref_buffer"
+    folder.mkdir(parents=True, exist_ok=True)
+    control = f"""
+.control
+set num_threads=1
+set numdgt=10
+option method=trap
+tran 1.302p {REF_STOP_NS}n 0 1.302p
+let half = 0.5*v(vdd)[0]
+meas tran delay trig v(in) val=0.9 rise={REF_EDGE} targ v(out) val=$&half rise={REF_EDGE}
+let delay_ps = delay*1e12
+echo "delay_ps = $&delay_ps"
+alterparam supply_step={BUFFER_STEP_MV * 1e-3}
+reset
+tran 1.302p {REF_STOP_NS}n 0 1.302p
+let half = 0.5*v(vdd)[0]
+meas tran delay_high trig v(in) val=0.9 rise={REF_EDGE} targ v(out) val=$&half rise={REF_EDGE}
+let delay_high_ps = delay_high*1e12
+echo "delay_high_ps = $&delay_high_ps"
+.endc
+.end
+"""
+    cpu = run_batch(folder, "ref_buffer", ref_buffer_deck(env) + control)
+    nominal = log_value(folder, "ref_buffer", "delay_ps")
+    raised = log_value(folder, "ref_buffer", "delay_high_ps")
+    return (raised - nominal) / BUFFER_STEP_MV, nominal, cpu
+
+
+# NOISE
+
+def noise_density(frequencies, amplitude, at_hz):
+    """Power density at a frequency from ngspice's amplitude spectrum (per root Hz)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    power = np.square(np.asarray(amplitude, dtype=float))
+    if frequencies.size < 2 or power.size != frequencies.size or not np.all(np.isfinite(power)):
+        raise FitError("noise spectrum is missing or not finite")
+    if not frequencies[0] <= at_hz <= frequencies[-1]:
+        raise FitError(f"{at_hz:g} Hz lies outside the noise sweep")
+    return float(np.exp(np.interp(np.log(at_hz), np.log(frequencies), np.log(power))))
+
+
+def flicker_corner(frequencies, amplitude):
+    """Lowest frequency where the density has fallen to twice its white floor (the
+    sweep's lowest density, which at least three points must lie near)."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    power = np.square(np.asarray(amplitude, dtype=float))
+    if frequencies.size < 2 or power.size != frequencies.size or not np.all(np.isfinite(power)):
+        raise FitError("noise spectrum is missing or not finite")
+    if np.any(power <= 0):
+        raise FitError("noise density is not positive")
+    floor = power.min()
+    if np.sum(power <= 1.25 * floor) < 3:
+        raise FitError("the noise density has no white floor inside the sweep")
+    first = int(np.nonzero(power <= 2.0 * floor)[0][0])
+    if first == 0:
+        return float(frequencies[0])
+    x = np.log(power[first - 1:first + 1])
+    y = np.log(frequencies[first - 1:first + 1])
+    return float(np.exp(np.interp(np.log(2.0 * floor), x[::-1], y[::-1])))
+
+
+def read_spectrum(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise FitError(f"{path}: expected two columns, got {len(words)}")
+        rows.append([float(word) for word in words])
+    if len(rows) < 2:
+        raise FitError(f"{path}: no spectrum")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FitError(f"{path}: value is not finite")
+    return table[:, 0], table[:, 1]
+
+
+def run_noise(env, work, points):
+    folder = work / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    pair = subckt_line(env["netlist"], "dco_core", "xm1")
+    mirror = subckt_line(env["netlist"], "dco_core", "xmd")
+    lines = ["fit device noise", f".include {env['header']}", f".include {env['netlist']}",
+             f".include {loop_lock.KIT_CELLS}", f"vsupply supply 0 dc {env['vdd']} ac 1", f"ven en 0 {env['vdd']}"]
+    outputs = []
+    # M1 at each bias point of the cycle, drain current read through a noiseless CCVS
+    for index, point in enumerate(points):
+        lines += [f"vd{index} d{index}_held 0 dc {point['drain']:.5f}",
+                  f"vs{index} d{index}_held d{index} dc 0",
+                  f"vg{index} g{index} 0 dc {point['gate']:.5f} ac 1",
+                  f"vsrc{index} s{index} 0 dc {point['source']:.5f}",
+                  f"xm{index} d{index} g{index} s{index} 0 {pair[5]} {device_parameters(pair)}",
+                  f"h{index} out{index} 0 vs{index} 1"]
+        outputs.append((f"out{index}", f"vg{index}"))
+    # bias_gen into the mirror diode of the core
+    lines += ["xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen",
+              "vbias_sense ibias_dco ibias dc 0",
+              f"xmd ibias ibias 0 0 {mirror[5]} {device_parameters(mirror)}",
+              "hbias out_bias 0 vbias_sense 1"]
+    outputs.append(("out_bias", "vsupply"))
+    control = [".control", "set num_threads=1"]
+    for number, (node, source) in enumerate(outputs):
+        control += [f"noise v({node}) {source} dec 10 1k 10g",
+                    f"wrdata spectrum{number}.txt noise{2 * number + 1}.onoise_spectrum"]
+    lines += control + [".endc", ".end", ""]
+    cpu = run_batch(folder, "noise", "\n".join(lines))
+
+    # The drain noise is cyclostationary, so its mean over the cycle's points is the
+    # density that the estimate uses. A point where M1 is off adds almost nothing.
+    spectra = [read_spectrum(folder / f"spectrum{number}.txt") for number in range(len(points))]
+    f = spectra[0][0]
+    if any(len(other) != len(f) or not np.allclose(other, f) for other, _ in spectra):
+        raise FitError("the noise sweeps of the cycle's points differ")
+    by_phase = [noise_density(f, amplitude, 1e6) for _, amplitude in spectra]
+    mean = np.sqrt(np.mean([np.square(amplitude) for _, amplitude in spectra], axis=0))
+    drain = {"pair_1mhz": noise_density(f, mean, 1e6), "pair_white": float(np.square(mean).min()),
+            "pair_corner": flicker_corner(f, mean), "pair_by_phase": by_phase}
+    f, amplitude = read_spectrum(folder / f"spectrum{len(points)}.txt")
+    return {
+        **drain,
+        "bias_1mhz": noise_density(f, amplitude, 1e6), "bias_corner": flicker_corner(f, amplitude),
+        "bias_white": float(np.square(amplitude).min()),
+        "mirror_ratio": device_width(pair) / device_width(mirror), "cpu": cpu,
+    }
+
+
+def stage_noise_deck(env):
+    """Input-referred noise of a slow line cell at its trip point, and of the reference buffer."""
+    return "\n".join([
+        "fit stage noise", f".include {env['header']}", f".include {env['netlist']}",
+        f".include {loop_lock.KIT_CELLS}",
+        f"vsupply supply 0 {env['vdd']}",
+        "* slow cell held at its trip point by dc feedback, ac grounded at its input",
+        "vcell cell_ac 0 dc 0 ac 1",
+        "ccell cell_ac cell_in 1u",
+        "rcell cell_mid cell_in 100meg",
+        "xcell cell_in cell_mid cell_out supply 0 tdc_vernier_slow",
+        "* reference buffer, whose threshold follows the mean of its input",
+        f"vref ref_source 0 dc {0.5 * env['vdd']:.4f} ac 1",
+        "rref ref_source ref_in 50",
+        "xref ref_in ref_out supply 0 ref_buffer",
+        ".control", "set num_threads=1",
+        "noise v(cell_mid) vcell dec 10 1k 100g",
+        "wrdata cell.txt noise1.inoise_spectrum",
+        "noise v(ref_out) vref dec 10 1k 100g",
+        "wrdata reference.txt noise3.inoise_spectrum",
+        ".endc", ".end", ""])
+
+
+def white_floor(frequencies, amplitude, band):
+    frequencies = np.asarray(frequencies)
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if not np.any(inside):
+        raise FitError("no spectrum points in the band")
+    return float(np.median(np.square(np.asarray(amplitude)[inside])))
+
+
+def run_stage_noise(env, work, slew, stage_delay, ref_delay_s):
+    folder = work / "stage_noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = run_batch(folder, "stage", stage_noise_deck(env))
+    f, amplitude = read_spectrum(folder / "cell.txt")
+    cell_density = white_floor(f, amplitude, (1e8, 1e10))
+    f, amplitude = read_spectrum(folder / "reference.txt")
+    ref_density = white_floor(f, amplitude, (1e8, 1e10))
+    # Each crossing sees the white input noise over the noise bandwidth of a stage,
+    # taken as 1/(4 tau) with tau its delay.
+    cell_jitter = math.sqrt(cell_density / (4.0 * stage_delay)) / abs(slew)
+    # two lines, eight pre-delay cells and eight stages each, two inverters a cell
+    crossings = 2 * (8 + TDC_TARGET) * 2
+    ref_slew = 0.8 * env["vdd"] / 200e-12
+    ref_jitter = math.sqrt(ref_density / (4.0 * ref_delay_s)) / ref_slew
+    return {"cell_v2_per_hz": cell_density, "cell_jitter": cell_jitter,
+            "tdc_jitter": cell_jitter * math.sqrt(crossings), "ref_v2_per_hz": ref_density,
+            "ref_jitter": ref_jitter, "cpu": cpu}
+
+
+# PARAMETERS
+
+def measure_corner(work_folder, step="fine", preset=None):
+    if step not in STEPS:
+        raise FitError(f"step must be one of {sorted(STEPS)}, not {step!r}")
+    if step == "loop" and preset is None:
+        raise FitError("the loop step needs the preset (coarse, fine)")
+    env = corner_environment()
+    work = Path(work_folder)
+    work.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+
+    if step == "fine":
+        dco_result = fine_dco(env, work)
+    else:
+        dco_result = loop_dco(env, work, preset)
+    cpu["dco"] = dco_result["cpu"]
+
+    tdc_step = FINE_TDC_STEP if step == "fine" else STEPS["loop"]
+    tdc = run_tdc(env, work, tdc_step)
+    cpu["tdc"] = tdc["cpu"]
+
+    codes = dco_result["sweep_codes"]
+    frequencies = dco_result["sweep_frequencies"]
+    bench = "model" if step == "fine" else "agreement"
+    parameters = {
+        "corner": env["corner"],
+        "run": f"signoff sim signoff/deltank.toml {bench} --corner {env['corner']}",
+        "source": "schematic",
+        "step_s": STEPS[step],
+        "f_ref_hz": F_REF,
+        "divide": DIVIDE,
+        "dco": {
+            "coarse": [int(c) for c in (BAND_CODES if step == "fine" else dco_result["every"])],
+            "f_fine0_hz": [float(f) for f in (dco_result["f_low"] if step == "fine" else dco_result["fine0"])],
+            "f_fine63_hz": [float(f) for f in (dco_result["f_high"] if step == "fine" else dco_result["fine63"])],
+            "lock_coarse": int(dco_result["band"]),
+            "lock_band_holds_target": bool(dco_result["band_holds"]),
+            "fine": [int(c) for c in codes],
+            "f_lock_band_hz": [float(f) for f in frequencies],
+            "fine_step_hz": mean_fine_step(codes, frequencies),
+            "fine_line_residual_hz": line_residual(codes, frequencies),
+            "lock_fine": nearest_code(codes, frequencies),
+        },
+        "tdc": {
+            "target": TDC_TARGET, "stages": TDC_STAGES,
+            "edges_ps": [float(e * 1e12) for e in tdc["edges"]],
+            "period_codes": int(tdc["mode1_code"] - TDC_TARGET),
+            "mode1_code": int(tdc["mode1_code"]), "zero_skew_code": int(tdc["zero_code"]),
+            "period_ratio": float(T_DCO / tdc["mean_step"]),
+            "mean_step_ps": tdc["mean_step"] * 1e12,
+            "lock_ps": tdc["lock"] * 1e12,
+            "step_s": tdc_step,
+        },
+        "divider": {"latency_ps": float(np.mean(dco_result["latency"]) * 1e12),
+                    "latency_spread_ps": float(np.ptp(dco_result["latency"]) * 1e12),
+                    "edges": int(dco_result["latency"].size)},
+    }
+    if step == "fine":
+        parameters["dco"].update({
+            "lock_band_f_fine0_hz": dco_result["f_band_fine0"],
+            "lock_band_f_fine63_hz": dco_result["f_band_fine63"],
+            "hold_fine": dco_result["hold_code"], "f_hold_hz": dco_result["f_hold"],
+            "swing_v": dco_result["swing"],
+            "hold_period_pp_ps": dco_result["period_spread"] * 1e12,
+            "hold_swing_pp_v": dco_result["peak_spread"],
+            "interpolated_note": "bands between the measured coarse codes are interpolated linearly in 1/f^2",
+        })
+        if not dco_result["band_holds"]:
+            parameters["dco"]["nearest_band_note"] = ("no band holds 3.84 GHz, so lock_coarse is the band "
+                                                      "with the nearest end")
+
+        buffer_sensitivity, buffer_delay, cpu["dco_buffer"] = run_dco_buffer(env, work)
+        tdc_sensitivity, cpu["tdc_supply"] = run_tdc_supply(env, work, tdc_step, tdc["gap_zero"])
+        ref_sensitivity, ref_delay, cpu["ref_buffer"] = run_ref_buffer(env, work)
+        parameters["supply"] = {
+            "dco_pushing_hz_per_v": (dco_result["f_push"] - dco_result["f_after"]) / PUSH_V,
+            "buffer_ps_per_mv": buffer_sensitivity,
+            "tdc_ps_per_mv": tdc_sensitivity,
+            "ref_buffer_ps_per_mv": ref_sensitivity,
+            "buffer_delay_ps": buffer_delay,
+            "ref_buffer_delay_ps": ref_delay,
+        }
+
+        device = run_noise(env, work, dco_result["bias_points"])
+        cpu["noise"] = device["cpu"]
+        stage = run_stage_noise(env, work, tdc["slew"], tdc["stage_delay"], ref_delay * 1e-12)
+        cpu["stage_noise"] = stage["cpu"]
+        parameters["noise"] = {
+            "isf_rms_rad_per_c": dco_result["isf_rms"],
+            "isf_dc_rad_per_c": dco_result["isf_dc"],
+            "kick_c": KICK_CHARGE, "kicks": KICKS,
+            "kick_phase_cycles": [float(p) for p in dco_result["phases"]],
+            "kick_delay_s": [float(d) for d in dco_result["delays"]],
+            "pair_a2_per_hz_1mhz": device["pair_1mhz"],
+            "pair_white_a2_per_hz": device["pair_white"],
+            "pair_flicker_corner_hz": device["pair_corner"],
+            "pair_a2_per_hz_1mhz_by_phase": device["pair_by_phase"],
+            "bias_a2_per_hz_1mhz": device["bias_1mhz"],
+            "bias_white_a2_per_hz": device["bias_white"],
+            "bias_flicker_corner_hz": device["bias_corner"],
+            "bias_mirror_ratio": device["mirror_ratio"],
+            "tdc_cell_v2_per_hz": stage["cell_v2_per_hz"],
+            "tdc_jitter_rms_s": stage["tdc_jitter"],
+            "ref_buffer_v2_per_hz": stage["ref_v2_per_hz"],
+            "ref_buffer_jitter_rms_s": stage["ref_jitter"],
+            "estimates": ["tdc_jitter_rms_s", "ref_buffer_jitter_rms_s", "pair_a2_per_hz_1mhz",
+                          "pair_white_a2_per_hz", "pair_flicker_corner_hz", "bias_a2_per_hz_1mhz",
+                          "bias_white_a2_per_hz", "bias_flicker_corner_hz"],
+        }
+
+    cpu["total"] = sum(cpu.values())
+    parameters["cpu_s"] = {name: round(value, 1) for name, value in cpu.items()}
+    for name, value in cpu.items():
+        print(f"fit {name}: {value:.1f} CPU s", file=sys.stderr, flush=True)
+    with open(work / f"parameters_{step}.json", "w") as stream:
+        json.dump(parameters, stream, indent=1)
+    return parameters
