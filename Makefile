@@ -4,7 +4,7 @@ CONFIG  := signoff/deltank.toml
 TYPICAL := tt_027C_1v80
 LOCK_RUN := build/signoff/deltank.sim.loop_lock/spec/loop_lock/$(TYPICAL)
 
-.PHONY: all cosim top lock pytest signoff test lock-corners time-slice clean
+.PHONY: all cosim top lock pytest signoff test lock-corners time-slice sta clean
 
 all: cosim top
 
@@ -44,6 +44,10 @@ lock-corners: all
 
 time-slice: all
 	bash scripts/time_slice.sh ss_125C_1v71
+
+# Logic timing at ss_100C_1v60 with a 5 % derate, on a yosys netlist
+sta:
+	bash scripts/sta.sh
 
 clean:
 	rm -rf build

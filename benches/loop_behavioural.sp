@@ -20,15 +20,15 @@ rref ref_source ref 50
 cref ref 0 20f
 
 * LOGIC
-* The vectors follow the pin map of deltank_cosim: clk_ref, rst_n, therm[39:0],
-* preset_coarse (20) and preset_fine (0x214D, 33.30 units) in, and coarse,
-* fine[62:0], div_rst, tdc_mode, bias_en, the registered code and acquiring out,
-* each LSB first.
+* The vectors follow the pin map of deltank_cosim: clk_ref, rst_n, ckr, preset_en
+* (high), therm[39:0], preset_coarse (20) and preset_fine (0x214D, 33.30 units) in,
+* and coarse, fine[62:0], div_rst, tdc_mode, bias_en, the counted code, acquiring,
+* lock, cal_fail and state out, each LSB first.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 .model loop_logic d_cosim simulation="ivlng" sim_args=["build/cosim/deltank_cosim.vvp"] delay=5p
 
-ain [ref rst_n therm0 therm1 therm2 therm3 therm4 therm5
+ain [ref rst_n ckr vdd therm0 therm1 therm2 therm3 therm4 therm5
 + therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13
 + therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21
 + therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29
@@ -36,7 +36,7 @@ ain [ref rst_n therm0 therm1 therm2 therm3 therm4 therm5
 + therm38 therm39 0 0 vdd 0 vdd 0
 + vdd 0 vdd vdd 0 0 vdd 0
 + vdd 0 0 0 0 vdd]
-+ [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
++ [d_clk_ref d_rst_n d_ckr d_preset_en d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12 d_therm13
 + d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19 d_therm20 d_therm21
 + d_therm22 d_therm23 d_therm24 d_therm25 d_therm26 d_therm27 d_therm28 d_therm29
@@ -45,7 +45,7 @@ ain [ref rst_n therm0 therm1 therm2 therm3 therm4 therm5
 + d_preset_fine0 d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7
 + d_preset_fine8 d_preset_fine9 d_preset_fine10 d_preset_fine11 d_preset_fine12 d_preset_fine13] to_logic
 
-alogic [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
+alogic [d_clk_ref d_rst_n d_ckr d_preset_en d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12 d_therm13
 + d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19 d_therm20 d_therm21
 + d_therm22 d_therm23 d_therm24 d_therm25 d_therm26 d_therm27 d_therm28 d_therm29
@@ -62,7 +62,8 @@ alogic [d_clk_ref d_rst_n d_therm0 d_therm1 d_therm2 d_therm3 d_therm4 d_therm5
 + d_fine42 d_fine43 d_fine44 d_fine45 d_fine46 d_fine47 d_fine48 d_fine49
 + d_fine50 d_fine51 d_fine52 d_fine53 d_fine54 d_fine55 d_fine56 d_fine57
 + d_fine58 d_fine59 d_fine60 d_fine61 d_fine62 d_div_rst d_tdc_mode d_bias_en
-+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring] loop_logic
++ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring d_lock d_cal_fail
++ d_state0 d_state1 d_state2 d_state3] loop_logic
 
 aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine1
 + d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_fine9
@@ -73,7 +74,8 @@ aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine
 + d_fine42 d_fine43 d_fine44 d_fine45 d_fine46 d_fine47 d_fine48 d_fine49
 + d_fine50 d_fine51 d_fine52 d_fine53 d_fine54 d_fine55 d_fine56 d_fine57
 + d_fine58 d_fine59 d_fine60 d_fine61 d_fine62 d_div_rst d_tdc_mode d_bias_en
-+ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring]
++ d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_acquiring d_lock d_cal_fail
++ d_state0 d_state1 d_state2 d_state3]
 + [coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1
 + fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17
@@ -83,7 +85,8 @@ aout [d_coarse0 d_coarse1 d_coarse2 d_coarse3 d_coarse4 d_coarse5 d_fine0 d_fine
 + fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49
 + fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57
 + fine58 fine59 fine60 fine61 fine62 div_rst tdc_mode bias_en
-+ code0 code1 code2 code3 code4 code5 acquiring] from_logic
++ code0 code1 code2 code3 code4 code5 acquiring lock cal_fail
++ state0 state1 state2 state3] from_logic
 
 * DCO AND DIVIDER
 * Modelled in the phase domain. The DCO runs at f_dco + (32 - units) fine_step
@@ -104,9 +107,12 @@ clead lead 0 1
 .ic v(lead)=0
 bskew skew 0 v = {skew_start} - v(lead)
 
+* ckr rises skew ps after each reference crossing, and is held low with the divider.
+bckr ckr 0 v = {vdd} * u(sin(2*pi*(time - 1.1n - v(skew)*1e-12)/{tref})) * u({vdd/2} - v(div_rst))
+
 * TDC
 * The skew is sampled at the reference crossing and copied 2 ns later to the
-* output, as the TDC's done strobe does, so the logic reads it one edge later.
+* output, as the TDC's done strobe does, so the logic captures it one edge later.
 .model sample sw vt=0.5 vh=0.1 ron=1 roff=1e12
 vsample sample_at 0 pulse(0 1 {1.1n-100p} 10p 10p 180p {tref})
 vdone done 0 pulse(0 1 {3.1n-100p} 10p 10p 180p {tref})

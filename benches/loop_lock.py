@@ -29,6 +29,7 @@ FINE_FRACTION_BITS = 8
 PRESET_FINE_BITS = 6 + FINE_FRACTION_BITS
 THERM_BITS = 40
 CODE_BITS = 6
+STATE_BITS = 4
 
 SEARCH_COARSE = (0, 21, 42, 63)
 SEARCH_FINE = 31
@@ -41,11 +42,12 @@ PRERUNS = 3
 
 RELEASE_AT = 0.5e-9          # rst_n rises before the first reference edge
 FIRST_REF_EDGE = 1.5e-9
-# Counting from 0, the presets load on edge 0, the divider leaves reset on edge 2, edge 3
-# makes the first comparison and the fine code first moves on edge 5. Edges 3 to 4 hold
-# one whole cycle at the preset code with every block running.
+# Counting from 0, the coarse preset loads on edge 0 and the fine preset reaches its
+# lines on edge 2, where the divider leaves reset. Edge 3 makes the first comparison and
+# the fine code first moves on edge 8. Edges 3 to 4 hold one whole cycle at the preset
+# code with every block running.
 PRESET_WINDOW = (3, 4)
-LOOP_CYCLES = 24             # reference cycles after the first comparison
+LOOP_CYCLES = 28             # reference cycles after the first comparison
 RESIDUAL_CYCLES = 10
 
 
@@ -264,13 +266,19 @@ def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False):
     fine_nodes = " ".join(f"fine_logic{i}" for i in range(FINE_LINES))
     presets = [(f"d_pcoarse{i}", bit) for i, bit in enumerate(bits(coarse, COARSE_BITS))]
     presets += [(f"d_pfine{i}", bit) for i, bit in enumerate(bits(fine_word(fine), PRESET_FINE_BITS))]
-    sampled = ["d_clk", "d_rstn"] + [f"d_therm{i}" for i in range(THERM_BITS)]
-    digital_in = sampled + [name for name, _ in presets]
+    presets = [("d_preset_en", 1)] + presets
+    sampled = ["d_clk", "d_rstn", "d_ckr"]
+    therm_in = [f"d_therm{i}" for i in range(THERM_BITS)]
+    # din order of deltank_cosim: clk_ref, rst_n, ckr, preset_en, therm, preset_coarse, preset_fine
+    digital_in = sampled + ["d_preset_en"] + therm_in + [name for name, _ in presets[1:]]
     tie = "\n".join(f"a{name} {name} {'tie_high' if bit else 'tie_low'}" for name, bit in presets)
+    state_bits = [f"state{i}" for i in range(STATE_BITS)]
     digital_out = ([f"d_coarse{i}" for i in range(COARSE_BITS)] + [f"d_fine{i}" for i in range(FINE_LINES)]
-                   + ["d_divrst", "d_mode", "d_biasen"] + [f"d_code{i}" for i in range(CODE_BITS)] + ["d_acquiring"])
+                   + ["d_divrst", "d_mode", "d_biasen"] + [f"d_code{i}" for i in range(CODE_BITS)]
+                   + ["d_acquiring", "d_lock", "d_calfail"] + [f"d_{name}" for name in state_bits])
     analog_out = ([f"coarse_logic{i}" for i in range(COARSE_BITS)] + [f"fine_logic{i}" for i in range(FINE_LINES)]
-                  + ["div_rst_logic", "tdc_mode_logic", "bias_en_logic"] + [f"code{i}" for i in range(CODE_BITS)] + ["acquiring"])
+                  + ["div_rst_logic", "tdc_mode_logic", "bias_en_logic"] + [f"code{i}" for i in range(CODE_BITS)]
+                  + ["acquiring", "lock", "cal_fail"] + state_bits)
     vvp = ROOT / "build" / "cosim" / "deltank_cosim.vvp"
     saved = (["v(xtop.clk_ref)", "v(xtop.ckr)", "v(xtop.div_rst)", "v(acquiring)"] + [f"v(code{i})" for i in range(CODE_BITS)]
              + [f"v(fine_logic{i})" for i in range(FINE_LINES)])
@@ -287,7 +295,7 @@ vsupply supply 0 {vdd}
 vrstn rstn_source 0 pwl(0 0 {RELEASE_AT:.4e} 0 {RELEASE_AT + 100e-12:.4e} {vdd})
 
 * LOOP
-xtop ref_in clk_out clk_ref_logic {therm} {coarse_nodes} {fine_nodes}
+xtop ref_in clk_out clk_ref_logic ckr_logic {therm} {coarse_nodes} {fine_nodes}
 + div_rst_logic tdc_mode_logic bias_en_logic supply 0 deltank
 
 * CLOCK OUTPUT LOAD
@@ -295,7 +303,7 @@ xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 * LOGIC
-aadc [clk_ref_logic rstn_source {therm}] [{' '.join(sampled)}] to_logic
+aadc [clk_ref_logic rstn_source ckr_logic {therm}] [{' '.join(sampled + therm_in)}] to_logic
 {tie}
 alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic
 adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
@@ -306,8 +314,9 @@ adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
 
 * The reference buffer's mean has a 200 ns time constant, so it starts at mid-swing.
-* The bridges show 0 V at the operating point, because the logic's reset values arrive
-* with its first event, so bias_en and div_rst start at those values.
+* d_cosim drives its bridges only from its first event, so they show 0 V at the operating
+* point although every output has a reset value. Without bias at the operating point the
+* tank's start-up kick decays and ckr never starts, so bias_en and div_rst start high.
 .ic v(xtop.tank_p)={vdd + 0.3} v(xtop.tank_n)={vdd - 0.3} v(xtop.xref.mean)={REF_SWING / 2}
 .ic v(xtop.bias_en)={vdd} v(xtop.div_rst)={vdd}
 .options klu
@@ -357,16 +366,16 @@ def cycle_readings(waves, vdd, ref):
     """The TDC code of every comparison, the fine units that it led to, and whether
     the logic was still acquiring when it set them.
 
-    The logic shows a code from the edge after its measurement and sets the fine
-    lines from it two edges after that, so both are read mid-cycle.
+    The logic shows a code two edges after its measurement and sets the fine lines
+    from it on the fifth, so both are read mid-cycle.
     """
     t = waves["time"]
     half = vdd / 2
-    code_at = ref + 1.5 * T_REF
+    code_at = ref + 2.5 * T_REF
     code_at = code_at[code_at < t[-1]]
     code_bits = measure.sample_bits(t, {f"code{i}": waves[f"code{i}"] for i in range(CODE_BITS)}, code_at, half)
     codes = code_bits @ (1 << np.arange(CODE_BITS))
-    units_at = ref + 2.5 * T_REF
+    units_at = ref + 5.5 * T_REF
     units_at = units_at[units_at < t[-1]]
     lines = measure.sample_bits(t, {f"fine{i}": waves[f"fine{i}"] for i in range(FINE_LINES)}, units_at, half)
     acquiring = measure.sample_bits(t, {"acquiring": waves["acquiring"]}, units_at, half)[:, 0]
@@ -450,6 +459,8 @@ def main():
     # first comparison reads PHASE_ERROR.
     release_edge = int(np.searchsorted(np.array(edges), release)) - 1
     shift = first_skew - PHASE_ERROR
+    # The run ends once the last comparison's code can be read. Its fine code
+    # would need three more cycles, so the table stops short of the codes.
     stop = ref[0] + shift + LOOP_CYCLES * T_REF + 2.5 * T_REF + 0.5e-9
     edges = reference_edges(shift, release_edge, stop)
     data = work / "loop.data"
@@ -459,19 +470,20 @@ def main():
     f_loop_preset = preset_frequency(waves, vdd)
     release, ref, skew = comparisons(waves, vdd)
     codes, units, acquiring = cycle_readings(waves, vdd, ref)
-    count = min(len(codes), len(units))
+    count = min(len(codes), len(skew))
+    rows = min(count, len(units))
 
     with open(work / "loop_cycles.txt", "w") as table:
         table.write("# reference edge (ns), ckr minus reference (ps), TDC code, fine units set from it, "
                     "acquire gains\n")
         table.write(f"# target code {TARGET_CODE}, preset fine {preset:.3f} units\n")
-        for row in zip(ref[:count] * 1e9, skew[:count], codes[:count], units[:count], acquiring[:count]):
+        for row in zip(ref[:rows] * 1e9, skew[:rows], codes[:rows], units[:rows], acquiring[:rows]):
             table.write("{:.4f} {:.3f} {:d} {:d} {:d}\n".format(*row))
 
-    if count < RESIDUAL_CYCLES + 5:
-        raise BenchError(f"only {count} cycles were read")
+    if count < RESIDUAL_CYCLES + 5 or rows < RESIDUAL_CYCLES:
+        raise BenchError(f"only {count} codes and {rows} fine codes were read")
     residual = measure.residual_lsb(codes[:count], TARGET_CODE, RESIDUAL_CYCLES)
-    locked_units = float(np.mean(units[count - RESIDUAL_CYCLES:count]))
+    locked_units = float(np.mean(units[rows - RESIDUAL_CYCLES:rows]))
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {preset:.3f}")
@@ -485,7 +497,7 @@ def main():
     print(f"initial_error_ps = {skew[0]:.1f}")
     print(f"final_error_ps = {np.mean(skew[count - RESIDUAL_CYCLES:count]):.2f}")
     print(f"locked_fine_units = {locked_units:.2f}")
-    print(f"acquire_cycles = {int(np.sum(acquiring[:count]))}")
+    print(f"acquire_cycles = {int(np.sum(acquiring[:rows]))}")
     print(f"residual_lsb = {residual}")
     print(f"cycles_run = {count}")
     print(f"cpu_search_s = {cpu_search:.0f}")

@@ -5,44 +5,75 @@
 module deltank_logic (
   input  logic        clk_ref,
   input  logic        rst_n,
+  input  logic        ckr,
   input  logic [39:0] therm,
+  input  logic        preset_en,
   input  logic [5:0]  preset_coarse,
   input  logic [13:0] preset_fine,      // fine units, 8 fractional bits
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  output logic        pready,
   output logic [5:0]  coarse,
   output logic [62:0] fine,
   output logic        div_rst,
   output logic        tdc_mode,
   output logic        bias_en,
   output logic [5:0]  tdc_code,
-  output logic        acquiring
+  output logic        acquiring,
+  output logic        lock,
+  output logic        cal_fail,
+  output logic [3:0]  state
 );
-
-  // REGISTER RESET VALUES
-  localparam logic [12:0] NORM_RESET        = 13'd2731;  // round(2^16 / 24)
-  localparam logic [7:0]  KP_MANTISSA_RESET = 8'd141;
-  localparam logic [4:0]  KP_SHIFT_RESET    = 5'd10;
-  localparam logic [7:0]  KI_MANTISSA_RESET = 8'd199;
-  localparam logic [4:0]  KI_SHIFT_RESET    = 5'd9;
-  localparam logic [5:0]  TARGET_CODE       = 6'd8;
-  localparam logic [5:0]  COARSE_MID        = 6'd32;
-  localparam logic [5:0]  ACQUIRE_WINDOW    = 6'd1;    // codes either side of the target
-  localparam int          ACQUIRE_HOLD      = 4;       // near codes in a row to end acquire
 
   logic [1:0]         reset_sync;
   logic               run;
-  logic [1:0]         start_wait;
-  logic               track;
-  logic [12:0]        norm;
+  logic               enable;
+  logic               preset_use;
+  logic [5:0]         target;
   logic [7:0]         kp_mantissa;
   logic [4:0]         kp_shift;
   logic [7:0]         ki_mantissa;
   logic [4:0]         ki_shift;
-  logic [4:0]         kp_shift_used;
-  logic [4:0]         ki_shift_used;
-  logic               code_near;
-  logic [1:0]         near_count;
-  logic               acquire_done;
-  logic signed [23:0] word;
+  logic [15:0]        acquire_timeout;
+  logic [1:0]         acquire_boost;
+  logic [11:0]        ckr_count;
+  logic               reference_stopped;
+  logic               capture_valid;
+  logic               filter_load;
+  logic [21:0]        filter_load_value;
+  logic               filter_load_next;
+  logic               filter_run_next;
+  logic               open_loop;
+  logic               open_step_down;
+  logic               lock_held;
+  logic [2:0]         hops;
+  logic [5:0]         period_codes;
+  logic [12:0]        norm;
+  logic signed [3:0]  gain_scale;
+  logic               kdco_rejected;
+  logic               kdco_done;
+  logic [11:0]        last_count;
+  logic               code_valid;
+  logic [5:0]         integrator_units;
+  logic [7:0]         scale_mantissa;
+  logic signed [1:0]  scale_octave;
+  logic [21:0]        kp_scaled;
+  logic [21:0]        ki_scaled;
+  logic [5:0]         kp_right;
+  logic [5:0]         ki_right;
+  logic [16:0]        kp_track;
+  logic [16:0]        ki_track;
+  logic [16:0]        kp_acquire;
+  logic [16:0]        ki_acquire;
+  logic [16:0]        kp_gain;
+  logic [16:0]        ki_gain;
+  logic [21:0]        word_base;
+  logic signed [17:0] word_step;
+  logic               modulate;
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -54,112 +85,200 @@ module deltank_logic (
 
   assign run = reset_sync[1];
 
-  // LOOP SETTINGS
-  // Tied to their reset values until the register block is added.
-  assign norm        = NORM_RESET;
-  assign kp_mantissa = KP_MANTISSA_RESET;
-  assign kp_shift    = KP_SHIFT_RESET;
-  assign ki_mantissa = KI_MANTISSA_RESET;
-  assign ki_shift    = KI_SHIFT_RESET;
+  // REGISTERS
+  logic_registers registers (
+    .clk_ref,
+    .rst_n,
+    .psel,
+    .penable,
+    .pwrite,
+    .paddr,
+    .pwdata,
+    .prdata,
+    .pready,
+    .enable,
+    .preset_use,
+    .target,
+    .kp_mantissa,
+    .kp_shift,
+    .ki_mantissa,
+    .ki_shift,
+    .acquire_timeout,
+    .acquire_gain (acquire_boost),
+    .state,
+    .lock,
+    .cal_fail,
+    .acquiring,
+    .hops,
+    .coarse,
+    .fine_units   (integrator_units),
+    .period_codes,
+    .norm,
+    .gain_scale   (4'(gain_scale)),
+    .kdco_rejected,
+    .kdco_done,
+    .last_count   ({4'b0, last_count})
+  );
 
-  // PRESET START
-  // The divider is held in reset until the first edge after the synchroniser
-  // releases, so ckr starts a fixed latency after that reference edge. Its first
-  // ckr edge is compared on the next reference edge, and that code reaches the
-  // filter two edges later, so the filter waits three edges to avoid acting on
-  // the saturated codes read while the divider was held.
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      div_rst    <= 1'b1;
-      start_wait <= 2'd0;
-      track      <= 1'b0;
-    end else if (run) begin
-      div_rst <= 1'b0;
-      if (start_wait != 2'd2)
-        start_wait <= start_wait + 2'd1;
-      else
-        track <= 1'b1;
-    end
-  end
-
-  assign tdc_mode = 1'b0;
-  assign bias_en  = 1'b1;
-
-  // ACQUIRE
-  // The filter starts at twice the register gains and falls back to them for
-  // good once the registered code has stayed near the target long enough.
-  assign code_near = (tdc_code >= TARGET_CODE - ACQUIRE_WINDOW)
-                  && (tdc_code <= TARGET_CODE + ACQUIRE_WINDOW);
-
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
-      near_count   <= 2'd0;
-      acquire_done <= 1'b0;
-    end else if (acquiring) begin
-      if (!code_near)
-        near_count <= 2'd0;
-      else if (near_count == 2'(ACQUIRE_HOLD - 1))
-        acquire_done <= 1'b1;
-      else
-        near_count <= near_count + 2'd1;
-    end
-  end
-
-  assign acquiring = track && !acquire_done;
-
-  // One shift less doubles a gain, so the shift registers must stay above 0.
-  assign kp_shift_used = acquiring ? kp_shift - 5'd1 : kp_shift;
-  assign ki_shift_used = acquiring ? ki_shift - 5'd1 : ki_shift;
-
-  // COARSE CODE
-  // Mid code in reset, so the bank code is known before the first clock edge
-  // (design review R19).
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
-      coarse <= COARSE_MID;
-    else if (!track)
-      coarse <= preset_coarse;
+      bias_en <= 1'b1;
+    else
+      bias_en <= enable;
   end
 
-  // TDC CAPTURE
-  // The TDC holds its code in its own register from a few ns after the
-  // reference edge, so it is read on the next rising edge (design review R2).
-  function automatic logic [5:0] count_ones(input logic [39:0] bits);
-    count_ones = '0;
-    for (int i = 0; i < 40; i++)
-      count_ones += 6'(bits[i]);
+  // CKR DOMAIN
+  frequency_counter counter (
+    .clk_ref,
+    .ckr,
+    .rst_n,
+    .count (ckr_count)
+  );
+
+  reference_monitor monitor (
+    .clk_ref,
+    .ckr,
+    .rst_n,
+    .stopped (reference_stopped)
+  );
+
+  // The sequencer cannot clear lock while clk_ref is stopped, so the flag
+  // from the ckr domain gates it here.
+  assign lock = lock_held && !reference_stopped;
+
+  // SEQUENCER
+  loop_sequencer sequencer (
+    .clk_ref,
+    .rst_n,
+    .run,
+    .enable,
+    .preset_use,
+    .preset_en,
+    .preset_coarse,
+    .preset_fine,
+    .target,
+    .acquire_timeout,
+    .ckr_count,
+    .reference_stopped,
+    .code             (tdc_code),
+    .code_valid,
+    .integrator_units,
+    .state,
+    .coarse,
+    .div_rst,
+    .tdc_mode,
+    .capture_valid,
+    .filter_load,
+    .filter_load_value,
+    .filter_load_next,
+    .filter_run_next,
+    .open_loop,
+    .open_step_down,
+    .acquire_gain     (acquiring),
+    .lock_held,
+    .cal_fail,
+    .hops,
+    .period_codes,
+    .norm,
+    .gain_scale,
+    .kdco_rejected,
+    .kdco_done,
+    .last_count
+  );
+
+  // GAINS
+  // The filter takes a gain per code in 1/64 of a step, so its multiplier
+  // has a 17-bit operand and a fixed shift. kp x norm x scale comes from the
+  // gain calculator and is shifted by kp_shift, and the gain in use, track or
+  // acquire, is registered. A gain scale
+  // of k quarter octaves is a mantissa of 2^(k/4) in 1/128 and a shift.
+  assign scale_mantissa = (gain_scale[1:0] == 2'd0) ? 8'd128 :
+                          (gain_scale[1:0] == 2'd1) ? 8'd152 :
+                          (gain_scale[1:0] == 2'd2) ? 8'd181 : 8'd215;
+  assign scale_octave = 2'(gain_scale >>> 2);
+
+  gain_calculator calculator (
+    .clk_ref,
+    .rst_n,
+    .kp_mantissa,
+    .ki_mantissa,
+    .kp_shift,
+    .ki_shift,
+    .norm,
+    .scale_mantissa,
+    .scale_octave,
+    .kp_scaled,
+    .ki_scaled,
+    .kp_right,
+    .ki_right
+  );
+
+  function automatic logic [16:0] gain_word(input logic [21:0] product, input logic [5:0] right);
+    logic [29:0] value;
+    value = {product, 8'b0} >> right;
+    gain_word = (|value[29:17]) ? 17'h1FFFF : value[16:0];
+  endfunction
+
+  // Acquire runs at 1, 1.5 or 2 times the tracking gains. The reset value is
+  // 1, because with five edges of latency twice the gains peaks 5.5 dB and a
+  // 100 ps start undershoots by 40 ps.
+  function automatic logic [16:0] boosted(input logic [16:0] gain, input logic [1:0] boost);
+    logic [17:0] value;
+    case (boost)
+      2'd1:    value = 18'(gain) + 18'(gain >> 1);
+      2'd2:    value = 18'(gain) << 1;
+      default: value = 18'(gain);
+    endcase
+    boosted = value[17] ? 17'h1FFFF : value[16:0];
   endfunction
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n)
-      tdc_code <= TARGET_CODE;
-    else
-      tdc_code <= count_ones(therm);
+    if (!rst_n) begin
+      kp_track   <= 17'd19799;             // 116 x 2731 / 2^4
+      ki_track   <= 17'd44378;             // 130 x 2731 / 2^3
+      kp_acquire <= 17'd19799;
+      ki_acquire <= 17'd44378;
+      kp_gain    <= 17'd19799;
+      ki_gain    <= 17'd44378;
+    end else begin
+      kp_track   <= gain_word(kp_scaled, kp_right);
+      ki_track   <= gain_word(ki_scaled, ki_right);
+      kp_acquire <= boosted(gain_word(kp_scaled, kp_right), acquire_boost);
+      ki_acquire <= boosted(gain_word(ki_scaled, ki_right), acquire_boost);
+      kp_gain    <= acquiring ? kp_acquire : kp_track;
+      ki_gain    <= acquiring ? ki_acquire : ki_track;
+    end
   end
 
   // FILTER AND MODULATOR
-  loop_filter #(
-    .TARGET (TARGET_CODE)
-  ) filter (
+  loop_filter filter (
     .clk_ref,
     .rst_n,
-    .run  (track),
-    .code (tdc_code),
-    .preset_fine,
-    .norm,
-    .kp_mantissa,
-    .kp_shift (kp_shift_used),
-    .ki_mantissa,
-    .ki_shift (ki_shift_used),
-    .word
+    .therm,
+    .capture_valid,
+    .target,
+    .kp_gain,
+    .ki_gain,
+    .open_loop,
+    .open_step_down,
+    .load           (filter_load),
+    .load_value     (filter_load_value),
+    .load_next      (filter_load_next),
+    .run_next       (filter_run_next),
+    .code           (tdc_code),
+    .code_valid,
+    .integrator_units,
+    .word_base,
+    .word_step,
+    .modulate
   );
 
   fine_modulator modulator (
     .clk_ref,
     .rst_n,
-    .run    (track),
-    .word,
-    .preset (preset_fine[13:8]),
+    .modulate,
+    .word_base,
+    .word_step,
     .fine
   );
 

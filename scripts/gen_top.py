@@ -34,7 +34,7 @@ def kit_buffer(name, a, x, cell="sky130_fd_sc_hd__buf_1"):
 
 def top():
     ports = " ".join([
-        "ref_in clk_out clk_ref_logic",
+        "ref_in clk_out clk_ref_logic ckr_logic",
         names("therm_logic", THERM),
         names("coarse_logic", COARSE),
         names("fine_logic", FINE),
@@ -67,6 +67,8 @@ def top():
         "* Each line leaves or enters the synthesised logic through the kit cell that the",
         "* netlist would place there, so the analog side sees a real driver and a real load.",
         kit_buffer("clk", "clk_ref", "clk_ref_logic", "sky130_fd_sc_hd__clkbuf_4"),
+        "* ckr clocks only the logic's frequency counter and reference monitor.",
+        kit_buffer("ckr", "ckr", "ckr_logic", "sky130_fd_sc_hd__clkbuf_1"),
     ]
     out += [
         "* The TDC bits are read by the bridges on the TDC's own nets, each loaded by the",

@@ -35,9 +35,13 @@ PRESET_FINE = 0x214D / 256  # 33.30 units
 
 
 def preset_span(run):
-    """Indices of the first row with the presets and of the first fine code from the filter."""
+    """Indices of the first row with the coarse preset and of the first fine code from the filter.
+
+    The fine preset reaches the lines two rows after the coarse one.
+    """
     start = int(np.argmax(run["coarse"] != 32))
-    moved = start + int(np.argmax(run["units"][start:] != int(PRESET_FINE)))
+    shown = start + 2
+    moved = shown + int(np.argmax(run["units"][shown:] != int(PRESET_FINE)))
     return start, moved
 
 
@@ -48,27 +52,31 @@ def test_first_code_reads_the_start_error(run):
     assert run["code"][first] == pytest.approx(16, abs=1)
 
 
-def test_late_code_lowers_the_fine_code_two_cycles_later(run):
-    # The filter waits out the start sequence, then acts on the code registered
-    # on the edge before, measured one edge earlier. It starts in acquire, so
-    # each code late takes 2.94 units of proportional step off the preset.
+def test_late_code_lowers_the_fine_code_five_cycles_later(run):
+    # The first code after the release is shown (counted) two edges after its
+    # measurement and moves the fine lines three edges after that. The deck's
+    # TDC reads the skew while the divider is held too, so the shown codes are
+    # late before the release as well. Acquire runs at the tracking gains, so
+    # each code late takes 1.21 units off the preset.
     start, moved = preset_span(run)
     assert moved > start
-    late = run["code"][moved - 1] - TARGET
+    late = run["code"][moved - 3] - TARGET
     assert late >= 5
-    assert PRESET_FINE - run["units"][moved] == pytest.approx(2.94 * late, abs=1.5)
+    assert PRESET_FINE - run["units"][moved] == pytest.approx(1.21 * late, abs=1.0)
 
 
-def test_acquire_ends_after_four_near_codes(run):
-    # Acquire rises with the filter's start, one row before its first fine code,
-    # and falls on the edge that acts on the fourth near code in a row.
-    start, moved = preset_span(run)
+def test_acquire_ends_after_eight_near_codes(run):
+    # Acquire starts with the divider release. The sequencer reads each shown
+    # code one edge later, so acquire falls two rows after the eighth code in a
+    # row within one of the target, once those eight codes sum within four.
     acquiring = run["acquiring"] > VDD / 2
-    near = np.abs(run["code"] - TARGET) <= 1
-    fourth = next(i for i in range(moved, CYCLES) if near[i - 3:i + 1].all())
-    assert not acquiring[:moved - 1].any()
-    assert acquiring[moved - 1:fourth + 1].all()
-    assert not acquiring[fourth + 1:].any()
+    released = int(np.argmax(run["div_rst"] < VDD / 2))
+    error = run["code"] - TARGET
+    ended = next(last + 2 for last in range(released + 8, CYCLES)
+                 if np.all(np.abs(error[last - 7:last + 1]) <= 1) and abs(error[last - 7:last + 1].sum()) <= 4)
+    assert not acquiring[:released].any()
+    assert acquiring[released:ended].all()
+    assert not acquiring[ended:].any()
 
 
 def test_loop_settles_within_one_code(run):
@@ -83,15 +91,16 @@ def test_integrator_finds_the_frequency_offset(run):
 
 def test_preset_start_outputs(run):
     # Mid codes until the first edge after the release at 20.2 ns (26.1 ns,
-    # read at 33.3 ns), then the presets with the integer part of the fine code.
-    # The filter's first fine code leaves on the sixth edge after the release.
+    # read at 33.3 ns), then the coarse preset, and two edges later the integer
+    # part of the fine preset. The divider leaves reset on the third edge and
+    # the filter's first fine code leaves on the ninth.
     start, moved = preset_span(run)
     assert start == 3
-    assert moved == start + 5
-    assert np.all(run["units"][:start] == 32)
+    assert moved == start + 8
+    assert np.all(run["units"][:start + 2] == 32)
     assert np.all(run["coarse"][start:] == 20)
-    assert np.all(run["units"][start:moved] == int(PRESET_FINE))
-    assert np.all(np.diff(run["div_rst"]) <= 0)
-    assert run["div_rst"][-1] == 0
+    assert np.all(run["units"][start + 2:moved] == int(PRESET_FINE))
+    assert np.all(run["div_rst"][:start + 2] == pytest.approx(VDD))
+    assert np.all(run["div_rst"][start + 2:] == pytest.approx(0, abs=1e-6))
     assert np.all(run["tdc_mode"] == 0)
     assert np.all(run["bias_en"] == pytest.approx(VDD))

@@ -26,13 +26,15 @@ def latency(tmp_path_factory):
 
 
 @pytest.mark.parametrize("direction", ["up", "down"])
-def test_code_is_read_one_cycle_after_the_tdc(latency, direction):
-    assert latency[f"{direction}_code_cycles"] == 1
+def test_code_is_counted_two_cycles_after_the_tdc(latency, direction):
+    # raw capture on k+1, count registered on k+2
+    assert latency[f"{direction}_code_cycles"] == 2
 
 
 @pytest.mark.parametrize("direction", ["up", "down"])
-def test_fine_code_moves_two_cycles_after_the_tdc(latency, direction):
-    assert latency[f"{direction}_latency_cycles"] == 2
+def test_fine_code_moves_five_cycles_after_the_tdc(latency, direction):
+    # raw capture, count, products, steps, fine lines: k+1 to k+5
+    assert latency[f"{direction}_latency_cycles"] == 5
 
 
 @pytest.mark.parametrize("direction", ["up", "down"])
@@ -42,22 +44,23 @@ def test_steps_come_after_acquire(latency, direction):
 
 
 def test_late_ckr_lowers_the_fine_code(latency):
-    # Code 18 is 10 codes late: 14.69 units of proportional step, and the
-    # integrator falls 0.162 units on each of the five edges up to the read.
-    # The word goes from 32 to 16.50 units, and the modulator gives 16 or 17.
+    # Code 18 is 10 codes late: 10 x 19799 >> 6 = 3093 word LSBs (12.08 units)
+    # of proportional step at the tracking gain 116 x 2731 / 2^4. The integral
+    # step follows an edge later, so the word goes from about 32 to 19.9 units
+    # and the modulator gives 19 or 20.
     step = latency["up_units_after"] - latency["up_units_before"]
-    assert -16 <= step <= -15
+    assert -13 <= step <= -12
 
 
 def test_early_ckr_raises_the_fine_code(latency):
-    # Code 2 is 6 codes early: 8.82 units of proportional step and 0.097
-    # units of integral step an edge. The word goes from 31.03 to 40.33 units.
+    # Code 2 is 6 codes early: -6 x 19799 >> 6 = -1857 word LSBs, so the word
+    # rises by 7.25 units.
     step = latency["down_units_after"] - latency["down_units_before"]
-    assert 8 <= step <= 10
+    assert 6 <= step <= 8
 
 
 def test_no_unknown_output_in_or_after_reset(tmp_path):
-    # mid codes in reset whether the clock runs or not, presets on the first edge
+    # mid codes in reset whether the clocks run or not, presets on the first edge
     figures = run_testbench("tb_reset", tmp_path)
     assert figures["unknown_bits"] == 0
     assert figures["wrong_values"] == 0

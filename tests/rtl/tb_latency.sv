@@ -1,4 +1,4 @@
-// Counts reference cycles from a TDC code step to the first fine-code change.
+// Counts reference cycles from a TDC code step to the first fine-code jump.
 
 `timescale 1ps/1ps
 
@@ -17,20 +17,35 @@ module tb_latency;
   logic        bias_en;
   logic [5:0]  tdc_code;
   logic        acquiring;
+  logic        lock;
+  logic        cal_fail;
+  logic [3:0]  state;
 
   deltank_logic dut (
     .clk_ref,
     .rst_n,
+    .ckr           (1'b0),
     .therm,
+    .preset_en     (1'b1),
     .preset_coarse (6'd20),
     .preset_fine   ({6'd32, 8'd0}),
+    .psel          (1'b0),
+    .penable       (1'b0),
+    .pwrite        (1'b0),
+    .paddr         (8'd0),
+    .pwdata        (16'd0),
+    .prdata        (),
+    .pready        (),
     .coarse,
     .fine,
     .div_rst,
     .tdc_mode,
     .bias_en,
     .tdc_code,
-    .acquiring
+    .acquiring,
+    .lock,
+    .cal_fail,
+    .state
   );
 
   always #(PERIOD / 2) clk_ref = ~clk_ref;
@@ -47,7 +62,8 @@ module tb_latency;
 
   // STEP AND COUNT
   // The new code is applied a few ns after edge k, as the TDC register does,
-  // and the fine code is compared after each later edge.
+  // and the outputs are compared after each later edge. The modulator moves
+  // the fine code by one unit on its own, so only a larger move counts.
   task automatic step_code(input string name, input int code);
     logic [62:0] previous;
     int          code_cycles;
@@ -65,7 +81,7 @@ module tb_latency;
       #1;
       if (code_cycles < 0 && tdc_code == code)
         code_cycles = cycle;
-      if (fine_cycles < 0 && fine != previous)
+      if (fine_cycles < 0 && (units(fine) > units(previous) + 1 || units(fine) + 1 < units(previous)))
         fine_cycles = cycle;
     end
 
@@ -79,7 +95,7 @@ module tb_latency;
     therm = ones(8);
     repeat (3) @(posedge clk_ref);
     #(PERIOD / 4) rst_n = 1'b1;
-    repeat (20) @(posedge clk_ref);
+    repeat (24) @(posedge clk_ref);
 
     step_code("up", 18);
     #2000 therm = ones(8);

@@ -5,20 +5,22 @@
 module tb_reset;
 
   localparam int PERIOD = 8333;
+  localparam int CKR_PERIOD = 8197;
 
-  logic [0:61] din;    // indices as in the SPICE vectors
-  logic [0:78] dout;
+  logic [0:63] din;    // indices as in the SPICE vectors
+  logic [0:84] dout;
   int          unknown_bits = 0;
   int          wrong_values = 0;
   logic        clk_ref = 1'b0;
   logic        clock_on = 1'b0;
+  logic        ckr_on = 1'b0;
 
   deltank_cosim dut (
     .din_0  (din[0:31]),
-    .din_1  (din[32:61]),
+    .din_1  (din[32:63]),
     .dout_0 (dout[0:31]),
     .dout_1 (dout[32:63]),
-    .dout_2 (dout[64:78])
+    .dout_2 (dout[64:84])
   );
 
   always #(PERIOD / 2) begin
@@ -26,8 +28,10 @@ module tb_reset;
     din[0] = clk_ref;
   end
 
+  always #(CKR_PERIOD / 2) din[2] = ckr_on ? ~din[2] : 1'b0;
+
   task automatic check(input string phase);
-    for (int k = 0; k < 79; k++)
+    for (int k = 0; k < 85; k++)
       if (dout[k] !== 1'b0 && dout[k] !== 1'b1) begin
         if (unknown_bits < 10)
           $display("unknown %s dout[%0d]", phase, k);
@@ -37,7 +41,7 @@ module tb_reset;
 
   task automatic set_therm(input int code);
     for (int j = 0; j < 40; j++)
-      din[2 + j] = (j < code);
+      din[4 + j] = (j < code);
   endtask
 
   function automatic int field(input int low, input int width);
@@ -46,12 +50,14 @@ module tb_reset;
       field += int'(dout[low + j]) << j;
   endfunction
 
+  // coarse, fine units and tdc_code as given, the rest at their reset values
   task automatic expect_outputs(input string phase, input int coarse, input int fine_units,
                                 input int code);
     logic wrong;
     wrong = field(0, 6) != coarse || field(72, 6) != code
             || dout[69] !== 1'b1 || dout[70] !== 1'b0 || dout[71] !== 1'b1
-            || dout[78] !== 1'b0;
+            || dout[78] !== 1'b0 || dout[79] !== 1'b0 || dout[80] !== 1'b0
+            || field(81, 4) != 0;
     for (int i = 0; i < 63; i++)
       wrong |= dout[6 + i] !== (i < fine_units);
     if (wrong) begin
@@ -63,11 +69,13 @@ module tb_reset;
   initial begin
     din[0] = 1'b0;
     din[1] = 1'b1;
+    din[2] = 1'b0;
+    din[3] = 1'b1;
     set_therm(13);
     for (int j = 0; j < 6; j++)
-      din[42 + j] = 6'd41 >> j & 1;
+      din[44 + j] = 6'd41 >> j & 1;
     for (int j = 0; j < 14; j++)
-      din[48 + j] = 14'h0980 >> j & 1;    // 9.5 units
+      din[50 + j] = 14'h0980 >> j & 1;    // 9.5 units
 
     // NO RESET
     // With rst_n never asserted the registers stay unknown, which proves that
@@ -78,30 +86,48 @@ module tb_reset;
       $finish;
     end
 
-    // RESET WITH THE CLOCK STOPPED
+    // RESET WITH THE CLOCKS STOPPED
     #1 din[1] = 1'b0;
     #1 check("stopped_clock");
     expect_outputs("stopped_clock", 32, 32, 8);
 
-    // RESET WITH THE CLOCK RUNNING
+    // RESET WITH THE CLOCKS RUNNING
     clock_on = 1'b1;
+    ckr_on = 1'b1;
     repeat (2) @(posedge clk_ref);
     #1 check("reset");
     expect_outputs("reset", 32, 32, 8);
 
-    // RELEASE WITH THE CLOCK STOPPED
+    // RELEASE WITH THE CLOCKS STOPPED
     clock_on = 1'b0;
+    ckr_on = 1'b0;
     #(2 * PERIOD) din[1] = 1'b1;
     #1 check("released");
     expect_outputs("released", 32, 32, 8);
 
-    // FIRST EDGE
+    // FIRST EDGES
+    // The coarse preset loads on the first edge. The fine preset is loaded into
+    // the integrator on the second and reaches the lines on the third, the edge
+    // that releases the divider.
     clock_on = 1'b1;
     @(posedge clk_ref);
     #1 check("first_edge");
-    expect_outputs("first_edge", 41, 9, 13);
+    expect_outputs("first_edge", 41, 32, 8);
+    repeat (2) @(posedge clk_ref);
+    #1 check("third_edge");
+    begin
+      logic wrong;
+      wrong = dout[69] !== 1'b0 || field(0, 6) != 41;
+      for (int i = 0; i < 63; i++)
+        wrong |= dout[6 + i] !== (i < 9);
+      if (wrong) begin
+        wrong_values++;
+        $display("wrong third_edge outputs %b", dout);
+      end
+    end
 
     // RUN
+    ckr_on = 1'b1;
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge clk_ref);
       #(PERIOD / 4) set_therm(cycle % 41);

@@ -1,190 +1,187 @@
 # Loop logic
 
-The loop logic runs on clk_ref, the buffered 120 MHz reference. It turns the TDC thermometer into a fine code for the DCO through a proportional-integral filter and a first-order sigma-delta modulator. The filter starts in acquire, at twice the tracking gains, and drops to the tracking gains once the code has settled near the target. The logic holds the coarse code and the control lines at their preset-start values. Band search, divider restart, normalisation, the KDCO estimate, lock detection and the register block come later. Their places are kept in `deltank_logic`, where the gain settings and the sequencer outputs are tied to their reset values for now.
+The loop logic runs on clk_ref, the buffered 120 MHz reference. It counts the TDC thermometer, scales the phase error, runs a PI filter and a first-order sigma-delta modulator onto the 63 fine lines, and sequences the start: band search, restart, normalisation, acquire, KDCO estimate and track, with hop, loss and fail handling. Only the frequency counter and the reference monitor run on ckr.
 
 | Module | Content |
 |---|---|
-| `deltank_logic` | reset synchroniser, TDC capture, gain settings, acquire state, coarse code, sequencer outputs |
-| `loop_filter` | phase error, PI filter, integrator with freeze and clamp |
-| `fine_modulator` | LFSR dither, sigma-delta, clamp, thermometer output register |
-| `deltank_cosim` | d_cosim wrapper with one input and one output vector |
+| `deltank_logic` | reset synchroniser, gain selection, instances, lock gate |
+| `loop_filter` | raw capture, count, partial products, steps, integrator |
+| `fine_modulator` | LFSR dither, sigma-delta, thermometer register |
+| `gain_calculator` | kp and ki × norm × KDCO scale, one bit an edge |
+| `loop_sequencer` | states, search, restart and mode switch, normalisation, acquire exit, KDCO estimate, lock, hop, loss |
+| `frequency_counter` | 12-bit ckr edge count in Gray code, crossing to clk_ref |
+| `reference_monitor` | ckr edges since the reference last toggled |
+| `logic_registers` | APB-style register block (doc/registers.md) |
+| `deltank_cosim` | d_cosim wrapper, 64-bit input and 85-bit output vector |
 
-Every register has an asynchronous reset from rst_n. The RTL has no initial blocks and no delays. Yosys 0.69 (read_slang, then synth -noabc) elaborates deltank_logic with no latches into 2956 generic cells, 140 of them flip-flops.
+Every register has an asynchronous reset, so every output has its reset value with the clock stopped (design review, R19). The RTL has no initial blocks and no delays.
 
 ## Pipeline
 
-The TDC holds its code in its own output register, clocked by its done strobe a few ns after reference edge k. We count the ones of therm[39:0] and register the count (tdc_code, 0 to 40) on edge k+1. The filter, the modulator and the thermometer decoder act on tdc_code, and fine[62:0] is registered on edge k+2. The latency from measurement to DCO code is therefore exactly two reference cycles, as the design review asks in R2, and the model and the gains assume the same.
+We had planned three cycles from a TDC measurement to the fine lines. At ss_100C_1v60 a full adder of the kit takes about 0.9 ns, and the 40-input ones count alone fills most of a cycle, so the three-stage RTL timed at −9.5 ns of setup slack. The loop now has five stages:
 
-## Filter
+| Edge | Stage |
+|---|---|
+| k | the TDC measures and holds its code in its own register a few ns later |
+| k+1 | the raw thermometer is captured |
+| k+2 | the ones are counted (tdc_code) |
+| k+3 | (code − target) × gain as partial products, reduced to a sum and a carry word |
+| k+4 | the words are added, and the steps are registered with the saturation and open-loop cases |
+| k+5 | the integrator takes its step, and the modulator sets the fine lines |
 
-With code the registered TDC code, each active edge computes:
+The word on the fine lines is the integrator before its update less the proportional step, so an integral step reaches the lines one edge after the proportional step of the same code. The integral path is slow enough for this not to matter, and the update and the word then run side by side.
 
-- phase = (code − 8) × norm, with norm = round(2^16 / period_codes) = 2731 for period_codes = 24, so one DCO period of phase error is about 2^16.
-- proportional = (phase × kp_mantissa) >> kp_shift, in fine-word LSBs (1/256 unit).
-- integrator ← clamp(integrator − (phase × ki_mantissa) >> ki_shift, 0, 64 × 2^16 − 1), in 1/65536 unit. It holds while code is 0 or 40, because a saturated code says only that the phase is off the TDC range.
-- word = (integrator >> 8) − proportional, the fine code with 8 fractional bits.
+A code of 0 or 40 says only which side the phase is on. After a restart ckr lags the reference by the divider's latency (1.95 ns in the typical plant parameters), far outside the TDC range. A saturated code therefore replaces the proportional step by a slew of 64 units, which drives the fine lines to the end of the range on the side that pulls the phase in (about 23 ps a cycle from mid code at 0.33 MHz a unit). The slew is only a word offset, so it drops on the first code inside the range and its frequency never reaches the integrator. The phase still moves for five cycles after that, about 115 ps, which the 32 codes on the late side and the proportional step absorb.
 
-All shifts are arithmetic, so they round toward minus infinity. The integrator carries 8 guard bits below the word so that the integral step keeps its resolution. In word LSBs one code of error would give 4 instead of 4.14, a gain error of 3 %.
-
-Both paths subtract. A code above 8 means ckr lags, the DCO is slow, and a smaller fine code (less capacitance) speeds it up.
+The integrator keeps the quarter unit a cycle toward the saturated side for a band residual beyond the proportional path, but only once a code has been inside the range since the loop last started. The first saturation after a restart is the divider's phase, not a frequency error. For 15 codes after any saturated code the integral steps are held at zero as well, because the phase is still sweeping in from the slew and the integrator would otherwise take 3 to 4 units of false frequency from it.
 
 ## Gains
 
-The DCO bench measures a fine step (KDCO) of 0.34 MHz a unit near 3.84 GHz (doc/notes/dco.md). One fine unit held for one reference period then moves ckr by 8.333 ns × 0.34 MHz / 3840 MHz = 0.738 ps, and a DCO period is 260.4 ps. A share s of the phase error corrected per cycle therefore needs s × 260.4 / 0.738 units per DCO period of error. In terms of the registers the shares are:
+With five cycles of latency the loop gain is L(z) = (α + ρ z^−1 z/(z−1)) z^−5/(z−1). We restated the tracking gains as α = 0.080 and ρ = 0.0007, which give 2.51 to 4.03 MHz and at most 0.96 dB of peaking over ±15 % of loop gain (per-cycle calculation, no circuit). The register reset values are kp 116/2^10 and ki 130/2^9 with norm 2731. With the convention of the Deltank architecture (Loop and logic) they give exactly these shares at 0.330 MHz a fine unit. At the 0.34 MHz measured on the DCO they are 3 % higher.
 
-- proportional: 256 × (kp_mantissa / 2^kp_shift) × KDCO × 32 / 3.84 GHz
-- integral: (ki_mantissa / 2^ki_shift) × KDCO × 32 / 3.84 GHz
+The filter holds each gain per code with 6 fractional bits (kp 19799, ki 44378 at reset), so its multiplier has a 17-bit operand and a fixed shift. One code of error gives 309 word LSBs (1.21 units) and 693 integrator LSBs. The gain calculator multiplies the mantissas by norm and by the KDCO scale one bit an edge and loads both gains on the same edge, every 19 edges.
 
-The targets of 0.10 and 0.0011 a cycle give ideal gains of 0.1379 and 0.3882. With 8-bit mantissas the closest settings are 141/2^10 (282/2^11 would need 9 bits) and 199/2^9.
+Acquire runs at the tracking gains by default (register acquire_gain, doc/registers.md). Twice the gains, as the architecture sets them for three cycles, peak 5.5 dB with five, and in the quantised loop a 100 ps start then dips to code 4. The acquire step keeps its other rules (saturation steps, exit, hop count, time-out).
 
-| Register | Reset value | Gain | Per DCO period of error | Share of the error a cycle |
-|---|---|---|---|---|
-| kp_mantissa, kp_shift | 141, 10 | 0.1377 word LSB per phase LSB | 35.3 units | 0.0999 |
-| ki_mantissa, ki_shift | 199, 9 | 0.3887 integrator LSB per phase LSB | 0.389 units a cycle | 0.00110 |
-| norm | 2731 | 2^16 / 24 (2731 × 24 = 65544) | | |
+## Sequencer
 
-One code of error gives a proportional step of 376/256 = 1.47 units and an integral step of 1061/65536 = 0.0162 units. The gains scale with the fine step and with period_codes, so they must be restated when either changes.
+| Step | As built |
+|---|---|
+| start | mid codes and the divider held for 120 cycles (1.0 µs) in the cold start. The preset start leaves on the first edge after the reset synchroniser and releases the divider there. |
+| band search | six probes from 32, windows of 64, 64, 128, 256, 512 and 512 cycles after 4 settling cycles. A count one or more above its window moves the probe up by 16, 8, 4, 2 and 1 bands in turn, one or more below moves it down, and a count within one keeps the probe for the next, longer window. The last count picks the bracket (the probe and its neighbour on the side of 3.84 GHz). The last two 512-cycle counts are kept, a bracket band without a count is counted, and the band with the smaller count error is kept. On equal errors the higher band is kept when it still counts fast. An end band more than one count off fails. |
+| restart | divider held 4 cycles, the TDC mode moves on the falling edge of the second, release on a rising edge. Codes measured while the divider is held, and the first after a mode change, are dropped. |
+| normalise | 64 mode-1 codes, period_codes = round(mean) − target, norm from a table for 9 to 31 codes, otherwise fail |
+| acquire | saturated codes slew the word (see Pipeline). It ends when the last eight codes are within one of the target and sum within four of it. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
+| KDCO estimate | a 16-unit open-loop step for eight cycles, up unless the integrator is above 47 units. The sum of the four codes measured 5 to 8 edges into the step less the four before it, times norm, picks a scale of 2^(k/4), k from −4 to 4, centred on 63439 (22 cycles of a 16-unit step at 0.330 MHz a unit). A saturated or non-positive reading keeps k = 0. Acquire runs again after it. |
+| track | lock after 64 codes in a row within two of the target, lock low after 8 saturated codes |
+| hop | when the 256-cycle count is one or more off on the side of the saturation, at most four times, then fail |
+| loss | the reference monitor flags a stopped reference after three idle ckr edges and gates lock at once. When the reference returns, both starts search again, and the preset start then goes on as a cold start, because the reference can come back at another frequency. |
 
-## Acquire
+The sequencer reads registered copies of the code and its checks, the count differences and the bracket choice, one edge after their source.
 
-The filter starts in acquire and falls back to the tracking gains of the table above once the phase has settled inside the TDC range. From a preset start with 100 ps of phase error this halves the number of cycles before the code stays within one of the target (see the quantised loop under Tests).
+The frequency counter's Gray count passes two synchroniser flops and a decode register, so an edge counted before clk_ref edge n reaches the sequencer's arithmetic on edge n+3. Only differences of the count are used.
 
-- In acquire both shifts are one less (kp 141/2^9, ki 199/2^8), which doubles both shares to 0.20 and 0.0022 a cycle. The gain registers keep the tracking values, and the shift registers must stay at 1 or more.
-- One code late gives a proportional step of 752/256 = 2.94 units and an integral step of 2122/65536 = 0.0324 units. Because the shifts round toward minus infinity, one code early gives −753 and −2123.
-- A 2-bit counter (near_count) counts the active edges whose registered code is within 8 ± 1 and clears on any other code. The edge that acts on the fourth such code in a row sets acquire_done and still uses the acquire gains. The tracking gains apply from the next edge on.
-- Acquire does not return until rst_n is asserted again. The integrator keeps its value across the switch, and a saturated code holds it in both states.
+The reference monitor toggles a flop every other clk_ref edge and counts ckr edges since the toggle last moved. Lock shows at most two idle edges in a row, so three flag a stop, and lock falls on the 4th or 5th ckr edge after the last reference edge in the logic bench. In lock ckr rises close to the reference, so the sampling flop can resolve either way on the edge where the toggle moves, but not on the one between. The sequencer clears lock on the second clk_ref edge after the reference returns, and the flag falls on the fourth ckr edge at the earliest, so the gated lock output cannot pulse.
 
-The output acquiring is track and not acquire_done. It is 0 in reset, rises with track on E5, one edge before the filter first acts, and falls on the edge that sets acquire_done.
+## Timing
 
-## Modulator
+`make sta` synthesises deltank_logic with yosys (read_slang, Kogge-Stone carries, abc `map` on sky130_fd_sc_hd__ss_100C_1v60) and times it in OpenSTA with clk_ref at 8.333 ns, ckr as an asynchronous clock, therm arriving 7.1 ns after the reference edge and a 5 % derate.
 
-The fraction of the word drives a first-order sigma-delta clocked by clk_ref. Its 9-bit accumulator holds the 8 fractional bits and one dither bit below them. The dither bit is the MSB of a 15-bit LFSR (x^15 + x^14 + 1, seed 0x2F5A) that advances with the accumulator. The carry is added to the integer part, and the sum is clamped to 0..63, so integer + carry never leaves the bank. The dither raises the mean by 1/1024 unit, which the integrator absorbs in lock.
+| Run (make sta) | Value |
+|---|---|
+| setup slack | +0.37 ns, between two clk_ref flops of the filter |
+| hold slack | +0.55 ns |
+| cells, area | 9,699, 70,600 µm² |
 
-The result is decoded to the unary lines (fine[i] = 1 when i < units) and registered. Until the loop tracks, the thermometer register loads the integer part of preset_fine, and the accumulator and the LFSR hold their reset values.
+The falling-edge mode flop and therm into the raw capture timed at +0.68 and +0.83 ns, and hold at ff_n40C_1v95 at +0.10 ns (no clock tree), on the netlist before the search and slew rework. A run between the slew rework and the new KDCO thresholds gave +0.84 ns with the same RTL structure, so abc's mapping moves the figure by a few tenths. The area is about four times the 2,500 cells of the power budget.
 
-## Reset and preset start
+## Model
 
-preset_fine carries the preset fine code in units with 8 fractional bits (14 bits, 0 to 63.996 units), so the search can hand over a code accurate to a fraction of a unit.
+model/logic.py is bit-true to the RTL at the pins, one call per rising clk_ref edge. tests/test_logic_trace.py closes a phase-domain toy DCO, divider and TDC around the model, replays the same code and ckr-edge sequence into the RTL through tests/rtl/tb_trace.sv, and compares all ten outputs on every edge. The testbench places ckr edges at least 1 ns from every clk_ref edge, so the crossing is deterministic and nothing is left out of the comparison.
 
-rst_n asserts asynchronously and is released through a two-flop synchroniser (run). The divider is held in reset (div_rst high) until the first edge after run rises, so its first ckr edge comes a fixed latency after that reference edge and is compared at the next one. The filter waits three edges after run (track), because the codes read while the divider was held are saturated and would kick the proportional path. Counted from the first edge after rst_n rises (E1), the divider is released on E3, ckr is first compared on E4, that code is registered on E5, and the filter acts on it on E6. The count does not depend on the number of TDC stages. It needs only the done strobe to come before the next reference edge, as R2 assumes.
-
-While track is low, coarse loads preset_coarse, the integrator loads preset_fine × 2^8 and the fine lines show preset_fine[13:8]. On the first active edge the word carries the fraction of the preset into the modulator. tdc_mode is 0 and bias_en is 1. tdc_code resets to the target code, 8.
-
-With the asynchronous resets no output is unknown in reset, even with the clock stopped (design review R19). The outputs are:
-
-| Output | In reset | From the first edge after rst_n rises |
+| Run (tests/test_logic_trace.py, RTL and toy plant) | RTL against model | Behaviour |
 |---|---|---|
-| coarse[5:0] | 32 | preset_coarse |
-| fine[62:0] | 32 units | preset_fine[13:8] units |
-| div_rst | 1 | 1 until E3 |
-| tdc_mode, bias_en | 0, 1 | 0, 1 |
-| tdc_code | 8 | the TDC code |
-| acquiring | 0 | 0 until E5, then 1 until acquire ends |
+| cold start, band 25, +2.1 MHz, 11 ps bins | identical over 5000 edges | band 25, period_codes 24, scale −1, lock from edge 2635 (22.0 µs) |
+| cold start, band 37, −3.3 MHz, 11 ps | identical | band 36, scale 0, lock from edge 2772 (23.1 µs) |
+| cold start, band 14, +4.4 MHz, 9 ps, reference stopped for 30 cycles | identical | period_codes 29, lock from edge 2208 (18.4 µs), lock low within 8 ckr edges of the stop, search again after it |
+| preset start, two presets | identical over 400 edges | locks |
+| preset start at the target, then 12 codes of 40 | identical | lock falls on the edge that acts on the eighth |
+| DCO not running | identical | search ends on band 0 in cal_fail |
 
-The reset dominates the preset load, so the bank shows the mid codes for as long as rst_n is low, and the presets appear on E1, two edges before the divider starts.
+The search takes 1,580 cycles of windows and settling, and 521 more when the bracket band has no count yet (1,701 or 2,222 edges from reset in these runs).
 
-In a deck the outputs are not known at the operating point. d_cosim evaluates the logic on its first event, so the dac_bridges hold 0 V on every line, bias_en and div_rst included, until then. In the behavioural deck the reset values are reached 25 ps into the run (5 ps of model delay and 20 ps of bridge rise). A deck that needs bias_en or div_rst high at the operating point must still set them with `.ic`.
+In the logic bench (`python3 benches/logic.py`, model plant around the RTL in Icarus, corner files of tests/cases) 24 of 27 cases passed on this revision, in 28.6 CPU s. Cold starts at tt lock on cycle 2,178 for every start phase, and the slowest lock is cold_ss on cycle 2,740 (22.8 µs). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,660 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,053 to 2,658. The three misses are listed below.
+
+| Case | Cause |
+|---|---|
+| cold_ff | no band reaches 3.84 GHz in the fast plant, a DCO range fact, cal_fail on cycle 1,702 |
+| kdco_low_tt, kdco_high_tt | the case checks the loop gains against α = 0.095 and ρ = 0.0009. The tracking gains are 0.080 and 0.0007, and the bench reads 0.0854 and 0.000747 (+7 %) with the fine step 30 % low, 0.0793 and 0.000694 (−1 %) with it 30 % high |
+
+These figures come from the RTL and a toy plant, not from the schematic.
 
 ## Co-simulation wrapper
 
-ngspice sees `deltank_cosim` as one 62-bit input vector and one 79-bit output vector, with element k of each SPICE vector on din[k] or dout[k]. Multi-bit fields are LSB first.
+ngspice sees `deltank_cosim` as one 64-bit input vector and one 85-bit output vector, element k of each on din[k] or dout[k], fields LSB first. The register port is held idle inside the wrapper, so decks run on the reset values.
 
 | Bits | Signal | Direction |
 |---|---|---|
-| din[0] | clk_ref | in |
-| din[1] | rst_n | in |
-| din[41:2] | therm[39:0] | in |
-| din[47:42] | preset_coarse[5:0] | in |
-| din[61:48] | preset_fine[13:0], units × 256 | in |
-| dout[5:0] | coarse[5:0] | out |
-| dout[68:6] | fine[62:0] | out |
-| dout[69] | div_rst | out |
-| dout[70] | tdc_mode | out |
-| dout[71] | bias_en | out |
-| dout[77:72] | tdc_code[5:0], registered TDC code for observation | out |
-| dout[78] | acquiring | out |
+| din[0], din[1], din[2], din[3] | clk_ref, rst_n, ckr, preset_en | in |
+| din[43:4] | therm[39:0] | in |
+| din[49:44], din[63:50] | preset_coarse[5:0], preset_fine[13:0] (units × 256) | in |
+| dout[5:0], dout[68:6] | coarse[5:0], fine[62:0] | out |
+| dout[69], dout[70], dout[71] | div_rst, tdc_mode, bias_en | out |
+| dout[77:72] | tdc_code[5:0] | out |
+| dout[78], dout[79], dout[80] | acquiring, lock, cal_fail | out |
+| dout[84:81] | state[3:0] | out |
 
-The Icarus shim of d_cosim (ivlng) keeps each Verilog port in one 32-bit word, so the module splits each vector into ports of at most 32 bits (din_0 [0:31], din_1 [32:61], dout_0 [0:31], dout_1 [32:63], dout_2 [64:78]). The shim joins the ports in declaration order and maps each port leftmost index first, so the ascending ranges give exactly the map above. A Verilator build through vlnggen would need single vectors instead, because vlnggen reorders ports. That build is not used.
+The Icarus shim keeps each port in one 32-bit word, so the wrapper cuts the vectors into ports of at most 32 bits with ascending ranges. The top level brings ckr to the logic through a kit clkbuf_1 (scripts/gen_top.py).
 
-`scripts/build_cosim.sh` compiles rtl/*.sv into build/cosim/deltank_cosim.vvp with deltank_cosim as the only root. It fails on any iverilog error and also on iverilog's "sorry" messages, which mark constructs that Icarus does not fully support. Decks name the file as `sim_args=["build/cosim/deltank_cosim.vvp"]` and run from the project root, with `simulation="ivlng"` and a `delay` of a few ps on the model. Every bridge also gets explicit delays of a few ps.
+The bridges show 0 V on every output until the logic's first event, whatever its reset values. loop_lock therefore still starts bias_en and div_rst high with `.ic`.
 
 ## Behavioural loop
 
-`benches/loop_behavioural.sp` closes the loop in ngspice around the compiled logic. It is a development deck, not a sign-off bench, and it needs no PDK. Its blocks are behavioural:
+`benches/loop_behavioural.sp` closes the loop around the compiled logic with a phase-domain DCO 0.7 MHz off its preset, a TDC of 11 ps bins and a behavioural ckr that follows the skew and stops while the divider is held. It is a development deck (tests/test_behavioural_loop.py).
 
-- The reference is a 0 to 1.8 V pulse with 200 ps edges through 50 Ω. rst_n rises at 20.2 ns.
-- The presets are coarse 20 and fine 0x214D (33.30 units).
-- The DCO runs at 3.84 GHz + (32 − units) × 0.34 MHz + 0.7 MHz, where units is the sum of the 63 fine lines from the dac_bridges. The DCO and the divide-by-32 are modelled together in the phase domain. A current proportional to the frequency error charges 1 F, so the node lead holds the excess time of ckr in ps, and skew = 100 ps − lead.
-- The TDC samples the skew at each reference crossing, copies it to its output 2 ns later (the done strobe), and drives 40 thermometer lines, with therm_k high while skew ≥ (k − 7) × 11 ps.
-- The fine lines reach the DCO straight from the dac_bridges, without kit buffers, because the DCO here is behavioural.
-
-The deck writes the registered code, the units, the skew and acquiring once a reference cycle, 1.1 ns before each reference crossing.
-
-| Result, behavioural loop deck at 150 cycles | Value |
+| Result, behavioural deck, 150 cycles (RTL and behavioural blocks) | Value |
 |---|---|
-| fine code before the first edge after the release | 32 (mid code) |
-| first code after reset (skew 96.7 ps) | 16 |
-| fine code from E1, then after the first active edge | 33 (integer part of the preset), then 9 (downward, at the acquire gains) |
-| acquiring | high from E5, low from E15 (codes 9, 9, 8, 8 acted on from E12 to E15) |
-| first cycle with the code within 8 ± 1 | 13 |
-| last cycle with the code outside 8 ± 1 | 38 (code 6 on cycles 35 to 38) |
-| codes over the last 10 cycles | 7 and 8 |
-| skew over the last 10 cycles | −0.37 to 1.37 ps |
-| mean units over the last 40 cycles (34.06 needed) | 34.05 |
-| CPU time | 6.0 s user, 0.8 s system |
+| coarse preset, fine preset on the lines, divider release | first, third and third edge after rst_n rises |
+| first fine code from the filter | ninth edge, 9.7 units below the preset for a code 8 late |
+| acquire | from the release to row 32 |
+| last cycle with the code outside 8 ± 1 | 45 (code 6, the integrator taking up the offset) |
+| codes and skew over the last 10 cycles | 7 and 8, −1.9 to 1.4 ps |
+| mean fine units over the last 40 cycles (34.06 needed) | 34.02 |
+| CPU time | 5.8 s user, 0.7 s system |
 
-These figures come from behavioural blocks and the RTL, not from the schematic.
+## Transistor loop
 
-Acquire brings the code into 8 ± 1 six cycles sooner than the tracking gains alone. With acquiring tied to 0 in a copy of the RTL, the same deck reaches the window on cycle 19 and stays there. Here, though, acquire ends before the integrator has taken up the 0.7 MHz offset (0.76 units above the preset), so the phase drifts on at the tracking gains and reads code 6 for four cycles before the integrator pulls it back.
+`benches/loop_lock.py` runs the whole transistor loop from preset codes and a 100 ps phase error with the logic co-simulated, preset_en tied high and ckr connected. With five cycles of latency the loop needs more cycles before its last ten comparisons hold within one code, so the run has 28 comparisons (24 before). It ends once the last comparison's code can be read, and the table of fine codes stops three cycles short of the codes.
 
-The exit rule looks only at the phase, so acquire can end while the integrator is still far from its final value. The noise-free quantised loop shows a similar case. From 200 ps the integrator winds up at the doubled gain, the phase sits at code 6 after the switch, and the code stays within 8 ± 1 only from edge 78, against edge 18 at the tracking gains alone.
+| Result, `signoff sim signoff/deltank.toml loop_lock --corner tt_027C_1v80` (schematic) | Value |
+|---|---|
+| preset | coarse 25, fine 26.22 units, 3840.08 MHz in the loop deck |
+| initial error | 99.3 ps (code 17) |
+| first fine move | 10.9 units down, acting between comparisons 5 and 6 |
+| code within 8 ± 1 | from comparison 18 on |
+| residual_lsb | 1 |
+| mean skew over the last ten comparisons | −11.65 ps, codes 7 and 8 |
+| CPU time | search 49 s, prerun 216 s, loop 1,850 s (27,808 points, 66.3 ms a point) |
+
+The RTL of the slew and search rework gives exactly the same first 48 edges for a preset start 100 ps late (tests/test_logic_preset.py), and loop_lock was not run on it. A second run on the RTL with the 16-unit slew, the three-flop monitor and the longer search windows, gave the same table and figures (search 52 s, prerun 221 s, loop 1,839 s of CPU), because no code after the release saturates and no count is taken.
+
+A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−17.75 ps at the end, still coming back from its undershoot), and showed the new pins and the preset start working.
 
 ## Tests
 
 | Test | What it checks |
 |---|---|
-| tests/test_rtl_latency.py | in Icarus (tests/rtl/tb_latency.sv), after acquire has ended, a step of the thermometer to 18 and to 2 reaches tdc_code after 1 cycle and the fine code after exactly 2, down by 15 to 16 units for the late code and up by 8 to 10 for the early one. tests/rtl/tb_reset.sv finds no unknown output bit and the values of the reset table in reset with the clock stopped, in reset with it running, after a release with it stopped, on the first edge and in 200 cycles after it. Without any reset it must find unknown bits. |
-| tests/test_sigma_delta.py | the modulator's mean equals the fraction, the clamp, the LFSR period of 32767, the known one-code steps at both gain sets, the preset fraction in the word, the share of error corrected per cycle (0.10 and 0.0011 within 1 %), the integrator freeze in both states, the acquire exit on the fourth near code in a row and that acquire never returns. The RTL (tests/rtl/tb_trace.sv) must agree bit for bit with the model in the fine lines, acquiring, the integrator and both steps over four fixed-seed code sequences of about 3000 cycles that rail the bank both ways and pass through the switch, from presets of 32, 5.37, 60.75 and 20.5 units. The last one opens with 300 uniform codes, which keep acquire on through saturated codes. A short trace (20, then 9 six times) checks the RTL's steps and the edge of the switch. It also runs the noise-free quantised loop. |
-| tests/test_measure.py | the ngspice readers and the edge, code and residual measurements of `deltank/measure.py`, including that `phase_errors_ps` and `residual_lsb` raise on NaN or infinite input (design review R27) |
-| tests/test_behavioural_loop.py | builds the logic, runs the behavioural deck, and checks the first code, the latency and sign at the acquire gains, acquiring from the filter's start to the edge that acts on the fourth near code, lock within 8 ± 1 over the last 10 cycles, the integrator's mean, the mid codes before the first edge and the preset-start outputs. It fails on any ngspice error or when d_cosim cannot load the logic. |
-
-`python3 -m pytest -q tests` runs 73 cases, and all pass.
-
-The sign-off bench `logic_reset` (`benches/logic_reset.py`) builds the same tb_reset.sv with the RTL and prints `unknown_bits` and `wrong_values`. Its fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`) takes the asynchronous reset out of the coarse register, and in a patched copy the bench reads 6 unknown bits and 1 wrong value.
-
-The noise-free quantised loop has 11 ps TDC bins, 0.738 ps fine steps and an offset that needs 31.37 units. The TDC code is held for one edge before the logic reads it, so the loop has the two cycles of latency of the RTL. Edge 0 is the filter's first active edge.
-
-| Quantised loop from 100 ps, with modulator | Tracking gains only | With acquire |
-|---|---|---|
-| first edge whose code, and every later one, is within 8 ± 1 | 15 | 7 |
-| last edge at the acquire gains | | 12 |
-| first edge with the skew in the bins next to zero | 20 | 8 |
-
-At the tracking gains a factor of 2 on the proportional gain alone gives 8 cycles to the bins next to zero, and a factor of 1/2 gives 31.
-
-| Quantised loop with acquire, Python model, cycles 2000 to 8000 | Without modulator | With modulator |
-|---|---|---|
-| peak to peak in a 64-cycle window, median | 12.9 ps | 0.75 ps |
-| same, 99th percentile | 13.1 ps | 0.80 ps |
-| same, largest | 13.1 ps | 1.84 ps |
-| peak to peak over the whole run | 13.2 ps | 9.80 ps |
-| bin-edge crossings | 431 | 2 |
-
-Without the modulator the phase cycles across about one bin, as R7 in the design review found. With it the median window holds one fine step. A window in which the phase crosses a bin edge also holds the proportional step of one code (1.47 units), so the test holds 99 % of windows to 2.47 fine steps and every window to four.
-
-Note that the noise-free loop with the modulator still walks slowly across the bin. Inside a bin the integrator does not move, and it can only settle to within about one integral step (0.0162 units, 0.012 ps a cycle) of the needed code, so the phase drifts until it meets a bin edge. How often that happens depends on the offset. Over 40 offsets drawn between 31 and 34 units (NumPy seed 1, 6000 cycles each) the 99th percentile of the window is 2.6 fine steps at the median, and above three steps for 15 % of them, up to 6.3. At the behavioural deck's offset (34.06 units) the phase meets a bin edge every 230 cycles on average and the 99th percentile is 5.2 ps. That wander lies inside the 10 kHz to 60 MHz band, so the model must show whether device noise breaks it up. Subtractive TDC dither remains the next step if it does not.
+| tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. Without any reset it must find unknown bits. |
+| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
+| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 7, never saturated) in the model and the RTL, against its first 48 edges as recorded before the slew and search rework, so the start that the transistor loop was run on is unchanged |
+| tests/test_logic_registers.py | reset values of every setting, the status codes, write and read-back, a read-only write ignored, a written gain reaching the filter, and disable |
+| tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps, the integer fine code cycling over a bin, the modulator holding the cycle to a few fine steps, and the undershoot at twice the gains |
+| tests/test_behavioural_loop.py | the behavioural deck's first code, latency and step, the acquire exit, the last ten codes, the integrator's mean and the preset-start outputs |
+| benches/logic_reset.py | unknown_bits and wrong_values from tb_reset. tests/cases/fault_coarse_reset.patch, applied to a copy, drops the coarse register's reset value and reads unknown_bits 18. |
 
 ## Problems met
 
-- A single 78-bit input port hung ngspice under ivlng. The shim stores each port in 32-bit words and shifts by the bit number, so wider ports are not supported. The wrapper now splits each vector into ports of at most 32 bits, with ascending ranges so that the SPICE element order matches the map.
-- The shim maps element 0 of a port to its leftmost (most significant) bit. A probe deck with an 8-bit port showed this, and the ascending port ranges follow from it.
-- The quantised loop of tests/test_sigma_delta.py passed each TDC code to the logic on the edge that measured it, one cycle earlier than the RTL reads it. It now holds the code for one edge, as the TDC register does (design review R27).
-- `before` is a SystemVerilog keyword, and Icarus rejected it as a variable name in the latency testbench. It was renamed.
-- In Icarus 13, `$isunknown` on one bit of an ascending-range vector reported x for known bits. The reset testbench compares each bit against 0 and 1 with `!==` instead.
-- The trace testbench first waited for run with `@(posedge clk_ref)` and read run before the nonblocking update, so the RTL ran one extra active edge ahead of the model. It now uses `wait (dut.track === 1'b1)`.
-- Icarus printed "sorry: constant selects in always_* processes are not fully supported" for bit selects in `always_comb`. The wrapper joins now use generate loops of continuous assignments, the clamp is a continuous assignment, and the build script treats any "sorry" as an error.
-- yosys-slang rejected the gain and sequencer registers, which had an asynchronous reset and no else branch ("simple if-else pattern expected"). They are now continuous assignments of the reset values.
-- Braces are not evaluated in the `.control` section, so `tran {tref} ...` aborted the run. The control section uses numbers.
-- ngspice exits with status 0 when d_cosim cannot open the .vvp file and only warns about mismatched port counts. The behavioural test therefore also fails on "Unable to open" and "mismatched" in the log.
-- At 5 ps into every run d_cosim warns once that an output was scheduled with a delay of −0.01 ps. It comes from the initial outputs and has no effect on the run.
-- Acquire ends on phase alone, after four codes in a row within one of the target. In the behavioural deck, whose DCO starts 0.7 MHz off, acquire ended before the integrator had taken up that offset, the phase share of the offset doubled at the tracking gains, and the code left the window again on cycles 35 to 38. The last ten cycles still hold within one code. In the transistor loop the preset is read to about 0.01 MHz, so this does not show there. The full sequencer's exit must also wait for the integrator, and that is listed with the sequencer in `signoff/pending`.
+- Icarus does not support unpacked array parameters or these assignments to unpacked register arrays. The KDCO thresholds are one packed vector and the count history two named register sets.
+- A `case` on a part-select and a `for` loop over bit selects in `always_comb` gave the Icarus "sorry" for constant selects. They are continuous assignments and a generate loop.
+- yosys-slang rejected an implicit port connection of a signed signal to an unsigned port. The connection is cast.
+- In the trace testbench rst_n started at 0, so the ckr-domain flops never saw a falling edge and the Gray count stayed unknown. rst_n now falls at 1 ps.
+- The three-stage RTL timed at −26 ns with yosys's default carries and abc script, and −9.5 ns with Kogge-Stone carries and abc `map`. Its popcount, multiplier, shift and integrator could not share three cycles. The fix is the five-stage pipeline above, with the multiplier split at its carry-save words, gains computed one bit an edge, and every count and bracket comparison registered before the state logic.
+- abc's default script turned the Kogge-Stone carries back into ripple chains of maj3 cells (about 0.9 ns a bit at ss_100C_1v60). The `map` script keeps them.
+- The first acquire exit rule (eight codes within one and summing within two) was never met in the behavioural deck, because the TDC bin makes a dead zone and the loop rocks between codes 7 and 8. The limit is four over a sliding window of eight codes.
+- Repeating a 512-cycle count within one of its target doubled the search time for no resolution. Taking every shorter window within one on to 512 cycles then fired at almost every step, because a 64-cycle count reads within one for any band within about 60 MHz, and the search alone took 41 µs in the corner plant. Each window now decides once.
+- Deciding each search bit on the count's sign alone treated a count within one as slow. With 10 MHz bands the toy loop's probe at band 24 read within one at the 128-cycle window, the search went down and ended on band 24, 12 MHz out and beyond the fine range. A count within one now keeps the probe, and only a count one or more off, whose sign is certain, moves it.
+- A tie between the two bracket bands was first counted again for 512 cycles. With the bracket count that took the search to 2,620 cycles and the cold start past 3,000. A tie is settled from the signs of the two counts instead.
+- A slew of the whole fine range after a restart brought the phase in within about 110 cycles, but the integrator's quarter-unit steps during it walked 27 units and the loop then swung between codes 0 and 40. The quarter-unit step now waits for a first code inside the range.
+- After the slew the phase sweeps through the range for about 20 cycles, and the integrator took about 4 units of false frequency from it. The preset start then sat at codes 5 to 7 for 150 cycles and did not lock within 360. Integral steps are held for 15 codes after a saturated code.
+- The first toy TDC read a phase more than eight codes early as 40, and a proportional step on saturated codes then pushed the wrong way. The plant reads the nearest ckr edge, so 0 and 40 give the side up to half a period. With no step at all on saturated codes, a preset start behind the divider's 1.95 ns latency locked only after 911 cycles in the corner plant. A fixed slew of 16 units brought that to 561, and the slew of the whole range with the held integrator below brings it to 308.
+- The KDCO thresholds were first centred on eight cycles of step and then on 6.5. With five cycles of latency the four later codes sit 4 to 7 cycles into the ramp, 5.5 on average, so the reading came out 15 % low and the scale a quarter octave high (α 0.101 with the fine step 30 % low). They are centred on 22 step-cycles.
+- A code measured on the edge that holds the divider again still counted as valid, and one code of 0 entered the mode-1 mean (period_codes 23 for 24). Codes are valid only while the divider runs.
+- Lock fell on the 9th ckr edge after a stopped reference with four idle edges to the flag. Three are enough, because lock shows at most two.
+- On a returned reference the preset start restarted into acquire without a search, so a reference 1 % fast ended in cal_fail. Both starts now search again.
+- The reference monitor, with its synchroniser flops reset to 0, read the first ckr edges after a release as idle and flagged a stopped reference once there were five flops. The flops reset to an alternating pattern, and three are enough now that the sequencer reads a registered stop flag.
+- With a toggle every reference edge, ckr edges that fall on either side of the reference edge in lock left runs of four idle edges and flagged a stop. The toggle moves every other edge.
+- Dropping the `.ic` on bias_en and div_rst from the loop deck left bias_gen off at the operating point, the tank's start-up kick decayed, and ckr never started (loop_lock: "no ckr or reference edge after the divider release"). The bridges show 0 V until the logic's first event whatever its reset values, so the `.ic` stays in loop_lock.
+- The acquire step at twice the tracking gains was kept through the change to five cycles at first. The quantised loop then dipped to code 4 from a 100 ps start (acquire_gain now resets to 0, the tracking gains).
