@@ -1,0 +1,10 @@
+// Port list of the loop logic's co-simulation wrapper with 64 input and 85 output bits.
+
+module deltank_cosim (
+  input  logic [0:31]  din_0,
+  input  logic [32:63] din_1,
+  output logic [0:31]  dout_0,
+  output logic [32:63] dout_1,
+  output logic [64:84] dout_2
+);
+endmodule
