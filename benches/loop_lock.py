@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -19,6 +20,7 @@ T_REF = 32 * T_DCO
 # Trapezoidal integration runs the tank slow by about (2 pi h / T)^2 / 12, so every
 # deck of this bench uses one step, and the preset is read in the loop deck itself.
 STEP = T_DCO / 25
+COSIM_LIBRARY = "deltank_cosim.vvp"
 TARGET_CODE = 8
 PHASE_ERROR = 100e-12
 REF_EDGE = 200e-12
@@ -81,6 +83,10 @@ def levels():
 def run_ngspice(work, name, deck):
     path = work / f"{name}.sp"
     path.write_text(deck)
+    # ngspice lowercases the d_cosim model's sim_args, so the library is copied into the
+    # run folder and named there without a path
+    if "d_cosim" in deck:
+        shutil.copyfile(ROOT / "build" / "cosim" / COSIM_LIBRARY, work / COSIM_LIBRARY)
     log = work / f"{name}.log"
     before = os.times()
     with open(log, "w") as stream:
@@ -279,7 +285,7 @@ def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False):
     analog_out = ([f"coarse_logic{i}" for i in range(COARSE_BITS)] + [f"fine_logic{i}" for i in range(FINE_LINES)]
                   + ["div_rst_logic", "tdc_mode_logic", "bias_en_logic"] + [f"code{i}" for i in range(CODE_BITS)]
                   + ["acquiring", "lock", "cal_fail"] + state_bits)
-    vvp = ROOT / "build" / "cosim" / "deltank_cosim.vvp"
+    vvp = COSIM_LIBRARY
     saved = (["v(xtop.clk_ref)", "v(xtop.ckr)", "v(xtop.div_rst)", "v(acquiring)"] + [f"v(code{i})" for i in range(CODE_BITS)]
              + [f"v(fine_logic{i})" for i in range(FINE_LINES)])
     if with_tank:

@@ -29,17 +29,19 @@ built yet is also listed in ``signoff/pending``.
      - Gains set in the sampled domain with two cycles of latency (0.10
        proportional, 0.0011 integral a cycle) and a KDCO estimate that holds
        the loop gain within 15 %.
-     - model rows bandwidth and peaking at gain x0.85, x1.0, x1.15; a pytest
-       on the type-II peaking of 1.25 dB at zeta = 1
-     - no
+     - model rows bandwidth and peaking from the gains of the bit-true KDCO
+       estimate, with the figures at x0.85 and x1.15 printed beside them
+     - yes, model rows bandwidth and peaking (the type-II pytest no)
    * - R2
      - The filter does not fit in half a reference period at the slow corner.
      - serious
-     - The TDC registers its own code on done, the logic reads it at the next
-       rising edge, and the code changes one cycle later.
-     - ``tests/test_rtl_latency.py`` counts two cycles from a TDC change to a
-       fine-code change; the flow's setup slack
-     - latency test yes, flow no
+     - The TDC registers its own code on done and the logic captures it at
+       the next rising edge. The count, the products and the steps each take
+       a cycle, so the fine lines move five edges after the measurement, and
+       the gains are set for that latency.
+     - ``tests/test_rtl_latency.py`` counts five edges from a TDC change to
+       a fine-code change; ``make sta``; the flow's setup slack
+     - latency test and ``make sta`` yes, flow no
    * - R3
      - Acquisition from an arbitrary divider phase hops away from the right
        band in most starts.
@@ -47,14 +49,14 @@ built yet is also listed in ``signoff/pending``.
      - Divider restart on a reference edge, integrator and hops frozen while
        the code saturates, hops only on a confirmed count.
      - model and logic bench sweeping start phase and band residual
-     - no
+     - yes (failing cases listed in ``signoff/pending``)
    * - R4
      - The band search bounces between two bands when the target lies midway.
      - serious
      - Successive approximation with windows of 64, 64, 128, 256, 512 and 512
        cycles, ending on a bracket.
      - model and logic bench with the target midway between bands
-     - no
+     - yes
    * - R5
      - A 12 ps typical step exceeds 18 ps at the slow corner.
      - serious
@@ -101,13 +103,13 @@ built yet is also listed in ``signoff/pending``.
        rounded.
      - ``tdc`` bench in mode 1; a pytest holding period_codes to T_DCO/step
        within half a code
-     - mode 1 yes, pytest no
+     - mode 1 and normalisation yes, pytest no
    * - R11
      - Loss of the reference is never detected.
      - moderate
      - A reference-activity counter on the divider clock.
      - logic bench with the reference stopped for 1 us
-     - no
+     - yes
    * - R12
      - The coarse range is thin at the slow corner.
      - moderate
@@ -120,7 +122,7 @@ built yet is also listed in ``signoff/pending``.
      - moderate
      - Compare DCO-edge phase in ps.
      - ``agreement`` bench
-     - no
+     - yes
    * - R14
      - A fine step taken from the end codes is only a mean.
      - moderate
@@ -162,11 +164,14 @@ built yet is also listed in ``signoff/pending``.
      - The ones count and the filter do not fit one reference cycle at the
        slow corner once the TDC's done strobe comes 7.1 ns after ref.
      - serious
-     - Capture the raw code at edge k+1, convert it in the next cycle and
-       update the DCO code at k+3, with the gains restated for that latency.
-     - RTL latency bench counting three cycles, an STA slack target, the
-       flow's setup slack
-     - no
+     - Capture the raw code at edge k+1, count it at k+2, form the products
+       at k+3 and the steps at k+4, and move the fine lines at k+5. Three
+       cycles timed at -26 ns at ss_100C_1v60 with the derate, so two stages
+       were added and the gains restated for five cycles (alpha 0.080, rho
+       0.0007).
+     - RTL latency bench counting five edges, ``make sta`` printing the
+       worst setup slack (+0.47 ns), the flow's setup slack
+     - latency bench and ``make sta`` yes, flow no
    * - R19
      - The bank codes are unknown during reset.
      - moderate
@@ -267,7 +272,7 @@ built yet is also listed in ``signoff/pending``.
        side, and the KDCO step goes toward the side with room.
      - model and logic bench sweeping the band residual over 10 MHz either
        way at the fast corner's step
-     - no
+     - yes (failing cases listed in ``signoff/pending``)
    * - R32
      - The CPU cap does not close from the listed levers.
      - serious
@@ -276,7 +281,7 @@ built yet is also listed in ``signoff/pending``.
        restated.
      - every long bench prints its CPU time and points;
        ``doc/notes/simulation-time.md``
-     - loop_lock yes, other benches no
+     - loop_lock, model, agreement and settle yes, lock10 no
    * - R33
      - A fine range of 1.4 coarse steps gives 28.6 % overlap.
      - moderate
@@ -296,7 +301,7 @@ built yet is also listed in ``signoff/pending``.
        input delay over one bin in a known sequence and subtract it in the
        logic.
      - model rows integrated_jitter and supply_jitter from quantised codes
-     - no
+     - yes, both rows missed (``signoff/pending``)
    * - S2
      - A tie in the first 64-cycle count keeps a wrong band 32 MHz off, the
        TDC code saturates, the integrator and the hop rule freeze, and
@@ -306,7 +311,7 @@ built yet is also listed in ``signoff/pending``.
        In acquire, lasting saturation starts the 256-cycle count and a hop,
        with a time-out that sets cal_fail.
      - logic bench and model with a band whose count ties at 64 cycles
-     - no
+     - yes
    * - S3
      - The PHY's clock leaves through dco_buffer, outside the loop. A
        CML-to-CMOS path of 130 ps moving 1.3 % per 1 % of supply adds 2 ps
@@ -317,7 +322,7 @@ built yet is also listed in ``signoff/pending``.
        jitter at clk_out.
      - ``dco_buffer_supply`` bench and the project row
        dco_buffer_supply_delay; the model's supply sweep
-     - bench yes, model no
+     - yes
    * - S4
      - Normalisation runs open loop for 64 cycles after restart. At the fast
        corner a DCO 5.5 MHz fast leaves ckr 760 ps early, outside the TDC's
@@ -327,7 +332,7 @@ built yet is also listed in ``signoff/pending``.
      - Restart the divider again after normalisation, just before acquire.
      - model and logic bench at the fast corner with half a coarse step of
        residual
-     - no
+     - yes
    * - S5
      - A KDCO estimate step that raises the frequency saturates the TDC at
        the fast corner, the gains come out 1.6 times high and the bandwidth
@@ -337,7 +342,7 @@ built yet is also listed in ``signoff/pending``.
        judge bandwidth and peaking from the gains that the bit-true estimate
        gives at each corner.
      - model rows bandwidth and peaking from the estimated gains
-     - no
+     - yes
    * - S6
      - A reference stopped at a static level leaves the input buffer's
        comparator with equal inputs, so supply noise can toggle clk_ref and

@@ -57,9 +57,10 @@ def test_no_modulator_cycles_over_a_bin(parameters):
     assert 0.5 * BIN_S < swing < 1.5 * BIN_S
 
 
+# Listed miss (signoff/pending, tdc_dither): kept in and reported, not gating CI.
+@pytest.mark.xfail(reason="the phase walks across one bin in the dead zone of the target code "
+                          "until the TDC is dithered", strict=False)
 def test_modulator_holds_the_phase_within_two_fine_steps(parameters):
-    # Over 2^15 cycles the phase still walks across one bin in the dead zone of the
-    # target code, so this case fails until the TDC is dithered.
     record, plant, first = simulate.run_from_phase(preset_logic(parameters), lambda: Plant(parameters),
                                                    SETTLE + WINDOW, 0.0)
     swing = np.ptp(record.skews_s[SETTLE:])

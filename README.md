@@ -16,14 +16,17 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
         ^                                                             |
    bias_gen (beta multiplier) feeds DCO, CML and retimer tails        |
                                                                       |
-   logic (clk_ref): PI filter with acquire gains,                     |
-   fine-code sigma-delta, decoder ------------------------------------+--> coarse[5:0] through kit buffers,
+   logic (clk_ref): sequencer (band search, normalisation, KDCO       |
+   estimate, acquire, track, loss), PI filter, fine-code sigma-delta, |
+   frequency counter on ckr, APB registers ---------------------------+--> coarse[5:0] through kit buffers,
                                                                           fine[62:0] into the bank's inverters
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the named bench in a whole `signoff run` on a clean clone (48 minutes on 8 cores). Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
+
+The block rows come from the last whole `signoff run` on a clean clone (48 minutes on 8 cores, before the logic's sequencer was added). The loop, settle, model, agreement and logic rows come from `signoff sim signoff/deltank.toml BENCH --corner CORNER` runs of each bench on the logic as committed here, except where the table says otherwise.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -34,20 +37,32 @@ Every figure below is from the schematic (no block is drawn yet), made by the na
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
-| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 2 LSB, open | `loop_lock` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 2 LSB in the last whole run, open | `loop_lock` |
+| Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
+| Model against the transistor loop on a 100 ps step | at most 20 % | 10.1 % | not measured, open | open | `agreement` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 7.16 MHz, open | 2.17 MHz | not measured, open | `model` |
+| Jitter transfer peaking (model) | at most 1.5 dB | 6.64 dB, open | 1.11 dB | not measured, open | `model` |
+| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 2.55 ps, open | 3.14 ps, open | not measured, open | `model` |
+| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.3 ps, open | 9.1 ps, open | not measured, open | `model` |
+| Cold start to lock (model, 72 starts) | at most 25 us | 23.3 us | 16 starts in cal_fail, open | every start in cal_fail, open | `model` |
+| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -126.1 dBc/Hz | -125.7 dBc/Hz | | `model` |
+| Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
+| Logic bench cases | at least 5 | 27 | | | `logic` |
+| Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
-| Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
 
-At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco` bench stops before its fine sweep there. The tuning range of about 12 % is narrower than the spread of the corners. The whole loop runs at T_DCO/25, where trapezoidal integration slows the tank by about 20 MHz, so at ff the loop finds 3.84 GHz in its lowest band, and at ss its fastest code reaches only about 3.83 GHz.
+The model rows at tt and ss come from `benches/model.py --parameters` on the parameter files that `benches/fit.py` wrote in `signoff sim` run folders of the `model` bench at those corners, with the logic as committed. The agreement figure is from `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80` on the five-cycle logic before the sequencer's last changes, which left the preset start unchanged cycle by cycle. The `loop_lock` figure at typical is from a `signoff sim` run on the five-cycle logic (28 cycles, 35 CPU minutes), and the ff figure from the last whole run.
 
-At typical the whole loop starts from coarse 25 and fine 26.22, with the preset's frequency read in the loop deck (3840.08 MHz at fine 26), and the first comparison reads 99.7 ps. It is inside one code after nine cycles at acquire gains and holds code 7 over the last ten of 24 cycles, with ckr 17 ps ahead of clk_ref at the TDC's pins while the integrator gives back the area of the start. The run took 33 CPU minutes, and 34 in a later sign-off run on a fully loaded machine. At ff the loop is inside one code after eight cycles but overshoots to code 6 and leaves it only on cycle 17, so the last ten cycles read 2 LSB. Its loop run read the preset 1.4 MHz faster than the prerun at the same code. The DCO at ff swings by about 4 MHz within each reference cycle (4 ns windows of the prerun, flat within 0.2 MHz at typical), so its mean over a cycle depends on where ckr falls against the reference. The cause of that swing is not found yet (`doc/notes/loop.md`).
+At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
+
+The bandwidth at typical is twice the design value because the KDCO estimate reads the integrator's drift together with its step (the integrator is still about 7 units from its end value when the loop opens), so it doubles the gains. The jitter rows are set by the dead zone of the target TDC bin. The same model with the TDC dithered over one bin gives 1.93 ps at typical and 0.69 ps at ss, so subtractive TDC dither is the fix. Supply jitter is set by DCO pushing of -25 to -31 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
-The loop model, the settling and ten-cycle runs, the logic's own testbench and flow, and the layout are not built yet, so bandwidth, jitter, spur, power and cold start have no figure.
+The ten locked cycles on transistors (spur, power), the logic's stock flow and the layout are not built yet.
 
 ## Running it
 
@@ -55,17 +70,21 @@ The main job is the typical-corner lock run. It builds the co-simulation library
 
     make lock
 
-It takes about 33 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 24 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
+It takes about 35 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 28 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
 
 The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included.
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.37 ns on the committed logic).
+
+## Logic
+
+The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with a 16-unit open-loop step, and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off tool that judges every locked row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each with its reason and best figure.
+The project needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog 13, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb for the logic bench), yosys and OpenSTA for `make sta`, and `signoff`, the sign-off tool that judges every locked row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each with its reason and best figure.
 
 ## Layout of the repository
 
@@ -74,8 +93,8 @@ The project needs ngspice 45 with d_cosim and its Icarus library, Icarus Verilog
 | `circuits/` | one block a file, and the levels `dco.sp`, `divider.sp` and `deltank.sp` |
 | `rtl/` | loop logic and the co-simulation wrapper `deltank_cosim` |
 | `benches/` | ngspice decks and command benches |
-| `deltank/` | Python measurements used by the benches |
-| `model/` | bit-true Python of the loop filter and modulator |
+| `deltank/` | Python measurements used by the benches (waveforms, spur, jitter, pushing) |
+| `model/` | the loop model: bit-true Python of the logic, and the plant (DCO, dividers, TDC) fitted at each corner |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, notes on design failures and simulation time, plots |
 | `tests/` | pytest cases and the logic's testbenches |

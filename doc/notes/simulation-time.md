@@ -35,8 +35,23 @@ Restoring trtol makes the loop deck 1.7 times faster at T_DCO/25, and T_DCO/50 c
 | 20 ns slice of the first loop (`make time-slice`) | ss_125C_1v71 | T_DCO/25, trtol 1 | 20 ns | 338 s | 2,298 |
 | first whole `loop_lock` run, 64-stage TDC, trtol 1 | tt_027C_1v80 | T_DCO/25 | 281 ns | 73 min | 37,338 |
 | `loop_lock` search, prerun and 24-cycle loop, 40-stage TDC, xtrtol 7, acquire gains (`signoff sim signoff/deltank.toml loop_lock --corner tt_027C_1v80`) | tt_027C_1v80 | T_DCO/25 | 250 ns loop | 56 s, 222 s, 1,614 s (31.5 min) | 24,556 (2 rejected) |
+| the same with the five-cycle logic and a 28-cycle loop | tt_027C_1v80 | T_DCO/25 | 283 ns loop | 52 s, 221 s, 1,839 s (35.2 min) | 27,808 (2 rejected), 157,929 Newton iterations, 66 ms a point |
 
 The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit equations, and its process peaks at 1.8 GB. A point costs 65 ms, with 5.7 Newton iterations and 8.3 ms a matrix load. That is more iterations than the 20 ns slices above, because the divider, retimer and TDC all switch in every cycle of a loop run. The loop deck costs about 6.5 CPU s a simulated ns, against 21 in the first loop.
+
+## Benches of the loop model
+
+Each figure is from one `signoff sim signoff/deltank.toml BENCH --corner tt_027C_1v80` run on a machine shared with other runs, so the CPU times can read up to twice those of a quiet machine.
+
+| Bench | Step | Parts | CPU |
+|---|---|---|---|
+| `model` | T_DCO/200 for the DCO, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 526 to 656 s, model 141 s |
+| `agreement` | T_DCO/25 | fit around the preset (115 s), then `loop_lock`'s search, prerun and loop, then the model | search 71 s, prerun 229 s, loop 1,848 s (27,808 points, 2 rejected, 157,929 Newton iterations), 36 min in all |
+| `settle` | T_DCO/25 for the settling run | search 26 s, DCO and divider fit at T_DCO/200 125 s, prerun 120 s, 48-comparison settling run 1,373 s | 1,644 s (42,731 points, none rejected, 173,490 Newton iterations) |
+| `logic` | | 27 cocotb cases in Icarus | 25 s |
+| `make sta` | | yosys and OpenSTA | about 20 s |
+
+The settling run costs about 32 ms a point, about half the whole loop's, because the behavioural DCO and divider are events and only the TDC, the reference buffer and the logic boundary are transistors. The TDC's activity sets it.
 
 ## CI table
 
@@ -46,5 +61,9 @@ The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit e
 | `dco` | 3 corners | about 26 to 35 min | T_DCO/200, 192 codes; stops early at ff_n40C_1v89 |
 | `loop_lock` | 3 corners | about 33 min at tt, 4 min at ss (stops after the first prerun), about 33 min at ff (two preruns) | T_DCO/25 |
 | `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 2.5 min | |
+| `model` | 3 corners | about 13 min at tt and ss, about 11 at ff (stops after its fit) | |
+| `agreement` | 3 corners | about 36 min at tt and ff, a few at ss (stops after the first prerun) | T_DCO/25 |
+| `settle` | 3 corners | about 27 min at tt and ss, a few at ff (stops in its fit) | T_DCO/25 |
+| `logic`, `logic_reset` | no corners | under 1 min | Icarus |
 
 Sign-off runs six benches at a time, so the whole loop sets the length of a CI run, 44 to 48 minutes on 8 cores.
