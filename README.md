@@ -26,7 +26,7 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-The block rows come from the last whole `signoff run` on a clean clone (48 minutes on 8 cores, before the logic's sequencer was added). The loop, settle, model, agreement and logic rows come from `signoff sim signoff/deltank.toml BENCH --corner CORNER` runs of each bench on the logic as committed here, except where the table says otherwise.
+Every figure in the table is from the whole `signoff run` on a clean clone of the commit that added the model, settle, agreement and logic benches (96 minutes on 8 cores).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -37,15 +37,15 @@ The block rows come from the last whole `signoff run` on a clean clone (48 minut
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
-| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 2 LSB in the last whole run, open | `loop_lock` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 1 LSB | `loop_lock` |
 | Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
-| Model against the transistor loop on a 100 ps step | at most 20 % | 10.1 % | not measured, open | open | `agreement` |
-| Closed-loop bandwidth (model) | 2 to 5 MHz | 7.16 MHz, open | 2.17 MHz | not measured, open | `model` |
-| Jitter transfer peaking (model) | at most 1.5 dB | 6.64 dB, open | 1.11 dB | not measured, open | `model` |
-| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 2.55 ps, open | 3.14 ps, open | not measured, open | `model` |
-| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.3 ps, open | 9.1 ps, open | not measured, open | `model` |
-| Cold start to lock (model, 72 starts) | at most 25 us | 23.3 us | 16 starts in cal_fail, open | every start in cal_fail, open | `model` |
-| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -126.1 dBc/Hz | -125.7 dBc/Hz | | `model` |
+| Model against the transistor loop on a 100 ps step | at most 20 % | 10.1 % | not measured, open | 948.5 %, open | `agreement` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 6.95 MHz, open | 1.65 MHz, open | not measured, open | `model` |
+| Jitter transfer peaking (model) | at most 1.5 dB | 5.76 dB, open | 1.19 dB | not measured, open | `model` |
+| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 2.60 ps, open | 3.22 ps, open | not measured, open | `model` |
+| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.8 ps, open | 5.5 ps | not measured, open | `model` |
+| Cold start to lock (model, 72 starts) | at most 25 us | 23.1 us | 8 starts in cal_fail, open | every start in cal_fail, open | `model` |
+| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.5 dBc/Hz | -123.5 dBc/Hz | | `model` |
 | Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
@@ -54,11 +54,11 @@ The block rows come from the last whole `signoff run` on a clean clone (48 minut
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
-The model rows at tt and ss come from `benches/model.py --parameters` on the parameter files that `benches/fit.py` wrote in `signoff sim` run folders of the `model` bench at those corners, with the logic as committed. The agreement figure is from `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80` on the five-cycle logic before the sequencer's last changes, which left the preset start unchanged cycle by cycle. The `loop_lock` figure at typical is from a `signoff sim` run on the five-cycle logic (28 cycles, 35 CPU minutes), and the ff figure from the last whole run.
+The model figures come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
 
-At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
+At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
 
-The bandwidth at typical is twice the design value because the KDCO estimate reads the integrator's drift together with its step (the integrator is still about 7 units from its end value when the loop opens), so it doubles the gains. The jitter rows are set by the dead zone of the target TDC bin. The same model with the TDC dithered over one bin gives 1.93 ps at typical and 0.69 ps at ss, so subtractive TDC dither is the fix. Supply jitter is set by DCO pushing of -25 to -31 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
+The bandwidth at typical is about twice the design value and at ss below it, because the KDCO estimate reads the integrator's drift together with its step (at typical the integrator is still about 7 units from its end value when the loop opens), so it doubles the gains at typical (alpha 0.162 against 0.080) and cuts them at ss (0.051). The jitter rows are set by the dead zone of the target TDC bin. The same model with the TDC dithered over one bin gives 1.80 ps at typical and 0.68 ps at ss, so subtractive TDC dither is the fix. Supply jitter is set by DCO pushing of -25 to -31 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 

@@ -185,3 +185,4 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - With a toggle every reference edge, ckr edges that fall on either side of the reference edge in lock left runs of four idle edges and flagged a stop. The toggle moves every other edge.
 - Dropping the `.ic` on bias_en and div_rst from the loop deck left bias_gen off at the operating point, the tank's start-up kick decayed, and ckr never started (loop_lock: "no ckr or reference edge after the divider release"). The bridges show 0 V until the logic's first event whatever its reset values, so the `.ic` stays in loop_lock.
 - The acquire step at twice the tracking gains was kept through the change to five cycles at first. The quantised loop then dipped to code 4 from a 100 ps start (acquire_gain now resets to 0, the tracking gains).
+- Open: in the model's cold start on the block fits the KDCO estimate reads 34188 at typical (scale +4, twice the gains, 7.2 MHz and 6.6 dB) and 91756 at ss_125C_1v71 (scale −2), where 63439 is expected at both. At typical the near check lets the loop open while the integrator is still about 7 units below its end value, so the open cycles carry a drift of about −0.5 code a cycle against +1.1 from the step. The "before" codes also already hold part of the step at five cycles of latency. A +16 then −16 step over 16 open cycles, read as the middle eight codes less the outer eight, cancels a constant drift (in the model it read the ss gain right), but at typical the drift still runs the phase to code 0 within those 16 cycles. The fix needs both that reading and a longer wait for the integrator before the loop opens.

@@ -66,4 +66,4 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 | `settle` | 3 corners | about 27 min at tt and ss, a few at ff (stops in its fit) | T_DCO/25 |
 | `logic`, `logic_reset` | no corners | under 1 min | Icarus |
 
-Sign-off runs six benches at a time, so the whole loop sets the length of a CI run, 44 to 48 minutes on 8 cores.
+Sign-off runs six benches at a time. The whole run with the model, settle, agreement and logic benches took 96 minutes on 8 cores on a clean clone (the spec stage 5,736 s), against the 105 allowed, and the two agreement runs at tt and ff, each a whole transistor loop after a fit, finish last.
