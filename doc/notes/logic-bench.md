@@ -64,26 +64,25 @@ The bench prints one line per case (pass or FAIL with its reasons and figures), 
 
 ## Results
 
-All figures are from the model plant around the RTL in Icarus, with the corner files above, made by `python3 benches/logic.py` on the logic of this revision. The bench took 22 CPU seconds for the 27 cases.
+The figures are from the model plant around the RTL in Icarus, with the corner files above. The `logic` bench of the whole `signoff run` on a clean clone of the committed logic gave failures = 1, cases = 27 (about 25 CPU seconds).
 
 | Result | Cases |
 |---|---|
-| pass | unreachable_fast_tt and unreachable_slow_tt (cal_fail on cycles 1,765 and 2,286, lock low) |
-| still in band search on cycle 3,000 | every other cold case at tt and ff |
-| still in acquire on cycle 3,000 | cold_ss and midway_ss |
-| cal_fail on cycle 1,702, because no band holds 3.84 GHz | cold_ff |
-| still in acquire on cycle 360 | both preset reference-stop cases |
+| fail: cal_fail on cycle 1,702, because no band of the fast corner's table holds 3.84 GHz | cold_ff |
+| pass | the other 26, among them both unreachable searches ending in cal_fail with lock low, every cold start at tt within 3,000 cycles (slowest cold_ss on cycle 2,740), the fast corner's residuals from −10 to +10 MHz, and both reference stops |
 
-failures = 25, cases = 27. Every miss stays in the list.
+The KDCO cases judge the gains against alpha 0.080 and rho 0.0007, the tracking gains of the five-cycle logic.
 
-We also ran a copy of the case list with every lock and calibration limit raised to 12,000 cycles, to see what follows the first miss. It is a diagnosis, not the bench:
+## Results on the first sequencer
+
+The first version of the sequencer failed 25 of the 27 cases, for the reasons below, which shaped the sequencer that is committed now (`doc/notes/logic.md`). We also ran a copy of the case list with every lock and calibration limit raised to 12,000 cycles, to see what follows the first miss. It is a diagnosis, not the bench:
 
 - Cold starts at tt lock on cycles 4,894 to 4,902 over the eight start phases (about 41 µs), with no hop. midway_tt locks on cycle 4,353, tie_first_count_tt on 5,353, cold_ss on 3,262 and midway_ss on 3,794.
 - kdco_low_tt ends in cal_fail from acquire on cycle 4,885. kdco_high_tt locks with a gain scale of −2, so alpha reads 0.079 (−17 %) and rho 0.00069 (−23 %).
 - At the fast corner the residuals of −5 and +5 MHz lock, and −10, 0 and +10 MHz end in cal_fail from acquire.
 - After the reference stops, lock falls on the 9th ckr cycle. After the return at a random phase the preset start relocks on cycle 925. At +1 % the preset start goes back to acquire without a search and ends in cal_fail on cycle 1,033, while the cold start searches again and relocks on cycle 4,743 in band 22.
 
-## Findings for the logic
+## Findings on the first sequencer
 
 - **Band search too long.** Each step of the successive approximation takes 590 to 780 cycles at tt. A 64-cycle count moves by one only for 60 MHz of error, so nearly every band tried counts within one of its target and is counted again over 512 cycles. The search alone runs past the 25 µs of the specification.
 - **Restart far from the reference.** The divider gives its first true ckr edge 40 DCO cycles after release, so after every restart ckr trails the next reference edge by about 1.95 ns at tt and the TDC reads 40. Acquire then saturates for 90 to 230 cycles while the integrator walks, and overshoots to code 0 and back (cold_ss). The plan assumes that a restart puts ckr inside the TDC's range.

@@ -91,6 +91,8 @@ From `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80`, on the 
 
 The two agree within 1.6 ps for the first 14 cycles, where the loop slews from 99 ps to 34 ps. Before the fine code first moves the transistor drifts −0.12 ps a cycle and the model +0.07 ps, which is the 0.11 MHz between the prerun and the fit's lock band. Later the model often reads one code lower than the transistor loop at the same skew, and over the last ten cycles it sits 6.4 ps higher. The transistor loop's TDC has its transitions about 8 ps earlier at its pins than the TDC bench gives (the loop note). The largest difference is that offset at the last cycle.
 
+The figures above were made on the logic before the last changes to its search, slew and KDCO thresholds. The whole `signoff run` on a clean clone of the committed logic gave, at tt and ss: bandwidth 6.95 and 1.65 MHz, peaking 5.76 and 1.19 dB, jitter 2.60 and 3.22 ps (estimate), supply jitter 18.8 and 5.5 ps pp, cold lock 23.1 µs and 8 of 72 starts in cal_fail, DCO phase noise −125.5 and −123.5 dBc/Hz (estimate). The KDCO estimate of that logic reads the integrator's drift with its step, which sets the gains (`doc/notes/logic.md`). The `agreement` bench gave 10.1 % at tt, and 948.5 % at ff_n40C_1v89, where the fit around the preset reads the preset 3.5 MHz faster than the loop deck, because the DCO's period wanders at that corner, so the model's phase runs away while the transistor loop locks. At ff the `model` bench stops after its cold starts, which all end in cal_fail.
+
 ## Problems met
 
 - **Table of the agreement run.** The loop-step fit measures only the preset's band, and the code table first required every eighth band from 0 to 63, so the first agreement run stopped after its 36-minute transistor run. Bands outside the measured codes are now left unknown and raise only when the logic selects one.
