@@ -265,7 +265,7 @@ def fine_word(units):
     return min(max(word, 0), (62 << FINE_FRACTION_BITS) + 2**FINE_FRACTION_BITS - 1)
 
 
-def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False):
+def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False, extra_saves=(), load_supply="supply"):
     vdd = env["vdd"]
     therm = " ".join(f"therm_logic{i}" for i in range(THERM_BITS))
     coarse_nodes = " ".join(f"coarse_logic{i}" for i in range(COARSE_BITS))
@@ -290,6 +290,8 @@ def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False):
              + [f"v(fine_logic{i})" for i in range(FINE_LINES)])
     if with_tank:
         saved += ["v(xtop.tank_p)", "v(xtop.tank_n)"]
+    saved += list(extra_saves)
+    load_source = "" if load_supply == "supply" else f"v{load_supply} {load_supply} 0 {vdd}\n"
     return f"""loop_lock whole loop
 .include {env['header']}
 .include {env['netlist']}
@@ -305,7 +307,7 @@ xtop ref_in clk_out clk_ref_logic ckr_logic {therm} {coarse_nodes} {fine_nodes}
 + div_rst_logic tdc_mode_logic bias_en_logic supply 0 deltank
 
 * CLOCK OUTPUT LOAD
-xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
+{load_source}xload clk_out 0 0 {load_supply} {load_supply} clk_far sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 * LOGIC
@@ -411,17 +413,12 @@ def time_slice(env, work, coarse, fine, length):
     print(f"slice_iterations = {cost['iterations']:.0f}")
 
 
-def main():
-    env = corner()
-    work = env["dir"]
+def find_preset(env, work):
+    """Coarse code and fractional fine preset that hold 3.84 GHz in the loop deck, and the
+    prerun's first skew, release edge and reference edges."""
     vdd = env["vdd"]
-
     coarse, search_fine, f_search, fine_step, cpu_search = search(env, work)
     cpu_pre = 0.0
-
-    if os.environ.get("LOOP_LOCK_SLICE_NS"):
-        time_slice(env, work, coarse, search_fine, float(os.environ["LOOP_LOCK_SLICE_NS"]) * 1e-9)
-        return
 
     # PRERUN
     # The whole loop from an integer fine code, up to the edge that ends the preset
@@ -458,16 +455,34 @@ def main():
         fine = int(np.floor(preset))
     else:
         raise BenchError(f"the preset's integer part still moved after {PRERUNS} preruns")
-    first_skew = skew[0] * 1e-12
+
+    release_edge = int(np.searchsorted(np.array(edges), release)) - 1
+    return {"coarse": coarse, "preset": preset, "search_fine": search_fine, "f_search": f_search,
+            "fine_step": fine_step, "prerun": prerun, "f_prerun": f_prerun, "first_skew": skew[0] * 1e-12,
+            "first_ref": ref[0], "release_edge": release_edge, "cpu_search": cpu_search, "cpu_pre": cpu_pre}
+
+
+def main():
+    env = corner()
+    work = env["dir"]
+    vdd = env["vdd"]
+
+    if os.environ.get("LOOP_LOCK_SLICE_NS"):
+        coarse, search_fine, _, _, _ = search(env, work)
+        time_slice(env, work, coarse, search_fine, float(os.environ["LOOP_LOCK_SLICE_NS"]) * 1e-9)
+        return
+
+    found = find_preset(env, work)
+    coarse, preset, fine_step = found["coarse"], found["preset"], found["fine_step"]
 
     # LOOP
     # The reference moves once, after the edge that released the divider, so that the
     # first comparison reads PHASE_ERROR.
-    release_edge = int(np.searchsorted(np.array(edges), release)) - 1
-    shift = first_skew - PHASE_ERROR
+    release_edge = found["release_edge"]
+    shift = found["first_skew"] - PHASE_ERROR
     # The run ends once the last comparison's code can be read. Its fine code
     # would need three more cycles, so the table stops short of the codes.
-    stop = ref[0] + shift + LOOP_CYCLES * T_REF + 2.5 * T_REF + 0.5e-9
+    stop = found["first_ref"] + shift + LOOP_CYCLES * T_REF + 2.5 * T_REF + 0.5e-9
     edges = reference_edges(shift, release_edge, stop)
     data = work / "loop.data"
     cpu_loop = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True))
@@ -493,10 +508,10 @@ def main():
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {preset:.3f}")
-    print(f"search_mhz = {f_search / 1e6:.3f}")
+    print(f"search_mhz = {found['f_search'] / 1e6:.3f}")
     print(f"search_fine_step_mhz = {fine_step / 1e6:.4f}")
-    print(f"preruns = {prerun}")
-    print(f"prerun_mhz = {f_prerun / 1e6:.3f}")
+    print(f"preruns = {found['prerun']}")
+    print(f"prerun_mhz = {found['f_prerun'] / 1e6:.3f}")
     print(f"loop_preset_mhz = {f_loop_preset / 1e6:.3f}")
     print(f"preset_error_mhz = {(locked_units - preset) * fine_step / 1e6:.3f}")
     print(f"drift_ps = {skew[1] - skew[0]:.2f}")
@@ -506,8 +521,8 @@ def main():
     print(f"acquire_cycles = {int(np.sum(acquiring[:rows]))}")
     print(f"residual_lsb = {residual}")
     print(f"cycles_run = {count}")
-    print(f"cpu_search_s = {cpu_search:.0f}")
-    print(f"cpu_prerun_s = {cpu_pre:.0f}")
+    print(f"cpu_search_s = {found['cpu_search']:.0f}")
+    print(f"cpu_prerun_s = {found['cpu_pre']:.0f}")
     print(f"cpu_loop_s = {cpu_loop:.0f}")
     print(f"loop_points = {cost['points']:.0f}")
     print(f"loop_rejected = {cost['rejected']:.0f}")

@@ -41,6 +41,7 @@ PN_OFFSET_HZ = 1e6
 RESIDUALS = 4                        # frequency residuals spread over one fine-word LSB
 GAIN_SPREAD = (0.85, 1.15)
 AGREEMENT_STEP_S = 100e-12
+AGREEMENT_CYCLES = 23                # reference cycles of the transistor loop after the first comparison
 TARGET_CODE = 8
 GAIN_PROBE_CODES = 4
 GAIN_PROBE_CYCLES = 300
@@ -419,6 +420,9 @@ def main_model(parameters):
 def transistor_loop(work):
     """The loop_lock bench's search, preruns and loop run, with its figures and cycle table."""
     import loop_lock
+    # 23 cycles give 21 compared cycles, above the 20 that the comparison needs, and cost
+    # about 5 CPU minutes less than loop_lock's own 28.
+    loop_lock.LOOP_CYCLES = AGREEMENT_CYCLES
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         loop_lock.main()

@@ -272,7 +272,8 @@ built yet is also listed in ``signoff/pending``.
        side, and the KDCO step goes toward the side with room.
      - model and logic bench sweeping the band residual over 10 MHz either
        way at the fast corner's step
-     - yes (failing cases listed in ``signoff/pending``)
+     - yes, the five residual cases of the logic bench lock (its cold_ff case
+       is listed in ``signoff/pending``)
    * - R32
      - The CPU cap does not close from the listed levers.
      - serious
@@ -301,7 +302,11 @@ built yet is also listed in ``signoff/pending``.
        input delay over one bin in a known sequence and subtract it in the
        logic.
      - model rows integrated_jitter and supply_jitter from quantised codes
-     - yes, both rows missed (``signoff/pending``)
+     - yes. The integral error in half codes holds the phase on a code
+       transition instead of the dither (jitter met at tt and ss in the
+       model on block fits, ff not measured); a noise-free limit cycle of
+       about 5.6 ps pp remains, and the dither stays open
+       (``signoff/pending``, tdc_dither)
    * - S2
      - A tie in the first 64-cycle count keeps a wrong band 32 MHz off, the
        TDC code saturates, the integrator and the hop rule freeze, and

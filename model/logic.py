@@ -31,6 +31,8 @@ GAIN_MAX = (1 << 17) - 1
 INTEGRATOR_MAX = (1 << 22) - 1
 QUARTER_UNIT = 1 << 14
 OPEN_STEP = 16 << 8
+OPEN_DOWN = 8 << 8                           # the KDCO step down: only 8 codes lie below the target
+AVERAGE_SHIFT = 3                            # the word's mean over about 2^3 edges
 SWEEP_HOLD = 15                              # codes without integral steps after a saturation
 SLEW_STEP = 64 << 8                          # word offset while the code saturates, the whole fine range
 SCALE_MANTISSAS = (128, 152, 181, 215)      # 2^(k/4) in 1/128
@@ -50,12 +52,13 @@ NORMALISE_READS = 64
 STOP_EDGES = 3
 MONITOR_SYNC = 3
 NEAR_READS = 8
+QUIET_READS = 32                             # near codes in a row before the loop opens for the KDCO step
 NEAR_SUM = 4
 LOCK_READS = 64
 LOSS_READS = 8
 HOP_READS = 256
 MAX_HOPS = 4
-KDCO_THRESHOLDS = (34590, 41135, 48918, 58174, 69181, 82270, 97836, 116347)
+KDCO_THRESHOLDS = (40880, 48614, 57812, 68751, 81759, 97228, 115625, 137502)
 
 
 def clamp(value, low, high):
@@ -206,6 +209,13 @@ class PiFilter:
         self.modulate = False
         self.word_step = 0
         self.integrator = MID_FINE
+        self.word_last = MID_FINE >> 8
+        self.average = MID_FINE >> 5
+        self.open_before = False
+
+    def mean_units(self):
+        """The mean word in whole units, clamped to the bank."""
+        return clamp(self.average >> (PRESET_FRACTION_BITS + AVERAGE_SHIFT), 0, FINE_UNITS)
 
     @staticmethod
     def product(error, gain):
@@ -218,9 +228,10 @@ class PiFilter:
         self.raw, self.raw_valid = code, capture_valid
         self.code, self.code_valid = old.raw, old.raw_valid
 
-        error = old.code - target
-        self.proportional_product = self.product(error, kp_gain)
-        self.integral_product = self.product(error, ki_gain)
+        # half codes, and the integral path's error is never zero, so the phase
+        # settles on the transition above the target code
+        self.proportional_product = self.product(2 * (old.code - target), kp_gain)
+        self.integral_product = self.product(2 * (old.code - target) - 1, ki_gain)
         self.product_valid = old.code_valid
         self.saturated_low = old.code == 0
         self.saturated_high = old.code == TDC_STAGES
@@ -234,7 +245,7 @@ class PiFilter:
         elif old.sweep_hold:
             self.integral_step = 0
         else:
-            self.integral_step = old.integral_product >> GAIN_FRACTION_BITS
+            self.integral_step = old.integral_product >> (GAIN_FRACTION_BITS + 1)
 
         if old.product_valid and (old.saturated_low or old.saturated_high):
             self.sweep_hold = SWEEP_HOLD
@@ -250,16 +261,27 @@ class PiFilter:
         if not self.modulate:
             self.word_step = 0
         elif open_loop:
-            self.word_step = OPEN_STEP if open_step_down else -OPEN_STEP
+            self.word_step = OPEN_DOWN if open_step_down else -OPEN_STEP
         elif old.saturated_high:
             self.word_step = SLEW_STEP
         elif old.saturated_low:
             self.word_step = -SLEW_STEP
         else:
-            self.word_step = old.proportional_product >> GAIN_FRACTION_BITS
+            self.word_step = old.proportional_product >> (GAIN_FRACTION_BITS + 1)
+
+        # Eight times the mean word of the last eight or so edges, one edge
+        # late, 1/2048 unit: average <- average - average / 8 + word. When the
+        # loop opens, the integrator takes it, so the open step starts from
+        # the frequency that held the phase, not from an integrator still
+        # settling under the proportional path.
+        self.word_last = (old.integrator >> 8) - old.word_step
+        self.average = old.average - (old.average >> AVERAGE_SHIFT) + old.word_last
+        self.open_before = open_loop
 
         if load:
             self.integrator = load_value
+        elif open_loop and not old.open_before:
+            self.integrator = clamp(old.average << (16 - PRESET_FRACTION_BITS - AVERAGE_SHIFT), 0, INTEGRATOR_MAX)
         elif old.modulate:
             self.integrator = clamp(old.integrator - old.integral_step, 0, INTEGRATOR_MAX)
         return old
@@ -484,7 +506,7 @@ class Logic:
         self.filter_load = old.filter_load_next
         self.filter_load_value = (self.preset_fine << 8) if (old.state == START and self.preset_pins) else MID_FINE
         self.mode_strobe = old.state == RESTART and old.timer == 0 and bool(settings["enable"])
-        self.sequence(old, run, filter_old.integrator >> 16)
+        self.sequence(old, run, filter_old.mean_units())
 
         # crossing and the rest
         self.ckr_count = self.gray_to_binary(old.sync_second)
@@ -559,7 +581,7 @@ class Logic:
         self.state = FAIL
         self.cal_fail = 1
 
-    def sequence(self, old, run, integrator_units):
+    def sequence(self, old, run, mean_units):
         """One edge of loop_sequencer. Every value read here is the value before the edge."""
         settings = self.settings
         state = old.state
@@ -668,13 +690,14 @@ class Logic:
                         total = old.error_sum + old.seen_error - oldest
                         self.near_errors = (errors + [old.seen_error])[-NEAR_READS:]
                         self.error_sum = total
-                        self.near_count = min(old.near_count + 1, NEAR_READS)
-                        if old.near_count >= NEAR_READS - 1 and abs(total) <= NEAR_SUM:
+                        self.near_count = min(old.near_count + 1, QUIET_READS)
+                        quiet = old.near_count >= (NEAR_READS if (old.preset_path or old.kdco_done) else QUIET_READS) - 1
+                        if quiet and 0 <= total <= 2 * NEAR_SUM:
                             if not old.preset_path and not old.kdco_done:
                                 self.state = KDCO
                                 self.timer = 0
                                 self.open_loop = 1
-                                self.open_step_down = int(integrator_units > 47)
+                                self.open_step_down = int(mean_units > 46)
                                 self.kdco_diff = 0
                                 self.kdco_bad = 0
                                 self.kdco_product = 0
@@ -688,12 +711,13 @@ class Logic:
             if timer == 7:
                 self.open_loop = 0
             if 2 <= timer <= 5 or 10 <= timer <= 13:
-                self.kdco_diff = old.kdco_diff + (-old.seen_code if timer <= 5 else old.seen_code)
+                before = timer <= 5
+                self.kdco_diff = old.kdco_diff + (-old.seen_code if before != bool(old.open_step_down) else old.seen_code)
                 if not old.seen_valid or old.seen_saturated:
                     self.kdco_bad = 1
             if timer == 14:
                 self.kdco_addend = old.norm
-                self.kdco_bits = old.kdco_diff & 0xFF
+                self.kdco_bits = ((old.kdco_diff << 1) if old.open_step_down else old.kdco_diff) & 0xFF
             if 15 <= timer <= 22:
                 if old.kdco_bits & 1:
                     self.kdco_product = (old.kdco_product + old.kdco_addend) & ((1 << 22) - 1)

@@ -59,6 +59,7 @@ module deltank_logic (
   logic [11:0]        last_count;
   logic               code_valid;
   logic [5:0]         integrator_units;
+  logic [5:0]         mean_units;
   logic [7:0]         scale_mantissa;
   logic signed [1:0]  scale_octave;
   logic [21:0]        kp_scaled;
@@ -162,7 +163,7 @@ module deltank_logic (
     .reference_stopped,
     .code             (tdc_code),
     .code_valid,
-    .integrator_units,
+    .mean_units,
     .state,
     .coarse,
     .div_rst,
@@ -268,6 +269,7 @@ module deltank_logic (
     .code           (tdc_code),
     .code_valid,
     .integrator_units,
+    .mean_units,
     .word_base,
     .word_step,
     .modulate

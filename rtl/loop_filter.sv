@@ -13,7 +13,7 @@ module loop_filter #(
   input  logic [16:0]        kp_gain,         // word LSBs x 2^6 per code, acquire or track
   input  logic [16:0]        ki_gain,         // integrator LSBs x 2^6 per code
   input  logic               open_loop,
-  input  logic               open_step_down,  // open-loop step of -16 units, else +16
+  input  logic               open_step_down,  // open-loop step of -8 units, else +16
   input  logic               load,
   input  logic [21:0]        load_value,      // fine units, 16 fractional bits
   input  logic               load_next,       // load and run as they will be on the next edge
@@ -21,6 +21,7 @@ module loop_filter #(
   output logic [5:0]         code,            // count of ones, registered on k+2
   output logic               code_valid,
   output logic [5:0]         integrator_units,
+  output logic [5:0]         mean_units,      // the mean word in whole units, clamped to the bank
   output logic [21:0]        word_base,
   output logic signed [17:0] word_step,       // registered, 0 unless modulated
   output logic               modulate         // registered
@@ -30,11 +31,15 @@ module loop_filter #(
   localparam logic [21:0]   INTEGRATOR_MAX = 22'h3FFFFF;   // 64 units less one LSB
   localparam logic signed [17:0] QUARTER_UNIT = 18'sd16384;
   localparam logic signed [17:0] OPEN_STEP    = 18'sd4096; // 16 units of word
+  localparam logic signed [17:0] OPEN_DOWN    = 18'sd2048; // 8 units: only 8 codes lie below the target
   localparam logic signed [17:0] SLEW_STEP    = 18'sd16384; // the whole fine range while the code saturates
 
   logic [39:0]        raw;
   logic               raw_valid;
   logic signed [6:0]  error;
+  logic signed [6:0]  error_less;          // code - target - 1
+  logic signed [7:0]  error_even;          // 2 (code - target), half codes
+  logic signed [7:0]  error_half;          // 2 (code - target) - 1, half codes
   logic [23:0]        proportional_sum;      // product in carry-save form
   logic [23:0]        proportional_carry;
   logic [23:0]        integral_sum;
@@ -49,6 +54,10 @@ module loop_filter #(
   logic signed [17:0] integral_step;
   logic [21:0]        integrator;
   logic signed [23:0] integrator_sum;     // the step is at most 2 units
+  logic signed [17:0] word;               // the word the modulator takes, 1/256 unit
+  logic signed [17:0] word_last;          // registered, so the mean adds from a register
+  logic signed [20:0] average;            // eight times the mean word, 1/2048 unit
+  logic               open_before;
 
   // STAGE 1: RAW CAPTURE
   // The TDC register settles a few ns after edge k, too late to count its
@@ -91,34 +100,47 @@ module loop_filter #(
   end
 
   // STAGE 3: PARTIAL PRODUCTS
-  // error x gain as rows of gain gated by the bits of the signed error, the
-  // sign row inverted with its +1 as a row of its own, reduced by full adders
-  // to a sum and a carry word. The carry-propagate add is left to stage 4.
-  assign error = $signed({1'b0, code}) - $signed({1'b0, target});
+  // Both errors are in half codes. The integral path takes 2 (code - target)
+  // - 1, which is {code - target - 1, 1} and never zero, so inside the
+  // target's bin the frequency keeps stepping toward the next code and the
+  // phase settles on the transition between the two, where every code says
+  // which side it is on. With a whole-code error the phase would rest
+  // anywhere in the bin and walk across it with the residual frequency. The
+  // proportional path keeps the whole-code error, 2 (code - target).
+  // error x gain is formed as rows of gain gated by the bits of the error,
+  // the sign row inverted with its +1 as a row of its own, and reduced by
+  // full adders to a sum and a carry word. The carry-propagate add is left to
+  // stage 4.
+  assign error      = $signed({1'b0, code}) - $signed({1'b0, target});
+  assign error_less = $signed({1'b0, code}) + $signed(~{1'b0, target});
+  assign error_even = {error, 1'b0};
+  assign error_half = {error_less, 1'b1};
 
-  function automatic logic [47:0] carry_save(input logic [6:0] multiplier, input logic [16:0] gain);
-    logic [23:0] rows [8];
-    logic [23:0] a, b, c, d, e, f, g, h, i, j, k, l;
-    for (int r = 0; r < 6; r++)
+  function automatic logic [47:0] carry_save(input logic [7:0] multiplier, input logic [16:0] gain);
+    logic [23:0] rows [9];
+    logic [23:0] a, b, c, d, e, f, g, h, i, j, k, l, m, n;
+    for (int r = 0; r < 7; r++)
       rows[r] = multiplier[r] ? 24'(gain) << r : '0;
-    rows[6] = multiplier[6] ? ~(24'(gain) << 6) : '0;
-    rows[7] = 24'(multiplier[6]);
-    // eight rows to six
+    rows[7] = multiplier[7] ? ~(24'(gain) << 7) : '0;
+    rows[8] = 24'(multiplier[7]);
+    // nine rows to six
     a = rows[0] ^ rows[1] ^ rows[2];
     b = (rows[0] & rows[1] | rows[2] & (rows[0] ^ rows[1])) << 1;
     c = rows[3] ^ rows[4] ^ rows[5];
     d = (rows[3] & rows[4] | rows[5] & (rows[3] ^ rows[4])) << 1;
+    e = rows[6] ^ rows[7] ^ rows[8];
+    f = (rows[6] & rows[7] | rows[8] & (rows[6] ^ rows[7])) << 1;
     // six to four
-    e = a ^ b ^ c;
-    f = (a & b | c & (a ^ b)) << 1;
-    g = d ^ rows[6] ^ rows[7];
-    h = (d & rows[6] | rows[7] & (d ^ rows[6])) << 1;
+    g = a ^ b ^ c;
+    h = (a & b | c & (a ^ b)) << 1;
+    i = d ^ e ^ f;
+    j = (d & e | f & (d ^ e)) << 1;
     // four to three, three to two
-    i = e ^ f ^ g;
-    j = (e & f | g & (e ^ f)) << 1;
-    k = i ^ j ^ h;
-    l = (i & j | h & (i ^ j)) << 1;
-    carry_save = {k, l};
+    k = g ^ h ^ i;
+    l = (g & h | i & (g ^ h)) << 1;
+    m = k ^ l ^ j;
+    n = (k & l | j & (k ^ l)) << 1;
+    carry_save = {m, n};
   endfunction
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -131,8 +153,8 @@ module loop_filter #(
       saturated_low      <= 1'b0;
       saturated_high     <= 1'b0;
     end else begin
-      {proportional_sum, proportional_carry} <= carry_save(error, kp_gain);
-      {integral_sum, integral_carry}         <= carry_save(error, ki_gain);
+      {proportional_sum, proportional_carry} <= carry_save(error_even, kp_gain);
+      {integral_sum, integral_carry}         <= carry_save(error_half, ki_gain);
       product_valid  <= code_valid;
       saturated_low  <= code == 6'd0;
       saturated_high <= code == STAGES;
@@ -177,7 +199,7 @@ module loop_filter #(
     else if (sweep_hold != 4'd0)
       integral_step <= '0;
     else
-      integral_step <= 18'(integral_product >>> GAIN_FRACTION);
+      integral_step <= 18'(integral_product >>> (GAIN_FRACTION + 1));
   end
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -196,9 +218,9 @@ module loop_filter #(
     end else begin
       modulate  <= run_next && !load_next && (open_loop || product_valid);
       word_step <= (run_next && !load_next && (open_loop || product_valid)) ?
-                   (open_loop ? (open_step_down ? OPEN_STEP : -OPEN_STEP) :
+                   (open_loop ? (open_step_down ? OPEN_DOWN : -OPEN_STEP) :
                     saturated_high ? SLEW_STEP : saturated_low ? -SLEW_STEP :
-                    18'(proportional_product >>> GAIN_FRACTION)) :
+                    18'(proportional_product >>> (GAIN_FRACTION + 1))) :
                    18'sd0;
     end
   end
@@ -210,16 +232,38 @@ module loop_filter #(
   // word then run side by side.
   assign integrator_sum = $signed({2'b0, integrator}) - 24'(integral_step);
 
+  // MEAN WORD
+  // average <- average - average / 8 + word, eight times the mean word of
+  // about the last eight edges, one edge late. When the loop opens for the KDCO step the
+  // integrator takes it, so the step starts from the frequency that held the
+  // phase, not from an integrator still settling under the proportional path.
+  assign word = $signed({4'b0, integrator[21:8]}) - word_step;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      word_last   <= 18'sd8192;    // 32 units
+      average     <= 21'sd65536;
+      open_before <= 1'b0;
+    end else begin
+      word_last   <= word;
+      average     <= average - (average >>> 3) + 21'(word_last);
+      open_before <= open_loop;
+    end
+  end
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
       integrator <= 22'd32 << 16;
     else if (load)
       integrator <= load_value;
+    else if (open_loop && !open_before)
+      integrator <= average[20] ? '0 : average[20:17] != 4'd0 ? INTEGRATOR_MAX : {average[16:0], 5'b0};
     else if (modulate)
       integrator <= integrator_sum[23] ? '0 : integrator_sum[22] ? INTEGRATOR_MAX : integrator_sum[21:0];
   end
 
   assign integrator_units = integrator[21:16];
+  assign mean_units       = average[20] ? 6'd0 : average[20:17] != 4'd0 ? 6'd63 : average[16:11];
   assign word_base = integrator;
 
 endmodule

@@ -19,7 +19,7 @@ module loop_sequencer #(
   input  logic               reference_stopped,  // ckr domain
   input  logic [5:0]         code,
   input  logic               code_valid,
-  input  logic [5:0]         integrator_units,
+  input  logic [5:0]         mean_units,       // the filter's mean word, the base of the KDCO step
   output logic [3:0]         state,
   output logic [5:0]         coarse,
   output logic               div_rst,
@@ -59,20 +59,22 @@ module loop_sequencer #(
   localparam logic [9:0]  SETTLE_CYCLES   = 10'd4;     // after a coarse change, before a count
   localparam logic [9:0]  HOP_WINDOW      = 10'd256;
   localparam logic [6:0]  NORMALISE_READS = 7'd64;
+  localparam logic [5:0]  QUIET_READS     = 6'd32;   // near codes in a row before the KDCO step
 
   localparam logic [5:0]  MID_COARSE = 6'd32;
   localparam logic [21:0] MID_FINE   = 22'd32 << 16;
 
   // KDCO READING LIMITS
-  // The phase ramps from the edge that puts the step on the fine lines, so the
-  // four codes read at timer 10 to 13 sit 4 to 7 cycles of step above the four
-  // read before it, 22 step-cycles in all. Their difference times norm reads
-  // 63439 at the fine step for which the register gains were set (0.330 MHz a
-  // unit). The thresholds
-  // sit at 2^(b/8) of it for odd b from -7 to 7, so each band between them
-  // maps to the nearest quarter octave of gain.
-  localparam logic [8*22-1:0] KDCO_THRESHOLDS = {22'd116347, 22'd97836, 22'd82270, 22'd69181,
-                                                 22'd58174, 22'd48918, 22'd41135, 22'd34590};
+  // The step reaches the fine lines two edges after entry, and the four codes
+  // read at timer 10 to 13 were measured after 5 to 8 cycles of it, 26
+  // step-cycles above the four read at timer 2 to 5, which hold none. With
+  // 16 units at 0.330 MHz a unit, the fine step for which the register gains
+  // were set, a step-cycle moves ckr by 11.46 ps, 1.056 codes of a 24-code
+  // period, so the difference times norm reads 26 x 1.056 x 2731 = 74973.
+  // The thresholds sit at 2^(b/8) of it for odd b from -7 to 7, so each band
+  // between them maps to the nearest quarter octave of gain.
+  localparam logic [8*22-1:0] KDCO_THRESHOLDS = {22'd137502, 22'd115625, 22'd97228, 22'd81759,
+                                                 22'd68751, 22'd57812, 22'd48614, 22'd40880};
 
   logic        preset_pins;
   logic        preset_path;
@@ -126,7 +128,7 @@ module loop_sequencer #(
   logic        final_off;
 
   // loop checks
-  logic [3:0]  near_count;
+  logic [5:0]  near_count;            // near codes in a row, up to QUIET_READS
   logic [15:0] near_errors;           // last eight near codes, two bits each
   logic signed [4:0] error_sum;
   logic signed [4:0] error_total;
@@ -574,19 +576,22 @@ module loop_sequencer #(
                 end else begin
                   near_errors <= {near_errors[13:0], 2'(seen_error)};
                   error_sum   <= error_total;
-                  if (near_count != 4'd8)
-                    near_count <= near_count + 4'd1;
+                  if (near_count != QUIET_READS)
+                    near_count <= near_count + 6'd1;
                   // The last eight codes within one of the target, and their
-                  // errors summed within four, so the integrator has about
-                  // stopped moving. The TDC bin puts a dead zone round the
-                  // target and the loop can rock between two codes, so a
-                  // tighter sum is seldom met.
-                  if (near_count >= 4'd7 && error_total >= -5'sd4 && error_total <= 5'sd4) begin
+                  // errors summing to 0 to 8, within four of the lock point
+                  // half a code above the target, so the integrator has about
+                  // stopped moving. Before the KDCO step the run of
+                  // near codes must last 32, so that the phase has held still
+                  // while the filter's mean word formed, and the slew of an
+                  // earlier saturation has left that mean.
+                  if (near_count >= ((preset_path || kdco_done) ? 6'd7 : QUIET_READS - 6'd1) &&
+                      error_total >= 5'sd0 && error_total <= 5'sd8) begin
                     if (!preset_path && !kdco_done) begin
                       state          <= KDCO;
                       timer          <= '0;
                       open_loop      <= 1'b1;
-                      open_step_down <= integrator_units > 6'd47;
+                      open_step_down <= mean_units > 6'd46;
                       kdco_diff      <= '0;
                       kdco_bad       <= 1'b0;
                       kdco_product   <= '0;
@@ -602,21 +607,24 @@ module loop_sequencer #(
 
           KDCO: begin
             // The step reaches the fine lines two edges after entry and holds
-            // for eight. A code measured on edge k is seen here on edge k+4,
-            // so timer 2 to 5 reads the four codes before the step acts and
-            // timer 10 to 13 the last four of it. Timer 15 to 22 multiply the
-            // difference by norm one bit an edge.
+            // for eight. Timer 2 to 5 reads the four codes measured before it
+            // acts, and timer 10 to 13 four measured after 5 to 8 cycles of
+            // it. Timer 15 to 22 multiply the difference by norm one bit an
+            // edge. A step up moves the code up. Only 8 codes lie below the
+            // target, so the step down, taken when the mean word has no room
+            // above it, is 8 units, its difference is read the other way and
+            // doubled.
             timer <= timer + 10'd1;
             if (timer == 10'd7)
               open_loop <= 1'b0;
             if ((timer >= 10'd2 && timer <= 10'd5) || (timer >= 10'd10 && timer <= 10'd13)) begin
-              kdco_diff <= (timer <= 10'd5) ? kdco_diff - 9'(seen_code) : kdco_diff + 9'(seen_code);
+              kdco_diff <= ((timer <= 10'd5) != open_step_down) ? kdco_diff - 9'(seen_code) : kdco_diff + 9'(seen_code);
               if (!seen_valid || seen_saturated)
                 kdco_bad <= 1'b1;
             end
             if (timer == 10'd14) begin
               kdco_addend <= 22'(norm);
-              kdco_bits   <= kdco_diff[7:0];
+              kdco_bits   <= open_step_down ? {kdco_diff[6:0], 1'b0} : kdco_diff[7:0];
             end
             if (timer >= 10'd15 && timer <= 10'd22) begin
               if (kdco_bits[0])

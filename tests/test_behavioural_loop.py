@@ -68,12 +68,13 @@ def test_late_code_lowers_the_fine_code_five_cycles_later(run):
 def test_acquire_ends_after_eight_near_codes(run):
     # Acquire starts with the divider release. The sequencer reads each shown
     # code one edge later, so acquire falls two rows after the eighth code in a
-    # row within one of the target, once those eight codes sum within four.
+    # row within one of the target, once those eight errors sum to 0 to 8, within
+    # four of the lock point half a code above the target.
     acquiring = run["acquiring"] > VDD / 2
     released = int(np.argmax(run["div_rst"] < VDD / 2))
     error = run["code"] - TARGET
     ended = next(last + 2 for last in range(released + 8, CYCLES)
-                 if np.all(np.abs(error[last - 7:last + 1]) <= 1) and abs(error[last - 7:last + 1].sum()) <= 4)
+                 if np.all(np.abs(error[last - 7:last + 1]) <= 1) and 0 <= error[last - 7:last + 1].sum() <= 8)
     assert not acquiring[:released].any()
     assert acquiring[released:ended].all()
     assert not acquiring[ended:].any()

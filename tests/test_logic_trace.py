@@ -25,9 +25,11 @@ class ToyLoop:
     edge n + 1 (measured on edge n) and the ckr edges between edges n and n + 1.
     """
 
-    def __init__(self, seed, lock_band=25, offset_hz=0.0, step_s=11e-12, running=True):
+    def __init__(self, seed, lock_band=25, offset_hz=0.0, step_s=11e-12, running=True,
+                 coarse_step_hz=COARSE_STEP_HZ):
         self.rng = np.random.default_rng(seed)
         self.lock_band = lock_band
+        self.coarse_step_hz = coarse_step_hz
         self.offset_hz = offset_hz
         self.step_s = step_s
         self.running = running
@@ -37,7 +39,7 @@ class ToyLoop:
         self.last_frequency = F_TARGET
 
     def frequency(self, outputs):
-        return (F_TARGET + (self.lock_band - outputs.coarse) * COARSE_STEP_HZ
+        return (F_TARGET + (self.lock_band - outputs.coarse) * self.coarse_step_hz
                 + (32 - outputs.fine_units) * FINE_STEP_HZ + self.offset_hz)
 
     def step(self, n, outputs):
@@ -148,6 +150,27 @@ def test_cold_start_locks(seed, band, offset, step, stop):
         assert locked[stop[0] - 1]
         assert not any(locked[stop[0] + 8:stop[1] + 1])
         assert SEARCH in states[stop[1]:]
+
+
+def test_kdco_step_down_matches_model(trace_binary, tmp_path):
+    # Bands 14 MHz apart and the band 6.5 MHz fast at mid code: the search
+    # keeps it (the next is 7.5 MHz slow), the loop settles near 51 units,
+    # where a 16-unit step up has no room, so the estimate steps 8 units down.
+    logic = Logic()
+    plant = ToyLoop(7, 30, 6.5e6, 11e-12, coarse_step_hz=14e6)
+    lines, expected = closed_loop(logic, plant, 3600)
+    compare(rtl_outputs(trace_binary, tmp_path, lines), expected)
+
+    states = [row[-1] for row in expected]
+    assert KDCO in states and TRACK in states and FAIL not in states
+    assert logic.kdco_done and not logic.kdco_rejected
+    entry = states.index(KDCO)
+    assert expected[entry - 1][FIELDS.index("fine_units")] > 46
+    # The step down is 8 units at 0.34 MHz a unit, 3 % above the 0.330 MHz for
+    # which the thresholds were set, so 0 is the nearest scale. Its reading
+    # spans about 14 codes, so one code of quantisation (7 %) can tip it one
+    # quarter octave low (this seed reads 15 codes).
+    assert logic.gain_scale in (-1, 0)
 
 
 @pytest.mark.parametrize("seed, fine_units", [(4, 33.3), (5, 20.75)])

@@ -58,8 +58,9 @@ def test_no_modulator_cycles_over_a_bin(parameters):
 
 
 # Listed miss (signoff/pending, tdc_dither): kept in and reported, not gating CI.
-@pytest.mark.xfail(reason="the phase walks across one bin in the dead zone of the target code "
-                          "until the TDC is dithered", strict=False)
+@pytest.mark.xfail(reason="the phase holds on the transition above the target code in a limit cycle "
+                          "of about 5.7 ps pp, set by the proportional step of one code over five "
+                          "edges of latency, until the TDC is dithered", strict=False)
 def test_modulator_holds_the_phase_within_two_fine_steps(parameters):
     record, plant, first = simulate.run_from_phase(preset_logic(parameters), lambda: Plant(parameters),
                                                    SETTLE + WINDOW, 0.0)

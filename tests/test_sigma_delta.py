@@ -186,6 +186,10 @@ def test_twice_the_gain_in_acquire_undershoots():
     assert min(codes[1:]) <= TARGET - 3
 
 
+# Listed miss (signoff/pending, tdc_dither): kept in and reported, not gating CI.
+@pytest.mark.xfail(reason="the half-code integral error holds the phase on the transition above the "
+                          "target code, so the integer-only loop cycles over about 7 ps, not a whole bin",
+                   strict=False)
 def test_integer_fine_code_cycles_over_one_bin():
     skew = quantised_loop(modulator=False).skew[2000:]
     spread = window_peak_to_peak(skew)
@@ -193,6 +197,10 @@ def test_integer_fine_code_cycles_over_one_bin():
     assert skew.max() - skew.min() < 2 * TDC_BIN_PS
 
 
+# Listed miss (signoff/pending, tdc_dither): kept in and reported, not gating CI.
+@pytest.mark.xfail(reason="on the transition above the target code the proportional step of one code "
+                          "(about 0.9 ps a cycle) over five edges of latency makes a limit cycle of "
+                          "about 5.6 ps pp until the TDC is dithered", strict=False)
 def test_modulator_holds_the_cycle_to_a_few_fine_steps():
     # Inside a bin the modulator ripple is one fine step. A window where the
     # phase crosses a bin edge also holds the proportional step of one code

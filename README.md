@@ -38,14 +38,18 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
 | Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 1 LSB | `loop_lock` |
+| DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | stops, open | | `lock10` |
+| Correction against a phase offset, ten locked cycles | 1 | 1 | stops, open | | `lock10` |
+| Reference spur, ten locked cycles | at most -40 dBc | -67.0 dBc | stops, open | | `lock10` |
+| Supply power in lock, analog and logic | at most 36 mW | 38.9 mW, open | | | `lock10` |
 | Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
 | Model against the transistor loop on a 100 ps step | at most 20 % | 10.1 % | not measured, open | 948.5 %, open | `agreement` |
-| Closed-loop bandwidth (model) | 2 to 5 MHz | 6.95 MHz, open | 1.65 MHz, open | not measured, open | `model` |
-| Jitter transfer peaking (model) | at most 1.5 dB | 5.76 dB, open | 1.19 dB | not measured, open | `model` |
-| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 2.60 ps, open | 3.22 ps, open | not measured, open | `model` |
-| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.8 ps, open | 5.5 ps | not measured, open | `model` |
-| Cold start to lock (model, 72 starts) | at most 25 us | 23.1 us | 8 starts in cal_fail, open | every start in cal_fail, open | `model` |
-| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.5 dBc/Hz | -123.5 dBc/Hz | | `model` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 3.67 MHz | 2.79 MHz | not measured, open | `model` |
+| Jitter transfer peaking (model) | at most 1.5 dB | 0.83 dB | 0.94 dB | not measured, open | `model` |
+| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.62 ps | 1.74 ps | not measured, open | `model` |
+| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 9.6 ps, open | 4.8 ps | not measured, open | `model` |
+| Cold start to lock (model, 72 starts) | at most 25 us | 23.0 us | 16 starts in cal_fail, open | every start in cal_fail, open | `model` |
+| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -126.1 dBc/Hz | -125.7 dBc/Hz | | `model` |
 | Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
@@ -54,15 +58,15 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
-The model figures come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
+The model rows come from `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py`, written in the environment of the `model` bench at each corner), with the bit-true logic as committed (`doc/notes/model.md`). The other rows come from the last sign-off run on a clean clone, on the logic before its KDCO base and half-code integral error. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
 
 At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
 
-The bandwidth at typical is about twice the design value and at ss below it, because the KDCO estimate reads the integrator's drift together with its step (at typical the integrator is still about 7 units from its end value when the loop opens), so it doubles the gains at typical (alpha 0.162 against 0.080) and cuts them at ss (0.051). The jitter rows are set by the dead zone of the target TDC bin. The same model with the TDC dithered over one bin gives 1.80 ps at typical and 0.68 ps at ss, so subtractive TDC dither is the fix. Supply jitter is set by DCO pushing of -25 to -31 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
+The KDCO estimate steps the loop from the filter's mean word, after 32 near codes, so an integrator still settling under the proportional path no longer enters its reading, and the bandwidth holds within 2.56 to 3.89 MHz over the locked starts at tt and ss. The integral error is taken in half codes, so the phase holds on the transition between codes 8 and 9 instead of walking across the target bin, which took the jitter from 2.6 and 3.2 ps to 1.6 and 1.7 ps. A noise-free loop then shows a limit cycle of about 5.6 ps pp, which a dithered TDC would remove. Supply jitter is set by DCO pushing of about -25 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
-The ten locked cycles on transistors (spur, power), the logic's stock flow and the layout are not built yet.
+The lock10 rows at typical come from `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80` on the schematic (`doc/notes/lock10.md`). At ss the bench stops as `loop_lock` does, before its loop. The logic's stock flow and the layout are not built yet.
 
 ## Running it
 
@@ -76,11 +80,11 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.37 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.71 ns on the committed logic).
 
 ## Logic
 
-The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with a 16-unit open-loop step, and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
+The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with an open-loop step from the mean word (16 units up, or 8 down where the word has no room above it), and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
 
 ## Tools
 

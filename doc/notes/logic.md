@@ -25,7 +25,7 @@ We had planned three cycles from a TDC measurement to the fine lines. At ss_100C
 | k | the TDC measures and holds its code in its own register a few ns later |
 | k+1 | the raw thermometer is captured |
 | k+2 | the ones are counted (tdc_code) |
-| k+3 | (code − target) × gain as partial products, reduced to a sum and a carry word |
+| k+3 | the two errors × gain as partial products, reduced to a sum and a carry word |
 | k+4 | the words are added, and the steps are registered with the saturation and open-loop cases |
 | k+5 | the integrator takes its step, and the modulator sets the fine lines |
 
@@ -33,13 +33,15 @@ The word on the fine lines is the integrator before its update less the proporti
 
 A code of 0 or 40 says only which side the phase is on. After a restart ckr lags the reference by the divider's latency (1.95 ns in the typical plant parameters), far outside the TDC range. A saturated code therefore replaces the proportional step by a slew of 64 units, which drives the fine lines to the end of the range on the side that pulls the phase in (about 23 ps a cycle from mid code at 0.33 MHz a unit). The slew is only a word offset, so it drops on the first code inside the range and its frequency never reaches the integrator. The phase still moves for five cycles after that, about 115 ps, which the 32 codes on the late side and the proportional step absorb.
 
+Both errors are held in half codes. The proportional path takes 2 (code − target), and the integral path 2 (code − target) − 1, which is never zero. Inside the target's bin the integrator therefore keeps stepping toward the next code, and the phase settles on the transition between codes 8 and 9, where every code says which side the phase is on. With a whole-code integral error the phase rested anywhere in the bin and walked across it with the residual frequency below one word LSB, and that walk set the jitter (see Model). On the transition the proportional step of one code (about 0.9 ps of phase a cycle) acts for five edges of latency before it turns, so a noise-free loop holds a limit cycle of about 5.6 ps pp there. A dithered TDC would remove both.
+
 The integrator keeps the quarter unit a cycle toward the saturated side for a band residual beyond the proportional path, but only once a code has been inside the range since the loop last started. The first saturation after a restart is the divider's phase, not a frequency error. For 15 codes after any saturated code the integral steps are held at zero as well, because the phase is still sweeping in from the slew and the integrator would otherwise take 3 to 4 units of false frequency from it.
 
 ## Gains
 
 With five cycles of latency the loop gain is L(z) = (α + ρ z^−1 z/(z−1)) z^−5/(z−1). We restated the tracking gains as α = 0.080 and ρ = 0.0007, which give 2.51 to 4.03 MHz and at most 0.96 dB of peaking over ±15 % of loop gain (per-cycle calculation, no circuit). The register reset values are kp 116/2^10 and ki 130/2^9 with norm 2731. With the convention of the Deltank architecture (Loop and logic) they give exactly these shares at 0.330 MHz a fine unit. At the 0.34 MHz measured on the DCO they are 3 % higher.
 
-The filter holds each gain per code with 6 fractional bits (kp 19799, ki 44378 at reset), so its multiplier has a 17-bit operand and a fixed shift. One code of error gives 309 word LSBs (1.21 units) and 693 integrator LSBs. The gain calculator multiplies the mantissas by norm and by the KDCO scale one bit an edge and loads both gains on the same edge, every 19 edges.
+The filter holds each gain per code with 6 fractional bits (kp 19799, ki 44378 at reset), so its multiplier has a 17-bit operand and a fixed shift of 7 on the half-code product. One code of error gives 309 word LSBs (1.21 units) and 693 integrator LSBs, and the code at the target gives −347 integrator LSBs. The gain calculator multiplies the mantissas by norm and by the KDCO scale one bit an edge and loads both gains on the same edge, every 19 edges.
 
 Acquire runs at the tracking gains by default (register acquire_gain, doc/registers.md). Twice the gains, as the architecture sets them for three cycles, peak 5.5 dB with five, and in the quantised loop a 100 ps start then dips to code 4. The acquire step keeps its other rules (saturation steps, exit, hop count, time-out).
 
@@ -51,13 +53,15 @@ Acquire runs at the tracking gains by default (register acquire_gain, doc/regist
 | band search | six probes from 32, windows of 64, 64, 128, 256, 512 and 512 cycles after 4 settling cycles. A count one or more above its window moves the probe up by 16, 8, 4, 2 and 1 bands in turn, one or more below moves it down, and a count within one keeps the probe for the next, longer window. The last count picks the bracket (the probe and its neighbour on the side of 3.84 GHz). The last two 512-cycle counts are kept, a bracket band without a count is counted, and the band with the smaller count error is kept. On equal errors the higher band is kept when it still counts fast. An end band more than one count off fails. |
 | restart | divider held 4 cycles, the TDC mode moves on the falling edge of the second, release on a rising edge. Codes measured while the divider is held, and the first after a mode change, are dropped. |
 | normalise | 64 mode-1 codes, period_codes = round(mean) − target, norm from a table for 9 to 31 codes, otherwise fail |
-| acquire | saturated codes slew the word (see Pipeline). It ends when the last eight codes are within one of the target and sum within four of it. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
-| KDCO estimate | a 16-unit open-loop step for eight cycles, up unless the integrator is above 47 units. The sum of the four codes measured 5 to 8 edges into the step less the four before it, times norm, picks a scale of 2^(k/4), k from −4 to 4, centred on 63439 (22 cycles of a 16-unit step at 0.330 MHz a unit). A saturated or non-positive reading keeps k = 0. Acquire runs again after it. |
+| acquire | saturated codes slew the word (see Pipeline). It ends when the last eight codes are within one of the target and their errors sum to 0 to 8, within four of the lock point half a code above the target. Before the KDCO estimate the run of near codes must last 32. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
+| KDCO estimate | on entry the integrator takes the filter's mean word (see below). An open-loop step of +16 units for eight cycles, or of −8 units when the mean word is 47 units or more, because only 8 codes lie below the target. The sum of the four codes measured after 5 to 8 cycles of the step less the four measured before it, read the other way and doubled for the step down, times norm, picks a scale of 2^(k/4), k from −4 to 4, centred on 74973 (26 step-cycles of 16 units at 0.330 MHz a unit, 1.056 codes of a 24-code period each). A saturated or non-positive reading keeps k = 0. Acquire runs again after it. |
 | track | lock after 64 codes in a row within two of the target, lock low after 8 saturated codes |
 | hop | when the 256-cycle count is one or more off on the side of the saturation, at most four times, then fail |
 | loss | the reference monitor flags a stopped reference after three idle ckr edges and gates lock at once. When the reference returns, both starts search again, and the preset start then goes on as a cold start, because the reference can come back at another frequency. |
 
 The sequencer reads registered copies of the code and its checks, the count differences and the bracket choice, one edge after their source.
+
+The filter keeps eight times the mean word of about the last eight edges, average ← average − average/8 + word, one edge late. When the loop opens for the KDCO step the integrator takes that mean, so the step starts from the frequency that held the phase. The integrator alone is still settling under the proportional path when the acquire exit is met, and at typical it was about 7 units from its end value, so the open cycles drifted by half a code a cycle and the estimate read twice the gain. The 32 near codes before the step keep the slew of an earlier saturation out of the mean.
 
 The frequency counter's Gray count passes two synchroniser flops and a decode register, so an edge counted before clk_ref edge n reaches the sequencer's arithmetic on edge n+3. Only differences of the count are used.
 
@@ -69,9 +73,9 @@ The reference monitor toggles a flop every other clk_ref edge and counts ckr edg
 
 | Run (make sta) | Value |
 |---|---|
-| setup slack | +0.37 ns, between two clk_ref flops of the filter |
+| setup slack | +0.71 ns |
 | hold slack | +0.55 ns |
-| cells, area | 9,699, 70,600 µm² |
+| cells, area | 10,019, 74,300 µm² |
 
 The falling-edge mode flop and therm into the raw capture timed at +0.68 and +0.83 ns, and hold at ff_n40C_1v95 at +0.10 ns (no clock tree), on the netlist before the search and slew rework. A run between the slew rework and the new KDCO thresholds gave +0.84 ns with the same RTL structure, so abc's mapping moves the figure by a few tenths. The area is about four times the 2,500 cells of the power budget.
 
@@ -90,12 +94,11 @@ model/logic.py is bit-true to the RTL at the pins, one call per rising clk_ref e
 
 The search takes 1,580 cycles of windows and settling, and 521 more when the bracket band has no count yet (1,701 or 2,222 edges from reset in these runs).
 
-In the logic bench (`python3 benches/logic.py`, model plant around the RTL in Icarus, corner files of tests/cases) 24 of 27 cases passed on this revision, in 28.6 CPU s. Cold starts at tt lock on cycle 2,178 for every start phase, and the slowest lock is cold_ss on cycle 2,740 (22.8 µs). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,660 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,053 to 2,658. The three misses are listed below.
+In the logic bench (`python3 benches/logic.py`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on this revision, in 34.5 CPU s. Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss is listed below.
 
 | Case | Cause |
 |---|---|
 | cold_ff | no band reaches 3.84 GHz in the fast plant, a DCO range fact, cal_fail on cycle 1,702 |
-| kdco_low_tt, kdco_high_tt | the case checks the loop gains against α = 0.095 and ρ = 0.0009. The tracking gains are 0.080 and 0.0007, and the bench reads 0.0854 and 0.000747 (+7 %) with the fine step 30 % low, 0.0793 and 0.000694 (−1 %) with it 30 % high |
 
 These figures come from the RTL and a toy plant, not from the schematic.
 
@@ -155,10 +158,10 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 | Test | What it checks |
 |---|---|
 | tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. Without any reset it must find unknown bits. |
-| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
-| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 7, never saturated) in the model and the RTL, against its first 48 edges as recorded before the slew and search rework, so the start that the transistor loop was run on is unchanged |
+| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
+| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral error moved to half codes, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
 | tests/test_logic_registers.py | reset values of every setting, the status codes, write and read-back, a read-only write ignored, a written gain reaching the filter, and disable |
-| tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps, the integer fine code cycling over a bin, the modulator holding the cycle to a few fine steps, and the undershoot at twice the gains |
+| tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps, and the undershoot at twice the gains. Two cases of it, the integer fine code cycling over a whole bin and the modulator holding the cycle to a few fine steps, are listed misses since the integral error moved to half codes (about 7 ps and 5.6 ps pp on the transition above the target code) |
 | tests/test_behavioural_loop.py | the behavioural deck's first code, latency and step, the acquire exit, the last ten codes, the integrator's mean and the preset-start outputs |
 | benches/logic_reset.py | unknown_bits and wrong_values from tb_reset. tests/cases/fault_coarse_reset.patch, applied to a copy, drops the coarse register's reset value and reads unknown_bits 18. |
 
@@ -177,7 +180,7 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - A slew of the whole fine range after a restart brought the phase in within about 110 cycles, but the integrator's quarter-unit steps during it walked 27 units and the loop then swung between codes 0 and 40. The quarter-unit step now waits for a first code inside the range.
 - After the slew the phase sweeps through the range for about 20 cycles, and the integrator took about 4 units of false frequency from it. The preset start then sat at codes 5 to 7 for 150 cycles and did not lock within 360. Integral steps are held for 15 codes after a saturated code.
 - The first toy TDC read a phase more than eight codes early as 40, and a proportional step on saturated codes then pushed the wrong way. The plant reads the nearest ckr edge, so 0 and 40 give the side up to half a period. With no step at all on saturated codes, a preset start behind the divider's 1.95 ns latency locked only after 911 cycles in the corner plant. A fixed slew of 16 units brought that to 561, and the slew of the whole range with the held integrator below brings it to 308.
-- The KDCO thresholds were first centred on eight cycles of step and then on 6.5. With five cycles of latency the four later codes sit 4 to 7 cycles into the ramp, 5.5 on average, so the reading came out 15 % low and the scale a quarter octave high (α 0.101 with the fine step 30 % low). They are centred on 22 step-cycles.
+- The KDCO thresholds were first centred on eight cycles of step and then on 6.5, then on 22 step-cycles. A trace of the model's KDCO window showed that the four later codes were measured after 5 to 8 cycles of step (26 step-cycles), not 4 to 7, so the reading came out 18 % high and the scale a quarter octave low. They are centred on 26 step-cycles.
 - A code measured on the edge that holds the divider again still counted as valid, and one code of 0 entered the mode-1 mean (period_codes 23 for 24). Codes are valid only while the divider runs.
 - Lock fell on the 9th ckr edge after a stopped reference with four idle edges to the flag. Three are enough, because lock shows at most two.
 - On a returned reference the preset start restarted into acquire without a search, so a reference 1 % fast ended in cal_fail. Both starts now search again.
@@ -185,4 +188,6 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - With a toggle every reference edge, ckr edges that fall on either side of the reference edge in lock left runs of four idle edges and flagged a stop. The toggle moves every other edge.
 - Dropping the `.ic` on bias_en and div_rst from the loop deck left bias_gen off at the operating point, the tank's start-up kick decayed, and ckr never started (loop_lock: "no ckr or reference edge after the divider release"). The bridges show 0 V until the logic's first event whatever its reset values, so the `.ic` stays in loop_lock.
 - The acquire step at twice the tracking gains was kept through the change to five cycles at first. The quantised loop then dipped to code 4 from a 100 ps start (acquire_gain now resets to 0, the tracking gains).
-- Open: in the model's cold start on the block fits the KDCO estimate reads 34188 at typical (scale +4, twice the gains, 7.2 MHz and 6.6 dB) and 91756 at ss_125C_1v71 (scale −2), where 63439 is expected at both. At typical the near check lets the loop open while the integrator is still about 7 units below its end value, so the open cycles carry a drift of about −0.5 code a cycle against +1.1 from the step. The "before" codes also already hold part of the step at five cycles of latency. A +16 then −16 step over 16 open cycles, read as the middle eight codes less the outer eight, cancels a constant drift (in the model it read the ss gain right), but at typical the drift still runs the phase to code 0 within those 16 cycles. The fix needs both that reading and a longer wait for the integrator before the loop opens.
+- In the model's cold start on the block fits the KDCO estimate read 34188 at typical (scale +4, twice the gains, 7.2 MHz and 6.6 dB) and 91756 at ss_125C_1v71 (scale −2). At typical the near check let the loop open right after a slew, with the integrator still about 7 units below its end value, so the open cycles drifted by about −0.5 code a cycle against +1.1 from the step. A +16 then −16 step over 16 open cycles, read as the middle eight codes less the outer eight, cancels a constant drift, but the drift still ran the phase to code 0. The fix is the mean word as the step's base and 32 near codes before the loop opens. In the model on the same fits the estimate then reads 72k to 95k over 72 cold starts a corner, scale 0 or −1.
+- The step down (integrator above 47 units) moved the code down by about 9 codes and saturated the TDC, so every reading down was rejected, and its difference was read with the sign of a step up. The step down is 8 units and its difference is read the other way and doubled. tests/test_logic_trace.py has a case that takes it.
+- The mean word was first formed from the integrator and step of the same edge, and with 32 edges of averaging the slew of an earlier saturation (word 64 units below the integrator) pulled it about 13 units low. The average takes eight edges and the word from a register.

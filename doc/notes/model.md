@@ -72,7 +72,7 @@ The fit gives pushing of −30.8 MHz/V at tt and −1.9 MHz/V at ss, dco_buffer 
 
 What the figures show:
 
-- **Dead zone of the target code.** With no random noise the locked phase walks across one TDC bin and back, at a rate set by the frequency residual below one LSB of the fine word, and the code changes only at the bin's edges. This is the R7 limit cycle of the design review, and it remains with the modulator. In a run on an earlier fit at tt the phase covered 11.3 ps pp at each of the four residuals, and the code left 8 about once in 2,000 cycles (median over 60,000 locked cycles at three of them). Where that walk falls against the band depends on the residual, so the jitter is the worst of four residuals (at ss the best of them is 1.9 ps against 3.2). The thermal and DCO noise are too small to dither the bin. A TDC dithered over one bin brings the jitter to 0.63 ps at tt and 0.94 ps at ss. The time-domain case in `tests/test_model_loop.py` that asks for a phase within two fine steps therefore fails.
+- **Dead zone of the target code.** With a whole-code error and no random noise the locked phase walked across one TDC bin and back, at a rate set by the frequency residual below one LSB of the fine word, and the code changed only at the bin's edges. This is the R7 limit cycle of the design review, and it remained with the modulator. In a run on an earlier fit at tt the phase covered 11.3 ps pp at each of the four residuals, and the code left 8 about once in 2,000 cycles. Where that walk falls against the band depends on the residual, so the jitter is the worst of four residuals. The thermal and DCO noise are too small to dither the bin. The logic now takes the integral error in half codes (`doc/notes/logic.md`), so the phase holds on the transition between codes 8 and 9 in a limit cycle of about 5.7 ps pp, set by the proportional step of one code over five edges of latency. The time-domain case in `tests/test_model_loop.py` that asks for a phase within two fine steps still fails, by that limit cycle. A TDC dithered over one bin with a whole-code error gave 0.63 ps at tt and 0.94 ps at ss.
 - **Supply.** Inside the bin the loop does not follow slow ripple either. At ss the quantised loop reads 6.2 ps pp at 176 kHz, where the linear loop gives 4.0 ps, and dithering restores the linear figure. At tt the pushing of −31 MHz/V sets the figure in both models, and dco_buffer adds 3.7 ps pp that no loop removes. The regulated rail and a quieter output buffer are the fixes there.
 - **Cold start.** At tt the band search took about 3,100 cycles (26 µs) of the start at zero offset in a run on the earlier fit, most of it in 512-cycle counts, because the shorter windows read within one count of their target and are repeated at 512. After each restart the first true ckr edge comes about 40 DCO cycles after the release, 2.1 ns behind the reference, so acquire starts with the code at 40 and leans on the quarter-unit steps. At ss, with a band offset of −7.5 MHz or lower, the search ends on band 1, acquire stays saturated at 40, the 256-cycle hop counts in between do not confirm a hop, and acquire times out into cal_fail. Two other starts at ss made a false hop.
 - **DCO phase noise.** The core pair's white noise through the ISF's rms sets the estimate. The ISF's dc value came out at 0.5 % of its rms at tt in this fit and 8 % in an earlier fit of the same circuit, so the flicker share, which meets the dc value, is not settled.
@@ -91,7 +91,21 @@ From `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80`, on the 
 
 The two agree within 1.6 ps for the first 14 cycles, where the loop slews from 99 ps to 34 ps. Before the fine code first moves the transistor drifts −0.12 ps a cycle and the model +0.07 ps, which is the 0.11 MHz between the prerun and the fit's lock band. Later the model often reads one code lower than the transistor loop at the same skew, and over the last ten cycles it sits 6.4 ps higher. The transistor loop's TDC has its transitions about 8 ps earlier at its pins than the TDC bench gives (the loop note). The largest difference is that offset at the last cycle.
 
-The figures above were made on the logic before the last changes to its search, slew and KDCO thresholds. The whole `signoff run` on a clean clone of the committed logic gave, at tt and ss: bandwidth 6.95 and 1.65 MHz, peaking 5.76 and 1.19 dB, jitter 2.60 and 3.22 ps (estimate), supply jitter 18.8 and 5.5 ps pp, cold lock 23.1 µs and 8 of 72 starts in cal_fail, DCO phase noise −125.5 and −123.5 dBc/Hz (estimate). The KDCO estimate of that logic reads the integrator's drift with its step, which sets the gains (`doc/notes/logic.md`). The `agreement` bench gave 10.1 % at tt, and 948.5 % at ff_n40C_1v89, where the fit around the preset reads the preset 3.5 MHz faster than the loop deck, because the DCO's period wanders at that corner, so the model's phase runs away while the transistor loop locks. At ff the `model` bench stops after its cold starts, which all end in cal_fail.
+After the KDCO estimate took the filter's mean word as its base and the integral error moved to half codes, `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py` with `step="fine"`, each written in the environment of `signoff sim signoff/deltank.toml model` at its corner) gave these figures. Jitter is an estimate.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| cold_lock_us (starts not locked, of 72) | 23.0 (0) | 50.0, the limit (16, all in cal_fail with the band 7.5 or 10 MHz slow) |
+| bandwidth_mhz, peaking_db | 3.67, 0.83 | 2.79, 0.94 |
+| alpha, rho | 0.0863, 0.000733 | 0.0727, 0.000645 |
+| bandwidth over the locked starts, worst peaking | 2.56 to 3.71 MHz, 0.96 dB | 2.79 to 3.89 MHz, 0.96 dB |
+| jitter_rms_ps, worst (best) of four residuals | 1.62 (1.61) | 1.74 (1.72) |
+| quantised loop, no random noise | 1.59 | 1.78 |
+| supply_jitter_pp_ps (worst ripple) | 9.63 (2.97 MHz) | 4.78 (5.22 MHz) |
+| linear loop, dco_buffer alone | 10.3, 3.6 | 4.0, 3.9 |
+| model CPU time | 205 s | 202 s |
+
+The figures before those changes follow. The whole `signoff run` on a clean clone of the committed logic gave, at tt and ss: bandwidth 6.95 and 1.65 MHz, peaking 5.76 and 1.19 dB, jitter 2.60 and 3.22 ps (estimate), supply jitter 18.8 and 5.5 ps pp, cold lock 23.1 µs and 8 of 72 starts in cal_fail, DCO phase noise −125.5 and −123.5 dBc/Hz (estimate). The KDCO estimate of that logic reads the integrator's drift with its step, which sets the gains (`doc/notes/logic.md`). The `agreement` bench gave 10.1 % at tt, and 948.5 % at ff_n40C_1v89, where the fit around the preset reads the preset 3.5 MHz faster than the loop deck, because the DCO's period wanders at that corner, so the model's phase runs away while the transistor loop locks. At ff the `model` bench stops after its cold starts, which all end in cal_fail.
 
 ## Problems met
 

@@ -48,6 +48,7 @@ Each figure is from one `signoff sim signoff/deltank.toml BENCH --corner tt_027C
 | `model` | T_DCO/200 for the DCO, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 526 to 656 s, model 141 s |
 | `agreement` | T_DCO/25 | fit around the preset (115 s), then `loop_lock`'s search, prerun and loop, then the model | search 71 s, prerun 229 s, loop 1,848 s (27,808 points, 2 rejected, 157,929 Newton iterations), 36 min in all |
 | `settle` | T_DCO/25 for the settling run | search 26 s, DCO and divider fit at T_DCO/200 125 s, prerun 120 s, 48-comparison settling run 1,373 s | 1,644 s (42,731 points, none rejected, 173,490 Newton iterations) |
+| `lock10` | T_DCO/25 | search 109 s, preruns 326 s, ten locked cycles 991 s (11,515 points, 2 rejected, 64,740 Newton iterations), then yosys, the gate-level replay and OpenSTA | 24 min in all |
 | `logic` | | 27 cocotb cases in Icarus | 25 s |
 | `make sta` | | yosys and OpenSTA | about 20 s |
 
@@ -62,8 +63,9 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 | `loop_lock` | 3 corners | about 33 min at tt, 4 min at ss (stops after the first prerun), about 33 min at ff (two preruns) | T_DCO/25 |
 | `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 2.5 min | |
 | `model` | 3 corners | about 13 min at tt and ss, about 11 at ff (stops after its fit) | |
-| `agreement` | 3 corners | about 36 min at tt and ff, a few at ss (stops after the first prerun) | T_DCO/25 |
+| `agreement` | 3 corners | about 36 min at tt and ff with 28 loop cycles, a few at ss (stops after the first prerun) | T_DCO/25, now 23 loop cycles (21 compared) |
+| `lock10` | 3 corners | about 24 min at tt on a loaded machine, a few at ss (stops after the first prerun) | T_DCO/25 |
 | `settle` | 3 corners | about 27 min at tt and ss, a few at ff (stops in its fit) | T_DCO/25 |
 | `logic`, `logic_reset` | no corners | under 1 min | Icarus |
 
-Sign-off runs six benches at a time. The whole run with the model, settle, agreement and logic benches took 96 minutes on 8 cores on a clean clone (the spec stage 5,736 s), against the 105 allowed, and the two agreement runs at tt and ff, each a whole transistor loop after a fit, finish last.
+Sign-off runs six benches at a time, in the order of `signoff/deltank.toml`, which now lists the longest first. The whole run with the model, settle, agreement and logic benches took 96 minutes on 8 cores on a clean clone (the spec stage 5,736 s), against the 105 allowed, and the two agreement runs at tt and ff, each a whole transistor loop after a fit, finish last.
