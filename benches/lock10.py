@@ -227,12 +227,7 @@ def main():
     print(f"preset_fine = {preset:.3f}")
     print(f"initial_error_ps = {skew[0]:.1f}")
     print(f"final_error_ps = {np.mean(skew[LOCKED_CYCLES - 3:LOCKED_CYCLES]):.2f}")
-    print(f"cpu_search_s = {found['cpu_search']:.0f}")
-    print(f"cpu_prerun_s = {found['cpu_pre']:.0f}")
-    print(f"cpu_loop_s = {cpu:.0f}")
-    print(f"loop_points = {cost['points']:.0f}")
-    print(f"loop_rejected = {cost['rejected']:.0f}")
-    print(f"loop_iterations = {cost['iterations']:.0f}")
+    loop.print_cost(found, cpu, cost)
     print(f"step_ps = {loop.STEP * 1e12:.3f}")
 
 

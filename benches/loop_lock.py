@@ -521,6 +521,10 @@ def main():
     print(f"acquire_cycles = {int(np.sum(acquiring[:rows]))}")
     print(f"residual_lsb = {residual}")
     print(f"cycles_run = {count}")
+    print_cost(found, cpu_loop, cost)
+
+
+def print_cost(found, cpu_loop, cost):
     print(f"cpu_search_s = {found['cpu_search']:.0f}")
     print(f"cpu_prerun_s = {found['cpu_pre']:.0f}")
     print(f"cpu_loop_s = {cpu_loop:.0f}")
