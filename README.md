@@ -43,7 +43,7 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | Reference spur, ten locked cycles | at most -40 dBc | -67.0 dBc | stops, open | | `lock10` |
 | Supply power in lock, analog and logic | at most 36 mW | 38.9 mW, open | | | `lock10` |
 | Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
-| Model against the transistor loop on a 100 ps step | at most 20 % | 10.1 % | not measured, open | 948.5 %, open | `agreement` |
+| Model against the transistor loop on a 100 ps step | at most 20 % | 7.1 % (21 cycles) | not measured, open | 948.5 %, open | `agreement` |
 | Closed-loop bandwidth (model) | 2 to 5 MHz | 3.67 MHz | 2.79 MHz | not measured, open | `model` |
 | Jitter transfer peaking (model) | at most 1.5 dB | 0.83 dB | 0.94 dB | not measured, open | `model` |
 | Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.62 ps | 1.74 ps | not measured, open | `model` |

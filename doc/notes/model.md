@@ -89,6 +89,8 @@ From `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80`, on the 
 | transistor run: CPU, points, rejected points, Newton iterations | 2,148 s (search 71, prerun 229, loop 1,848), 27,808, 2, 157,929 |
 | loop-step fit, model | 115 CPU s, 0.03 CPU s |
 
+A later run of the same command with the half-code integral error and 23 loop cycles (21 compared, to save about 5 CPU minutes a corner) gave 7.1 % at its last compared cycle (cycle 20), with the transistor and model phases at 19.5 and 22.6 ps there (transistor loop 1,147 CPU s, 23,727 points, 2 rejected). The 26-cycle run above had its largest difference at cycle 25, which the shorter run no longer reaches.
+
 The two agree within 1.6 ps for the first 14 cycles, where the loop slews from 99 ps to 34 ps. Before the fine code first moves the transistor drifts −0.12 ps a cycle and the model +0.07 ps, which is the 0.11 MHz between the prerun and the fit's lock band. Later the model often reads one code lower than the transistor loop at the same skew, and over the last ten cycles it sits 6.4 ps higher. The transistor loop's TDC has its transitions about 8 ps earlier at its pins than the TDC bench gives (the loop note). The largest difference is that offset at the last cycle.
 
 After the KDCO estimate took the filter's mean word as its base and the integral error moved to half codes, `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py` with `step="fine"`, each written in the environment of `signoff sim signoff/deltank.toml model` at its corner) gave these figures. Jitter is an estimate.
