@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 import loop_lock as loop  # noqa: E402
 from deltank import measure, spectrum  # noqa: E402

@@ -203,7 +203,9 @@ built yet is also listed in ``signoff/pending``.
      - ``dco_ldo`` feeding the tank, bank drivers and the buffer's CML stages.
      - LDO bench (PSRR and rail at three corners), pushing on both supplies,
        the model's supply sweep
-     - no
+     - partly: ``dco_ldo`` with its rail, PSRR, dropout and device-voltage
+       rows, on the present DCO as load; the tank, banks and buffer are not
+       on the rail yet
    * - R23
      - The tuning range is narrower than the corner spread and carries step
        the tank unevenly.
@@ -256,7 +258,7 @@ built yet is also listed in ``signoff/pending``.
      - A bandgap on pnp_05v5 and res_high_po, within 3 %.
      - project rows for vref and the rail at both temperature and supply
        limits
-     - no
+     - yes, ``bandgap`` and ``dco_ldo`` rows bandgap_vref and ldo_rail
    * - R30
      - A bare tail current does not hold the swing over the band and
        temperature.

@@ -56,6 +56,10 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
+| Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V (project row) | within 3 % | -0.29 % worst | within -1.37 to +0.40 % over the three corners and their crossings | | `bandgap` |
+| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V (project row) | within 4 % | -0.42 % at the corner | -0.80 % at the corner | -0.77 % at the corner | `dco_ldo` |
+| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, DCO load (project rows) | at least 20 dB | 29.7, 24.7, 24.4, 24.7 dB | 25.4, 21.9, 21.8, 25.6 dB | 33.1, 26.4, 26.0, 25.3 dB | `dco_ldo` |
+| LDO dropout at 1.71 V, DCO and 2.5 mA (project row) | at most 0.25 V | 0.143 V | 0.141 V | 0.129 V | `dco_ldo` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
 The model rows come from `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py`, written in the environment of the `model` bench at each corner), with the bit-true logic as committed (`doc/notes/model.md`). The other rows come from the last sign-off run on a clean clone, on the logic before its KDCO base and half-code integral error. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
@@ -66,7 +70,7 @@ The KDCO estimate steps the loop from the filter's mean word, after 32 near code
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
-The lock10 rows at typical come from `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80` on the schematic (`doc/notes/lock10.md`). At ss the bench stops as `loop_lock` does, before its loop. The logic's stock flow and the layout are not built yet.
+The bandgap and LDO rows come from `signoff sim signoff/deltank.toml bandgap` and `dco_ldo` at each corner on the schematic, with the present DCO on the rail as the LDO's load (`doc/notes/regulator.md`); the loop does not use the rail yet. The lock10 rows at typical come from `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80` on the schematic (`doc/notes/lock10.md`). At ss the bench stops as `loop_lock` does, before its loop. The logic's stock flow and the layout are not built yet.
 
 ## Running it
 
