@@ -67,5 +67,7 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 | `lock10` | 3 corners | about 24 min at tt on a loaded machine, a few at ss (stops after the first prerun) | T_DCO/25 |
 | `settle` | 3 corners | about 27 min at tt and ss, a few at ff (stops in its fit) | T_DCO/25 |
 | `logic`, `logic_reset` | no corners | under 1 min | Icarus |
+| `bandgap` | 3 corners, each at four temperature and supply crossings | about 2 s a run | |
+| `dco_ldo` | 3 corners, each at its own point and four crossings | 142 to 251 s a run in its own runs, about 5 min on a loaded machine | AC and transient with the present DCO as load |
 
 Sign-off runs six benches at a time, in the order of `signoff/deltank.toml`, which now lists the longest first. The whole run with the model, settle, agreement and logic benches took 96 minutes on 8 cores on a clean clone (the spec stage 5,736 s), against the 105 allowed, and the two agreement runs at tt and ff, each a whole transistor loop after a fit, finish last.
