@@ -38,31 +38,31 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
 | Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 1 LSB | `loop_lock` |
-| DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | stops, open | | `lock10` |
-| Correction against a phase offset, ten locked cycles | 1 | 1 | stops, open | | `lock10` |
-| Reference spur, ten locked cycles | at most -40 dBc | -67.0 dBc | stops, open | | `lock10` |
+| DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | stops, open | 32 | `lock10` |
+| Correction against a phase offset, ten locked cycles | 1 | 1 | stops, open | 1 | `lock10` |
+| Reference spur, ten locked cycles | at most -40 dBc | -67.0 dBc | stops, open | -66.0 dBc | `lock10` |
 | Supply power in lock, analog and logic | at most 36 mW | 38.9 mW, open | | | `lock10` |
 | Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
-| Model against the transistor loop on a 100 ps step | at most 20 % | 7.1 % (21 cycles) | not measured, open | 948.5 %, open | `agreement` |
-| Closed-loop bandwidth (model) | 2 to 5 MHz | 3.67 MHz | 2.79 MHz | not measured, open | `model` |
-| Jitter transfer peaking (model) | at most 1.5 dB | 0.83 dB | 0.94 dB | not measured, open | `model` |
-| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.62 ps | 1.74 ps | not measured, open | `model` |
-| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 9.6 ps, open | 4.8 ps | not measured, open | `model` |
-| Cold start to lock (model, 72 starts) | at most 25 us | 23.0 us | 16 starts in cal_fail, open | every start in cal_fail, open | `model` |
-| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -126.1 dBc/Hz | -125.7 dBc/Hz | | `model` |
+| Model against the transistor loop on a 100 ps step | at most 20 % | 7.1 % (21 cycles) | not measured, open | 456.3 %, open | `agreement` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 3.33 MHz | 2.77 MHz | not measured, open | `model` |
+| Jitter transfer peaking (model) | at most 1.5 dB | 0.88 dB | 0.93 dB | not measured, open | `model` |
+| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.53 ps | 1.64 ps | not measured, open | `model` |
+| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 19.2 ps, open | 5.2 ps | not measured, open | `model` |
+| Cold start to lock (model, 72 starts) | at most 25 us | 23.7 us | 8 starts in cal_fail, open | every start in cal_fail, open | `model` |
+| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.5 dBc/Hz | -123.5 dBc/Hz | -89.3 dBc/Hz, from a fit that the DCO's wander at that corner spoils | `model` |
 | Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
 | Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
-| Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V (project row) | within 3 % | -0.29 % worst | within -1.37 to +0.40 % over the three corners and their crossings | | `bandgap` |
-| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V (project row) | within 4 % | -0.42 % at the corner | -0.80 % at the corner | -0.77 % at the corner | `dco_ldo` |
+| Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 3 % | -1.37 to +0.22 % over the three corners (worst at ff, 125 C, 1.71 V) | | | `bandgap` |
+| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -0.59 to -3.78 % over the three corners (worst at ss, -40 C, 1.71 V) | | | `dco_ldo` |
 | Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, DCO load (project rows) | at least 20 dB | 29.7, 24.7, 24.4, 24.7 dB | 25.4, 21.9, 21.8, 25.6 dB | 33.1, 26.4, 26.0, 25.3 dB | `dco_ldo` |
 | LDO dropout at 1.71 V, DCO and 2.5 mA (project row) | at most 0.25 V | 0.143 V | 0.141 V | 0.129 V | `dco_ldo` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
-The model rows come from `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py`, written in the environment of the `model` bench at each corner), with the bit-true logic as committed (`doc/notes/model.md`). The other rows come from the last sign-off run on a clean clone, on the logic before its KDCO base and half-code integral error. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
+Every row of the table comes from the sign-off run on a clean clone of the committed tree, on the schematic; the model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
 
 At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
 
@@ -70,7 +70,7 @@ The KDCO estimate steps the loop from the filter's mean word, after 32 near code
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
-The bandgap and LDO rows come from `signoff sim signoff/deltank.toml bandgap` and `dco_ldo` at each corner on the schematic, with the present DCO on the rail as the LDO's load (`doc/notes/regulator.md`); the loop does not use the rail yet. The lock10 rows at typical come from `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80` on the schematic (`doc/notes/lock10.md`). At ss the bench stops as `loop_lock` does, before its loop. The logic's stock flow and the layout are not built yet.
+The LDO is benched with the present DCO on the rail as its load (`doc/notes/regulator.md`), and the loop does not use the rail yet. At ss lock10 stops as `loop_lock` does, before its loop (`doc/notes/lock10.md`). The logic's stock flow and the layout are not built yet.
 
 ## Running it
 
@@ -84,7 +84,7 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.71 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 101 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.71 ns on the committed logic).
 
 ## Logic
 

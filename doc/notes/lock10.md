@@ -19,11 +19,21 @@ d_cosim draws no supply current, so without the replay the logic would be missin
 
 ## Step of the spur
 
-The loop decks run at T_DCO/25. The spur row uses that step if one run of this bench at T_DCO/200 (`LOCK10_STEPS=200`), made once at typical, gives a spur within 2 dB of it.
+The loop decks run at T_DCO/25, and the spur row uses that step. One run of this bench at T_DCO/200 at typical (`LOCK10_STEPS=200 python3 benches/lock10.py` in the environment of a `signoff sim` run folder of lock10 at tt_027C_1v80, on the schematic, not a CI bench) read −68.75 dBc, 1.76 dB below the −66.99 dBc of the T_DCO/25 run, within the 2 dB that the choice of step allows. No step coarser than T_DCO/25 was tried.
+
+| Figure, tt_027C_1v80 | T_DCO/25 | T_DCO/200 |
+|---|---|---|
+| preset coarse, fine | 25, 26.220 | 28, 23.423 |
+| ref_spur_dbc | −66.99 | −68.75 |
+| dco_cycles, correction_sign | 32 each, 1 | 32 each, 1 |
+| power_mw (analog, logic) | 38.86 (31.81, 7.05) | 39.76 (32.73, 7.03) |
+| CPU: search, preruns, loop (points) | 109 s, 326 s, 991 s (11,515) | 364 s, 1,450 s, 5,150 s (90,260) |
+
+The two steps find different presets, because the trapezoidal step warps the tank's frequency, so the bands that hold 3.84 GHz differ.
 
 ## Results
 
-From `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80`, on the schematic at T_DCO/25 (preset coarse 25, fine 26.220), on a machine running seven other simulations:
+From `signoff sim signoff/deltank.toml lock10 --corner tt_027C_1v80`, on the schematic at T_DCO/25 (preset coarse 25, fine 26.220), on a machine running seven other simulations. The sign-off run on a clean clone gave the same figures at tt, and at ff_n40C_1v89 32 DCO cycles in each cycle, correction sign 1, −66.01 dBc and 41.81 mW (34.76 analog, 7.05 logic). At ss_125C_1v71 the bench stops before its loop, because the preset lies outside the bank (as in `loop_lock`).
 
 | Figure | tt_027C_1v80 |
 |---|---|

@@ -70,4 +70,4 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 | `bandgap` | 3 corners, each at four temperature and supply crossings | about 2 s a run | |
 | `dco_ldo` | 3 corners, each at its own point and four crossings | 142 to 251 s a run in its own runs, about 5 min on a loaded machine | AC and transient with the present DCO as load |
 
-Sign-off runs six benches at a time, in the order of `signoff/deltank.toml`, which now lists the longest first. The whole run with the model, settle, agreement and logic benches took 96 minutes on 8 cores on a clean clone (the spec stage 5,736 s), against the 105 allowed, and the two agreement runs at tt and ff, each a whole transistor loop after a fit, finish last.
+Sign-off runs six benches at a time, in the order of the rows of the locked limits file (dco, tdc, loop_lock, settle, lock10, model, agreement, the logic benches), then the project's rows, so the two agreement runs at tt and ff, each a whole transistor loop after a fit, start late and finish last. The whole run with lock10, the bandgap and the regulator took 101 minutes on 8 cores on a clean clone (the spec stage 6,060 s), against the 105 allowed. In that run lock10 took 1,218 CPU s at tt (search 79, preruns 265, loop 874) and 1,556 s at ff (48, 785, 723), and each dco_ldo run 241 to 275 s.
