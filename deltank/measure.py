@@ -142,3 +142,53 @@ def residual_lsb(codes, target, last=10):
     if not (np.all(np.isfinite(codes)) and math.isfinite(target)):
         raise ValueError("a code or the target is not finite")
     return float(np.max(np.abs(codes[-last:] - target)))
+
+
+def hold_entry(phase_ps, lock_ps, band_ps, hold=12):
+    """Index of the first comparison from which the phase stays within `band_ps` of
+    `lock_ps` for `hold` comparisons in a row, or None when no such run is seen."""
+    phase = np.asarray(phase_ps, dtype=float)
+    if phase.ndim != 1:
+        raise ValueError("the phases must be 1-D")
+    if hold < 1:
+        raise ValueError("hold must be at least 1 comparison")
+    if not (np.all(np.isfinite(phase)) and math.isfinite(lock_ps) and math.isfinite(band_ps)):
+        raise ValueError("a phase, the lock phase or the band is not finite")
+    if band_ps <= 0:
+        raise ValueError("the band must be wider than zero")
+
+    run = 0
+    for index, inside in enumerate(np.abs(phase - lock_ps) <= band_ps):
+        run = run + 1 if inside else 0
+        if run == hold:
+            return index - hold + 1
+    return None
+
+
+def step_agreement(model_ps, transistor_ps, lock_ps, band_ps, step_ps, least=20, hold=12):
+    """Largest |model - transistor| phase over the compared cycles, in % of the step.
+
+    The comparison runs over at least `least` cycles and until both phases have held
+    within `band_ps` of `lock_ps` for `hold` cycles, so it is never cut short where
+    the difference happens to be small. Raises ValueError when a run is too short for
+    that window.
+    """
+    model = np.asarray(model_ps, dtype=float)
+    transistor = np.asarray(transistor_ps, dtype=float)
+    if model.ndim != 1 or transistor.ndim != 1:
+        raise ValueError("the phases must be 1-D")
+    if not step_ps > 0:
+        raise ValueError("the step must be positive")
+    entries = {}
+    for name, phase in (("model", model), ("transistor", transistor)):
+        entries[name] = hold_entry(phase, lock_ps, band_ps, hold)
+        if entries[name] is None:
+            raise ValueError(f"the {name} phase never held within {band_ps:.1f} ps of {lock_ps:.1f} ps "
+                             f"for {hold} cycles in {phase.size}")
+    compared = max(least, entries["model"] + hold, entries["transistor"] + hold)
+    if compared > min(model.size, transistor.size):
+        raise ValueError(f"{compared} cycles must be compared, the runs hold {model.size} and {transistor.size}")
+    difference = np.abs(model[:compared] - transistor[:compared])
+    worst = int(np.argmax(difference))
+    return {"error_pct": float(difference[worst] / step_ps * 100), "cycle": worst, "compared": compared,
+            "entry_model": entries["model"], "entry_transistor": entries["transistor"]}

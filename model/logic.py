@@ -18,7 +18,6 @@ REGISTERS = {
     "ki_mantissa": 130,
     "ki_shift": 9,
     "acquire_timeout": 1024,
-    "acquire_gain": 0,
 }
 PERIOD_CODES = 24
 NORM = 2731
@@ -34,6 +33,7 @@ OPEN_STEP = 16 << 8
 OPEN_DOWN = 8 << 8                           # the KDCO step down: only 8 codes lie below the target
 AVERAGE_SHIFT = 3                            # the word's mean over about 2^3 edges
 SWEEP_HOLD = 15                              # codes without integral steps after a saturation
+START_HOLD = 24                              # codes without integral steps from the start, unless one comes near
 SLEW_STEP = 64 << 8                          # word offset while the code saturates, the whole fine range
 SCALE_MANTISSAS = (128, 152, 181, 215)      # 2^(k/4) in 1/128
 CALCULATOR_STEPS = 19
@@ -85,11 +85,6 @@ def norm_of(period_codes):
 def gain_word(product, right):
     """Gain per code with 6 fractional bits: product x 2^8 >> right, clamped to 17 bits."""
     return min((product << 8) >> right, GAIN_MAX)
-
-
-def boosted(gain, boost):
-    """Acquire gain: 1, 1.5 or 2 times the tracking gain, clamped to 17 bits."""
-    return min({1: gain + (gain >> 1), 2: gain << 1}.get(boost, gain), GAIN_MAX)
 
 
 def right_shift(shift, octave):
@@ -203,8 +198,10 @@ class PiFilter:
         self.product_valid = False
         self.saturated_low = False
         self.saturated_high = False
+        self.near = False
         self.phase_seen = False
         self.sweep_hold = 0
+        self.start_hold = START_HOLD
         self.integral_step = 0
         self.modulate = False
         self.word_step = 0
@@ -235,8 +232,9 @@ class PiFilter:
         self.product_valid = old.code_valid
         self.saturated_low = old.code == 0
         self.saturated_high = old.code == TDC_STAGES
+        self.near = abs(old.code - target) <= 1
 
-        if open_loop or not old.product_valid:
+        if open_loop or not old.product_valid or old.start_hold:
             self.integral_step = 0
         elif old.saturated_high:
             self.integral_step = QUARTER_UNIT if old.phase_seen else 0
@@ -251,6 +249,14 @@ class PiFilter:
             self.sweep_hold = SWEEP_HOLD
         elif old.product_valid and old.sweep_hold:
             self.sweep_hold = old.sweep_hold - 1
+
+        # start hold of the integral path
+        if not run_next or load_next:
+            self.start_hold = START_HOLD
+        elif old.product_valid and old.near:
+            self.start_hold = 0
+        elif old.product_valid and old.start_hold:
+            self.start_hold = old.start_hold - 1
 
         if not old.modulate:
             self.phase_seen = False
@@ -336,8 +342,6 @@ class Logic:
         self.ckr_count = 0
         # gains
         self.calculator = GainCalculator()
-        self.kp_track, self.ki_track = 19799, 44378
-        self.kp_acquire, self.ki_acquire = 19799, 44378
         self.kp_gain, self.ki_gain = 19799, 44378
         # datapath
         self.filter = PiFilter()
@@ -486,12 +490,8 @@ class Logic:
         kp_scaled, ki_scaled, kp_right, ki_right = (calculator.kp_scaled, calculator.ki_scaled,
                                                     calculator.kp_right, calculator.ki_right)
         calculator.clock(settings, old.norm, mantissa, octave)
-        self.kp_track = gain_word(kp_scaled, kp_right)
-        self.ki_track = gain_word(ki_scaled, ki_right)
-        self.kp_acquire = boosted(gain_word(kp_scaled, kp_right), settings["acquire_gain"])
-        self.ki_acquire = boosted(gain_word(ki_scaled, ki_right), settings["acquire_gain"])
-        self.kp_gain = old.kp_acquire if old.acquiring else old.kp_track
-        self.ki_gain = old.ki_acquire if old.acquiring else old.ki_track
+        self.kp_gain = gain_word(kp_scaled, kp_right)
+        self.ki_gain = gain_word(ki_scaled, ki_right)
 
         # filter and modulator
         capture_valid = not old.div_rst and bool(old.released >> 1 & 1 if old.mode_fresh else old.released & 1)

@@ -48,6 +48,17 @@ def number_list(table, *keys, length=None):
 
 # DCO CODE TABLE
 
+def lock_phase_ps(parameters, target=8):
+    """The skew that the integral path holds, the transition between the target code and
+    the next (its error is taken in half codes), and one TDC step (the mean bin), in ps."""
+    edges = number_list(parameters, "tdc", "edges_ps", length=TDC_STAGES)
+    if np.any(np.diff(edges) <= 0):
+        raise ParameterError("tdc.edges_ps must be ascending")
+    if not 1 <= target < TDC_STAGES - 1:
+        raise ParameterError(f"target code {target} leaves no transition above it")
+    return float(edges[target]), float(np.mean(np.diff(edges)))
+
+
 class CodeTable:
     """DCO frequency for every coarse and fine code.
 

@@ -39,7 +39,6 @@ module deltank_logic (
   logic [7:0]         ki_mantissa;
   logic [4:0]         ki_shift;
   logic [15:0]        acquire_timeout;
-  logic [1:0]         acquire_boost;
   logic [11:0]        ckr_count;
   logic               reference_stopped;
   logic               capture_valid;
@@ -66,10 +65,6 @@ module deltank_logic (
   logic [21:0]        ki_scaled;
   logic [5:0]         kp_right;
   logic [5:0]         ki_right;
-  logic [16:0]        kp_track;
-  logic [16:0]        ki_track;
-  logic [16:0]        kp_acquire;
-  logic [16:0]        ki_acquire;
   logic [16:0]        kp_gain;
   logic [16:0]        ki_gain;
   logic [21:0]        word_base;
@@ -105,7 +100,6 @@ module deltank_logic (
     .ki_mantissa,
     .ki_shift,
     .acquire_timeout,
-    .acquire_gain (acquire_boost),
     .state,
     .lock,
     .cal_fail,
@@ -175,7 +169,7 @@ module deltank_logic (
     .filter_run_next,
     .open_loop,
     .open_step_down,
-    .acquire_gain     (acquiring),
+    .acquiring,
     .lock_held,
     .cal_fail,
     .hops,
@@ -190,9 +184,10 @@ module deltank_logic (
   // GAINS
   // The filter takes a gain per code in 1/64 of a step, so its multiplier
   // has a 17-bit operand and a fixed shift. kp x norm x scale comes from the
-  // gain calculator and is shifted by kp_shift, and the gain in use, track or
-  // acquire, is registered. A gain scale
-  // of k quarter octaves is a mantissa of 2^(k/4) in 1/128 and a shift.
+  // gain calculator, is shifted by kp_shift and registered. A gain scale of
+  // k quarter octaves is a mantissa of 2^(k/4) in 1/128 and a shift.
+  // Acquire and track share these gains, because with five edges of latency
+  // twice them peaks 5.5 dB.
   assign scale_mantissa = (gain_scale[1:0] == 2'd0) ? 8'd128 :
                           (gain_scale[1:0] == 2'd1) ? 8'd152 :
                           (gain_scale[1:0] == 2'd2) ? 8'd181 : 8'd215;
@@ -220,34 +215,13 @@ module deltank_logic (
     gain_word = (|value[29:17]) ? 17'h1FFFF : value[16:0];
   endfunction
 
-  // Acquire runs at 1, 1.5 or 2 times the tracking gains. The reset value is
-  // 1, because with five edges of latency twice the gains peaks 5.5 dB and a
-  // 100 ps start undershoots by 40 ps.
-  function automatic logic [16:0] boosted(input logic [16:0] gain, input logic [1:0] boost);
-    logic [17:0] value;
-    case (boost)
-      2'd1:    value = 18'(gain) + 18'(gain >> 1);
-      2'd2:    value = 18'(gain) << 1;
-      default: value = 18'(gain);
-    endcase
-    boosted = value[17] ? 17'h1FFFF : value[16:0];
-  endfunction
-
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      kp_track   <= 17'd19799;             // 116 x 2731 / 2^4
-      ki_track   <= 17'd44378;             // 130 x 2731 / 2^3
-      kp_acquire <= 17'd19799;
-      ki_acquire <= 17'd44378;
-      kp_gain    <= 17'd19799;
-      ki_gain    <= 17'd44378;
+      kp_gain <= 17'd19799;             // 116 x 2731 / 2^4
+      ki_gain <= 17'd44378;             // 130 x 2731 / 2^3
     end else begin
-      kp_track   <= gain_word(kp_scaled, kp_right);
-      ki_track   <= gain_word(ki_scaled, ki_right);
-      kp_acquire <= boosted(gain_word(kp_scaled, kp_right), acquire_boost);
-      ki_acquire <= boosted(gain_word(ki_scaled, ki_right), acquire_boost);
-      kp_gain    <= acquiring ? kp_acquire : kp_track;
-      ki_gain    <= acquiring ? ki_acquire : ki_track;
+      kp_gain <= gain_word(kp_scaled, kp_right);
+      ki_gain <= gain_word(ki_scaled, ki_right);
     end
   end
 

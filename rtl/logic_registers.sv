@@ -21,7 +21,6 @@ module logic_registers (
   output logic [7:0]  ki_mantissa,
   output logic [4:0]  ki_shift,
   output logic [15:0] acquire_timeout,
-  output logic [1:0]  acquire_gain,
   // status
   input  logic [3:0]  state,
   input  logic        lock,
@@ -44,7 +43,6 @@ module logic_registers (
   localparam logic [7:0] KP      = 8'h08;
   localparam logic [7:0] KI      = 8'h0C;
   localparam logic [7:0] TIMEOUT = 8'h10;
-  localparam logic [7:0] BOOST   = 8'h14;
   localparam logic [7:0] STATUS  = 8'h20;
   localparam logic [7:0] CODES   = 8'h24;
   localparam logic [7:0] PERIOD  = 8'h28;
@@ -71,7 +69,6 @@ module logic_registers (
       ki_mantissa     <= 8'd130;
       ki_shift        <= 5'd9;
       acquire_timeout <= 16'd1024;
-      acquire_gain    <= 2'd0;
     end else if (write) begin
       case (paddr)
         CONTROL: {preset_use, enable} <= pwdata[1:0];
@@ -79,7 +76,6 @@ module logic_registers (
         KP:      {kp_shift, kp_mantissa} <= pwdata[12:0];
         KI:      {ki_shift, ki_mantissa} <= pwdata[12:0];
         TIMEOUT: acquire_timeout <= pwdata;
-        BOOST:   acquire_gain <= pwdata[1:0];
         default: ;
       endcase
     end
@@ -94,7 +90,6 @@ module logic_registers (
       KP:      read_value = {3'b0, kp_shift, kp_mantissa};
       KI:      read_value = {3'b0, ki_shift, ki_mantissa};
       TIMEOUT: read_value = acquire_timeout;
-      BOOST:   read_value = {14'b0, acquire_gain};
       STATUS:  read_value = {6'b0, hops, acquiring, cal_fail, lock, state};
       CODES:   read_value = {2'b0, fine_units, 2'b0, coarse};
       PERIOD:  read_value = {10'b0, period_codes};

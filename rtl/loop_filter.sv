@@ -33,6 +33,7 @@ module loop_filter #(
   localparam logic signed [17:0] OPEN_STEP    = 18'sd4096; // 16 units of word
   localparam logic signed [17:0] OPEN_DOWN    = 18'sd2048; // 8 units: only 8 codes lie below the target
   localparam logic signed [17:0] SLEW_STEP    = 18'sd16384; // the whole fine range while the code saturates
+  localparam logic [4:0]    START_HOLD     = 5'd24;
 
   logic [39:0]        raw;
   logic               raw_valid;
@@ -49,8 +50,10 @@ module loop_filter #(
   logic               product_valid;
   logic               saturated_low;
   logic               saturated_high;
+  logic               near;                // the product's code within one of the target
   logic               phase_seen;          // a code inside the range since the loop last ran
   logic [3:0]         sweep_hold;          // cycles left without integral steps after a saturation
+  logic [4:0]         start_hold;          // codes left without integral steps after the loop starts
   logic signed [17:0] integral_step;
   logic [21:0]        integrator;
   logic signed [23:0] integrator_sum;     // the step is at most 2 units
@@ -152,12 +155,14 @@ module loop_filter #(
       product_valid      <= 1'b0;
       saturated_low      <= 1'b0;
       saturated_high     <= 1'b0;
+      near               <= 1'b0;
     end else begin
       {proportional_sum, proportional_carry} <= carry_save(error_even, kp_gain);
       {integral_sum, integral_carry}         <= carry_save(error_half, ki_gain);
       product_valid  <= code_valid;
       saturated_low  <= code == 6'd0;
       saturated_high <= code == STAGES;
+      near           <= error >= -7'sd1 && error <= 7'sd1;
     end
   end
 
@@ -176,6 +181,12 @@ module loop_filter #(
   // walking through it would carry a false frequency into the range.
   // For 15 codes after a saturation the phase is still sweeping in from the
   // slew, so those codes take no integral step.
+  // From the start of the loop the integral path also waits until a code
+  // comes within one of the target, or for 24 codes. The error of the phase
+  // step at the start is not a frequency error, and an integrator wound up
+  // by it undershoots and returns with a time constant of about 114 cycles
+  // at ff. A preset error of 0.2 MHz is held by the proportional path alone
+  // meanwhile.
   // The step for the word is gated here with the run state of the next edge,
   // so stage 5 starts from registers.
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -189,8 +200,19 @@ module loop_filter #(
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
+      start_hold <= START_HOLD;
+    else if (!run_next || load_next)
+      start_hold <= START_HOLD;
+    else if (product_valid && near)
+      start_hold <= '0;
+    else if (product_valid && start_hold != 5'd0)
+      start_hold <= start_hold - 5'd1;
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
       integral_step <= '0;
-    else if (open_loop || !product_valid)
+    else if (open_loop || !product_valid || start_hold != 5'd0)
       integral_step <= '0;
     else if (saturated_high)
       integral_step <= phase_seen ? QUARTER_UNIT : 18'sd0;

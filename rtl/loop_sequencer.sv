@@ -31,7 +31,7 @@ module loop_sequencer #(
   output logic               filter_run_next,
   output logic               open_loop,
   output logic               open_step_down,
-  output logic               acquire_gain,
+  output logic               acquiring,
   output logic               lock_held,        // lock before the reference-activity gate
   output logic               cal_fail,
   output logic [2:0]         hops,
@@ -161,7 +161,7 @@ module loop_sequencer #(
   // A measurement is used only if the divider ran through it, so the code
   // measured on the edge that holds the divider again is dropped too.
   assign capture_valid = !div_rst && (mode_fresh ? released[1] : released[0]);
-  assign acquire_gain  = (state == ACQUIRE) || (state == KDCO) || (state == HOP && return_state == ACQUIRE);
+  assign acquiring     = (state == ACQUIRE) || (state == KDCO) || (state == HOP && return_state == ACQUIRE);
   assign filter_load_next = (state == START) || (state == SEARCH) || (state == RESTART && reload_mid);
   assign filter_run_next  = (state == ACQUIRE) || (state == KDCO) || (state == TRACK) || (state == HOP);
   assign error_total   = error_sum + 5'(seen_error) - 5'($signed(near_errors[15:14]));

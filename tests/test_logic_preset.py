@@ -24,13 +24,13 @@ def preset_start(logic, late_s=100e-12):
     return lines, seen
 
 
-# Outputs of this start recorded from the model with the integral path's
-# error taken in half codes, the RTL of that revision giving the same rows
-# (coarse, fine_units, div_rst, tdc_mode, bias_en, tdc_code, acquiring, lock,
-# cal_fail, state). The recording before it, made before the saturated-code
-# slew and the search were reworked, held the phase at code 7 in the target
-# bin's dead zone, and the half-code integral error moves the steps by
-# design. The start never saturates, so a later change of the saturation,
+# Outputs of this start recorded from the model with the integral path held
+# until the first code within one of the target, the RTL of that revision
+# giving the same rows (coarse, fine_units, div_rst, tdc_mode, bias_en,
+# tdc_code, acquiring, lock, cal_fail, state). The recording before it ran the
+# integral path from the first code, and its rows part from these on edge 11,
+# where the first integral step reached the fine lines, and then dipped to
+# code 7. The start never saturates, so a later change of the saturation,
 # search or KDCO handling must leave every edge as it is.
 RECORDED = [
     (25, 32, 1, 0, 1, 8, 0, 0, 0, 0),
@@ -44,43 +44,43 @@ RECORDED = [
     (25, 16, 0, 0, 1, 16, 1, 0, 0, 4),
     (25, 17, 0, 0, 1, 16, 1, 0, 0, 4),
     (25, 16, 0, 0, 1, 16, 1, 0, 0, 4),
-    (25, 16, 0, 0, 1, 15, 1, 0, 0, 4),
+    (25, 17, 0, 0, 1, 15, 1, 0, 0, 4),
     (25, 16, 0, 0, 1, 14, 1, 0, 0, 4),
     (25, 17, 0, 0, 1, 14, 1, 0, 0, 4),
-    (25, 17, 0, 0, 1, 13, 1, 0, 0, 4),
-    (25, 18, 0, 0, 1, 12, 1, 0, 0, 4),
+    (25, 18, 0, 0, 1, 13, 1, 0, 0, 4),
     (25, 19, 0, 0, 1, 12, 1, 0, 0, 4),
-    (25, 19, 0, 0, 1, 11, 1, 0, 0, 4),
+    (25, 19, 0, 0, 1, 12, 1, 0, 0, 4),
+    (25, 20, 0, 0, 1, 11, 1, 0, 0, 4),
     (25, 21, 0, 0, 1, 11, 1, 0, 0, 4),
-    (25, 21, 0, 0, 1, 10, 1, 0, 0, 4),
-    (25, 21, 0, 0, 1, 10, 1, 0, 0, 4),
+    (25, 21, 0, 0, 1, 11, 1, 0, 0, 4),
+    (25, 23, 0, 0, 1, 10, 1, 0, 0, 4),
+    (25, 23, 0, 0, 1, 10, 1, 0, 0, 4),
     (25, 22, 0, 0, 1, 10, 1, 0, 0, 4),
-    (25, 23, 0, 0, 1, 9, 1, 0, 0, 4),
-    (25, 23, 0, 0, 1, 9, 1, 0, 0, 4),
-    (25, 23, 0, 0, 1, 9, 1, 0, 0, 4),
     (25, 24, 0, 0, 1, 9, 1, 0, 0, 4),
-    (25, 24, 0, 0, 1, 8, 1, 0, 0, 4),
-    (25, 24, 0, 0, 1, 8, 1, 0, 0, 4),
-    (25, 24, 0, 0, 1, 8, 1, 0, 0, 4),
-    (25, 26, 0, 0, 1, 8, 1, 0, 0, 4),
+    (25, 24, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 24, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 25, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 25, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 25, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 25, 0, 0, 1, 9, 1, 0, 0, 4),
+    (25, 25, 0, 0, 1, 9, 1, 0, 0, 4),
     (25, 25, 0, 0, 1, 8, 1, 0, 0, 4),
     (25, 25, 0, 0, 1, 8, 0, 0, 0, 6),
-    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
-    (25, 25, 0, 0, 1, 8, 0, 0, 0, 6),
     (25, 25, 0, 0, 1, 8, 0, 0, 0, 6),
     (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
-    (25, 25, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 25, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 26, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 26, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 26, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 26, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
-    (25, 27, 0, 0, 1, 7, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 27, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 27, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 26, 0, 0, 1, 8, 0, 0, 0, 6),
+    (25, 27, 0, 0, 1, 8, 0, 0, 0, 6),
 ]
 
 

@@ -28,7 +28,6 @@ def test_port_is_quiet_in_reset(readings):
     ("kp", 10 << 8 | 116),
     ("ki", 9 << 8 | 130),
     ("timeout", 1024),
-    ("boost", 0),
     ("period", 24),
     ("norm", 2731),
     ("unused", 0),
@@ -46,11 +45,12 @@ def test_writes_read_back_and_read_only_fields_hold(readings):
     assert readings["kp_written"] == 9 << 8 | 200
     assert readings["timeout_written"] == 3000
     assert readings["period_after_write"] == 24
+    assert readings["unused_written"] == 0
 
 
 def test_written_gain_reaches_the_filter(readings):
     # 200 x 2731 in 1/64 of a word LSB with a shift of 9: 546200 x 2^8 >> 11
-    assert readings["kp_track"] == 546200 * 256 >> 11 == 68275
+    assert readings["kp_gain"] == 546200 * 256 >> 11 == 68275
 
 
 def test_disable_returns_to_start_with_bias_off(readings):

@@ -225,3 +225,24 @@ def test_saturated_codes_drop_lock_after_eight(trace_binary, tmp_path):
     # by the sequencer on 149, and lock falls on 150.
     assert lock[149] == 1 and lock[150] == 0
     assert not any(lock[150:])
+
+
+@pytest.mark.parametrize("codes, last_held", [
+    ([14] * 60, 31),                    # never near: 24 codes held, from the first valid one on edge 6
+    ([14] * 12 + [9] * 6 + [14] * 42, 16),   # the code 9 measured for edge 12 ends the hold
+])
+def test_integral_path_held_at_the_start(trace_binary, tmp_path, codes, last_held):
+    # Open loop, so only the start hold decides when the integrator moves.
+    preset = (25, preset_word(26.22))
+    logic = Logic(preset=preset)
+    lines, expected, integrator = [], [], []
+    for code in codes:
+        outputs = logic.clock(code, 1)
+        lines.append((code, 1, 1))
+        expected.append(tuple(getattr(outputs, name) for name in FIELDS))
+        integrator.append(logic.filter.integrator)
+    compare(rtl_outputs(trace_binary, tmp_path, lines, preset), expected)
+
+    loaded = preset_word(26.22) << 8
+    assert integrator[last_held] == loaded and integrator[last_held + 1] != loaded
+    assert all(value == loaded for value in integrator[1:last_held + 1])

@@ -192,3 +192,85 @@ def test_residual_with_non_finite_input_raises(bad):
         measure.residual_lsb([bad] + [8] * 10, 8)
     with pytest.raises(ValueError):
         measure.residual_lsb([8] * 10, bad)
+
+
+# HOLD RULE
+
+def test_hold_entry_is_the_first_comparison_of_the_held_run():
+    phase = [100.0, 40.0, 12.0, -11.0, 4.0, 12.0, 2.0, 3.0, 1.0, 0.5]
+    assert measure.hold_entry(phase, 0.0, 11.5, hold=4) == 6
+    assert measure.hold_entry(phase, 0.0, 12.0, hold=4) == 2
+
+
+def test_hold_entry_reads_the_band_about_the_lock_phase():
+    phase = [80.0, 30.0, 21.0, 19.0, 22.0, 20.0]
+    assert measure.hold_entry(phase, 20.0, 2.0, hold=4) == 2
+    assert measure.hold_entry(phase, -20.0, 2.0, hold=4) is None
+
+
+def test_hold_entry_needs_the_whole_hold():
+    phase = [50.0] + [0.0] * 11
+    assert measure.hold_entry(phase, 0.0, 10.0, hold=12) is None
+    assert measure.hold_entry(phase + [0.0], 0.0, 10.0, hold=12) == 1
+
+
+def test_hold_entry_restarts_after_an_excursion():
+    phase = [0.0] * 5 + [30.0] + [0.0] * 5
+    assert measure.hold_entry(phase, 0.0, 10.0, hold=5) == 0
+    assert measure.hold_entry(phase, 0.0, 10.0, hold=6) is None
+    assert measure.hold_entry(phase[1:] + [0.0], 0.0, 10.0, hold=5) == 5
+
+
+@pytest.mark.parametrize("phase, lock, band", [
+    ([0.0, np.nan, 0.0], 0.0, 10.0),
+    ([0.0, 0.0, 0.0], np.inf, 10.0),
+    ([0.0, 0.0, 0.0], 0.0, 0.0),
+    ([[0.0, 0.0]], 0.0, 10.0),
+])
+def test_hold_entry_with_bad_input_raises(phase, lock, band):
+    with pytest.raises(ValueError):
+        measure.hold_entry(phase, lock, band, hold=2)
+
+
+# STEP AGREEMENT
+
+def test_agreement_reads_the_largest_difference_in_percent_of_the_step():
+    transistor = [100.0, 60.0, 20.0] + [0.0] * 25
+    model = [100.0, 45.0, 20.0] + [0.0] * 25
+    found = measure.step_agreement(model, transistor, 0.0, 10.0, 100.0)
+    assert found["error_pct"] == pytest.approx(15.0, abs=1e-9)
+    assert found["cycle"] == 1
+    assert found["compared"] == 20
+    found = measure.step_agreement(transistor, model, 0.0, 10.0, 50.0)
+    assert found["error_pct"] == pytest.approx(30.0, abs=1e-9)
+
+
+def test_agreement_runs_until_both_phases_hold():
+    transistor = [100.0] * 15 + [0.0] * 15
+    model = [100.0] * 10 + [0.0] * 20
+    found = measure.step_agreement(model, transistor, 0.0, 10.0, 100.0, hold=12)
+    assert found["entry_transistor"] == 15 and found["entry_model"] == 10
+    assert found["compared"] == 27
+    assert found["error_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert found["cycle"] == 10
+
+
+def test_agreement_is_not_cut_where_the_difference_is_small():
+    transistor = [100.0] * 3 + [0.0] * 12 + [0.0] * 2 + [8.0] * 13
+    model = [100.0] * 3 + [0.0] * 27
+    found = measure.step_agreement(model, transistor, 0.0, 10.0, 100.0, hold=12)
+    assert found["compared"] == 20
+    assert found["error_pct"] == pytest.approx(8.0, abs=1e-9)
+    assert found["cycle"] == 17
+
+
+def test_agreement_with_a_run_too_short_or_never_held_raises():
+    held = [100.0] * 10 + [0.0] * 12
+    with pytest.raises(ValueError):
+        measure.step_agreement(held, held[:21], 0.0, 10.0, 100.0)
+    with pytest.raises(ValueError):
+        measure.step_agreement(held, [100.0] * 40, 0.0, 10.0, 100.0)
+    with pytest.raises(ValueError):
+        measure.step_agreement(held, held, 0.0, 10.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.step_agreement(held, [np.nan] + held[1:], 0.0, 10.0, 100.0)

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.plant import CodeTable, ParameterError, Plant, Ripple
+from model.plant import CodeTable, ParameterError, Plant, Ripple, lock_phase_ps
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt_provisional.json"
 T_REF = 1 / 120e6
@@ -216,3 +216,25 @@ def test_buffer_delay_reaches_the_time_error(parameters):
     quiet.step(outputs(div_rst=1))
     difference = plant.samples[0][1] - quiet.samples[0][1]
     assert difference == pytest.approx(parameters["supply"]["buffer_ps_per_mv"] * 10 * 1e-12, rel=1e-6)
+
+
+# LOCK PHASE
+
+def test_lock_phase_is_the_transition_above_the_target(parameters):
+    parameters["tdc"]["edges_ps"] = [-100.0 + 10.0 * k for k in range(40)]
+    parameters["tdc"]["edges_ps"][8] = -15.0
+    lock, step = lock_phase_ps(parameters)
+    assert lock == pytest.approx(-15.0, abs=1e-9)
+    assert step == pytest.approx(10.0, abs=1e-9)
+    plant_code = np.searchsorted(np.array(parameters["tdc"]["edges_ps"]), [lock - 0.1, lock], side="right")
+    assert list(plant_code) == [8, 9]
+
+
+def test_lock_phase_with_unordered_or_short_edges_raises(parameters):
+    parameters["tdc"]["edges_ps"] = [10.0 * k for k in range(40)]
+    parameters["tdc"]["edges_ps"][3] = 100.0
+    with pytest.raises(ParameterError):
+        lock_phase_ps(parameters)
+    parameters["tdc"]["edges_ps"] = [10.0 * k for k in range(39)]
+    with pytest.raises(ParameterError):
+        lock_phase_ps(parameters)

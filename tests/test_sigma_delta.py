@@ -66,17 +66,18 @@ def test_register_gains_give_the_known_steps_per_code():
     assert (logic.kp_gain, logic.ki_gain) == (19799, 44378)
     assert 19799 >> 6 == 116 * 2731 >> 10 == 309
     assert 44378 >> 6 == 130 * 2731 >> 9 == 693
-    assert (logic.kp_acquire, logic.ki_acquire) == (19799, 44378)
-    boosted = Logic(registers={"acquire_gain": 1})
-    boosted.clock(TARGET, 0)
-    assert (boosted.kp_acquire >> 6, boosted.ki_acquire >> 6) == (464, 1040)
+
+
+def test_acquire_has_no_gain_of_its_own():
+    with pytest.raises(KeyError):
+        Logic(registers={"acquire_gain": 2})
 
 
 def test_gains_hold_after_the_calculator_rounds():
     logic = Logic(preset=(25, preset_word(32)))
     for _ in range(3 * model.CALCULATOR_STEPS):
         logic.clock(TARGET, 1)
-    assert (logic.kp_track, logic.ki_track) == (19799, 44378)
+    assert (logic.kp_gain, logic.ki_gain) == (19799, 44378)
 
 
 def test_early_codes_round_toward_minus_infinity():
@@ -163,27 +164,37 @@ def test_quantised_loop_has_the_rtl_latency():
 
 
 def test_loop_settles_from_100_ps_within_one_code():
-    # At the register gains (acquire at 1 times the tracking gains) 100 ps
-    # comes into 8 +- 1 about 17 edges after the first measurement and stays,
-    # with the undershoot inside one code.
+    # At the register gains, with the integral path held until the first code
+    # within one of the target, 100 ps comes into 8 +- 1 about 19 edges after
+    # the first measurement and stays, without an undershoot below the target.
     run = quantised_loop(cycles=400)
     assert 13 <= settled_edge(run.code) <= 20
-    assert run.skew[:60].min() > -TDC_BIN_PS
+    assert run.skew[:60].min() > 0
     assert np.all(np.abs(run.skew[60:]) < 2 * TDC_BIN_PS)
 
 
-def test_twice_the_gain_in_acquire_undershoots():
-    # The reason acquire_gain resets to 1: at 2 the same start dips to code 4.
-    logic = Logic(preset=(25, preset_word(32)), registers={"acquire_gain": 2})
-    skew, held, codes = 100.0, STAGES, []
-    for _ in range(60):
+def step_response_codes(registers, quiet=40, cycles=60):
+    """Codes after a 100 ps step into a preset start that has held the target
+    for quiet edges, long enough for written gains to load."""
+    logic = Logic(preset=(25, preset_word(32)), registers=registers)
+    skew, held, codes = 0.0, TARGET, []
+    for edge in range(quiet + cycles):
         outputs = logic.clock(held, 1)
-        if outputs.div_rst or outputs.state != model.ACQUIRE and outputs.state != model.TRACK:
-            continue
+        if edge == quiet:
+            skew += 100.0
         held = int(np.clip(TARGET + np.floor(skew / TDC_BIN_PS), 0, STAGES))
-        codes.append(held)
-        skew += (outputs.fine_units - 31.37) * FINE_STEP_PS
-    assert min(codes[1:]) <= TARGET - 3
+        if edge >= quiet:
+            codes.append(held)
+        if not outputs.div_rst:
+            skew += (outputs.fine_units - 32) * FINE_STEP_PS
+    return codes
+
+
+def test_twice_the_gains_undershoot():
+    # Why acquire runs at the tracking gains: with both gains doubled the same
+    # step dips to code 4, and at the register gains it stays within one code.
+    assert min(step_response_codes({})) >= TARGET - 1
+    assert min(step_response_codes({"kp_shift": 9, "ki_shift": 8})) <= TARGET - 3
 
 
 # Listed miss (signoff/pending, tdc_dither): kept in and reported, not gating CI.

@@ -85,7 +85,6 @@ module tb_registers;
     show("kp", 8'h08);
     show("ki", 8'h0C);
     show("timeout", 8'h10);
-    show("boost", 8'h14);
     show("codes", 8'h24);
     show("period", 8'h28);
     show("norm", 8'h2C);
@@ -95,11 +94,13 @@ module tb_registers;
     apb_write(8'h08, {3'b0, 5'd9, 8'd200});
     apb_write(8'h10, 16'd3000);
     apb_write(8'h28, 16'd17);            // read only
+    apb_write(8'h14, 16'd2);             // no register
     show("kp_written", 8'h08);
     show("timeout_written", 8'h10);
     show("period_after_write", 8'h28);
+    show("unused_written", 8'h14);
     repeat (45) @(posedge clk_ref);
-    $display("kp_track=%0d", dut.kp_track);
+    $display("kp_gain=%0d", dut.kp_gain);
 
     // DISABLE
     apb_write(8'h00, 16'd2);

@@ -14,11 +14,10 @@ The reset values lock the loop with no write. The co-simulation wrapper holds th
 | 0x0C | ki_mantissa | 7:0 | 130 | integral gain mantissa |
 | 0x0C | ki_shift | 12:8 | 9 | integral gain is ki_mantissa / 2^ki_shift |
 | 0x10 | acquire_timeout | 15:0 | 1024 | reference cycles of acquire before cal_fail |
-| 0x14 | acquire_gain | 1:0 | 0 | acquire gains: 0 as tracking, 1 times 1.5, 2 times 2 |
 | 0x20 | state | 3:0 | 0 | sequencer state (read only, codes below) |
 | 0x20 | lock | 4 | 0 | lock output (read only) |
 | 0x20 | cal_fail | 5 | 0 | calibration failed (read only) |
-| 0x20 | acquiring | 6 | 0 | acquire gains in use (read only) |
+| 0x20 | acquiring | 6 | 0 | acquire or KDCO estimate in progress, hop counts from acquire included (read only) |
 | 0x20 | hops | 9:7 | 0 | coarse hops since the start (read only) |
 | 0x24 | coarse | 5:0 | 32 | coarse code (read only) |
 | 0x24 | fine_units | 13:8 | 32 | integer part of the integrator (read only) |
@@ -29,7 +28,7 @@ The reset values lock the loop with no write. The co-simulation wrapper holds th
 | 0x30 | kdco_done | 5 | 0 | the KDCO estimate has run (read only) |
 | 0x34 | last_count | 11:0 | 0 | ckr edges in the last search or hop window (read only) |
 
-The gains act on the phase word (code − target) × norm. The proportional step is (code − target) × kp_mantissa × norm / 2^kp_shift in fine-word LSBs (1/256 unit), and the integral step the same with ki in integrator LSBs (1/65536 unit). The logic holds each gain per code with 6 fractional bits, so a step can come out one LSB below the exact product, and the gain per code is clamped at 2^11 LSBs. A gain scale k multiplies both gains by 2^(k/4), as a mantissa of 128, 152, 181 or 215 over 128 and a shift of k >> 2. A written gain, a new norm or a new scale reaches the filter within 40 reference cycles, all of it on one edge.
+The gains act on the phase word (code − target) × norm. The proportional step is (code − target) × kp_mantissa × norm / 2^kp_shift in fine-word LSBs (1/256 unit), and the integral step the same with ki in integrator LSBs (1/65536 unit). The logic holds each gain per code with 6 fractional bits, so a step can come out one LSB below the exact product, and the gain per code is clamped at 2^11 LSBs. A gain scale k multiplies both gains by 2^(k/4), as a mantissa of 128, 152, 181 or 215 over 128 and a shift of k >> 2. Acquire and track run at the same gains. A written gain, a new norm or a new scale reaches the filter within 40 reference cycles, all of it on one edge.
 
 | State code | Step |
 |---|---|

@@ -37,7 +37,7 @@ Every case starts from reset with fixed seeds, and every limit is a count of ref
 | phase_0_of_8_tt to phase_7_of_8_tt | DCO and divider start phase at eighths of the reference period | R3 | 3,000 |
 | midway_tt, midway_ss, midway_ff | 3.84 GHz midway between two bands at mid fine code (the fast table moved to centre its range on 3.84 GHz) | R4 | 3,000 |
 | tie_first_count_tt | band 32, the first band tried, 32 MHz fast, so its 64-cycle count is within one of the target | S2 | 3,000 |
-| kdco_low_tt, kdco_high_tt | fine step 30 % low and 30 % high, and the loop gains read back after lock must be within 15 % of 0.095 and 0.0009 | R1, S5 | 3,000 |
+| kdco_low_tt, kdco_high_tt | fine step 30 % low and 30 % high, and the loop gains read back after lock must be within 15 % of 0.080 and 0.0007 | R1, S5 | 3,000 |
 | residual_minus_10mhz_ff to residual_plus_10mhz_ff | fast corner, band residual of -10, -5, 0, 5 and 10 MHz | R31, S4 | 3,000 |
 | reference_stop_random_phase_preset_tt | preset start, then the reference stops for 1 µs and returns at a seeded random phase | R11 | 360, then 3,000 to relock |
 | reference_stop_plus_1pct_preset_tt | the same, returning 1 % fast | R11 | 360, then 3,000 to relock |
@@ -72,6 +72,8 @@ The figures are from the model plant around the RTL in Icarus, with the corner f
 | pass | the other 26, among them both unreachable searches ending in cal_fail with lock low, every cold start at tt within 3,000 cycles (slowest cold_ss on cycle 2,740), the fast corner's residuals from −10 to +10 MHz, and both reference stops |
 
 The KDCO cases judge the gains against alpha 0.080 and rho 0.0007, the tracking gains of the five-cycle logic.
+
+On the logic with the integral path held at the start and acquire at the tracking gains, `signoff sim signoff/deltank.toml logic` gave the same verdicts, failures = 1 and cases = 27 in 21.4 CPU seconds, with the same lock cycles (cold_tt 2,253, cold_ss 2,806, the preset start 308).
 
 ## Results on the first sequencer
 

@@ -4,7 +4,7 @@ The loop logic runs on clk_ref, the buffered 120 MHz reference. It counts the TD
 
 | Module | Content |
 |---|---|
-| `deltank_logic` | reset synchroniser, gain selection, instances, lock gate |
+| `deltank_logic` | reset synchroniser, gain registers, instances, lock gate |
 | `loop_filter` | raw capture, count, partial products, steps, integrator |
 | `fine_modulator` | LFSR dither, sigma-delta, thermometer register |
 | `gain_calculator` | kp and ki × norm × KDCO scale, one bit an edge |
@@ -37,13 +37,15 @@ Both errors are held in half codes. The proportional path takes 2 (code − targ
 
 The integrator keeps the quarter unit a cycle toward the saturated side for a band residual beyond the proportional path, but only once a code has been inside the range since the loop last started. The first saturation after a restart is the divider's phase, not a frequency error. For 15 codes after any saturated code the integral steps are held at zero as well, because the phase is still sweeping in from the slew and the integrator would otherwise take 3 to 4 units of false frequency from it.
 
+Whenever the loop starts to run (the preset start, and acquire after every restart of the divider) the integral path takes no step until a code comes within one of the target, or for 24 codes, whichever comes first. The proportional path runs throughout. The phase error at the start is not a frequency error, so the integrator is kept from winding it up, and a preset error of 0.2 MHz is held by the proportional path alone (about 5 ps) until the integrator takes it over. The count starts again whenever the filter is loaded or stops running (start, search, normalise and restart), and codes that are not valid are not counted. In the open-loop case of tests/test_logic_trace.py the first of 24 codes is valid on edge 6 and the integrator first moves on edge 32.
+
 ## Gains
 
 With five cycles of latency the loop gain is L(z) = (α + ρ z^−1 z/(z−1)) z^−5/(z−1). We restated the tracking gains as α = 0.080 and ρ = 0.0007, which give 2.51 to 4.03 MHz and at most 0.96 dB of peaking over ±15 % of loop gain (per-cycle calculation, no circuit). The register reset values are kp 116/2^10 and ki 130/2^9 with norm 2731. With the convention of the Deltank architecture (Loop and logic) they give exactly these shares at 0.330 MHz a fine unit. At the 0.34 MHz measured on the DCO they are 3 % higher.
 
 The filter holds each gain per code with 6 fractional bits (kp 19799, ki 44378 at reset), so its multiplier has a 17-bit operand and a fixed shift of 7 on the half-code product. One code of error gives 309 word LSBs (1.21 units) and 693 integrator LSBs, and the code at the target gives −347 integrator LSBs. The gain calculator multiplies the mantissas by norm and by the KDCO scale one bit an edge and loads both gains on the same edge, every 19 edges.
 
-Acquire runs at the tracking gains by default (register acquire_gain, doc/registers.md). Twice the gains, as the architecture sets them for three cycles, peak 5.5 dB with five, and in the quantised loop a 100 ps start then dips to code 4. The acquire step keeps its other rules (saturation steps, exit, hop count, time-out).
+Acquire runs at the tracking gains, and the logic has no separate acquire gain. Twice the gains, as first set for three cycles of latency, peak 5.5 dB with five, and in the quantised loop a 100 ps step then dips to code 4 (tests/test_sigma_delta.py). The acquire step keeps its other rules (saturation steps, exit, hop count, time-out).
 
 ## Sequencer
 
@@ -53,7 +55,7 @@ Acquire runs at the tracking gains by default (register acquire_gain, doc/regist
 | band search | six probes from 32, windows of 64, 64, 128, 256, 512 and 512 cycles after 4 settling cycles. A count one or more above its window moves the probe up by 16, 8, 4, 2 and 1 bands in turn, one or more below moves it down, and a count within one keeps the probe for the next, longer window. The last count picks the bracket (the probe and its neighbour on the side of 3.84 GHz). The last two 512-cycle counts are kept, a bracket band without a count is counted, and the band with the smaller count error is kept. On equal errors the higher band is kept when it still counts fast. An end band more than one count off fails. |
 | restart | divider held 4 cycles, the TDC mode moves on the falling edge of the second, release on a rising edge. Codes measured while the divider is held, and the first after a mode change, are dropped. |
 | normalise | 64 mode-1 codes, period_codes = round(mean) − target, norm from a table for 9 to 31 codes, otherwise fail |
-| acquire | saturated codes slew the word (see Pipeline). It ends when the last eight codes are within one of the target and their errors sum to 0 to 8, within four of the lock point half a code above the target. Before the KDCO estimate the run of near codes must last 32. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
+| acquire | at the tracking gains, with the integral path held at the start (see Pipeline). Saturated codes slew the word. It ends when the last eight codes are within one of the target and their errors sum to 0 to 8, within four of the lock point half a code above the target. Before the KDCO estimate the run of near codes must last 32. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
 | KDCO estimate | on entry the integrator takes the filter's mean word (see below). An open-loop step of +16 units for eight cycles, or of −8 units when the mean word is 47 units or more, because only 8 codes lie below the target. The sum of the four codes measured after 5 to 8 cycles of the step less the four measured before it, read the other way and doubled for the step down, times norm, picks a scale of 2^(k/4), k from −4 to 4, centred on 74973 (26 step-cycles of 16 units at 0.330 MHz a unit, 1.056 codes of a 24-code period each). A saturated or non-positive reading keeps k = 0. Acquire runs again after it. |
 | track | lock after 64 codes in a row within two of the target, lock low after 8 saturated codes |
 | hop | when the 256-cycle count is one or more off on the side of the saturation, at most four times, then fail |
@@ -71,13 +73,15 @@ The reference monitor toggles a flop every other clk_ref edge and counts ckr edg
 
 `make sta` synthesises deltank_logic with yosys (read_slang, Kogge-Stone carries, abc `map` on sky130_fd_sc_hd__ss_100C_1v60) and times it in OpenSTA with clk_ref at 8.333 ns, ckr as an asynchronous clock, therm arriving 7.1 ns after the reference edge and a 5 % derate.
 
-| Run (make sta) | Value |
+| Run (make sta), logic with the held integral path and no acquire gain | Value |
 |---|---|
-| setup slack | +0.71 ns |
-| hold slack | +0.55 ns |
-| cells, area | 10,019, 74,300 µm² |
+| setup slack | +0.835 ns |
+| hold slack | +0.548 ns |
+| cells, area | 9,543, 70,600 µm² |
 
-The falling-edge mode flop and therm into the raw capture timed at +0.68 and +0.83 ns, and hold at ff_n40C_1v95 at +0.10 ns (no clock tree), on the netlist before the search and slew rework. A run between the slew rework and the new KDCO thresholds gave +0.84 ns with the same RTL structure, so abc's mapping moves the figure by a few tenths. The area is about four times the 2,500 cells of the power budget.
+The logic before it, with the acquire gain register and its multiplexer, timed at +0.71 ns with 10,019 cells and 74,300 µm².
+
+The falling-edge mode flop and therm into the raw capture timed at +0.68 and +0.83 ns, and hold at ff_n40C_1v95 at +0.10 ns (no clock tree), on the netlist before the search and slew rework. A run between the slew rework and the new KDCO thresholds gave +0.84 ns with the same RTL structure, so abc's mapping moves the figure by a few tenths. The area is still nearly four times the 2,500 cells of the power budget.
 
 ## Model
 
@@ -90,17 +94,31 @@ model/logic.py is bit-true to the RTL at the pins, one call per rising clk_ref e
 | cold start, band 14, +4.4 MHz, 9 ps, reference stopped for 30 cycles | identical | period_codes 29, lock from edge 2208 (18.4 µs), lock low within 8 ckr edges of the stop, search again after it |
 | preset start, two presets | identical over 400 edges | locks |
 | preset start at the target, then 12 codes of 40 | identical | lock falls on the edge that acts on the eighth |
+| preset start, open loop, codes of 14 | identical over 60 edges | integrator first moves on edge 32, after 24 held codes |
+| preset start, open loop, codes of 14 with 9 on edges 12 to 17 | identical | integrator first moves on edge 17 |
 | DCO not running | identical | search ends on band 0 in cal_fail |
 
 The search takes 1,580 cycles of windows and settling, and 521 more when the bracket band has no count yet (1,701 or 2,222 edges from reset in these runs).
 
-In the logic bench (`python3 benches/logic.py`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on this revision, in 34.5 CPU s. Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss is listed below.
+In the logic bench (`signoff sim signoff/deltank.toml logic`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on the revision with the held integral path, in 21.4 CPU s. Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss is listed below.
 
 | Case | Cause |
 |---|---|
 | cold_ff | no band reaches 3.84 GHz in the fast plant, a DCO range fact, cal_fail on cycle 1,702 |
 
 These figures come from the RTL and a toy plant, not from the schematic.
+
+## Settling from presets
+
+The per-cycle model (model/logic.py in model/plant.py with the corner files of tests/cases) starts from preset codes with the first comparison 100 ps late. Settling ends at the first comparison from which the phase stays within one TDC step of the lock phase for 12 comparisons. The lock phase is the transition between codes 8 and 9 in the fitted bins. The loop gain is varied by scaling the lock band's tuning about the preset, and the preset error by moving the whole band. The fast corner's lock band does not reach 3.84 GHz, so its table is moved down onto it first.
+
+| Corner | Lock phase, TDC step | Nominal gain | First code within one | Over × 0.85 to × 1.15 and ± 0.2 MHz | Nominal and worst without the hold |
+|---|---|---|---|---|---|
+| tt | 7.48 ps, 11.23 ps | 150.0 ns | comparison 18 | 133.3 to 283.3 ns | 433.3 ns, 866.7 ns |
+| ss | 5.66 ps, 13.27 ps | 141.7 ns | 17 | 125.0 to 266.7 ns | 358.3 ns, 775.0 ns |
+| ff | 4.85 ps, 9.70 ps | 233.3 ns | 13 | 216.7 to 300.0 ns | 266.7 ns, 650.0 ns |
+
+These figures come from the model, not from the schematic (tests/test_model_loop.py computes every case in under a CPU second). Four of the 27 cases pass 250 ns, and all four have the DCO 0.2 MHz fast: tt at × 1.15 (283.3 ns), ss at × 1.15 (266.7 ns), and ff at × 0.85 (300.0 ns) and nominal gain (258.3 ns). With the integral path held, the proportional path alone holds that error near the transition between codes 7 and 8, one TDC step below the lock phase, until the integrator takes it over. At ff the start also undershoots to −18 ps at nominal gain, because the preset start has no KDCO estimate and the fast plant's loop gain is about 1.5 times the register design (0.45 MHz a unit against 0.330, and 9.7 ps bins against 10.85). The four cases stay in the test as listed misses.
 
 ## Co-simulation wrapper
 
@@ -125,15 +143,17 @@ The bridges show 0 V on every output until the logic's first event, whatever its
 
 `benches/loop_behavioural.sp` closes the loop around the compiled logic with a phase-domain DCO 0.7 MHz off its preset, a TDC of 11 ps bins and a behavioural ckr that follows the skew and stops while the divider is held. It is a development deck (tests/test_behavioural_loop.py).
 
-| Result, behavioural deck, 150 cycles (RTL and behavioural blocks) | Value |
+| Result, behavioural deck, 150 cycles (RTL with the held integral path and behavioural blocks) | Value |
 |---|---|
 | coarse preset, fine preset on the lines, divider release | first, third and third edge after rst_n rises |
-| first fine code from the filter | ninth edge, 9.7 units below the preset for a code 8 late |
+| first fine code from the filter | ninth edge, 10.3 units below the preset for a code 8 late |
 | acquire | from the release to row 32 |
-| last cycle with the code outside 8 ± 1 | 45 (code 6, the integrator taking up the offset) |
-| codes and skew over the last 10 cycles | 7 and 8, −1.9 to 1.4 ps |
-| mean fine units over the last 40 cycles (34.06 needed) | 34.02 |
-| CPU time | 5.8 s user, 0.7 s system |
+| last cycle with the code outside 8 ± 1 | 22 (code 10, on the way in) |
+| codes and skew over the last 10 cycles | 8, 4.3 to 5.5 ps |
+| mean fine units over the last 40 cycles (34.06 needed) | 34.13 |
+| CPU time | 6.4 s user, 0.8 s system |
+
+Before the integral path was held at the start, the same deck last left 8 ± 1 on cycle 45 (code 6, the integrator taking up the offset).
 
 ## Transistor loop
 
@@ -149,7 +169,7 @@ The bridges show 0 V on every output until the logic's first event, whatever its
 | mean skew over the last ten comparisons | −11.65 ps, codes 7 and 8 |
 | CPU time | search 49 s, prerun 216 s, loop 1,850 s (27,808 points, 66.3 ms a point) |
 
-The RTL of the slew and search rework gives exactly the same first 48 edges for a preset start 100 ps late (tests/test_logic_preset.py), and loop_lock was not run on it. A second run on the RTL with the 16-unit slew, the three-flop monitor and the longer search windows, gave the same table and figures (search 52 s, prerun 221 s, loop 1,839 s of CPU), because no code after the release saturates and no count is taken.
+The RTL of the slew and search rework gives exactly the same first 48 edges for a preset start 100 ps late (tests/test_logic_preset.py), and loop_lock was not run on it. The held integral path changes that start from edge 11 on (no integral step before the first code within one of the target), and loop_lock has not been run on it yet. A second run on the RTL with the 16-unit slew, the three-flop monitor and the longer search windows, gave the same table and figures (search 52 s, prerun 221 s, loop 1,839 s of CPU), because no code after the release saturates and no count is taken.
 
 A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−17.75 ps at the end, still coming back from its undershoot), and showed the new pins and the preset start working.
 
@@ -158,10 +178,11 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 | Test | What it checks |
 |---|---|
 | tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. Without any reset it must find unknown bits. |
-| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
-| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral error moved to half codes, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
+| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, the edge on which the held integrator first moves, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
+| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral path was held at the start, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
+| tests/test_model_loop.py | the per-cycle model in the corner plants from preset codes and 100 ps: settling within one TDC step of the lock phase for 12 comparisons, against known answers at nominal gain and against 250 ns over gain × 0.85 to × 1.15 and a preset error of ± 0.2 MHz (four listed misses, see Settling from presets) |
 | tests/test_logic_registers.py | reset values of every setting, the status codes, write and read-back, a read-only write ignored, a written gain reaching the filter, and disable |
-| tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps, and the undershoot at twice the gains. Two cases of it, the integer fine code cycling over a whole bin and the modulator holding the cycle to a few fine steps, are listed misses since the integral error moved to half codes (about 7 ps and 5.6 ps pp on the transition above the target code) |
+| tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps without an undershoot below the target, and the undershoot of a step at twice the gains. Two cases of it, the integer fine code cycling over a whole bin and the modulator holding the cycle to a few fine steps, are listed misses since the integral error moved to half codes (about 7 ps and 5.6 ps pp on the transition above the target code) |
 | tests/test_behavioural_loop.py | the behavioural deck's first code, latency and step, the acquire exit, the last ten codes, the integrator's mean and the preset-start outputs |
 | benches/logic_reset.py | unknown_bits and wrong_values from tb_reset. tests/cases/fault_coarse_reset.patch, applied to a copy, drops the coarse register's reset value and reads unknown_bits 18. |
 
@@ -187,7 +208,8 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - The reference monitor, with its synchroniser flops reset to 0, read the first ckr edges after a release as idle and flagged a stopped reference once there were five flops. The flops reset to an alternating pattern, and three are enough now that the sequencer reads a registered stop flag.
 - With a toggle every reference edge, ckr edges that fall on either side of the reference edge in lock left runs of four idle edges and flagged a stop. The toggle moves every other edge.
 - Dropping the `.ic` on bias_en and div_rst from the loop deck left bias_gen off at the operating point, the tank's start-up kick decayed, and ckr never started (loop_lock: "no ckr or reference edge after the divider release"). The bridges show 0 V until the logic's first event whatever its reset values, so the `.ic` stays in loop_lock.
-- The acquire step at twice the tracking gains was kept through the change to five cycles at first. The quantised loop then dipped to code 4 from a 100 ps start (acquire_gain now resets to 0, the tracking gains).
+- The acquire step at twice the tracking gains was kept through the change to five cycles at first. The quantised loop then dipped to code 4 from a 100 ps start. The acquire gain register first reset to the tracking gains and is now removed, with its two gain registers and the gain multiplexer, so acquire cannot run above the tracking gains.
+- With the integral path running from the first code, a preset start 100 ps late wound the integrator up during the approach. The design review's per-cycle calculation at ff's 9.7 ps bin has the phase undershoot to about −11 ps and return with the time constant of the integral path, α/ρ ≈ 114 cycles, so it enters one TDC step of the lock phase after 383 ns at nominal gain and 550 to 667 ns with gain × 0.85 or a 0.2 MHz preset error. In our model of the corner plants the same start took 433 ns at tt, 358 ns at ss and up to 867 ns over the spread (Settling from presets). The integral path is now held at the start until the first code within one of the target, or for 24 codes.
 - In the model's cold start on the block fits the KDCO estimate read 34188 at typical (scale +4, twice the gains, 7.2 MHz and 6.6 dB) and 91756 at ss_125C_1v71 (scale −2). At typical the near check let the loop open right after a slew, with the integrator still about 7 units below its end value, so the open cycles drifted by about −0.5 code a cycle against +1.1 from the step. A +16 then −16 step over 16 open cycles, read as the middle eight codes less the outer eight, cancels a constant drift, but the drift still ran the phase to code 0. The fix is the mean word as the step's base and 32 near codes before the loop opens. In the model on the same fits the estimate then reads 72k to 95k over 72 cold starts a corner, scale 0 or −1.
 - The step down (integrator above 47 units) moved the code down by about 9 codes and saturated the TDC, so every reading down was rejected, and its difference was read with the sign of a step up. The step down is 8 units and its difference is read the other way and doubled. tests/test_logic_trace.py has a case that takes it.
 - The mean word was first formed from the integrator and step of the same edge, and with 32 edges of averaging the slew of an earlier saturation (word 64 units below the integrator) pulled it about 13 units low. The average takes eight edges and the word from a register.
