@@ -8,13 +8,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A"
 CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RAIL_NOMINAL = 1.35
 RIPPLE_HZ = 50e6
 RIPPLE_V = 0.01
 RIPPLE_PERIODS = 4
 SETTLE_FRACTION = 0.01
+START_STOP = 40e-9
+START_MEAN_FROM = 28e-9
+RAIL_DRIFT_V = 1e-3  # between the halves of the mean, about 0.13 mA on 800 pF
+LOAD_TOLERANCE = 0.02
+LOAD_UNIT_A = 2e-3
 PSRR_POINTS = {"psrr_0p1mhz_db": 1e5, "psrr_1mhz_db": 1e6, "psrr_10mhz_db": 1e7, "psrr_50mhz_db": 5e7}
 PORTS = {"en": "en", "vref": "vref", "vdd_dco": "vdd_dco", "vdd": "vdd", "vss": "0"}
 
@@ -75,6 +80,7 @@ def operating_deck(path, header, netlist):
         "op",
         "print v(vdd_dco) v(vref) i(vsupply)",
         "wrdata op.txt v(vdd_dco) i(vsupply) " + device_vectors(),
+        "wrdata operating_state.txt " + " ".join(f"v({net})" for net in PRESET_NETS),
         ".endc",
         ".end",
     ]
@@ -119,17 +125,23 @@ def ripple_deck(path, header, netlist, ripple, stop, preset=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def preset_deck(path, header, netlist, extra_ma):
+def load_length(resistance):
+    """Length of a res_high_po_1p41 for a resistance, from typical sheet and head resistance."""
+    return max((resistance - 221.0) * 1.409 / 325.0 - 0.247, 0.5)
+
+
+def preset_deck(path, header, netlist, resistance):
     # The LDO with the DCO at its operating point and, where the oscillating DCO
     # draws more, a kit resistor for the rest of its mean current. The rejection
     # is taken here, and the state starts the rippled transient.
     lines = ["LDO rejection at the oscillating DCO's mean current"]
     lines += common(header, netlist, "dc {vdd} ac 1") + dco_load()
-    if extra_ma > 0.05:
-        # typical sheet and head resistance, close enough for a mean current
-        resistance = 1.35 / (extra_ma * 1e-3)
-        length = max((resistance - 221.0) * 1.409 / 325.0 - 0.247, 0.5)
-        lines.append(f"xoscillation_load vdd_dco 0 0 sky130_fd_pr__res_high_po_1p41 l={length:.3f}")
+    if resistance:
+        # parallel units of at most 2 mA, since a short unit is mostly head resistance
+        units = math.ceil(RAIL_NOMINAL / resistance / LOAD_UNIT_A)
+        length = load_length(resistance * units)
+        lines += [f"xoscillation_load{unit} vdd_dco 0 0 sky130_fd_pr__res_high_po_1p41 l={length:.3f}"
+                  for unit in range(1, units + 1)]
     lines += [
         "",
         ".control",
@@ -312,6 +324,32 @@ def dco_op_ma(folder):
     return -1e3 * read_rows(folder / "op.txt")[0][2] - ldo_own_ma(folder)
 
 
+def mean_supply_ma(rows, start):
+    """Mean supply current after start, with a check that the rail has stopped moving."""
+    late = [row for row in rows if row[0] >= start]
+    if len(late) < 8:
+        raise RuntimeError("too few points for the mean current")
+    middle = 0.5 * (late[0][0] + late[-1][0])
+    halves = [[row for row in late if row[0] < middle], [row for row in late if row[0] >= middle]]
+    drift = sum(row[1] for row in halves[1]) / len(halves[1]) - sum(row[1] for row in halves[0]) / len(halves[0])
+    if abs(drift) > RAIL_DRIFT_V:
+        raise RuntimeError(f"the rail still moves by {1e3 * drift:.1f} mV at the end of the start run")
+    return -1e3 * sum(row[3] for row in late) / len(late)
+
+
+def rail_error_pct(rails):
+    """The rail's largest error against its nominal, with its sign."""
+    return max((100 * (rail - RAIL_NOMINAL) / RAIL_NOMINAL for rail in rails), key=abs)
+
+
+def crossing_run():
+    # signoff names a corner's own run after the corner and each crossing's run
+    # after the corner and its settings, even where those equal the corner's own
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    return bool(corner and folder) and Path(folder).name != corner
+
+
 # RUN
 
 def simulate(folder, deck):
@@ -339,6 +377,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         header, netlist = local_files(folder)
+    crossing = crossing_run()
     # the level above the DCO's cells
     combined = folder / "netlist_with_dco.sp"
     combined.write_text(f".include {netlist}\n.include {ROOT / 'circuits' / 'dco.sp'}\n")
@@ -350,84 +389,64 @@ def main():
                 text += Path(line.split()[1].strip("\"'")).read_text()
         DEVICES.extend(ldo_devices(text))
 
+        # The temperature and supply crossings ask for the rail alone, so they
+        # skip the load step and the rippled run.
+        decks = ["operating.sp", "full.sp"]
         operating_deck(folder / "operating.sp", header, combined)
         full_deck(folder / "full.sp", header, combined)
-        step_deck(folder / "step.sp", header, combined)
-        for deck in ("operating.sp", "full.sp", "step.sp"):
+        if not crossing:
+            step_deck(folder / "step.sp", header, combined)
+            decks.append("step.sp")
+        for deck in decks:
             simulate(folder, folder / deck)
+        operating = read_rows(folder / "op.txt")[0]
+        operating_ma = -1e3 * operating[2]
 
         # The oscillating DCO draws more than at its operating point, and the
-        # LDO takes about 1 us to follow. A first run finds that mean current.
-        # The rejection is then taken at that load, and the rippled run starts
-        # from the LDO's state there.
-        stop = 20e-9 + RIPPLE_PERIODS / RIPPLE_HZ
-        ripple_deck(folder / "start.sp", header, combined, 0.0, 60e-9)
+        # LDO takes about 1 us to follow. A run from the LDO's operating state
+        # finds that mean current, the rejection is taken at that load, and the
+        # rippled run starts from the LDO's state there.
+        state = dict(zip(PRESET_NETS, read_rows(folder / "operating_state.txt")[0][1:]))
+        ripple_deck(folder / "start.sp", header, combined, 0.0, START_STOP, state)
         simulate(folder, folder / "start.sp")
-        late = [row for row in read_rows(folder / "start.txt") if row[0] >= 40e-9]
-        oscillating_ma = -1e3 * sum(row[3] for row in late) / len(late) - ldo_own_ma(folder)
-        figures["dco_oscillating_ma"] = oscillating_ma
-        extra_ma = oscillating_ma - dco_op_ma(folder)
-        preset_deck(folder / "preset.sp", header, combined, extra_ma)
-        simulate(folder, folder / "preset.sp")
-        preset_row = read_rows(folder / "preset.txt")[0]
-        preset = dict(zip(PRESET_NETS, preset_row[1:]))
-        figures["ac_load_ma"] = -1e3 * preset_row[len(PRESET_NETS) + 1] - ldo_own_ma(folder)
-        ripple_deck(folder / "ripple.sp", header, combined, RIPPLE_V, stop, preset)
-        simulate(folder, folder / "ripple.sp")
+        extra_ma = mean_supply_ma(read_rows(folder / "start.txt"), START_MEAN_FROM) - operating_ma
+        figures["dco_extra_ma"] = extra_ma
 
-        # rail at the DCO load and at full load
-        operating = read_rows(folder / "op.txt")[0]
+        # The load's length comes from typical sheet resistance, so it is
+        # rescaled from the current that it drew at the run's corner.
+        resistance = RAIL_NOMINAL / (extra_ma * 1e-3) if extra_ma > 0.05 else None
+        for attempt in range(3):
+            preset_deck(folder / "preset.sp", header, combined, resistance)
+            simulate(folder, folder / "preset.sp")
+            preset_row = read_rows(folder / "preset.txt")[0]
+            drawn_ma = -1e3 * preset_row[len(PRESET_NETS) + 1] - operating_ma
+            if not resistance or abs(drawn_ma - extra_ma) <= LOAD_TOLERANCE * extra_ma:
+                break
+            resistance *= drawn_ma / extra_ma
+        else:
+            raise RuntimeError(f"the preset load draws {drawn_ma:.2f} mA against {extra_ma:.2f} mA")
+        preset = dict(zip(PRESET_NETS, preset_row[1:]))
+
+        # rail at the DCO load, at full load and at the oscillating DCO's mean current
         rail_dco = operating[1]
         rail_full = read_rows(folder / "full_op.txt")[0][1]
         figures["rail_v"] = rail_dco
         figures["rail_full_v"] = rail_full
-        figures["dco_load_ma"] = dco_op_ma(folder)
+        figures["rail_oscillating_v"] = preset["vdd_dco"]
+        rails = [rail_dco, rail_full, preset["vdd_dco"]]
 
         # rejection, small signal
         ac_rows = read_rows(folder / "ac.txt")
         for name, frequency in PSRR_POINTS.items():
             figures[name] = value_at(ac_rows, frequency)
 
-        # rejection, transient at 50 MHz over the whole periods after 20 ns
-        ripple = read_rows(folder / "ripple.txt")
-        window = [row for row in ripple if row[0] >= ripple[-1][0] - RIPPLE_PERIODS / RIPPLE_HZ]
-        times = [row[0] for row in window]
-        rail_tone = tone_amplitude(times, [row[1] for row in window], RIPPLE_HZ)
-        supply_tone = tone_amplitude(times, [row[2] for row in window], RIPPLE_HZ)
-        figures["rail_ripple_mean_v"] = sum(row[1] for row in window) / len(window)
-
-        # the rail's worst error: the DCO at its operating point, full load,
-        # and the oscillating DCO's mean over the rippled run
-        rails = (rail_dco, rail_full, figures["rail_ripple_mean_v"])
-        figures["rail_error_pct"] = max((100 * (rail - RAIL_NOMINAL) / RAIL_NOMINAL for rail in rails), key=abs)
-        figures["psrr_50mhz_tran_db"] = 20 * math.log10(supply_tone / rail_tone)
-
         # dropout at full load
         figures["dropout_v"] = dropout(read_rows(folder / "dropout.txt"))
 
-        # start-up and load step
-        step = read_rows(folder / "step.txt")
-        band = SETTLE_FRACTION * RAIL_NOMINAL
-        unloaded = value_at(step, 19.5e-6)
-        loaded = value_at(step, 39.5e-6)
-        released = value_at(step, 59.5e-6)
-        start_up = [row for row in step if row[0] < 19e-6]
-        loaded_part = [row for row in step if 20e-6 <= row[0] < 39e-6]
-        figures["startup_us"] = 1e6 * settling_time(start_up, 1e-6, unloaded, band)
-        figures["startup_overshoot_v"] = max(row[1] for row in start_up) - unloaded
-        figures["step_settle_ns"] = 1e9 * settling_time(loaded_part, 20e-6, loaded, band)
-        figures["step_undershoot_v"] = unloaded - min(row[1] for row in loaded_part)
-        figures["release_settle_ns"] = 1e9 * settling_time(step, 40e-6, released, band)
-        figures["step_load_ma"] = -1e3 * (value_at(step, 39.5e-6, 2) - value_at(step, 19.5e-6, 2))
-
-        # device voltages over the operating point, the ripple run and the step run
-        worst = [largest_device_voltage([operating], 3),
-                 largest_device_voltage(ripple, 4),
-                 largest_device_voltage(step, 4)]
-        figures["device_max_v"], device = max(worst)
-        print(f"dco_ldo: largest device voltage in {device}", file=sys.stderr)
-        # own power: the supply current with no load, before the step
-        figures["ldo_power_mw"] = -1e3 * value_at(step, 19.5e-6, 2) * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if crossing:
+            figures["rail_error_pct"] = rail_error_pct(rails)
+        else:
+            corner_figures(folder, header, combined, figures, rails, operating, preset, preset_row)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"dco_ldo bench failed: {error}".replace("=", ":"), file=sys.stderr)
         return 1
@@ -437,6 +456,52 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0
+
+
+def corner_figures(folder, header, combined, figures, rails, operating, preset, preset_row):
+    """The rippled run, start-up, load step and device voltages, at a corner's own point."""
+    stop = 20e-9 + RIPPLE_PERIODS / RIPPLE_HZ
+    ripple_deck(folder / "ripple.sp", header, combined, RIPPLE_V, stop, preset)
+    simulate(folder, folder / "ripple.sp")
+    figures["dco_load_ma"] = dco_op_ma(folder)
+    figures["dco_oscillating_ma"] = figures["dco_load_ma"] + figures["dco_extra_ma"]
+    figures["ac_load_ma"] = -1e3 * preset_row[len(PRESET_NETS) + 1] - ldo_own_ma(folder)
+
+    # rejection, transient at 50 MHz over the whole periods after 20 ns
+    ripple = read_rows(folder / "ripple.txt")
+    window = [row for row in ripple if row[0] >= ripple[-1][0] - RIPPLE_PERIODS / RIPPLE_HZ]
+    times = [row[0] for row in window]
+    rail_tone = tone_amplitude(times, [row[1] for row in window], RIPPLE_HZ)
+    supply_tone = tone_amplitude(times, [row[2] for row in window], RIPPLE_HZ)
+    figures["rail_ripple_mean_v"] = sum(row[1] for row in window) / len(window)
+    figures["psrr_50mhz_tran_db"] = 20 * math.log10(supply_tone / rail_tone)
+
+    # the rail's worst error, the rippled run's mean included
+    figures["rail_error_pct"] = rail_error_pct(rails + [figures["rail_ripple_mean_v"]])
+
+    # start-up and load step
+    step = read_rows(folder / "step.txt")
+    band = SETTLE_FRACTION * RAIL_NOMINAL
+    unloaded = value_at(step, 19.5e-6)
+    loaded = value_at(step, 39.5e-6)
+    released = value_at(step, 59.5e-6)
+    start_up = [row for row in step if row[0] < 19e-6]
+    loaded_part = [row for row in step if 20e-6 <= row[0] < 39e-6]
+    figures["startup_us"] = 1e6 * settling_time(start_up, 1e-6, unloaded, band)
+    figures["startup_overshoot_v"] = max(row[1] for row in start_up) - unloaded
+    figures["step_settle_ns"] = 1e9 * settling_time(loaded_part, 20e-6, loaded, band)
+    figures["step_undershoot_v"] = unloaded - min(row[1] for row in loaded_part)
+    figures["release_settle_ns"] = 1e9 * settling_time(step, 40e-6, released, band)
+    figures["step_load_ma"] = -1e3 * (value_at(step, 39.5e-6, 2) - value_at(step, 19.5e-6, 2))
+
+    # device voltages over the operating point, the ripple run and the step run
+    worst = [largest_device_voltage([operating], 3),
+             largest_device_voltage(ripple, 4),
+             largest_device_voltage(step, 4)]
+    figures["device_max_v"], device = max(worst)
+    print(f"dco_ldo: largest device voltage in {device}", file=sys.stderr)
+    # own power: the supply current with no load, before the step
+    figures["ldo_power_mw"] = -1e3 * value_at(step, 19.5e-6, 2) * float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
 if __name__ == "__main__":

@@ -92,3 +92,66 @@ def test_read_rows_rejects_bad_files(tmp_path, text):
 def test_read_rows_rejects_a_missing_file(tmp_path):
     with pytest.raises(RuntimeError):
         dco_ldo.read_rows(tmp_path / "none.txt")
+
+
+# OSCILLATING CURRENT
+
+def start_rows(rail_slope, supply_ma):
+    # time, rail, vdd, supply current (negative into the source) over 40 ns
+    return [[k * 0.5e-9, 1.30 + rail_slope * k * 0.5e-9, 1.71, -supply_ma * 1e-3] for k in range(81)]
+
+
+def test_mean_supply_current_in_ma_after_the_start():
+    rows = start_rows(0.0, 7.0)
+    for row in rows[:56]:
+        row[3] = -1e-3
+    assert dco_ldo.mean_supply_ma(rows, 28e-9) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_mean_supply_current_fails_while_the_rail_falls():
+    # 0.5 mV/ns moves the rail by 3 mV between the halves of the window
+    with pytest.raises(RuntimeError):
+        dco_ldo.mean_supply_ma(start_rows(-0.5e6, 7.0), 28e-9)
+
+
+def test_mean_supply_current_passes_a_settled_rail():
+    # 0.05 mV/ns, as in the slowest crossing
+    assert dco_ldo.mean_supply_ma(start_rows(0.05e6, 6.5), 28e-9) == pytest.approx(6.5, abs=1e-6)
+
+
+def test_mean_supply_current_needs_points_after_the_start():
+    with pytest.raises(RuntimeError):
+        dco_ldo.mean_supply_ma(start_rows(0.0, 7.0), 38e-9)
+
+
+# RUN KIND
+
+@pytest.mark.parametrize("folder, crossing", [
+    ("tt_027C_1v80", False),
+    ("tt_027C_1v80_temp_-40_vdd_1.71", True),
+    ("ss_125C_1v71_temp_125_vdd_1.71", True),
+])
+def test_crossing_run_from_the_folder_name(monkeypatch, tmp_path, folder, crossing):
+    corner = folder[:12]
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "dco_ldo" / folder))
+    assert dco_ldo.crossing_run() is crossing
+
+
+def test_a_run_outside_signoff_is_a_corner_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert dco_ldo.crossing_run() is False
+
+
+
+# RAIL ERROR
+
+def test_rail_error_keeps_the_sign_of_the_largest():
+    assert dco_ldo.rail_error_pct([1.3365, 1.2960, 1.3500]) == pytest.approx(-4.0, abs=1e-9)
+    assert dco_ldo.rail_error_pct([1.3365, 1.4040]) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_rail_error_needs_a_rail():
+    with pytest.raises(ValueError):
+        dco_ldo.rail_error_pct([])
