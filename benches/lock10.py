@@ -22,7 +22,7 @@ CORRECTION_CYCLES = 4
 SPUR_OFFSET_HZ = 1 / loop.T_REF
 STEPS = 25                   # T_DCO/25, the loop_lock step
 LOAD_SUPPLY = "supply_phy"
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY_TT = PDK / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = [PDK / "verilog" / "primitives.v", PDK / "verilog" / "sky130_fd_sc_hd.v"]
 

@@ -1,5 +1,4 @@
 tdc vernier sign-off bench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/tdc_vernier.sp
 
 .param tper=8.333n late=260.4p

@@ -7,7 +7,9 @@ at the worst corner, the logic's sequences, the CPU time of the longest run)
 and reported only faults they could show. A second reading of the plan and the
 specification added six cases (S1 to S6) that were found by reading, without
 simulation. The first landed loop was then read block by block (R16 to R28),
-and the revised plan once more (R29 to R33). The table keeps each case, its
+and the revised plan once more (R29 to R33). The third landing was read block
+by block with short simulations of its own (R34 to R46), and the revision that
+followed it once more (R47 to R52). The table keeps each case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Exists" says whether that test is in the project now; a case whose part is not
 built yet is also listed in ``signoff/pending``.
@@ -121,7 +123,7 @@ built yet is also listed in ``signoff/pending``.
      - Agreement judged in codes has no room at the slow corner.
      - moderate
      - Compare DCO-edge phase in ps.
-     - ``agreement`` bench
+     - the comparison inside ``loop_lock``
      - yes
    * - R14
      - A fine step taken from the end codes is only a mean.
@@ -284,7 +286,7 @@ built yet is also listed in ``signoff/pending``.
        restated.
      - every long bench prints its CPU time and points;
        ``doc/notes/simulation-time.md``
-     - loop_lock, model, agreement and settle yes, lock10 no
+     - yes, ``loop_lock``, ``lock10``, ``model`` and ``settle``
    * - R33
      - A fine range of 1.4 coarse steps gives 28.6 % overlap.
      - moderate
@@ -292,6 +294,238 @@ built yet is also listed in ``signoff/pending``.
        corner.
      - ``dco`` rows
      - bench yes, row not met
+   * - R34
+     - Locked at typical, a reference step of +0.75, +1 or -1 % leaves the
+       loop in track for good. Each wrap of the phase through the TDC range
+       clears the saturation run before a hop is due, track has no timer, and
+       lock stays high for 15 edges while the skew runs to about 960 ps.
+     - serious
+     - A leaky saturation count, lock dropped within four edges of a saturated
+       code, and a bounded return to band search or cal_fail.
+     - model and cocotb cases with reference steps of 0.5 and 1 % either way
+       while locked, which relock or end in cal_fail within 25 us with lock
+       low while the phase runs
+     - no, waits for the sequencer's reference-step recovery and loss rules
+   * - R35
+     - A residual of +0.5 %, just past the fine range, alternates between
+       track and hop without end. The 256-cycle count reads it as no error,
+       and the returns are not counted toward the four-hop limit.
+     - serious
+     - The hop's direction from the fine word resting at its rail (or a count
+       of at least 2,048 cycles), and every return counted.
+     - the cocotb cases of R34
+     - no, waits for the reference-step recovery rules
+   * - R36
+     - The logic holds 10,284 cells and 1,167 flops, four times its budget.
+       77 % of its 7.05 mW is clock power, mostly in flops that hold
+       constants during track.
+     - serious
+     - Gains formed once at load by one shared serial calculator, and the
+       search, normalisation, KDCO, calculator and settings blocks clock-gated
+       or enabled only while in use, for at most 3,000 cells and 2 mW at
+       typical.
+     - ``make sta`` prints the cell count, ``lock10`` the logic's power
+     - no, waits for the logic's resizing (``signoff/pending``, logic_area)
+   * - R37
+     - The constraints leave paths out. The Gray-code crossing is cut with no
+       max-delay, ckr is declared at 8.0 ns while band 0 runs at 7.88 ns at
+       typical, therm has one input delay for both minimum and maximum, and
+       done follows ckr in mode 1.
+     - serious
+     - A max-delay on the crossing, ckr at 7.4 ns or less, separate minimum
+       input delays, and a mode-1 exception or a synchroniser.
+     - ``make sta`` and the flow report no unconstrained path
+     - no, waits for the logic's constraints
+   * - R38
+     - The DCO's wander at the fast corner is a limit cycle of its amplitude
+       detectors. The mirror diode is cut off and the bias node integrates
+       into the gate RC and the tank's envelope, so the peak moves between
+       2.95 and 3.53 V at 155 MHz. With the detectors' drains on vss the
+       period holds at 255.37 ps within 0.02 ps.
+     - serious
+     - The amplitude loop acts on the tail with a dominant pole at 5 MHz or
+       below and keeps the mirror diode conducting.
+     - an amplitude kick at every corner that settles with at least 60
+       degrees of margin; the amplitude row at both end codes
+     - no, waits for the regulated DCO
+   * - R39
+     - With the DCO's current the LDO takes 3.6 to 4.9 us to come within 1 %
+       against the sequencer's 1.0 us start step, so the first search windows
+       count a dead DCO. With no load at ff, 125 C and 1.71 V its loop is
+       open and the rail sits at 1.675 V.
+     - serious
+     - The error amplifier's output parked near its operating level (or a
+       start boost), a minimum load on the rail, and a rail_good comparator
+       that starts the sequencer, with the start timer as a time-out to
+       cal_fail.
+     - ``dco_ldo`` start with and without the DCO load at every corner; the
+       model's cold start including the rail's start
+     - no, waits for the sequencer's start on rail_good
+   * - R40
+     - The kit's MIM width bias moves a 1.6 um unit plate by -20 and +24 % at
+       the capacitance corners, against -12 and +13 % for the fixed
+       capacitor, so a coarse range of 3.50 to 4.20 GHz at typical starts at
+       3.765 GHz at ff.
+     - serious
+     - 3.45 to 4.20 GHz at typical (or larger unit plates), and the fine unit
+       sized for its worst case, so that no band's largest fine step exceeds
+       0.85 MHz at any corner.
+     - ``dco`` rows at three corners
+     - bench yes, the range waits for the regulated DCO
+   * - R41
+     - M1 sees 3.45 V from drain to gate at typical (4.33 V at ff), and the
+       off coarse bottom plates swing to -0.8 V, so their switches conduct in
+       every cycle. One 100 kOhm bias resistor a unit cell adds about 2.5 kOhm
+       a side at code 0 and costs 11 % of the tank's Q.
+     - serious
+     - The regulated rail with the amplitude loop, and one bias resistor a bit
+       side (or 500 kOhm a unit).
+     - device-voltage row at both end codes and every corner
+     - no, waits for the regulated DCO
+   * - R42 (a)
+     - The settle row accepts any code within one of the target, up to two
+       steps from the lock phase. In the recorded run the last excursion of
+       one step came at comparison 39 of 48.
+     - serious
+     - Settled once the phase stays within one TDC step of the lock phase for
+       12 comparisons, at most 60, and the run ends 12 comparisons after
+       entry.
+     - ``settle`` bench; ``tests/test_settle.py``
+     - yes
+   * - R42 (b)
+     - The 1.53 ps jitter figure is almost all the limit cycle of a noiseless
+       quantised loop (1.59 ps without noise), and the model's TDC term is
+       4.8 dB above the usual quantisation noise.
+     - serious
+     - The jitter row from a model run with seeded device noise, and the
+       noiseless limit cycle printed on its own as deterministic jitter.
+     - pytest cases with a known answer for the jitter and the TDC term
+     - no, waits for the rework of the jitter and noise figures
+   * - R42 (c)
+     - The agreement's largest difference fell on the last compared cycle in
+       both recorded runs, so the figure depended on where the window ended.
+       The model also ran with default gains instead of the transistor run's.
+     - serious
+     - Compare inside the transistor run with its own gains and preset, over
+       at least 20 cycles and until the transistor loop holds within one step
+       of its lock phase for 12 cycles, and print the cycle of the largest
+       difference.
+     - ``loop_lock``
+     - yes
+   * - R42 (d)
+     - The phase-noise sum leaves out the tank's own loss noise, about 1 dB.
+     - serious
+     - Add 4kT/Rp of the tank to the sum.
+     - known-answer pytest of the noise sum
+     - no, waits for the rework of the jitter and noise figures
+   * - R43
+     - Known-answer tests in seconds cannot fail, because ``pytest.approx``
+       keeps an absolute tolerance of 1e-12 whatever its relative one. 19 of
+       29 one-line mutations of the measurement, fit and model code pass,
+       among them the sign of the fitted pushing and the 1/f_ref in the loop
+       gains.
+     - serious
+     - Assert in ps and Hz or with ``abs=0``, route the fit's pushing and
+       slopes through the tested functions, and give the loop gains, the
+       linear supply sum and the agreement comparison known-answer cases.
+     - the 29 mutations, applied to a copy, each fail pytest
+     - no, waits for the rework of the figures and their tests
+   * - R44
+     - The agreement bench repeated the search, preruns and loop of
+       ``loop_lock`` (about 36 CPU minutes a corner) and, starting last, set
+       the tail of the sign-off run.
+     - serious
+     - One transistor loop run a corner. ``loop_lock`` fits the model around
+       its preset, runs the loop and compares, and the agreement bench is
+       gone.
+     - ``loop_lock``
+     - yes
+   * - R45
+     - The divider's first edge after a restart comes 40 DCO edges late, so
+       ckr trails the reference by about 1.95 ns and acquire slews across
+       the fine range for about 100 cycles.
+     - moderate
+     - Reset the divider into the state whose first edge comes one reference
+       period after the release, and fit the model's restart count at each
+       corner.
+     - ``divider`` bench prints the first-edge delay; the model's cold start
+     - no, waits for the divider's rework (``signoff/pending``,
+       restart_offset)
+   * - R46
+     - The present core's figure of merit is -185.5 dBc/Hz (-125.5 dBc/Hz at
+       1 MHz and 14.8 mW), and the planned core's about -182 to -184 dBc/Hz.
+     - moderate
+     - None needed. The datasheet states the figure of merit with its inputs.
+     - datasheet
+     - no, with the datasheet
+   * - R47
+     - Waiting up to 2.2 us for the rail takes the worst cold start from 23.7
+       to 24.9 us, a repeated 512-cycle count near the target adds about
+       4.3 us more, and a 5 us time-out would pass a rail start of 4.9 us as
+       a lock at 27.8 us.
+     - serious
+     - No repeated count (the bracket band is picked from the two 512-cycle
+       counts), normalisation in mode 1 during the last 512-cycle window, and
+       the rail_good time-out at 2.2 us.
+     - the model's cold start at three corners with the rail's measured
+       start; cocotb cases with rail_good late and never
+     - no, waits for the sequencer's start on rail_good
+   * - R48
+     - After a +0.5 % step the code saturates within about 0.3 us, but a hop
+       needs its 256-cycle count and 3 us more. A return to band search after
+       2 us of loss therefore always searches, and relock takes 24.3 to
+       29.3 us.
+     - serious
+     - Decide at once from the count that runs during saturation, with a hop
+       within one band or else a search from the present band through the 4,
+       2 and 1-band probes only. The last lock's period_codes and KDCO scale
+       are kept (about 22 us for 1 %).
+     - the cocotb and model cases of R34
+     - no, waits for the reference-step recovery and loss rules
+   * - R49
+     - At the fast corner's 9.7 ps bin the phase undershoots to -11.2 ps and
+       returns with a time constant of about 114 cycles, so settling within
+       one step takes 383 to 667 ns over the gain spread and a preset error.
+       Holding for 12 cycles would need about 58 loop cycles there, 34 CPU
+       minutes more.
+     - serious
+     - The integral path is held at the start until the code first comes
+       within one of the target or for 24 cycles, in the RTL, the model and
+       the trace test (at most 250 ns at ff over the gain spread and
+       0.2 MHz of preset error). Settle ends 12 comparisons after entry.
+     - ``settle`` and ``loop_lock`` at three corners;
+       ``tests/test_logic_trace.py``
+     - yes (settle's fast corner is listed in ``signoff/pending``)
+   * - R50
+     - From the measured costs (settle 33 CPU minutes a corner at 60
+       comparisons, dco 26 to 38, lock10 70 over three corners, the LDO's 15
+       runs about 65) the sign-off table came to about 620 CPU minutes.
+     - serious
+     - Each bench gets a CPU target. The settle and dco benches take at most
+       15 CPU minutes a corner, settle ending after its hold, and the LDO's
+       crossings run as operating-point and AC decks.
+     - ``doc/notes/simulation-time.md``, restated from the sign-off run
+     - yes
+   * - R51
+     - The plan's gains were set for three edges of latency, and the loop has
+       five. There 0.10 and 0.0011 give 3.61 to 5.29 MHz and 1.83 dB over a
+       gain spread of 15 % either way, and acquisition at twice the tracking
+       gains peaks at 5.5 dB.
+     - serious
+     - Gains stated for five edges (0.080 and 0.0007, 2.51 to 4.03 MHz and
+       0.96 dB), and acquisition at the tracking gains.
+     - model rows bandwidth and peaking; the ``settle`` run
+     - yes
+   * - R52
+     - Lock stays high through a phase excursion that never saturates the
+       TDC. In the model a small reference step took the code to 34 against
+       the target 8, and loss counts only saturated codes.
+     - moderate
+     - Lock also falls when the code stays more than 4 from the target for 8
+       cycles. A 50 mV supply step moves it about 3 codes, so lock holds
+       through that.
+     - cocotb case with a phase excursion inside the TDC's range
+     - no, waits for the loss rules
    * - S1
      - Inside one TDC bin the code error is zero and the loop corrects
        nothing. At the slow corner a 15 ps bin lets supply ripple and

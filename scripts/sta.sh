@@ -4,7 +4,7 @@ set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 cd "$root"
 
-liberty="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
+liberty="${PDK_ROOT:?PDK_ROOT must name the kit root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
 out=build/sta
 mkdir -p "$out"
 [ -f "$liberty" ] || { echo "sta: no Liberty at $liberty" >&2; exit 1; }
