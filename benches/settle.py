@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "behavioural"))
 
 import dco_divider  # noqa: E402
+import dco_loads  # noqa: E402
 import loop_lock  # noqa: E402
 from deltank import measure  # noqa: E402
 
@@ -31,24 +32,27 @@ FINE_FRACTION_BITS = 8
 PRESET_FINE_BITS = 6 + FINE_FRACTION_BITS
 PHASE_ERROR = 100e-12
 
-# Frequencies are fitted at T_DCO/200, where the trapezoidal rule slows the tank by
-# only 0.33 MHz. The coarse search runs at loop_lock's T_DCO/25 and is scaled up.
-FIT_STEP = T_DCO / 200
+# The trapezoidal rule slows the tank by (2 pi h / T)^2 / 12, 1.3 MHz at T_DCO/100, so
+# every fitted and searched frequency is divided by that factor. The codes fill the
+# 20 ns that the divider needs after its release to show two true ckr edges.
+FIT_STEP = T_DCO / 100
 FIT_WARM_UP = 10.0e-9
 FIT_RELEASE = 4.0e-9
-FIT_SEGMENT = 2.2e-9
+FIT_SEGMENT = 2.1e-9
 FIT_SETTLE = 0.7e-9
 FIT_PERIODS = 4              # an even count, because the divider loads odd and even cycles unlike
-FIT_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+FIT_CODES = (0, 10, 21, 31, 42, 52, 63)
 FIT_WARM_CODE = 31
 SEARCH_COARSE = (0, 21, 42, 63)
 
-# The TDC sets the step of the settling run. At zero skew T_DCO/25 reads the codes of a
-# 7 ps step, and 15.6 ps already moves one of them to the next bin.
+# T_DCO/18 and T_DCO/12.5 each changed three or four of the first 20 codes of a run at
+# this step, and left arbiter readings that no common threshold explains.
 STEP = T_DCO / 25
-RUN_CYCLES = 48              # comparisons in the settling run, 400 ns
 PRERUN_STOP = 4.1            # reference periods after the first edge, past the first true ckr pulse
-HOLD_CYCLES = 12             # cycles that must stay inside after the last excursion
+HOLD_CYCLES = 12             # comparisons that must stay within one TDC step
+FIRST_CHECK = 20             # comparisons before the run first pauses
+MAX_COMPARISONS = 60
+PAUSE_AFTER_CODE = 0.1e-9    # after the code of the last comparison is sampled
 THERM_SAMPLE = 0.25e-9       # before the next reference edge, when the TDC register holds the code
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 LOGIC_EDGE = 40e-12
@@ -65,60 +69,84 @@ class NotSettled(ValueError):
 
 # SETTLING TIME
 
-def settle_time_ns(edges_s, codes, target=TARGET_CODE, hold=HOLD_CYCLES):
-    """Time from the first comparison to the last one whose TDC code is more than one
-    code from the target, in ns.
-
-    A code within one of the target puts the phase within one TDC step of the lock
-    point, whatever the step. Raises NotSettled when one of the last `hold` codes is
-    itself outside, so that no number is given for a run that has not shown the phase
-    staying inside.
-    """
+def settle_time_ns(edges_s, phase_ps, lock_ps, band_ps, hold=HOLD_CYCLES):
+    """Time from the first comparison to the one from which the phase stays within
+    `band_ps` of `lock_ps` for `hold` comparisons, in ns, and that comparison's index."""
     edges = np.asarray(edges_s, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if edges.ndim != 1 or codes.ndim != 1 or edges.size != codes.size:
-        raise ValueError("edges and codes must be 1-D and of one length")
-    if hold < 2:
-        raise ValueError("hold must be at least 2 cycles")
-    if edges.size < hold + 1:
-        raise ValueError(f"{edges.size} cycles given, need more than {hold}")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(codes))):
-        raise ValueError("an edge or code is not finite")
-    if np.any(codes != np.round(codes)) or np.any(codes < 0):
-        raise ValueError("codes must be whole counts")
+    phase = np.asarray(phase_ps, dtype=float)
+    if edges.ndim != 1 or phase.ndim != 1 or edges.size != phase.size:
+        raise ValueError("edges and phases must be 1-D and of one length")
+    if edges.size < hold:
+        raise ValueError(f"{edges.size} comparisons given, the hold needs {hold}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("a comparison edge is not finite")
     if np.any(np.diff(edges) <= 0):
         raise ValueError("comparison edges must rise")
-
-    outside = np.nonzero(np.abs(codes - target) > 1)[0]
-    if outside.size == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last >= edges.size - hold:
-        raise NotSettled(f"comparison {last} of {edges.size} reads code {codes[last]:.0f}, "
-                         f"more than one from the target {target}")
-    return (edges[last] - edges[0]) * 1e9
+    entry = measure.hold_entry(phase, lock_ps, band_ps, hold)
+    if entry is None:
+        raise NotSettled(f"the phase never stayed within {band_ps:.2f} ps of {lock_ps:.2f} ps "
+                         f"for {hold} of the {phase.size} comparisons")
+    return (edges[entry] - edges[0]) * 1e9, entry
 
 
-def tdc_transfer(phase_ps, codes, target=TARGET_CODE, stages=THERM_BITS):
-    """Mean TDC step and the centre of the target code's bin, in ps of skew at the pins.
+def comparisons_needed(phase_ps, lock_ps, band_ps, hold=HOLD_CYCLES):
+    """Count of comparisons by which a hold could first be complete: those seen, and
+    the ones that the run inside the band at their end still lacks."""
+    inside = np.abs(np.asarray(phase_ps, dtype=float) - lock_ps) <= band_ps
+    run = int(np.argmin(inside[::-1])) if not np.all(inside) else inside.size
+    return inside.size + hold - min(run, hold)
 
-    A straight line is fitted to the skew of every unsaturated comparison against its
-    code. Its slope is the mean step, and its value at the target code is the phase
-    that the loop locks to.
+
+def tdc_bins(phase_ps, codes, gaps_ps, target=TARGET_CODE):
+    """Lock phase, mean step and arbiter threshold of the TDC, in ps, and the count of
+    arbiter readings that the threshold does not explain, from the stop less start
+    arrival at every arbiter (`gaps_ps`, one row a comparison) and the codes.
+
+    The lock phase is the skew at the pins of the transition from the target code to
+    the next, where the gap at arbiter `target` meets the threshold. Each comparison at
+    either code gives it as its skew less that gap's distance from the threshold.
     """
     phase = np.asarray(phase_ps, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    if phase.shape != codes.shape or phase.ndim != 1:
-        raise ValueError("phases and codes must be 1-D and of one length")
-    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(codes))):
-        raise ValueError("a phase or code is not finite")
-    inside = (codes > 0) & (codes < stages)
-    if np.unique(codes[inside]).size < 3:
-        raise ValueError("fewer than three distinct unsaturated codes, the step cannot be read")
-    slope, offset = np.polyfit(codes[inside], phase[inside], 1)
-    if slope <= 0:
-        raise ValueError(f"the skew falls as the code rises ({slope:.2f} ps a code)")
-    return float(slope), float(offset + slope * target)
+    gaps = np.asarray(gaps_ps, dtype=float)
+    if phase.ndim != 1 or codes.shape != phase.shape or gaps.ndim != 2 or gaps.shape[0] != phase.size:
+        raise ValueError("one phase, one code and one row of gaps are needed for every comparison")
+    stages = gaps.shape[1]
+    if phase.size == 0 or stages <= target + 1:
+        raise ValueError(f"{phase.size} comparisons and {stages} stages leave no transition at code {target}")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(codes)) and np.all(np.isfinite(gaps))):
+        raise ValueError("a phase, code or gap is not finite")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > stages):
+        raise ValueError(f"codes must be whole counts from 0 to {stages}")
+    codes = codes.astype(int)
+
+    # The threshold is the cut between the gaps of arbiters that read 1 and those that
+    # read 0 with the fewest readings on the wrong side. With exact edges none is.
+    ones = (np.arange(stages)[None, :] < codes[:, None]).ravel()
+    order = np.argsort(gaps.ravel(), kind="stable")
+    sorted_gaps, sorted_ones = gaps.ravel()[order], ones[order]
+    misread = np.cumsum(sorted_ones)[:-1] + (np.sum(~sorted_ones) - np.cumsum(~sorted_ones)[:-1])
+    best = np.flatnonzero(misread == misread.min())
+    threshold = 0.5 * (sorted_gaps[best[0]] + sorted_gaps[best[-1] + 1])
+    if sorted_gaps[best[-1] + 1] - sorted_gaps[best[0]] <= 0:
+        raise ValueError("the arbiters' gaps leave no threshold between their readings")
+
+    # bins where both arbiters read 1, so the start edge leads as in the TDC's own bench
+    leading = np.arange(stages - 1)[None, :] + 1 < codes[:, None]
+    counted = leading.any(axis=0)
+    if not counted.any():
+        raise ValueError("no comparison has two stages that read 1, so no bin is seen")
+    bins = gaps[:, :-1] - gaps[:, 1:]
+    per_stage = np.sum(np.where(leading, bins, 0.0), axis=0)[counted] / leading.sum(axis=0)[counted]
+    step = float(np.mean(per_stage))
+    if step <= 0:
+        raise ValueError(f"the mean bin is {step:.2f} ps, so the lines do not converge")
+
+    near = (codes == target) | (codes == target + 1)
+    if not near.any():
+        raise ValueError(f"no comparison read code {target} or {target + 1}")
+    lock = float(np.mean(phase[near] - (gaps[near, target] - threshold)))
+    return lock, step, float(threshold), int(misread.min())
 
 
 # LOGIC PINS
@@ -172,7 +200,7 @@ def coarse_band(env, work):
     data = work / "search.data"
     cpu = loop_lock.run_ngspice(work, "search", loop_lock.search_deck(env, segments, data))
     found = np.array(loop_lock.segment_frequencies(data, len(segments)))
-    found *= trapezoid_factor(200) / trapezoid_factor(T_DCO / loop_lock.STEP)
+    found /= trapezoid_factor(T_DCO / loop_lock.STEP)
     fit = np.polyfit(SEARCH_COARSE, 1.0 / np.square(found), 1)
     band = int(round((1.0 / F_TARGET**2 - fit[1]) / fit[0]))
     return min(max(band, 0), 2**COARSE_BITS - 1), cpu
@@ -200,25 +228,9 @@ ven en_drive 0 {vdd}
 xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1
 vrst rst_drive 0 {release}
 xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1
-xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen
-xdco tank_p tank_n ibias_dco {codes} supply 0 dco
-xout tank_p tank_n ibias_cml clk_out supply 0 dco_buffer
-xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late supply 0 divider
-xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
-cload clk_out 0 50f
-* ckr and ckr_late carry the top level's wire, the logic's buffer and the TDC pin
-xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__buf_1
-xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1
-ctdc_ckr ckr 0 5f
-ctdc_late ckr_late 0 5f
-cw_tank_p tank_p 0 {{8f*wire_scale}}
-cw_tank_n tank_n 0 {{8f*wire_scale}}
-cw_ckr ckr 0 {{10f*wire_scale}}
-cw_ckr_late ckr_late 0 {{10f*wire_scale}}
+{dco_loads.dco_with_loads(codes)}
+* the release delay is read here, so div_rst carries its wire as in the top level
 cw_div_rst div_rst 0 {{10f*wire_scale}}
-cw_ibias_dco ibias_dco 0 {{10f*wire_scale}}
-cw_ibias_cml ibias_cml 0 {{20f*wire_scale}}
-cw_ibias_rt ibias_rt 0 {{15f*wire_scale}}
 {coarse_lines}
 {buffers}
 {loop_lock.code_sources('fine', fine, times, vdd, FINE_LINES)}
@@ -270,7 +282,7 @@ def fit_blocks(env, work, coarse):
         window = dco_edges[(dco_edges >= start) & (dco_edges <= start - FIT_SETTLE + FIT_SEGMENT)]
         if window.size < FIT_PERIODS + 1:
             raise BenchError(f"{window.size} DCO edges at fine {FIT_CODES[index]}, need {FIT_PERIODS + 1}")
-        frequencies.append(FIT_PERIODS / (window[FIT_PERIODS] - window[0]))
+        frequencies.append(FIT_PERIODS / (window[FIT_PERIODS] - window[0]) / trapezoid_factor(T_DCO / FIT_STEP))
     if np.any(np.diff(frequencies) >= 0):
         listed = ", ".join(f"{f / 1e6:.1f}" for f in frequencies)
         raise BenchError(f"the fitted fine codes {FIT_CODES} at coarse {coarse} do not lower the DCO frequency "
@@ -407,7 +419,7 @@ def kit_cells(env, work):
     return path
 
 
-def settle_deck(env, pins, model, fine_units, edges, stop, data):
+def settle_deck(env, work, pins, model, fine_units, edges, saved, control):
     vdd = env["vdd"]
     coarse = model["coarse"]
     word = loop_lock.fine_word(fine_units)
@@ -435,7 +447,7 @@ def settle_deck(env, pins, model, fine_units, edges, stop, data):
     return f"""settle behavioural DCO and dividers around the TDC, reference buffer and logic
 .include {env['header']}
 .include {env['netlist']}
-.include {kit_cells(env, data.parent)}
+.include {kit_cells(env, work)}
 vsupply supply 0 {vdd}
 {loop_lock.reference_source(edges)}
 vrstn rstn_source 0 pwl(0 0 {loop_lock.RELEASE_AT:.4e} 0 {loop_lock.RELEASE_AT + 100e-12:.4e} {vdd})
@@ -471,34 +483,162 @@ aobserve [{' '.join('d_' + name for name in observed)}] [{' '.join(observed).rep
 {behavioural}
 .ic v(xref.mean)={loop_lock.REF_SWING / 2}
 .options klu
-.save {' '.join(SAVED)}
-.tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
-.control
-set xtrtol=7
-run
-wrdata {data} {' '.join(SAVED)}
-rusage all
-.endc
+.save {' '.join(f"v({name})" for name in saved)}
+{control}
 .end
 """
 
 
-WAVES = ["clk_ref", "ckr", "div_rst", "acquiring"] + [f"coarse{i}" for i in range(COARSE_BITS)] + [f"therm{i}" for i in range(THERM_BITS)]
-SAVED = [f"v({name})" for name in WAVES]
+WAVES = (["clk_ref", "ckr", "div_rst", "tdc_mode", "acquiring"] + [f"coarse{i}" for i in range(COARSE_BITS)]
+         + [f"therm{i}" for i in range(THERM_BITS)])
+STAGES = [f"xtdc.s{k}" for k in range(THERM_BITS)] + [f"xtdc.f{k}" for k in range(THERM_BITS)]
 
 
-def run_settle(env, work, name, pins, model, fine_units, edges, stop):
-    data = work / f"{name}.data"
-    cpu = loop_lock.run_ngspice(work, name, settle_deck(env, pins, model, fine_units, edges, stop, data))
-    waves = measure.read_wrdata(data, WAVES)
-    release = measure.crossings(waves["time"], waves["div_rst"], env["vdd"] / 2, "fall")
+def batch_control(stop, data, saved):
+    return f""".tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
+.control
+set xtrtol=7
+run
+wrdata {data} {' '.join(f"v({name})" for name in saved)}
+rusage all
+.endc"""
+
+
+def checked_waves(waves, vdd, coarse, name):
+    release = measure.crossings(waves["time"], waves["div_rst"], vdd / 2, "fall")
     if release.size:
         after = waves["time"] > release[0]
-        bits = np.column_stack([waves[f"coarse{i}"][after] > env["vdd"] / 2 for i in range(COARSE_BITS)])
+        bits = np.column_stack([waves[f"coarse{i}"][after] > vdd / 2 for i in range(COARSE_BITS)])
         seen = set((bits.astype(int) @ (1 << np.arange(COARSE_BITS))).tolist())
-        if seen != {model["coarse"]}:
-            raise BenchError(f"the coarse code left the fitted band {model['coarse']} in {name}: {sorted(seen)}")
-    return waves, cpu
+        if seen != {coarse}:
+            raise BenchError(f"the coarse code left the fitted band {coarse} in {name}: {sorted(seen)}")
+    return waves
+
+
+def run_prerun(env, work, pins, model, fine_units, edges, stop):
+    data = work / "prerun.data"
+    deck = settle_deck(env, work, pins, model, fine_units, edges, WAVES, batch_control(stop, data, WAVES))
+    cpu = loop_lock.run_ngspice(work, "prerun", deck)
+    return checked_waves(measure.read_wrdata(data, WAVES), env["vdd"], model["coarse"], "prerun"), cpu
+
+
+# PAUSED RUN
+
+class Session:
+    """ngspice in pipe mode, so that the settling run can pause after a comparison and
+    go on from there."""
+
+    def __init__(self, work, name, deck):
+        (work / f"{name}.sp").write_text(deck)
+        self.log_path = work / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.before = os.times()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=work, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.cpu = None
+
+    def command(self, *commands):
+        self.marks += 1
+        mark = f"settle_mark_{self.marks}"
+        self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
+        self.process.stdin.flush()
+        said = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            said.append(line)
+        else:
+            raise BenchError(f"ngspice ended early, see {self.log_path}")
+        self.log.writelines(said)
+        self.log.flush()
+        text = "".join(said)
+        # A pause ends the transient with "simulation interrupted", so that alone is no failure.
+        for words in ("Error:", "Timestep too small", "mismatched", "aborted"):
+            if words in text:
+                raise BenchError(f"ngspice reported '{words}', see {self.log_path}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.log.writelines(self.process.stdout)
+        self.process.wait()
+        self.log.close()
+        after = os.times()
+        self.cpu = ((after.children_user - self.before.children_user)
+                    + (after.children_system - self.before.children_system))
+
+
+def pause_time(first, count):
+    return first + count * T_REF - THERM_SAMPLE + PAUSE_AFTER_CODE
+
+
+def read_comparisons(session, work, vdd, coarse, count):
+    """Edges, phases, codes and stage gaps of the first `count` comparisons."""
+    data = work / "settle.data"
+    data.unlink(missing_ok=True)
+    session.command(f"wrdata {data.name} " + " ".join(f"v({name})" for name in WAVES + STAGES))
+    waves = checked_waves(measure.read_wrdata(data, WAVES + STAGES), vdd, coarse, "settle")
+    _, ref, skew = loop_lock.comparisons(waves, vdd)
+    codes = cycle_codes(waves, vdd, ref)
+    if min(len(codes), len(skew)) < count:
+        raise BenchError(f"{min(len(codes), len(skew))} comparisons read where the pause allows {count}")
+    ref, skew, codes = ref[:count], skew[:count], codes[:count]
+    mode = measure.sample_bits(waves["time"], {"tdc_mode": waves["tdc_mode"]}, ref, vdd / 2)[:, 0]
+    if mode.any():
+        raise BenchError(f"the TDC was in mode 1 at comparison {int(np.argmax(mode))}")
+    return waves, ref, skew, codes, stage_gaps(waves, vdd, ref)
+
+
+def settling_run(env, work, pins, model, fine_units, edges, first):
+    """The settling run, paused where the hold could first be complete and ended once it
+    is, or after MAX_COMPARISONS."""
+    vdd = env["vdd"]
+    stop = pause_time(first, MAX_COMPARISONS) + PAUSE_AFTER_CODE
+    session = Session(work, "settle", settle_deck(env, work, pins, model, fine_units, edges, WAVES + STAGES, ""))
+    count = FIRST_CHECK
+    try:
+        session.command("set xtrtol=7", f"stop when time > {pause_time(first, count):.6e}",
+                        f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}")
+        while True:
+            readings = read_comparisons(session, work, vdd, model["coarse"], count)
+            _, _, skew, codes, gaps = readings
+            if np.isin(codes, (TARGET_CODE, TARGET_CODE + 1)).any():
+                lock, step, _, _ = tdc_bins(skew, codes, gaps)
+                if measure.hold_entry(skew, lock, step, HOLD_CYCLES) is not None:
+                    break
+                needed = comparisons_needed(skew, lock, step)
+            else:
+                # no lock phase yet, and a phase within one step of it reads 7 to 10
+                needed = comparisons_needed(codes, TARGET_CODE + 0.5, 1.5)
+            if count >= MAX_COMPARISONS:
+                break
+            count = min(needed, MAX_COMPARISONS)
+            session.command("delete all", f"stop when time > {pause_time(first, count):.6e}", "resume")
+        session.command("rusage all")
+    finally:
+        session.close()
+    return readings, session.cpu
+
+
+def stage_gaps(waves, vdd, ref):
+    """Stop less start arrival at every arbiter in each comparison, in ps."""
+    t = waves["time"]
+    gaps = np.empty((ref.size, THERM_BITS))
+    for k in range(THERM_BITS):
+        start = measure.crossings(t, waves[f"xtdc.s{k}"], vdd / 2, "rise")
+        stop = measure.crossings(t, waves[f"xtdc.f{k}"], vdd / 2, "rise")
+        for i, edge in enumerate(ref):
+            s = start[(start > edge) & (start < edge + 0.75 * T_REF)]
+            f = stop[(stop > edge) & (stop < edge + 0.75 * T_REF)]
+            if s.size == 0 or f.size == 0:
+                raise BenchError(f"stage {k} has no start or stop edge in comparison {i}")
+            gaps[i, k] = (f[0] - s[0]) * 1e12
+    return gaps
 
 
 def cycle_codes(waves, vdd, ref):
@@ -575,7 +715,7 @@ def main():
     }
     stop = loop_lock.FIRST_REF_EDGE + PRERUN_STOP * T_REF
     edges = loop_lock.reference_edges(0.0, 10**6, stop)
-    waves, cpu_pre = run_settle(env, work, "prerun", pins, model, units, edges, stop)
+    waves, cpu_pre = run_prerun(env, work, pins, model, units, edges, stop)
     release, ref, skew = loop_lock.comparisons(waves, vdd)
     pin_rise, pin_fall = pin_edges(waves, vdd, ref)
     ramps = model["ramps"]
@@ -587,20 +727,18 @@ def main():
     # comparison keeps the skew that the prerun read.
     release_edge = int(np.searchsorted(np.array(edges), release)) - 1
     shift = skew[0] * 1e-12 - PHASE_ERROR
-    stop = ref[0] + shift + RUN_CYCLES * T_REF + 0.5e-9
-    edges = loop_lock.reference_edges(shift, release_edge, stop)
-    waves, cpu_run = run_settle(env, work, "settle", pins, model, units, edges, stop)
+    first = ref[0] + shift
+    edges = loop_lock.reference_edges(shift, release_edge, pause_time(first, MAX_COMPARISONS) + T_REF)
+    (waves, ref, skew, codes, gaps), cpu_run = settling_run(env, work, pins, model, units, edges, first)
     cost = loop_lock.usage(work, "settle")
-    release, ref, skew = loop_lock.comparisons(waves, vdd)
-    codes = cycle_codes(waves, vdd, ref)
-    count = min(len(codes), len(skew))
-    ref, skew, codes = ref[:count], skew[:count], codes[:count]
+    count = ref.size
     run_rise, run_fall = pin_edges(waves, vdd, ref)
 
     with open(work / "settle_cycles.txt", "w") as table_file:
-        table_file.write("# comparison edge (ns), ckr minus reference at the TDC pins (ps), TDC code\n")
-        for row in zip(ref * 1e9, skew, codes):
-            table_file.write("{:.4f} {:.3f} {:d}\n".format(*row))
+        table_file.write("# comparison edge (ns), ckr minus reference at the TDC pins (ps), TDC code, "
+                         f"stop less start at arbiters 0 to {THERM_BITS - 1} (ps)\n")
+        for edge, phase, code, row in zip(ref * 1e9, skew, codes, gaps):
+            table_file.write(f"{edge:.4f} {phase:.3f} {code:d} " + " ".join(f"{gap:.2f}" for gap in row) + "\n")
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {units:.3f}")
@@ -619,13 +757,16 @@ def main():
     for index, (phase, code) in enumerate(zip(skew, codes)):
         print(f"phase_ps_{index:02d} = {phase:.2f}")
         print(f"code_{index:02d} = {code}")
-    step, lock = tdc_transfer(skew, codes)
+    lock, step, threshold, misread = tdc_bins(skew, codes, gaps)
     print(f"initial_error_ps = {skew[0]:.1f}")
+    print(f"arbiter_threshold_ps = {threshold:.2f}")
+    print(f"arbiter_misreads = {misread}")
     print(f"mean_step_ps = {step:.2f}")
     print(f"lock_phase_ps = {lock:.2f}")
     print(f"final_error_ps = {np.mean(skew[-HOLD_CYCLES:]) - lock:.2f}")
     print(f"final_error_steps = {(np.mean(skew[-HOLD_CYCLES:]) - lock) / step:.2f}")
-    print(f"cycles_run = {count}")
+    print(f"comparisons_run = {count}")
+    print(f"step_ps = {STEP * 1e12:.2f}")
     print(f"cpu_search_s = {cpu_search:.0f}")
     print(f"cpu_fit_s = {cpu_fit:.0f}")
     print(f"cpu_drive_s = {cpu_drive:.1f}")
@@ -636,7 +777,8 @@ def main():
     print(f"run_rejected = {cost['rejected']:.0f}")
     print(f"run_iterations = {cost['iterations']:.0f}")
     print(f"run_ms_per_point = {cost['analysis_s'] / cost['points'] * 1e3:.1f}")
-    settle = settle_time_ns(ref, codes)
+    settle, entry = settle_time_ns(ref, skew, lock, step)
+    print(f"entry_comparison = {entry}")
     print(f"settle_ns = {settle:.1f}")
 
 

@@ -19,114 +19,181 @@ def edges(count):
 
 # SETTLING TIME
 
+SETTLING = [100.0, 90, 70, 50, 30, 15, 5, -5, -8, -4, 0, -2, -6, -10, -7, -3, -1, -5, -9, -4]
+
+
 def test_settle_known_answer():
-    codes = [17, 17, 15, 12, 10, 9, 8, 7] + [8, 8, 7, 8, 9, 8, 8, 7, 8, 8, 9, 8]
-    # comparison 4 (code 10) is the last more than one code from 8
-    assert settle.settle_time_ns(edges(len(codes)), codes) == pytest.approx(4 * T_REF * 1e9)
+    # comparison 6 (5 ps) is the first within 11 ps of -3 ps, and the phase stays there
+    settle_ns, entry = settle.settle_time_ns(edges(len(SETTLING)), SETTLING, -3.0, 11.0)
+    assert entry == 6
+    assert settle_ns == pytest.approx(6 * T_REF * 1e9, abs=1e-3)
 
 
-def test_settle_counts_one_code_as_inside_and_two_as_outside():
-    inside = [17, 12, 9, 7] + [7] * 12
-    outside = [17, 12, 9, 6] + [7] * 12
-    assert settle.settle_time_ns(edges(len(inside)), inside) == pytest.approx(1 * T_REF * 1e9)
-    assert settle.settle_time_ns(edges(len(outside)), outside) == pytest.approx(3 * T_REF * 1e9)
+def test_settle_follows_the_sign_of_the_lock_phase():
+    # about +3 ps the -10 and -9 ps of comparisons 13 and 18 lie outside
+    phase = SETTLING + [0.0] * 11
+    settle_ns, entry = settle.settle_time_ns(edges(len(phase)), phase, 3.0, 11.0)
+    assert entry == 19
+    assert settle_ns == pytest.approx(19 * T_REF * 1e9, abs=1e-3)
 
 
-def test_settle_counts_excursions_of_either_sign_in_either_order():
-    quiet = [8, 7, 9, 8, 8, 7, 9, 8, 8, 7, 9, 8]
-    late_low = [17, 12, 10, 8, 6, 8] + quiet
-    late_high = [17, 12, 6, 8, 10, 8] + quiet
-    for codes in (late_low, late_high):
-        assert settle.settle_time_ns(edges(len(codes)), codes) == pytest.approx(4 * T_REF * 1e9)
+def test_settle_restarts_the_hold_after_an_excursion():
+    phase = [100.0, 60, 20, 5, 0, -2, 13, 2] + [0.0] * 11
+    settle_ns, entry = settle.settle_time_ns(edges(len(phase)), phase, 0.0, 11.0)
+    assert entry == 7
+    assert settle_ns == pytest.approx(7 * T_REF * 1e9, abs=1e-3)
 
 
-def test_settle_about_another_target():
-    codes = [20, 15, 13, 12] + [12, 11, 12, 13, 12, 12, 11, 12, 13, 12, 12, 12]
-    # with target 12 comparison 2 (13) is inside, so comparison 1 is the last outside
-    assert settle.settle_time_ns(edges(len(codes)), codes, target=12) == pytest.approx(1 * T_REF * 1e9)
+def test_settle_counts_the_band_edge_as_inside():
+    phase = [40.0, 25, 14] + [3.0] * 11
+    assert settle.settle_time_ns(edges(len(phase)), phase, 3.0, 11.0)[1] == 2
 
 
-def test_settle_never_settling_is_reported_as_such():
-    codes = [17, 0, 17, 0, 16, 1, 16, 1, 15, 2, 15, 2, 14, 3, 14, 3, 13, 4]
+def test_settle_parked_one_step_off_is_reported_as_such():
+    # steady, but 12.5 ps below the lock phase with an 11 ps step
+    phase = [100.0, 50, 10] + [-12.5] * 20
     with pytest.raises(settle.NotSettled):
-        settle.settle_time_ns(edges(len(codes)), codes)
-
-
-def test_settle_parked_off_the_target_is_reported_as_such():
-    # steady, but three codes below the target, as a slow integrator leaves it
-    codes = [17, 12, 8, 6, 5] + [5] * 14
-    with pytest.raises(settle.NotSettled):
-        settle.settle_time_ns(edges(len(codes)), codes)
+        settle.settle_time_ns(edges(len(phase)), phase, 0.0, 11.0)
 
 
 def test_settle_too_late_to_show_holding_is_reported_as_such():
-    codes = [17, 12, 9] + [8] * 10 + [10] + [8] * 6
+    phase = [100.0, 50, 20] + [0.0] * 11
     with pytest.raises(settle.NotSettled):
-        settle.settle_time_ns(edges(len(codes)), codes)
+        settle.settle_time_ns(edges(len(phase)), phase, 0.0, 11.0)
 
 
-@pytest.mark.parametrize("change", ["nan_code", "inf_edge", "short", "lengths", "fraction", "negative", "backwards"])
+@pytest.mark.parametrize("change", ["nan_phase", "inf_edge", "short", "lengths", "backwards", "band", "nan_lock"])
 def test_settle_rejects_bad_input(change):
-    codes = [17.0, 17, 15, 12, 10, 9, 8, 7] + [8.0] * 12
-    times = edges(len(codes))
-    if change == "nan_code":
-        codes[3] = float("nan")
+    phase = list(SETTLING)
+    times = edges(len(phase))
+    lock, band = -3.0, 11.0
+    if change == "nan_phase":
+        phase[3] = float("nan")
     elif change == "inf_edge":
         times = times.copy()
         times[2] = float("inf")
     elif change == "short":
-        codes, times = codes[:5], times[:5]
+        phase, times = phase[:8], times[:8]
     elif change == "lengths":
         times = times[:-1]
-    elif change == "fraction":
-        codes[4] = 9.5
-    elif change == "negative":
-        codes[4] = -1
     elif change == "backwards":
         times = times[::-1]
+    elif change == "band":
+        band = 0.0
+    elif change == "nan_lock":
+        lock = float("nan")
     with pytest.raises(ValueError):
-        settle.settle_time_ns(times, codes)
+        settle.settle_time_ns(times, phase, lock, band)
 
+
+def test_comparisons_needed_counts_what_the_hold_still_lacks():
+    # five comparisons inside at the end of twenty, so seven more are needed
+    phase = [100.0] * 15 + [1.0] * 5
+    assert settle.comparisons_needed(phase, 0.0, 11.0) == 27
+    assert settle.comparisons_needed([100.0] * 20, 0.0, 11.0) == 32
+    assert settle.comparisons_needed([100.0] * 8 + [0.0] * 12, 0.0, 11.0) == 20
+
+
+# TDC BINS
+
+BINS = np.array([11.0, 12.0, 10.5, 11.5, 11.0, 10.0, 12.0, 11.0, 11.5, 10.5] + [11.0] * 29)
+GAP_0 = 90.0
+THRESHOLD = 4.0
+
+
+def tdc_readings(phase):
+    """Stage gaps and codes of a TDC with the bins above, for skews `phase` (ps)."""
+    phase = np.asarray(phase, dtype=float)
+    gaps = phase[:, None] + GAP_0 - np.concatenate([[0.0], np.cumsum(BINS)])[None, :]
+    return gaps, (gaps > THRESHOLD).sum(axis=1)
+
+
+def test_tdc_bins_known_answer():
+    phase = np.arange(-20.0, 105.0, 1.3)
+    gaps, codes = tdc_readings(phase)
+    lock, step, threshold, misread = settle.tdc_bins(phase, codes, gaps)
+    # stage 8 reads 1 above THRESHOLD - GAP_0 + the first eight bins, 4 - 90 + 89 = 3 ps
+    assert lock == pytest.approx(THRESHOLD - GAP_0 + BINS[:8].sum(), abs=0.7)
+    assert threshold == pytest.approx(THRESHOLD, abs=0.7)
+    assert misread == 0
+    # codes reach 18, so bins 0 to 16 have both arbiters at 1 somewhere
+    assert step == pytest.approx(BINS[:17].mean(), abs=0.01)
+
+
+def test_tdc_bins_take_the_lock_from_codes_8_and_9_only():
+    phase = np.concatenate([np.arange(-20.0, 105.0, 1.3), [-30.0, 150.0]])
+    gaps, codes = tdc_readings(phase)
+    # a gap 2 ps wide of the line at a far comparison leaves the lock phase alone
+    gaps[-1] += 2.0
+    gaps[-2] -= 2.0
+    lock, _, _, _ = settle.tdc_bins(phase, codes, gaps)
+    assert lock == pytest.approx(THRESHOLD - GAP_0 + BINS[:8].sum(), abs=0.7)
+
+
+def test_tdc_bins_count_arbiters_that_read_against_their_gaps():
+    phase = np.arange(-20.0, 105.0, 1.3)
+    gaps, codes = tdc_readings(phase)
+    # arbiters 13 to 16 of one comparison read 0 with their gaps above the threshold,
+    # as inexact edges would show
+    codes[np.flatnonzero(codes == 17)[0]] = 13
+    lock, _, threshold, misread = settle.tdc_bins(phase, codes, gaps)
+    assert misread == 4
+    assert threshold == pytest.approx(THRESHOLD, abs=0.7)
+    assert lock == pytest.approx(THRESHOLD - GAP_0 + BINS[:8].sum(), abs=0.7)
+
+
+def test_tdc_bins_reject_gaps_that_disagree_with_the_codes():
+    phase = np.arange(-20.0, 105.0, 1.3)
+    gaps, codes = tdc_readings(phase)
+    with pytest.raises(ValueError):
+        settle.tdc_bins(phase, codes, -gaps)
+
+
+def test_tdc_bins_need_a_comparison_at_the_transition():
+    phase = np.array([100.0, 80.0, 60.0, 45.0, 30.0])
+    gaps, codes = tdc_readings(phase)
+    assert not np.isin(codes, (8, 9)).any()
+    with pytest.raises(ValueError):
+        settle.tdc_bins(phase, codes, gaps)
+
+
+@pytest.mark.parametrize("change", ["nan_gap", "rows", "code_range", "fraction"])
+def test_tdc_bins_reject_bad_input(change):
+    phase = np.arange(-20.0, 105.0, 1.3)
+    gaps, codes = tdc_readings(phase)
+    codes = codes.astype(float)
+    if change == "nan_gap":
+        gaps[4, 8] = float("nan")
+    elif change == "rows":
+        gaps = gaps[:-1]
+    elif change == "code_range":
+        codes[3] = 41
+    elif change == "fraction":
+        codes[3] = 8.5
+    with pytest.raises(ValueError):
+        settle.tdc_bins(phase, codes, gaps)
+
+
+# TYPICAL RUN
 
 def test_settle_on_the_typical_run():
-    # comparisons and codes of the settling run at tt_027C_1v80 (schematic), typed in
+    # comparisons, codes and arbiter gaps of the settling run at tt_027C_1v80 (schematic)
     rows = np.loadtxt(CASES / "settle_cycles_tt.txt")
-    assert settle.settle_time_ns(rows[:, 0] * 1e-9, rows[:, 2]) == pytest.approx(133.3, abs=0.1)
+    lock, step, threshold, misread = settle.tdc_bins(rows[:, 1], rows[:, 2], rows[:, 3:])
+    assert lock == pytest.approx(-3.25, abs=0.01)
+    assert step == pytest.approx(11.26, abs=0.01)
+    assert threshold == pytest.approx(2.47, abs=0.01)
+    assert misread == 0
+    settle_ns, entry = settle.settle_time_ns(rows[:, 0] * 1e-9, rows[:, 1], lock, step)
+    assert entry == 17
+    assert settle_ns == pytest.approx(141.7, abs=0.1)
+    assert rows.shape[0] == entry + settle.HOLD_CYCLES
 
 
-# TDC TRANSFER
-
-def test_tdc_transfer_known_answer():
-    codes = np.array([17, 15, 12, 10, 9, 8, 8, 7, 8, 8])
-    phase = 11.0 * (codes - 8) - 6.0 + np.array([2, -3, 1, 4, -2, 3, -4, 0, 1, -1])
-    step, lock = settle.tdc_transfer(phase, codes)
-    assert step == pytest.approx(11.0, abs=0.5)
-    assert lock == pytest.approx(-6.0, abs=1.0)
-
-
-def test_tdc_transfer_ignores_saturated_codes():
-    codes = np.array([40, 40, 17, 12, 9, 8, 7, 8])
-    phase = np.array([500.0, 450.0, 99.0, 44.0, 11.0, 0.0, -11.0, 0.0])
-    step, lock = settle.tdc_transfer(phase, codes)
-    assert step == pytest.approx(11.0, abs=0.1)
-    assert lock == pytest.approx(0.0, abs=0.5)
-
-
-def test_tdc_transfer_rejects_a_swapped_sign():
-    codes = np.array([17, 12, 9, 8, 7])
+def test_typical_run_without_its_later_arbiters_fails():
+    rows = np.loadtxt(CASES / "settle_cycles_tt.txt")
     with pytest.raises(ValueError):
-        settle.tdc_transfer(-11.0 * (codes - 8), codes)
-
-
-@pytest.mark.parametrize("codes", [[8, 8, 8, 9, 9], [40, 0, 8, 9, 40]])
-def test_tdc_transfer_needs_three_codes(codes):
-    with pytest.raises(ValueError):
-        settle.tdc_transfer(np.zeros(5), np.array(codes))
-
-
-def test_tdc_transfer_rejects_nan():
-    with pytest.raises(ValueError):
-        settle.tdc_transfer([0.0, float("nan"), 22.0], [8, 9, 10])
+        settle.tdc_bins(rows[:, 1], rows[:, 2], rows[:, 3:10])
 
 
 # FITTED DCO
