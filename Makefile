@@ -17,11 +17,15 @@ build/cosim/deltank_cosim.vvp: $(wildcard rtl/*.sv) scripts/build_cosim.sh
 top:
 	$(PYTHON) scripts/gen_top.py --check || { echo "circuits/deltank.sp is stale: run $(PYTHON) scripts/gen_top.py" >&2; exit 1; }
 
-# MAIN RUN: typical lock from preset codes, with its figures and plot
-# The plot is written whether or not the row is met, and the run's status is kept.
+# MAIN RUN: typical lock from preset codes, compared with the model, with its plot
+# The run takes half an hour, so its log is followed as it grows. The plot is written
+# whether or not the rows are met, and the run's status is kept.
 lock: all
-	@status=0; $(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL) || status=$$?; \
-	cat $(LOCK_RUN)/command.log; \
+	@rm -rf $(LOCK_RUN); status=0; \
+	$(SIGNOFF) sim $(CONFIG) loop_lock --corner $(TYPICAL) > build/lock.log 2>&1 & run=$$!; \
+	tail --pid=$$run -n +1 -F $(LOCK_RUN)/command.log 2>/dev/null & follow=$$!; \
+	wait $$run || status=$$?; wait $$follow; \
+	cat build/lock.log; \
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/loop_cycles.txt doc/lock_transient.png || status=1; \
 	exit $$status
 

@@ -977,7 +977,7 @@ def measure_corner(work_folder, step="fine", preset=None):
 
     codes = dco_result["sweep_codes"]
     frequencies = dco_result["sweep_frequencies"]
-    bench = "model" if step == "fine" else "agreement"
+    bench = "model" if step == "fine" else "loop_lock"
     parameters = {
         "corner": env["corner"],
         "run": f"signoff sim signoff/deltank.toml {bench} --corner {env['corner']}",

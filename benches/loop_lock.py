@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+import dco_loads  # noqa: E402
 from deltank import measure  # noqa: E402
 
 F_TARGET = 3.84e9
@@ -49,7 +50,6 @@ FIRST_REF_EDGE = 1.5e-9
 # the fine code first moves on edge 8. Edges 3 to 4 hold one whole cycle at the preset
 # code with every block running.
 PRESET_WINDOW = (3, 4)
-LOOP_CYCLES = 28             # reference cycles after the first comparison
 RESIDUAL_CYCLES = 10
 
 
@@ -71,13 +71,19 @@ def corner():
         raise BenchError(f"signoff variable {missing} is not set")
 
 
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def levels():
     # the kit cells at the logic boundary sit in the levels, which signoff does not list
     files = [KIT_CELLS] + [ROOT / "circuits" / name for name in ("dco.sp", "divider.sp", "deltank.sp")]
     return "\n".join(f".include {path}" for path in files)
+
+
+def progress(text):
+    # A locking run takes half an hour, so every deck reports as it starts and ends.
+    # These lines go to stderr, where no figure is read.
+    print(f"{pathlib.Path(sys.argv[0]).stem}: {text}", file=sys.stderr, flush=True)
 
 
 def run_ngspice(work, name, deck):
@@ -88,10 +94,12 @@ def run_ngspice(work, name, deck):
     if "d_cosim" in deck:
         shutil.copyfile(ROOT / "build" / "cosim" / COSIM_LIBRARY, work / COSIM_LIBRARY)
     log = work / f"{name}.log"
+    progress(f"{name}: started")
     before = os.times()
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=stream, stderr=subprocess.STDOUT)
     after = os.times()
+    progress(f"{name}: ended after {after.children_user - before.children_user + after.children_system - before.children_system:.0f} CPU s")
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "simulation interrupted" in text or "Error:" in text:
         raise BenchError(f"ngspice failed in {name}, see {log}")
@@ -168,22 +176,7 @@ ven en_drive 0 {vdd}
 xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1
 vrst rst_drive 0 0
 xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1
-xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen
-xdco tank_p tank_n ibias_dco {codes} supply 0 dco
-xout tank_p tank_n ibias_cml clk_out supply 0 dco_buffer
-xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late supply 0 divider
-xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16
-cload clk_out 0 50f
-xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__inv_1
-xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1
-* the top level's wire loads on the tank, 8 fF a side, move it by about 11 MHz
-cw_tank_p tank_p 0 {{8f*wire_scale}}
-cw_tank_n tank_n 0 {{8f*wire_scale}}
-cw_ckr ckr 0 {{10f*wire_scale}}
-cw_ckr_late ckr_late 0 {{10f*wire_scale}}
-cw_ibias_dco ibias_dco 0 {{10f*wire_scale}}
-cw_ibias_cml ibias_cml 0 {{20f*wire_scale}}
-cw_ibias_rt ibias_rt 0 {{15f*wire_scale}}
+{dco_loads.dco_with_loads(codes)}
 {chr(10).join(buffers)}
 {code_sources('coarse', coarse, times, vdd, COARSE_BITS)}
 {code_sources('fine', fine, times, vdd, FINE_LINES)}
@@ -462,34 +455,26 @@ def find_preset(env, work):
             "first_ref": ref[0], "release_edge": release_edge, "cpu_search": cpu_search, "cpu_pre": cpu_pre}
 
 
-def main():
-    env = corner()
-    work = env["dir"]
+def run_loop(env, work, found, cycles):
+    """The whole loop from the preset codes with PHASE_ERROR at the first comparison, for
+    `cycles` reference cycles after it, with its cycle table in loop_cycles.txt."""
     vdd = env["vdd"]
+    coarse, preset = found["coarse"], found["preset"]
 
-    if os.environ.get("LOOP_LOCK_SLICE_NS"):
-        coarse, search_fine, _, _, _ = search(env, work)
-        time_slice(env, work, coarse, search_fine, float(os.environ["LOOP_LOCK_SLICE_NS"]) * 1e-9)
-        return
-
-    found = find_preset(env, work)
-    coarse, preset, fine_step = found["coarse"], found["preset"], found["fine_step"]
-
-    # LOOP
     # The reference moves once, after the edge that released the divider, so that the
     # first comparison reads PHASE_ERROR.
     release_edge = found["release_edge"]
     shift = found["first_skew"] - PHASE_ERROR
     # The run ends once the last comparison's code can be read. Its fine code
     # would need three more cycles, so the table stops short of the codes.
-    stop = found["first_ref"] + shift + LOOP_CYCLES * T_REF + 2.5 * T_REF + 0.5e-9
+    stop = found["first_ref"] + shift + cycles * T_REF + 2.5 * T_REF + 0.5e-9
     edges = reference_edges(shift, release_edge, stop)
     data = work / "loop.data"
-    cpu_loop = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True))
+    cpu = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True))
     cost = usage(work, "loop")
     waves = loop_waves(data, with_tank=True)
-    f_loop_preset = preset_frequency(waves, vdd)
-    release, ref, skew = comparisons(waves, vdd)
+    f_preset = preset_frequency(waves, vdd)
+    _, ref, skew = comparisons(waves, vdd)
     codes, units, acquiring = cycle_readings(waves, vdd, ref)
     count = min(len(codes), len(skew))
     rows = min(count, len(units))
@@ -503,35 +488,52 @@ def main():
 
     if count < RESIDUAL_CYCLES + 5 or rows < RESIDUAL_CYCLES:
         raise BenchError(f"only {count} codes and {rows} fine codes were read")
-    residual = measure.residual_lsb(codes[:count], TARGET_CODE, RESIDUAL_CYCLES)
-    locked_units = float(np.mean(units[rows - RESIDUAL_CYCLES:rows]))
+    return {"ref": ref[:count], "skew_ps": skew[:count], "codes": codes[:count], "units": units[:rows],
+            "acquiring": acquiring[:rows], "f_preset": f_preset, "cpu": cpu, "cost": cost}
 
-    print(f"preset_coarse = {coarse}")
-    print(f"preset_fine = {preset:.3f}")
+
+def print_loop(found, loop):
+    codes, units, skew = loop["codes"], loop["units"], loop["skew_ps"]
+    rows = len(units)
+    locked_units = float(np.mean(units[rows - RESIDUAL_CYCLES:]))
+    print(f"preset_coarse = {found['coarse']}")
+    print(f"preset_fine = {found['preset']:.3f}")
     print(f"search_mhz = {found['f_search'] / 1e6:.3f}")
-    print(f"search_fine_step_mhz = {fine_step / 1e6:.4f}")
+    print(f"search_fine_step_mhz = {found['fine_step'] / 1e6:.4f}")
     print(f"preruns = {found['prerun']}")
     print(f"prerun_mhz = {found['f_prerun'] / 1e6:.3f}")
-    print(f"loop_preset_mhz = {f_loop_preset / 1e6:.3f}")
-    print(f"preset_error_mhz = {(locked_units - preset) * fine_step / 1e6:.3f}")
+    print(f"loop_preset_mhz = {loop['f_preset'] / 1e6:.3f}")
+    print(f"preset_error_mhz = {(locked_units - found['preset']) * found['fine_step'] / 1e6:.3f}")
     print(f"drift_ps = {skew[1] - skew[0]:.2f}")
     print(f"initial_error_ps = {skew[0]:.1f}")
-    print(f"final_error_ps = {np.mean(skew[count - RESIDUAL_CYCLES:count]):.2f}")
+    print(f"final_error_ps = {np.mean(skew[-RESIDUAL_CYCLES:]):.2f}")
     print(f"locked_fine_units = {locked_units:.2f}")
-    print(f"acquire_cycles = {int(np.sum(acquiring[:rows]))}")
-    print(f"residual_lsb = {residual}")
-    print(f"cycles_run = {count}")
-    print_cost(found, cpu_loop, cost)
+    print(f"acquire_cycles = {int(np.sum(loop['acquiring']))}")
+    print(f"residual_lsb = {measure.residual_lsb(codes, TARGET_CODE, RESIDUAL_CYCLES):.0f}")
+    print(f"cycles_run = {len(codes)}")
+    print_cost(found, loop["cpu"], loop["cost"])
 
 
 def print_cost(found, cpu_loop, cost):
     print(f"cpu_search_s = {found['cpu_search']:.0f}")
     print(f"cpu_prerun_s = {found['cpu_pre']:.0f}")
     print(f"cpu_loop_s = {cpu_loop:.0f}")
+    print(f"cpu_transistor_s = {found['cpu_search'] + found['cpu_pre'] + cpu_loop:.0f}")
     print(f"loop_points = {cost['points']:.0f}")
     print(f"loop_rejected = {cost['rejected']:.0f}")
     print(f"loop_iterations = {cost['iterations']:.0f}")
     print(f"loop_ms_per_point = {cost['analysis_s'] / cost['points'] * 1e3:.1f}")
+
+
+def main():
+    """A slice of the loop deck for the simulation-time record; the locking run itself
+    is the model bench's second mode (benches/model.py --loop)."""
+    env = corner()
+    length = os.environ.get("LOOP_LOCK_SLICE_NS")
+    if not length:
+        raise BenchError("set LOOP_LOCK_SLICE_NS, or run the locking run as benches/model.py --loop")
+    coarse, search_fine, _, _, _ = search(env, env["dir"])
+    time_slice(env, env["dir"], coarse, search_fine, float(length) * 1e-9)
 
 
 if __name__ == "__main__":

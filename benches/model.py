@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
-import contextlib
 import copy
-import io
 import json
 import math
 import os
@@ -21,9 +19,9 @@ sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != BE
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(BENCHES))
 
-from deltank import spectrum  # noqa: E402
+from deltank import measure, spectrum  # noqa: E402
 from model import noise, simulate, transfer  # noqa: E402
-from model.plant import CodeTable, Plant, Ripple, require  # noqa: E402
+from model.plant import CodeTable, Plant, Ripple, lock_phase_ps, require  # noqa: E402
 
 START_PHASES = 8
 BAND_OFFSETS_HZ = np.linspace(-10e6, 10e6, 9)
@@ -41,7 +39,11 @@ PN_OFFSET_HZ = 1e6
 RESIDUALS = 4                        # frequency residuals spread over one fine-word LSB
 GAIN_SPREAD = (0.85, 1.15)
 AGREEMENT_STEP_S = 100e-12
-AGREEMENT_CYCLES = 23                # reference cycles of the transistor loop after the first comparison
+LOOP_LEAST = 20                      # compared cycles
+LOOP_HOLD = 12                       # cycles within one TDC step of the lock phase
+LOOP_MARGIN = 3                      # cycles past the model's hold, for a transistor loop a little slower
+LOOP_MOST = 40
+LOOP_UNREAD = 2                      # the deck's last cycles, whose skews the table cannot read
 TARGET_CODE = 8
 GAIN_PROBE_CODES = 4
 GAIN_PROBE_CYCLES = 300
@@ -415,104 +417,125 @@ def main_model(parameters):
     return failures
 
 
-# AGREEMENT
+# LOCKING RUN
 
-def transistor_loop(work):
-    """The loop_lock bench's search, preruns and loop run, with its figures and cycle table."""
-    import loop_lock
-    # 23 cycles give 21 compared cycles, above the 20 that the comparison needs, and cost
-    # about 5 CPU minutes less than loop_lock's own 28.
-    loop_lock.LOOP_CYCLES = AGREEMENT_CYCLES
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        loop_lock.main()
-    figures = {}
-    for line in printed.getvalue().splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise BenchError(f"loop_lock printed an unparsed line: {line!r}")
-        figures[name.strip()] = float(value)
-    for name in ("preset_coarse", "preset_fine", "initial_error_ps", "loop_points", "loop_rejected",
-                 "loop_iterations", "cpu_loop_s", "cpu_prerun_s", "cpu_search_s", "loop_preset_mhz"):
-        if name not in figures:
-            raise BenchError(f"loop_lock printed no {name}")
-
-    rows = []
-    for line in (work / "loop_cycles.txt").read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 5:
-            raise BenchError(f"loop_cycles.txt: unparsed row {line!r}")
-        rows.append([float(word) for word in words])
-    if not rows:
-        raise BenchError("loop_cycles.txt holds no cycle")
-    return figures, np.array(rows)
-
-
-def main_agreement():
-    env_dir = os.environ.get("SIGNOFF_DIR")
-    if not env_dir:
-        raise BenchError("SIGNOFF_DIR is not set")
-    work = Path(env_dir)
-    figures, cycles = transistor_loop(work)
-    with open(work / "loop_lock_figures.txt", "w") as saved:
-        saved.writelines(f"{name} = {value}\n" for name, value in figures.items())
-    parameters = measured_parameters_in(work / "fit", "loop", (int(figures["preset_coarse"]), figures["preset_fine"]))
-    compare(work, parameters, figures, cycles)
-    return []
-
-
-def compare(work, parameters, figures, cycles):
-    """The model from the transistor run's preset and first phase error, cycle by cycle."""
+def model_run(parameters, preset, first_error_s, cycles):
+    """The model from the preset codes, with first_error_s at its first comparison,
+    as skews in ps from that comparison on."""
     from model.logic import preset_word
-    coarse = int(figures["preset_coarse"])
-    fine = figures["preset_fine"]
-    skew_transistor = cycles[:, 1] * 1e-12
-    first_error = skew_transistor[0]
-
-    start = time.process_time()
     logic_model = logic_module()
-    count = len(skew_transistor)
+    coarse, fine = preset
     record, plant, first = simulate.run_from_phase(
         lambda: logic_model.Logic(preset=(coarse, preset_word(fine))),
-        lambda: Plant(parameters), count + 16, first_error)
-    skew_model = np.array(record.skews_s[first:first + count])
-    if count < 20 or skew_model.size < count or not np.all(np.isfinite(skew_model)):
-        raise BenchError(f"{count} transistor cycles and {skew_model.size} model cycles, need 20 of each")
-    difference = np.abs(skew_model - skew_transistor)
+        lambda: Plant(parameters), cycles + 16, first_error_s)
+    skew = np.array(record.skews_s[first:first + cycles]) * 1e12
+    if skew.size < cycles or not np.all(np.isfinite(skew)):
+        raise BenchError(f"the model read {skew.size} finite skews of {cycles}")
+    return skew, record, plant, first
 
-    figure("step_error_pct", difference.max() / AGREEMENT_STEP_S * 100, 1)
-    figure("step_error_cycle", float(np.argmax(difference)), 0)
-    figure("cycles_compared", count, 0)
-    figure("first_error_ps", first_error * 1e12, 2)
-    figure("final_error_transistor_ps", float(np.mean(skew_transistor[-10:])) * 1e12, 2)
-    figure("final_error_model_ps", float(np.mean(skew_model[-10:])) * 1e12, 2)
-    figure("preset_coarse", coarse, 0)
-    figure("preset_fine", fine, 3)
-    figure("transistor_preset_mhz", figures["loop_preset_mhz"], 3)
-    figure("model_preset_mhz", plant.table.frequency(coarse, int(math.floor(fine))) / 1e6, 3)
-    figure("transistor_cpu_s", figures["cpu_search_s"] + figures["cpu_prerun_s"] + figures["cpu_loop_s"], 0)
-    figure("transistor_points", figures["loop_points"], 0)
-    figure("transistor_rejected", figures["loop_rejected"], 0)
-    figure("transistor_iterations", figures["loop_iterations"], 0)
-    figure("model_cpu_s", time.process_time() - start, 2)
 
+def loop_cycles(parameters, preset):
+    """Reference cycles that the transistor loop must run after its first comparison.
+
+    The model from the same preset and step says when the phase will have held within
+    one TDC step of the lock phase for LOOP_HOLD comparisons. The deck takes a margin
+    past that, and never fewer than LOOP_LEAST compared cycles.
+    """
+    lock_ps, band_ps = lock_phase_ps(parameters, TARGET_CODE)
+    skew, _, _, _ = model_run(parameters, preset, AGREEMENT_STEP_S, LOOP_MOST)
+    entry = measure.hold_entry(skew, lock_ps, band_ps, LOOP_HOLD)
+    if entry is None:
+        print(f"model: the model never holds within {band_ps:.1f} ps of {lock_ps:.1f} ps for {LOOP_HOLD} "
+              f"cycles in {LOOP_MOST}, so the loop deck runs all {LOOP_MOST}", file=sys.stderr)
+        return LOOP_MOST + LOOP_UNREAD
+    figure("model_entry_cycle", entry, 0)
+    return min(max(LOOP_LEAST, entry + LOOP_HOLD) + LOOP_MARGIN, LOOP_MOST) + LOOP_UNREAD
+
+
+def compare(work, parameters, found, loop):
+    """The model against the transistor loop, cycle by cycle, from the same preset codes,
+    register gains and first phase error.
+
+    Both are compared as ckr against the reference at the TDC's inputs. Each loop holds
+    its own lock phase: the model's from the fitted bins, the transistor loop's from the
+    codes that its own TDC read in the run, because the TDC in the loop switches a few ps
+    from where the block fit puts it.
+    """
+    coarse, fine = found["coarse"], found["preset"]
+    transistor = np.asarray(loop["skew_ps"], dtype=float)
+    lock_ps, band_ps = lock_phase_ps(parameters, TARGET_CODE)
+    try:
+        transistor_lock_ps = measure.code_transition_ps(transistor, loop["codes"], TARGET_CODE)
+    except ValueError as problem:
+        raise BenchError(f"no lock phase of the transistor loop: {problem}")
+
+    start = time.process_time()
+    model, record, plant, first = model_run(parameters, (coarse, fine), transistor[0] * 1e-12, transistor.size)
     with open(work / "agreement_cycles.txt", "w") as table:
-        table.write("# comparison, transistor skew (ps), model skew (ps), model code, transistor code\n")
-        for k in range(count):
-            table.write(f"{k} {skew_transistor[k] * 1e12:.3f} {skew_model[k] * 1e12:.3f} "
-                        f"{record.codes[first + k]} {int(cycles[k, 2])}\n")
+        table.write(f"# lock phase {transistor_lock_ps:.2f} ps, one TDC step {band_ps:.2f} ps, "
+                    f"model lock phase {lock_ps:.2f} ps\n")
+        table.write("# comparison, transistor skew (ps), model skew (ps), transistor code, model code\n")
+        for k in range(transistor.size):
+            table.write(f"{k} {transistor[k]:.3f} {model[k]:.3f} {int(loop['codes'][k])} {record.codes[first + k]}\n")
+
+    logic = logic_module().Logic(preset=(coarse, 0))
+    figure("kp_word", logic.kp_gain, 0)
+    figure("ki_word", logic.ki_gain, 0)
+    figure("lock_phase_model_ps", lock_ps, 2)
+    figure("lock_phase_transistor_ps", transistor_lock_ps, 2)
+    figure("tdc_step_ps", band_ps, 2)
+    figure("first_error_ps", transistor[0], 2)
+    figure("final_error_transistor_ps", float(np.mean(transistor[-10:])), 2)
+    figure("final_error_model_ps", float(np.mean(model[-10:])), 2)
+    figure("model_preset_mhz", plant.table.frequency(coarse, int(math.floor(fine))) / 1e6, 3)
+    try:
+        agreement = measure.step_agreement(model, transistor, (lock_ps, transistor_lock_ps), band_ps,
+                                           AGREEMENT_STEP_S * 1e12, LOOP_LEAST, LOOP_HOLD)
+    except ValueError as problem:
+        raise BenchError(f"no comparison: {problem}")
+    figure("entry_cycle_transistor", agreement["entry_transistor"], 0)
+    figure("entry_cycle_model", agreement["entry_model"], 0)
+    figure("cycles_compared", agreement["compared"], 0)
+    figure("step_error_cycle", agreement["cycle"], 0)
+    figure("step_error_pct", agreement["error_pct"], 1)
+    figure("compare_cpu_s", time.process_time() - start, 2)
+
+
+def main_loop():
+    """The whole transistor loop from preset codes and a 100 ps phase error, and the model
+    fitted around the same preset, compared on that run."""
+    import loop_lock
+    if os.environ.get("LOOP_LOCK_SLICE_NS"):
+        loop_lock.main()
+        return
+    env = loop_lock.corner()
+    work = env["dir"]
+    found = loop_lock.find_preset(env, work)
+    preset = (found["coarse"], found["preset"])
+    parameters = measured_parameters_in(work / "fit", "loop", preset)
+    with open(work / "parameters.json", "w") as saved:
+        json.dump(parameters, saved, indent=1)
+    cycles = loop_cycles(parameters, preset)
+    loop_lock.progress(f"the loop deck runs {cycles} reference cycles after its first comparison")
+    loop = loop_lock.run_loop(env, work, found, cycles)
+    loop_lock.print_loop(found, loop)
+    # The lock figures stand whether or not the comparison can be made, so a missing
+    # comparison leaves only step_error_pct unprinted, and that row fails on its own.
+    try:
+        compare(work, parameters, found, loop)
+    except BenchError as problem:
+        print(f"model: {problem}", file=sys.stderr)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--agreement", action="store_true")
+    parser.add_argument("--loop", action="store_true", help="the whole transistor loop, compared with the model")
     parser.add_argument("--parameters", type=Path, help="a parameter JSON instead of the block measurements")
     options = parser.parse_args()
 
-    if options.agreement:
-        failures = main_agreement()
+    if options.loop:
+        main_loop()
+        failures = []
     else:
         if options.parameters:
             parameters = json.loads(options.parameters.read_text())

@@ -165,13 +165,32 @@ def hold_entry(phase_ps, lock_ps, band_ps, hold=12):
     return None
 
 
+def code_transition_ps(phase_ps, codes, code):
+    """The phase at which a TDC's readings pass from `code` to the next, read from a run
+    of (phase, code) pairs: halfway between the latest phase that read `code` or less
+    and the earliest that read more."""
+    phase = np.asarray(phase_ps, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if phase.ndim != 1 or phase.shape != codes.shape:
+        raise ValueError("phases and codes must be 1-D and of one length")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(codes))):
+        raise ValueError("a phase or a code is not finite")
+    below, above = phase[codes <= code], phase[codes > code]
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"the run never read both sides of code {code}")
+    if below.max() >= above.min():
+        raise ValueError(f"code {code} was read at {below.max():.2f} ps, later than a higher code at "
+                         f"{above.min():.2f} ps, so the readings give no transition")
+    return float(0.5 * (below.max() + above.min()))
+
+
 def step_agreement(model_ps, transistor_ps, lock_ps, band_ps, step_ps, least=20, hold=12):
     """Largest |model - transistor| phase over the compared cycles, in % of the step.
 
     The comparison runs over at least `least` cycles and until both phases have held
-    within `band_ps` of `lock_ps` for `hold` cycles, so it is never cut short where
-    the difference happens to be small. Raises ValueError when a run is too short for
-    that window.
+    within `band_ps` of their lock phases for `hold` cycles, so it is never cut short
+    where the difference happens to be small. lock_ps is one phase for both, or a
+    (model, transistor) pair. Raises ValueError when a run is too short for that window.
     """
     model = np.asarray(model_ps, dtype=float)
     transistor = np.asarray(transistor_ps, dtype=float)
@@ -179,11 +198,12 @@ def step_agreement(model_ps, transistor_ps, lock_ps, band_ps, step_ps, least=20,
         raise ValueError("the phases must be 1-D")
     if not step_ps > 0:
         raise ValueError("the step must be positive")
+    locks = tuple(lock_ps) if np.ndim(lock_ps) else (lock_ps, lock_ps)
     entries = {}
-    for name, phase in (("model", model), ("transistor", transistor)):
-        entries[name] = hold_entry(phase, lock_ps, band_ps, hold)
+    for name, phase, lock in (("model", model, locks[0]), ("transistor", transistor, locks[1])):
+        entries[name] = hold_entry(phase, lock, band_ps, hold)
         if entries[name] is None:
-            raise ValueError(f"the {name} phase never held within {band_ps:.1f} ps of {lock_ps:.1f} ps "
+            raise ValueError(f"the {name} phase never held within {band_ps:.1f} ps of {lock:.1f} ps "
                              f"for {hold} cycles in {phase.size}")
     compared = max(least, entries["model"] + hold, entries["transistor"] + hold)
     if compared > min(model.size, transistor.size):

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the lock transient written by the loop_lock bench (loop_cycles.txt)."""
+"""Plot the lock transient written by the loop_lock bench (loop_cycles.txt), with the
+model's run beside it where the bench compared one (agreement_cycles.txt)."""
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
@@ -18,6 +20,21 @@ def target_code(source):
     raise SystemExit(f"{source}: no target code in the header")
 
 
+def model_run(source):
+    """Model skews and the lock band from the comparison table beside the cycle table."""
+    path = Path(source).with_name("agreement_cycles.txt")
+    if not path.exists():
+        return None
+    header = path.read_text().splitlines()[0]
+    match = re.match(r"# lock phase (\S+) ps, one TDC step (\S+) ps", header)
+    if not match:
+        raise SystemExit(f"{path}: no lock phase in the header")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != 5:
+        raise SystemExit(f"{path}: expected five columns")
+    return rows[:, 2], float(match.group(1)), float(match.group(2))
+
+
 def main(source, target, title="Typical-corner lock from preset codes (schematic, loop_lock)"):
     cycles = np.loadtxt(source, ndmin=2)
     if cycles.shape[0] < 2 or cycles.shape[1] != 5:
@@ -26,8 +43,15 @@ def main(source, target, title="Typical-corner lock from preset codes (schematic
     aim = target_code(source)
 
     figure, (phase, codes, fine) = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
-    phase.plot(time_ns, skew_ps, marker=".", linewidth=1)
+    phase.plot(time_ns, skew_ps, marker=".", linewidth=1, label="transistors")
     phase.axhline(0, color="grey", linewidth=0.5)
+    compared = model_run(source)
+    if compared is not None:
+        model_ps, lock_ps, step_ps = compared
+        count = min(len(model_ps), len(time_ns))
+        phase.plot(time_ns[:count], model_ps[:count], linestyle="--", linewidth=1, label="model")
+        phase.axhspan(lock_ps - step_ps, lock_ps + step_ps, color="green", alpha=0.12, linewidth=0)
+        phase.legend(fontsize=8)
     phase.set_ylabel("ckr - ref (ps)")
     codes.step(time_ns, code, where="post")
     codes.axhline(aim, color="grey", linewidth=0.5)

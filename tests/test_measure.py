@@ -274,3 +274,35 @@ def test_agreement_with_a_run_too_short_or_never_held_raises():
         measure.step_agreement(held, held, 0.0, 10.0, 0.0)
     with pytest.raises(ValueError):
         measure.step_agreement(held, [np.nan] + held[1:], 0.0, 10.0, 100.0)
+
+
+def test_agreement_holds_each_phase_about_its_own_lock_phase():
+    transistor = [100.0] * 3 + [-6.0] * 20
+    model = [100.0] * 5 + [4.0] * 18
+    found = measure.step_agreement(model, transistor, (4.0, -6.0), 2.0, 100.0, hold=12)
+    assert found["entry_model"] == 5 and found["entry_transistor"] == 3
+    assert found["compared"] == 20
+    assert found["error_pct"] == pytest.approx(106.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.step_agreement(model, transistor, (-6.0, 4.0), 2.0, 100.0, hold=12)
+
+
+# CODE TRANSITION
+
+def test_transition_lies_between_the_two_codes():
+    phase = [40.0, 25.0, 12.0, 6.0, -1.0, 3.0, 9.0, 5.0]
+    codes = [11, 10, 9, 8, 8, 8, 9, 8]
+    assert measure.code_transition_ps(phase, codes, 8) == pytest.approx(7.5, abs=1e-9)
+    assert measure.code_transition_ps(phase, codes, 9) == pytest.approx(18.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase, codes", [
+    ([10.0, 5.0, 0.0], [9, 9, 9]),
+    ([10.0, 5.0, 0.0], [8, 8, 7]),
+    ([10.0, 5.0, 12.0], [9, 8, 8]),
+    ([10.0, np.nan, 0.0], [9, 8, 8]),
+    ([10.0, 5.0], [9, 8, 8]),
+])
+def test_transition_without_both_sides_or_out_of_order_raises(phase, codes):
+    with pytest.raises(ValueError):
+        measure.code_transition_ps(phase, codes, 8)

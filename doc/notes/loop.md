@@ -4,19 +4,26 @@ The top level `circuits/deltank.sp` joins every analog block and the kit cells a
 
 ## The loop_lock bench
 
-`benches/loop_lock.py` runs every deck at one time step, T_DCO/25 (10.42 ps), so that the trapezoidal warping of the tank is the same in all of them.
+The `loop_lock` bench is the model bench's second mode, `benches/model.py --loop`. It finds the preset on transistors, fits the model around it, runs the whole transistor loop from the preset and a 100 ps phase error, and compares the model with that run. The transistor loop therefore runs once a corner. Every deck runs at one time step, T_DCO/25 (10.42 ps), so that the trapezoidal warping of the tank is the same in all of them, and the model is fitted at that step too.
 
 | Deck | Content | What it gives |
 |---|---|---|
 | search1, search2 | DCO level with the top level's loads and wire, codes stepped in one transient after a 10 ns warm-up | the coarse code whose band holds 3.84 GHz near mid fine, and the mean fine step |
 | prerun (one to three) | whole loop from an integer preset, up to the fourth reference edge after the start | the DCO frequency over one whole reference cycle at the preset code, and the skew of the first comparison |
+| codes, tdc | block fit around the preset (`benches/fit.py`, loop step) | the preset band's code table, the TDC bins and the divider latency for the model |
 | loop | whole loop again, with the reference moved once after the release edge so that ckr lags it by 100 ps | the code and fine units of every reference cycle, and `residual_lsb` over the last ten |
 
 The logic loads the presets on the first edge after reset, releases the divider two edges later, and the first comparison follows on the next edge. The fine code first moves two edges after that, so the cycle from the first comparison to the next one runs every block at the preset code, and the prerun measures the DCO over exactly that cycle. The preset's fraction, taken from the search's fine step (or from the local step once two preruns exist), is loaded into the integrator through the logic's 14-bit preset. The fine lines show its integer part until the filter starts.
 
-The filter starts in acquire at twice the tracking gains and falls back to them after four codes in a row within one code of the target (`doc/notes/logic.md`). The loop deck runs 24 reference cycles from the first comparison.
+The filter runs at the tracking gains from the start, and the integral path takes no step until a code comes within one of the target or for 24 codes (`doc/notes/logic.md`).
 
-The bench prints the preset, the frequency of the search, of every prerun and of the loop run at the same code, the drift before the filter acts, the preset's error read from the mean fine code of the last ten cycles, the number of cycles at acquire gains, `residual_lsb`, and the CPU time, time points, rejected points and Newton iterations of each deck. `make lock` plots `loop_cycles.txt` to `doc/lock_transient.png`, whether or not the row is met.
+### Length of the loop deck and the comparison
+
+The loop deck costs about a CPU minute a reference cycle, so it runs only the cycles that the comparison needs. Before the deck starts, the model runs from the same preset and 100 ps and gives the comparison at which its phase enters one TDC step of its lock phase and stays there for 12 comparisons. The deck runs at least 20 compared cycles and 12 past that entry, plus 3 cycles of margin and the 2 whose skews cannot be read, and at most 40.
+
+The comparison is made on ckr against the reference at the TDC's pins, cycle by cycle, with the model started from the transistor run's preset codes, register gains and first skew. Each loop holds its own lock phase, the transition between codes 8 and 9 that the half-code integral error holds. The model's comes from its fitted bins, and the transistor loop's from the codes that its own TDC read during the run, because code 8 sits about 8 ps earlier at the TDC's pins in the loop than in the block fit. The window covers at least 20 cycles and runs until both phases have stayed within one TDC step (the fitted mean bin) of their lock phases for 12 cycles. It is never cut short where the difference happens to be small. `step_error_pct` is the largest difference in that window in % of the 100 ps step, and the bench prints the cycle where it falls. A run too short for the window prints no `step_error_pct`, so that row fails on its own while the lock figures stand.
+
+The bench prints the preset, the frequency of the search, of every prerun and of the loop run at the same code, the drift before the filter acts, the preset's error read from the mean fine code of the last ten cycles, `residual_lsb`, the model's entry, both lock phases, the entries of both loops, `step_error_pct` and its cycle, and the CPU time, time points, rejected points and Newton iterations of the loop deck. Every deck reports on stderr as it starts and ends, with its CPU time. `make lock` follows the run's log as it grows, and plots `loop_cycles.txt` with the model's skews beside it to `doc/lock_transient.png`, whether or not the rows are met.
 
 ## Problems met
 
