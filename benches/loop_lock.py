@@ -481,7 +481,7 @@ def run_loop(env, work, found, cycles):
 
     with open(work / "loop_cycles.txt", "w") as table:
         table.write("# reference edge (ns), ckr minus reference (ps), TDC code, fine units set from it, "
-                    "acquire gains\n")
+                    "in acquire\n")
         table.write(f"# target code {TARGET_CODE}, preset fine {preset:.3f} units\n")
         for row in zip(ref[:rows] * 1e9, skew[:rows], codes[:rows], units[:rows], acquiring[:rows]):
             table.write("{:.4f} {:.3f} {:d} {:d} {:d}\n".format(*row))

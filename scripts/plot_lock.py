@@ -51,7 +51,7 @@ def main(source, target, title="Typical-corner lock from preset codes (schematic
         count = min(len(model_ps), len(time_ns))
         phase.plot(time_ns[:count], model_ps[:count], linestyle="--", linewidth=1, label="model")
         phase.axhspan(lock_ps - step_ps, lock_ps + step_ps, color="green", alpha=0.12, linewidth=0)
-        phase.legend(fontsize=8)
+        phase.legend(fontsize=8, loc="lower left")
     phase.set_ylabel("ckr - ref (ps)")
     codes.step(time_ns, code, where="post")
     codes.axhline(aim, color="grey", linewidth=0.5)
@@ -61,7 +61,7 @@ def main(source, target, title="Typical-corner lock from preset codes (schematic
         end = time_ns[np.nonzero(acquiring)[0][-1]]
         for axis in (phase, codes, fine):
             axis.axvspan(time_ns[0], end, color="grey", alpha=0.15, linewidth=0)
-        phase.text(end, 0.9, " acquire gains ", transform=phase.get_xaxis_transform(), ha="right", va="top", fontsize=8)
+        phase.text(end, 0.9, " acquire ", transform=phase.get_xaxis_transform(), ha="right", va="top", fontsize=8)
     fine.set_ylabel("fine units")
     fine.set_xlabel("reference edge (ns)")
     phase.set_title(title, fontsize=9)
