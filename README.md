@@ -74,21 +74,21 @@ The LDO is benched with the present DCO on the rail as its load (`doc/notes/regu
 
 ## Running it
 
-The main job is the typical-corner lock run. It builds the co-simulation library, runs the whole transistor loop from preset codes with a 100 ps phase error, prints its figures, and writes the lock transient to `doc/lock_transient.png` whether or not the row is met:
+The main job is the typical-corner lock run. It builds the co-simulation library, finds the preset on transistors, fits the loop model around it, runs the whole transistor loop from preset codes with a 100 ps phase error, compares the model with that run, prints both figures (`residual_lsb` and `step_error_pct`), and writes the lock transient with the model beside it to `doc/lock_transient.png` whether or not the rows are met:
 
     make lock
 
-It takes about 35 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, and 28 reference cycles of the loop with about 2,200 transistors (`doc/notes/loop.md`, `doc/notes/simulation-time.md`). `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
+It takes about 45 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, the fit around the preset, and as many reference cycles of the loop with about 2,200 transistors as the comparison needs (about 35 at typical, `doc/notes/loop.md`, `doc/notes/simulation-time.md`). Each deck reports as it starts and ends, and `make lock` shows those lines as they come. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
 
 The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 101 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.71 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 101 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.835 ns on the committed logic).
 
 ## Logic
 
-The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with an open-loop step from the mean word (16 units up, or 8 down where the word has no room above it), and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
+The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with an open-loop step from the mean word (16 units up, or 8 down where the word has no room above it), and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. Acquire runs at the tracking gains. Whenever the loop starts (the preset start and acquire after every restart) the integral path takes no step until the code first comes within one of the target, or for 24 codes, and the proportional path runs throughout. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
 
 ## Tools
 
