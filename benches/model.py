@@ -49,6 +49,9 @@ GAIN_PROBE_CODES = 4
 GAIN_PROBE_CYCLES = 300
 GAIN_PROBE_SKIP = 5
 INTEGRAL_DELAY = 1
+# The fit's sweep reads single fine steps 0.2 to 0.3 MHz apart around 3.84 GHz, so the
+# loop's gain takes the mean step over the three units the locked word moves across.
+STEP_SPAN = 2
 
 
 class BenchError(RuntimeError):
@@ -112,7 +115,8 @@ def loop_gains(parameters, table, logic, coarse, fine_units):
     """alpha, rho and the latency of the locked logic at its code."""
     proportional, integral, latency = pin_gains(logic, fine_units)
     step = tdc_step_s(parameters)
-    seconds_per_unit = table.local_step_hz(coarse, fine_units) / (parameters["divide"] * parameters["f_ref_hz"]) / parameters["f_ref_hz"]
+    seconds_per_unit = (table.local_step_hz(coarse, fine_units, STEP_SPAN)
+                        / (parameters["divide"] * parameters["f_ref_hz"]) / parameters["f_ref_hz"])
     return proportional * seconds_per_unit / step, integral * seconds_per_unit / step, latency
 
 
@@ -247,7 +251,7 @@ def jitter(parameters, locked, alpha, rho, shape, locked_code):
     timing_s, timing_names = noise.timing_noise_s(noise_table)
     pn_dbc, _ = noise.dco_phase_noise_dbc(noise_table, PN_OFFSET_HZ)
     dco_cycles = noise.white_fm_cycles(pn_dbc, PN_OFFSET_HZ, f_ref)
-    fine_step = locked.table.local_step_hz(locked_code[0], locked_code[1])
+    fine_step = locked.table.local_step_hz(locked_code[0], locked_code[1], STEP_SPAN)
     word_lsb_hz = fine_step / 2**8
 
     spectra = {}

@@ -113,10 +113,14 @@ class CodeTable:
             raise ValueError(f"coarse band {coarse} was not measured")
         return frequency
 
-    def local_step_hz(self, coarse, fine_units):
-        """Frequency drop for one more fine unit around a code."""
-        low = max(0, min(fine_units, FINE_UNITS - 1))
-        return self.table[coarse, low] - self.table[coarse, low + 1]
+    def local_step_hz(self, coarse, fine_units, span=1):
+        """Mean frequency drop for one more fine unit over the 2 span - 1 units around a
+        code (span 1 is the one unit above it)."""
+        width = 2 * span - 1
+        if span < 1 or width > FINE_UNITS:
+            raise ValueError(f"a span of {span} does not fit the fine range")
+        low = max(0, min(fine_units - span + 1, FINE_UNITS - width))
+        return (self.table[coarse, low] - self.table[coarse, low + width]) / width
 
 
 # SUPPLY RIPPLE

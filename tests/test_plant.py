@@ -238,3 +238,15 @@ def test_lock_phase_with_unordered_or_short_edges_raises(parameters):
     parameters["tdc"]["edges_ps"] = [10.0 * k for k in range(39)]
     with pytest.raises(ParameterError):
         lock_phase_ps(parameters)
+
+
+def test_local_step_over_a_span_is_the_mean_step(parameters):
+    table = CodeTable(parameters["dco"])
+    table.table[25] = 3.86e9 - 0.3e6 * np.arange(64)
+    table.table[25, 31:] -= 0.2e6
+    assert table.local_step_hz(25, 30) / 1e6 == pytest.approx(0.5, abs=1e-9)
+    assert table.local_step_hz(25, 30, span=2) / 1e6 == pytest.approx(0.3 + 0.2 / 3, abs=1e-9)
+    assert table.local_step_hz(25, 40, span=2) / 1e6 == pytest.approx(0.3, abs=1e-9)
+    assert table.local_step_hz(25, 63, span=2) / 1e6 == pytest.approx(0.3, abs=1e-9)
+    with pytest.raises(ValueError):
+        table.local_step_hz(25, 30, span=0)

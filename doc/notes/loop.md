@@ -35,7 +35,7 @@ The bench prints the preset, the frequency of the search, of every prerun and of
 - **First codes after a restart.** While the divider is held, the TDC reads saturated codes, and the retimer passes one false ckr edge right after the release. The filter waits until the first code measured against a real ckr edge.
 - **Step and rejected points.** ngspice lowers trtol to 1 in any deck with XSPICE A devices. The loop deck's step then sat below its maximum and wandered with the activity of the blocks, a quarter of the time points were rejected, and the tank ran at a different frequency from the search deck for the same code. The loop decks set `xtrtol=7`, the analog default (`doc/notes/simulation-time.md`).
 - **Preset off by several MHz.** The search read its first code while the bias nets were still settling (3852 falling to 3840 MHz in its first 3 ns), and it left out the top level's 8 fF a side of tank wire, which moves the tank by about 11 MHz. A loop started from that preset sat at fine code 7 and ran into the bottom of the bank. The search now holds its first code for 10 ns and carries the same wire, and the preset frequency is read in the loop deck itself.
-- **Logic library path lowercased.** ngspice lowercases the `sim_args` of the d_cosim model, so a run folder under a path with capitals (a copy of the project under `/tmp/lead/snapA`) opened no library, and d_cosim warned of 64/0 and 85/0 ports. The loop decks now copy `deltank_cosim.vvp` into their run folder and name it there without a path.
+- **Logic library path lowercased.** ngspice lowercases the `sim_args` of the d_cosim model, so a run folder under a path with capitals opened no library, and d_cosim warned of 64/0 and 85/0 ports. The loop decks now copy `deltank_cosim.vvp` into their run folder and name it there without a path.
 - **Divider start phase.** The first loop run used a fine code 23 units away from its prerun's. The divider's first edge then came one DCO cycle later, and the first comparison read 307 ps instead of 100. The loop deck now runs exactly the integer code of its last prerun.
 
 ## Runs

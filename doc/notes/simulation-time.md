@@ -39,6 +39,18 @@ Restoring trtol makes the loop deck 1.7 times faster at T_DCO/25, and T_DCO/50 c
 
 The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit equations, and its process peaks at 1.8 GB. A point costs 65 ms, with 5.7 Newton iterations and 8.3 ms a matrix load. That is more iterations than the 20 ns slices above, because the divider, retimer and TDC all switch in every cycle of a loop run. The loop deck costs about 6.5 CPU s a simulated ns, against 21 in the first loop.
 
+### Attempts at a cheaper loop deck
+
+The locking run must now hold for 12 comparisons after its entry, which at typical means about 31 compared cycles and a loop deck of about 35 reference cycles, so we tried two cheaper settings on 60 ns slices of the loop deck at typical (coarse 25, fine 26.2, run by hand with the header and netlist of a `signoff sim` run folder, on a machine running six other simulations).
+
+| Slice | Points (rejected) | Newton iterations | CPU |
+|---|---|---|---|
+| T_DCO/25, as committed | 5,894 (2) | 32,819 | 418 s |
+| T_DCO/20 | 4,744 (4) | 28,148 | 378 s |
+| T_DCO/25, reltol 2e-3 | 5,890 (0) | 32,245 | 462 s |
+
+A coarser step saves 20 % of the points but only about 10 % of the CPU, because each point then takes more iterations, and the settling bench found that T_DCO/18 already moves TDC codes (`doc/notes/settle.md`). A looser reltol leaves the iterations unchanged. The loop deck stays at T_DCO/25, and its cost is set by the 1,559 MOSFETs of the TDC.
+
 ## Benches of the loop model
 
 Each figure is from one `signoff sim signoff/deltank.toml BENCH --corner tt_027C_1v80` run on a machine shared with other runs, so the CPU times can read up to twice those of a quiet machine.
