@@ -505,7 +505,9 @@ built yet is also listed in ``signoff/pending``.
        15 CPU minutes a corner, settle ending after its hold, and the LDO's
        crossings run as operating-point and AC decks.
      - ``doc/notes/simulation-time.md``, restated from the sign-off run
-     - yes
+     - partly: dco (6 to 8 minutes a corner) and the LDO's crossings are in
+       place; settle takes about 19 and the locking run 32 to 35 CPU minutes
+       on transistors a corner, listed in ``signoff/pending`` (bench_cpu)
    * - R51
      - The plan's gains were set for three edges of latency, and the loop has
        five. There 0.10 and 0.0011 give 3.61 to 5.29 MHz and 1.83 dB over a

@@ -26,30 +26,30 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-Every figure in the table is from the whole `signoff run` on a clean clone of the commit that added the model, settle, agreement and logic benches (96 minutes on 8 cores).
+Every figure in the table is from the whole `signoff run` on a clean clone of the commit that took the loop's gain from the mean fine step (`.ci/run`, 46 minutes on 8 cores).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency | at most 3.76 GHz | 3.610 GHz | 3.407 GHz | not measured, open | `dco` |
-| Highest DCO frequency | at least 3.92 GHz | 4.057 GHz | 3.852 GHz, open | not measured, open | `dco` |
-| Band overlap | at least 30 % of a fine range | 26.1 %, open | 38.3 % | not measured, open | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.40 MHz | 0.92 MHz | not measured, open | `dco` |
+| Lowest DCO frequency | at most 3.76 GHz | 3.611 GHz | 3.407 GHz | 3.850 GHz, printed before the bench fails, open | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.058 GHz | 3.849 GHz, open | 4.286 GHz, printed before the bench fails | `dco` |
+| Band overlap | at least 30 % of a fine range | 32.8 % | 49.8 % | not measured, open | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.37 MHz | 0.38 MHz | not measured, open | `dco` |
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
-| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 1 LSB | not measured, open | 1 LSB | `loop_lock` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 0 LSB | stops, open | 1 LSB | `loop_lock` |
+| Model against the whole transistor loop on its 100 ps step, same run | at most 20 % | 12.1 % (31 cycles compared, largest at 28) | stops, open | no figure, open | `loop_lock` |
 | DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | stops, open | 32 | `lock10` |
 | Correction against a phase offset, ten locked cycles | 1 | 1 | stops, open | 1 | `lock10` |
-| Reference spur, ten locked cycles | at most -40 dBc | -67.0 dBc | stops, open | -66.0 dBc | `lock10` |
-| Supply power in lock, analog and logic | at most 36 mW | 38.9 mW, open | | | `lock10` |
-| Settling from preset codes and 100 ps to within one TDC step (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 133.3 ns | 141.7 ns | not measured, open | `settle` |
-| Model against the transistor loop on a 100 ps step | at most 20 % | 7.1 % (21 cycles) | not measured, open | 456.3 %, open | `agreement` |
-| Closed-loop bandwidth (model) | 2 to 5 MHz | 3.33 MHz | 2.77 MHz | not measured, open | `model` |
-| Jitter transfer peaking (model) | at most 1.5 dB | 0.88 dB | 0.93 dB | not measured, open | `model` |
-| Random jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.53 ps | 1.64 ps | not measured, open | `model` |
-| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 19.2 ps, open | 5.2 ps | not measured, open | `model` |
-| Cold start to lock (model, 72 starts) | at most 25 us | 23.7 us | 8 starts in cal_fail, open | every start in cal_fail, open | `model` |
-| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.5 dBc/Hz | -123.5 dBc/Hz | -89.3 dBc/Hz, from a fit that the DCO's wander at that corner spoils | `model` |
+| Reference spur, ten locked cycles | at most -40 dBc | -67.1 dBc | stops, open | -66.4 dBc | `lock10` |
+| Supply power in lock, analog and logic | at most 36 mW | 38.4 mW, open | | | `lock10` |
+| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 141.7 ns | 158.3 ns | stops, open | `settle` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 2.23 MHz | 2.72 MHz | not measured, open | `model` |
+| Jitter transfer peaking (model) | at most 1.5 dB | 1.01 dB | 0.93 dB | not measured, open | `model` |
+| Integrated jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.48 ps | 1.61 ps | not measured, open | `model` |
+| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.1 ps, open | 4.4 ps | not measured, open | `model` |
+| Cold start to lock (model, 72 starts) | at most 25 us | 23.2 us | 10 starts in cal_fail, open | every start in cal_fail, open | `model` |
+| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.8 dBc/Hz | -123.4 dBc/Hz | -91.9 dBc/Hz, from a fit that the DCO's wander at that corner spoils | `model` |
 | Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
@@ -57,16 +57,18 @@ Every figure in the table is from the whole `signoff run` on a clean clone of th
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 3 % | -1.37 to +0.22 % over the three corners (worst at ff, 125 C, 1.71 V) | | | `bandgap` |
-| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -0.59 to -3.78 % over the three corners (worst at ss, -40 C, 1.71 V) | | | `dco_ldo` |
-| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, DCO load (project rows) | at least 20 dB | 29.7, 24.7, 24.4, 24.7 dB | 25.4, 21.9, 21.8, 25.6 dB | 33.1, 26.4, 26.0, 25.3 dB | `dco_ldo` |
+| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -0.37 to -1.92 % over the three corners (worst at ss, -40 C, 1.71 V) | | | `dco_ldo` |
+| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, DCO load (project rows) | at least 20 dB | 29.7, 24.7, 24.4, 24.6 dB | 25.1, 21.7, 21.5, 24.9 dB | 33.2, 26.4, 26.0, 25.6 dB | `dco_ldo` |
 | LDO dropout at 1.71 V, DCO and 2.5 mA (project row) | at most 0.25 V | 0.143 V | 0.141 V | 0.129 V | `dco_ldo` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
 
-Every row of the table comes from the sign-off run on a clean clone of the committed tree, on the schematic; the model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The whole loop at typical took 40 CPU minutes in that run (search 58 s, prerun 257 s, 28-cycle loop 2,084 s) on a fully loaded machine, and 35 in a run on a quieter one.
+Every row of the table comes from that run, on the schematic. The model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The locking run at typical took 34 CPU minutes (search 67 s, prerun 209 s, fit around the preset 105 s, 34-cycle loop 1,637 s), and 37 at ff, where the model never holds and the deck runs all 42 cycles. On transistors alone that is 32 and 35 minutes, over the 30 minutes a corner that the specification allows for the whole loop, so settle and lock10 stand beside them (`signoff/pending`).
 
-At ff_n40C_1v89 no coarse band holds 3.84 GHz at T_DCO/200, so the `dco`, `settle` and `model` benches stop there, and the DCO's swing is modulated near 210 MHz, which moves its period by about 1 ps within a few ns. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.852 GHz, so the whole loop at T_DCO/25, which slows the tank by about 20 MHz, cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
+The locking run compares the model with the transistor loop on that same run. The transistor loop enters one TDC step of its lock phase at comparison 19 and the model at 17, and the largest difference, 12.1 ps at cycle 28, is the offset between the two lock phases: the TDC in the loop switches code 8 about 10 ps earlier at its pins than the block fit gives.
 
-The KDCO estimate steps the loop from the filter's mean word, after 32 near codes, so an integrator still settling under the proportional path no longer enters its reading, and the bandwidth holds within 2.56 to 3.89 MHz over the locked starts at tt and ss. The integral error is taken in half codes, so the phase holds on the transition between codes 8 and 9 instead of walking across the target bin, which took the jitter from 2.6 and 3.2 ps to 1.6 and 1.7 ps. A noise-free loop then shows a limit cycle of about 5.6 ps pp, which a dithered TDC would remove. Supply jitter is set by DCO pushing of about -25 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
+At ff_n40C_1v89 no coarse band holds 3.84 GHz, so the `dco` bench prints its band-end figures and fails, and the `settle` and `model` benches stop there. The DCO's swing is modulated near 210 MHz at that corner, which moves its period by about 1 ps within a few ns and spoils the fit around the preset. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.849 GHz, so the whole loop at T_DCO/25 cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
+
+Acquisition runs at the tracking gains and the integral path is held at the start, so the loop settles from 100 ps without the undershoot that the integrator used to wind up, and the settling run enters one step of the lock phase at comparison 17 at typical. The KDCO estimate leaves alpha at 0.063 at typical, where the local fine step is 0.29 MHz against the 0.33 MHz that the register gains assume. The jitter figure is still almost all the limit cycle of the noiseless quantised loop (1.48 ps with and without noise at typical), which a dithered TDC would remove. Supply jitter is set by DCO pushing of about -25 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
 
 The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
 
@@ -78,13 +80,13 @@ The main job is the typical-corner lock run. It builds the co-simulation library
 
     make lock
 
-It takes about 45 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, the fit around the preset, and as many reference cycles of the loop with about 2,200 transistors as the comparison needs (about 35 at typical, `doc/notes/loop.md`, `doc/notes/simulation-time.md`). Each deck reports as it starts and ends, and `make lock` shows those lines as they come. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above.
+It takes about 35 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, the fit around the preset, and as many reference cycles of the loop with about 2,200 transistors as the comparison needs (about 35 at typical, `doc/notes/loop.md`, `doc/notes/simulation-time.md`). Each deck reports as it starts and ends, and `make lock` shows those lines as they come. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above, with the model's run from the same preset beside it.
 
 The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 101 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.835 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 46 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.835 ns on the committed logic).
 
 ## Logic
 

@@ -6,7 +6,7 @@ The loop model takes its DCO, TDC, divider, supply and noise figures from transi
 parameters = fit.measure_corner(work_folder, step="fine" | "loop", preset=None)
 ```
 
-Step `fine` runs the tank at T_DCO/200 (1.302 ps) and measures everything below. Step `loop` runs at T_DCO/25 (10.42 ps), the step of the whole-loop deck, so that the agreement bench compares like with like. It needs the preset (coarse, fine units) and measures only the DCO around it, the TDC and the divider latency. Every ngspice failure raises, and every deck's CPU time is printed to stderr.
+Step `fine` runs the tank at T_DCO/200 (1.302 ps) and measures everything below. Step `loop` runs at T_DCO/25 (10.42 ps), the step of the whole-loop deck, so that the locking run compares the model with the transistor loop like with like. It needs the preset (coarse, fine units) and measures only the DCO around it, the TDC and the divider latency. Every ngspice failure raises, and every deck's CPU time is printed to stderr.
 
 ## Parameter keys
 

@@ -79,19 +79,20 @@ What the figures show:
 
 ### Agreement with the transistor loop
 
-From `signoff sim signoff/deltank.toml agreement --corner tt_027C_1v80`, on the schematic at T_DCO/25 (preset coarse 25, fine 26.220, first skew 99.3 ps). The row is met.
+The comparison is made inside the `loop_lock` run (`doc/notes/loop.md`), on ckr against the reference at the TDC's pins, with the model started from that run's preset codes, register gains and first skew. From the sign-off run on a clean clone, on the schematic at T_DCO/25 (preset coarse 25, fine 26.220, first skew 99.3 ps). The row is met at typical.
 
-| Figure | Value |
-|---|---|
-| step_error_pct, over 26 comparisons | 10.1 (cycle 25) |
-| mean skew over the last ten cycles, transistor and model | −3.4 ps and +3.0 ps |
-| preset frequency, transistor loop and model table | 3840.08 and 3839.97 MHz |
-| transistor run: CPU, points, rejected points, Newton iterations | 2,148 s (search 71, prerun 229, loop 1,848), 27,808, 2, 157,929 |
-| loop-step fit, model | 115 CPU s, 0.03 CPU s |
+| Figure | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|
+| step_error_pct, cycle of the largest difference, cycles compared | 12.1, 28, 31 | none printed |
+| entry within one step of the lock phase, transistor and model | comparison 19 and 17 | the model never holds |
+| lock phase, transistor loop (own codes) and model (fitted bins) | −2.05 and 8.09 ps | 0.83 and 5.62 ps |
+| mean skew over the last ten cycles, transistor and model | −9.90 and 2.04 ps | −4.52 and 2,279.59 ps |
+| preset frequency, transistor loop and model table | 3840.08 and 3839.97 MHz | 3841.10 and 3844.59 MHz |
+| residual_lsb | 0 | 1 |
 
-A later run of the same command with the half-code integral error and 23 loop cycles (21 compared, to save about 5 CPU minutes a corner) gave 7.1 % at its last compared cycle (cycle 20), with the transistor and model phases at 19.5 and 22.6 ps there (transistor loop 1,147 CPU s, 23,727 points, 2 rejected). The 26-cycle run above had its largest difference at cycle 25, which the shorter run no longer reaches.
+The two phases agree within about 4 ps while the loop slews from 99 ps to 20 ps. Then the model settles onto its lock phase about 10 ps above the transistor loop's, because the TDC in the loop switches code 8 that much earlier at its pins than the block fit gives, and the largest difference is that offset at cycle 28. At ff the fit around the preset reads the preset 3.5 MHz faster than the loop deck, because the DCO's period wanders at that corner, so the model's phase runs away while the transistor loop locks. At ss the transistor run stops because its preset lies outside the bank.
 
-The two agree within 1.6 ps for the first 14 cycles, where the loop slews from 99 ps to 34 ps. Before the fine code first moves the transistor drifts −0.12 ps a cycle and the model +0.07 ps, which is the 0.11 MHz between the prerun and the fit's lock band. Later the model often reads one code lower than the transistor loop at the same skew, and over the last ten cycles it sits 6.4 ps higher. The transistor loop's TDC has its transitions about 8 ps earlier at its pins than the TDC bench gives (the loop note). The largest difference is that offset at the last cycle.
+Earlier agreement figures came from a separate bench that repeated the transistor loop: 10.1 % over 26 comparisons and 7.1 % over 21 at typical, each with its largest difference on the last compared cycle, and 948.5 and 456.3 % at ff.
 
 After the KDCO estimate took the filter's mean word as its base and the integral error moved to half codes, `benches/model.py --parameters` on the parameter files of block fits of the schematic (`benches/fit.py` with `step="fine"`, each written in the environment of `signoff sim signoff/deltank.toml model` at its corner) gave these figures. Jitter is an estimate.
 

@@ -1,6 +1,6 @@
 # Simulation time and step
 
-Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequency that a bench reads depends on its time step. The DCO bench measures at T_DCO/200 (1.302 ps). Every deck of `loop_lock` runs at T_DCO/25 (10.42 ps), and the bench reads its preset in the loop deck itself. Every run here is single-threaded ngspice 45 with KLU, on the schematic.
+Trapezoidal integration runs an LC tank slow by about (ωh)²/12, so the frequency that a bench reads depends on its time step. The DCO bench runs at T_DCO/50 and takes the warping out of each measuring window from the steps that ngspice took (`doc/notes/dco.md`). Every deck of `loop_lock` runs at T_DCO/25 (10.42 ps), and the bench reads its preset in the loop deck itself. Every run here is single-threaded ngspice 45 with KLU, on the schematic.
 
 ## One DCO code at two steps
 
@@ -36,6 +36,7 @@ Restoring trtol makes the loop deck 1.7 times faster at T_DCO/25, and T_DCO/50 c
 | first whole `loop_lock` run, 64-stage TDC, trtol 1 | tt_027C_1v80 | T_DCO/25 | 281 ns | 73 min | 37,338 |
 | `loop_lock` search, prerun and 24-cycle loop, 40-stage TDC, xtrtol 7, acquire gains (`signoff sim signoff/deltank.toml loop_lock --corner tt_027C_1v80`) | tt_027C_1v80 | T_DCO/25 | 250 ns loop | 56 s, 222 s, 1,614 s (31.5 min) | 24,556 (2 rejected) |
 | the same with the five-cycle logic and a 28-cycle loop | tt_027C_1v80 | T_DCO/25 | 283 ns loop | 52 s, 221 s, 1,839 s (35.2 min) | 27,808 (2 rejected), 157,929 Newton iterations, 66 ms a point |
+| locking run of the sign-off run (`loop_lock`, model bench's second mode), held integral path, tracking gains, 34 loop cycles | tt_027C_1v80 | T_DCO/25 | 300 ns loop | 67 s, 209 s, 1,637 s (32 min) | 32,708 (2 rejected), 186,545 Newton iterations, 50 ms a point |
 
 The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit equations, and its process peaks at 1.8 GB. A point costs 65 ms, with 5.7 Newton iterations and 8.3 ms a matrix load. That is more iterations than the 20 ns slices above, because the divider, retimer and TDC all switch in every cycle of a loop run. The loop deck costs about 6.5 CPU s a simulated ns, against 21 in the first loop.
 
@@ -53,14 +54,14 @@ A coarser step saves 20 % of the points but only about 10 % of the CPU, because 
 
 ## Benches of the loop model
 
-Each figure is from one `signoff sim signoff/deltank.toml BENCH --corner tt_027C_1v80` run on a machine shared with other runs, so the CPU times can read up to twice those of a quiet machine.
+Each figure is from the `tt_027C_1v80` run of the bench in the sign-off run of the CI table below, six runs at a time on 8 cores.
 
 | Bench | Step | Parts | CPU |
 |---|---|---|---|
-| `model` | T_DCO/200 for the DCO, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 526 to 656 s, model 141 s |
-| `agreement` | T_DCO/25 | fit around the preset (115 s), then `loop_lock`'s search, prerun and loop, then the model | search 71 s, prerun 229 s, loop 1,848 s (27,808 points, 2 rejected, 157,929 Newton iterations), 36 min in all |
-| `settle` | T_DCO/25 for the settling run | search 26 s, DCO and divider fit at T_DCO/200 125 s, prerun 120 s, 48-comparison settling run 1,373 s | 1,644 s (42,731 points, none rejected, 173,490 Newton iterations) |
-| `lock10` | T_DCO/25 | search 109 s, preruns 326 s, ten locked cycles 991 s (11,515 points, 2 rejected, 64,740 Newton iterations), then yosys, the gate-level replay and OpenSTA | 24 min in all |
+| `model` | T_DCO/200 for the DCO, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 596 s, model 121 s |
+| `loop_lock` | T_DCO/25 | search, one prerun, fit around the preset (105 s), 34-cycle loop, then the model's comparison | search 67 s, prerun 209 s, loop 1,637 s (32,708 points, 2 rejected, 186,545 Newton iterations), 34 min in all |
+| `settle` | T_DCO/25 for the settling run | search 32 s, DCO and divider fit at T_DCO/100 49 s, prerun 124 s, settling run of 29 comparisons 911 s | 1,117 s |
+| `lock10` | T_DCO/25 | search 44 s, preruns 230 s, ten locked cycles 724 s (11,515 points, 2 rejected, 64,781 Newton iterations), then yosys, the gate-level replay and OpenSTA | about 16 min in all |
 | `logic` | | 27 cocotb cases in Icarus | 25 s |
 | `make sta` | | yosys and OpenSTA | about 20 s |
 
@@ -68,18 +69,19 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 
 ## CI table
 
-| CI bench | Runs | CPU a run | Note |
-|---|---|---|---|
-| `tdc` | 3 corners and 10 samples | about 2.2 min | 40 stages, three cycles at a 7 ps step |
-| `dco` | 3 corners | about 26 to 35 min | T_DCO/200, 192 codes; stops early at ff_n40C_1v89 |
-| `loop_lock` | 3 corners | about 33 min at tt, 4 min at ss (stops after the first prerun), about 33 min at ff (two preruns) | T_DCO/25 |
-| `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 2.5 min | |
-| `model` | 3 corners | about 13 min at tt and ss, about 11 at ff (stops after its fit) | |
-| `agreement` | 3 corners | about 36 min at tt and ff with 28 loop cycles, a few at ss (stops after the first prerun) | T_DCO/25, now 23 loop cycles (21 compared) |
-| `lock10` | 3 corners | about 24 min at tt on a loaded machine, a few at ss (stops after the first prerun) | T_DCO/25 |
-| `settle` | 3 corners | about 27 min at tt and ss, a few at ff (stops in its fit) | T_DCO/25 |
-| `logic`, `logic_reset` | no corners | under 1 min | Icarus |
-| `bandgap` | 3 corners, each at four temperature and supply crossings | about 2 s a run | |
-| `dco_ldo` | 3 corners, each at its own point and four crossings | 142 to 251 s a run in its own runs, about 5 min on a loaded machine | AC and transient with the present DCO as load |
+From the whole `signoff run` on a clean clone of the commit that gave the loop its mean fine step (`.ci/run`, 46 minutes on 8 cores, the spec stage 2,716 s, six benches at a time). Minutes are the wall time of each run with six runs at a time, which is close to its CPU time. An earlier sign-off run of the same benches on a machine that was also running two other locking runs took 62 minutes, with every run 20 to 40 % slower.
 
-Sign-off runs six benches at a time, in the order of the rows of the locked limits file (dco, tdc, loop_lock, settle, lock10, model, agreement, the logic benches), then the project's rows, so the two agreement runs at tt and ff, each a whole transistor loop after a fit, start late and finish last. The whole run with lock10, the bandgap and the regulator took 101 minutes on 8 cores on a clean clone (the spec stage 6,060 s), against the 105 allowed. In that run lock10 took 1,218 CPU s at tt (search 79, preruns 265, loop 874) and 1,556 s at ff (48, 785, 723), and each dco_ldo run 241 to 275 s.
+| CI bench | Runs | Minutes a run | Note |
+|---|---|---|---|
+| `dco` | 3 corners | 6 to 8 | T_DCO/50 with the warping taken out of each window, 192 codes; fails after its band ends at ff_n40C_1v89 |
+| `tdc` | 3 corners and 10 samples | about 2 | 40 stages, three cycles at a 7 ps step |
+| `loop_lock` | 3 corners | 33 at tt, 37 at ff, 3 at ss (stops after the first prerun) | search, preruns, fit around the preset (under 2 minutes), then 34 loop cycles at tt and all 42 at ff, where the model never holds; transistors alone 1,914 and 2,112 CPU s |
+| `settle` | 3 corners | 18 at tt and ss, 1 at ff (stops in its fit) | T_DCO/25, 29 and 31 comparisons, ended 12 after the entry |
+| `lock10` | 3 corners | 16 at tt, 19 at ff (two more preruns), 3 at ss (stops after the first prerun) | T_DCO/25 |
+| `model` | 3 corners | 10 to 12 | fit about 590 CPU s, model about 120 s |
+| `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 1 | |
+| `logic`, `logic_reset` | no corners | under 1 | Icarus |
+| `bandgap` | 3 corners and four crossings each | seconds | |
+| `dco_ldo` | 3 corners and four crossings each | 1 to 2 (about 17 CPU minutes in all) | every deck at the corners, operating point, AC and a 40 ns current run at the crossings |
+
+Sign-off starts the benches in the order of the locked rows, so `dco` and `tdc` take the first slots and the locking runs start after about 6 minutes. The fast corner's locking run then sets the end of the spec stage. The agreement bench, which repeated the whole transistor loop, is gone, and the slow corner's locking and lock10 runs will add about 50 minutes in two slots once the regulated DCO lets them reach their loops.
