@@ -18,7 +18,7 @@ The coarse unit is sized against the fine range. With 63 fine units of about 0.3
 
 ## Testbench
 
-The `dco` testbench runs one transient at T_DCO/50 (5.21 ps) with every load in place. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level.
+The `dco` testbench runs one transient at T_DCO/50 (5.21 ps) with every load in place. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
 
 Every code is measured over the last two whole periods of its segment (five zero crossings of the differential tank voltage). The div_cml2 input loads odd and even tank cycles differently, so a window must hold an even number of periods. Each crossing is found on the cubic through the two samples on either side of it. A segment lasts 0.45 ns of settling plus 2.5 periods at the lowest frequency expected for it, and a segment with under two periods after its settling stops the testbench with an error. A band end below 3.3 GHz or a fine code below 3.78 GHz can do that.
 

@@ -36,6 +36,7 @@ The bench prints the preset, the frequency of the search, of every prerun and of
 - **Step and rejected points.** ngspice lowers trtol to 1 in any deck with XSPICE A devices. The loop deck's step then sat below its maximum and wandered with the activity of the blocks, a quarter of the time points were rejected, and the tank ran at a different frequency from the search deck for the same code. The loop decks set `xtrtol=7`, the analog default (`doc/notes/simulation-time.md`).
 - **Preset off by several MHz.** The search read its first code while the bias nets were still settling (3852 falling to 3840 MHz in its first 3 ns), and it left out the top level's 8 fF a side of tank wire, which moves the tank by about 11 MHz. A loop started from that preset sat at fine code 7 and ran into the bottom of the bank. The search now holds its first code for 10 ns and carries the same wire, and the preset frequency is read in the loop deck itself.
 - **Logic library path lowercased.** ngspice lowercases the `sim_args` of the d_cosim model, so a run folder under a path with capitals opened no library, and d_cosim warned of 64/0 and 85/0 ports. The loop decks now copy `deltank_cosim.vvp` into their run folder and name it there without a path.
+- **Lock phase from the block fit.** The first locking run with the comparison judged the transistor loop's hold against the model's lock phase, the 8/9 transition of the fitted bins (8.09 ps at typical). The transistor loop parks near −10 ps with code 8, because its TDC switches about 10 ps earlier at its pins than the block fit gives, so it never held within one step for 12 cycles and the run printed no agreement. The transistor loop's lock phase is now read from its own codes in the run (−2.05 ps), and each loop is held against its own.
 - **Divider start phase.** The first loop run used a fine code 23 units away from its prerun's. The divider's first edge then came one DCO cycle later, and the first comparison read 307 ps instead of 100. The loop deck now runs exactly the integer code of its last prerun.
 
 ## Runs

@@ -79,7 +79,7 @@ What the figures show:
 
 ### Agreement with the transistor loop
 
-The comparison is made inside the `loop_lock` run (`doc/notes/loop.md`), on ckr against the reference at the TDC's pins, with the model started from that run's preset codes, register gains and first skew. From the sign-off run on a clean clone, on the schematic at T_DCO/25 (preset coarse 25, fine 26.220, first skew 99.3 ps). The row is met at typical.
+The comparison is made inside the `loop_lock` run (`doc/notes/loop.md`), on ckr against the reference at the TDC's pins, with the model started from that run's preset codes, register gains and first skew. From the sign-off run on a clean clone of the commit that took the loop's gain from the mean fine step (the run of the README), on the schematic at T_DCO/25 (preset coarse 25, fine 26.220, first skew 99.3 ps); the run before it gave the same figures. The row is met at typical.
 
 | Figure | tt_027C_1v80 | ff_n40C_1v89 |
 |---|---|---|
@@ -116,4 +116,4 @@ The figures before those changes follow. The whole `signoff run` on a clean clon
 - **ckr counted by exact time.** In lock, ckr rises within a few ps of clk_ref. Counting each edge with the period in which it fell made the reference monitor see a stopped reference in about 0.7 % of locked cycles, and made the band search read the wrong count. The plant now counts with the logic's clock-to-output delay (the plant section above). It must also launch the edges that fall just after a reference edge within the period before, or the divider's 254 ps latency dropped about one edge in a hundred, and the search ended four bands off.
 - **Divider latency.** The fit measures the divider's latency from the DCO crossing that launches an edge to ckr (254 ps at tt), not from the release. The plant adds the 38.5 DCO cycles of the restart from the divider note (40.0 cycles from the release to the first true ckr edge). The fit does not measure that count at each corner yet.
 - **The bench's name.** `benches/model.py` shadowed the `model` package when it ran as a script, because Python puts the script's folder first on the path. The bench removes its own folder from the path and imports the other benches from its end.
-- **Loop gain from one fine step.** The bandwidth row read 1.93 MHz at typical in a sign-off run where the nominal cold start locked at fine 46 of band 27. The fit's sweep there reads 0.20 MHz between codes 46 and 47 and about 0.29 MHz either side, and alpha was taken from that one step. The fine units are identical cells, so the spread is the sweep's settling after each code change, which the dco bench also found (`doc/notes/dco.md`). The loop's gain now takes the mean step over the three units that the locked word moves across (`STEP_SPAN` in `benches/model.py`), which gives 2.23 MHz on the same parameter file.
+- **Loop gain from one fine step.** The bandwidth row read 1.93 MHz at typical (model on the block fit) in the sign-off run on a clean clone of the commit that moved the dco bench to T_DCO/50, where the nominal cold start locked at fine 46 of band 27. The fit's sweep there reads 0.20 MHz between codes 46 and 47 and about 0.29 MHz either side, and alpha was taken from that one step. The fine units are identical cells, so the spread is the sweep's settling after each code change, which the dco bench also found (`doc/notes/dco.md`). The loop's gain now takes the mean step over the three units that the locked word moves across (`STEP_SPAN` in `benches/model.py`), which gives 2.23 MHz from `benches/model.py --parameters` on that run's parameter file, and the same in the next sign-off run. The fit's sweep still keeps its short settling (`fit_settling` in `signoff/pending`).

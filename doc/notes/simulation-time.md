@@ -42,7 +42,7 @@ The revised loop has about 2,200 MOSFETs (1,559 in the TDC) and 12,450 circuit e
 
 ### Attempts at a cheaper loop deck
 
-The locking run must now hold for 12 comparisons after its entry, which at typical means about 31 compared cycles and a loop deck of about 35 reference cycles, so we tried two cheaper settings on 60 ns slices of the loop deck at typical (coarse 25, fine 26.2, run by hand with the header and netlist of a `signoff sim` run folder, on a machine running six other simulations).
+The locking run must now hold for 12 comparisons after its entry, which at typical means about 31 compared cycles and a loop deck of about 35 reference cycles, so we tried two cheaper settings on 60 ns slices of the loop deck on the schematic at typical (coarse 25, fine 26.2, run by hand with the header and netlist of a `signoff sim` run folder, on a machine running six other simulations).
 
 | Slice | Points (rejected) | Newton iterations | CPU |
 |---|---|---|---|
