@@ -13,9 +13,9 @@ xen_buffer en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xdut en vref vdd 0 bandgap
 
 * LOAD
-* The LDO's error amplifier and the core's amplitude reference divider
-* (about 470 kOhm of res_high_po), which are all that vref drives.
-xldo en vref rail vdd_ldo 0 dco_ldo
+* The LDO's amplifier, follower bias and comparator taps, and the core's amplitude
+* reference divider (about 470 kOhm of res_high_po), which are all that vref drives.
+xldo en vref rail rail_good vdd_ldo 0 dco_ldo
 xrail_load rail 0 0 sky130_fd_pr__res_high_po_1p41 l=3.3
 xcore_divider vref 0 0 sky130_fd_pr__res_high_po_0p35 l=500
 cw_vref_route vref 0 {40f*wire_scale}

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -11,8 +12,10 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from deltank import measure  # noqa: E402
+import dco_loads  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A"
 T_DCO = 1.0 / 3.84e9
@@ -20,9 +23,10 @@ F_TARGET = 3.84e9
 FINE_UNITS = 63
 COARSE_CODES = 64
 
-START_NS = 4.0          # first code: start-up and bias settling
-END_NS = 1.21           # each band end, 2.5 periods at 3.3 GHz (slow corner) after the settling
+START_NS = 8.0          # first code: start-up, bias and rail settling
+END_NS = 1.30           # each band end, 2.5 periods at 3.1 GHz (slow corner) after the settling
 CARRY_NS = 6.0          # added where coarse bit 3 or above, or every fine line, changes
+CARRY_BIT2_NS = 3.0     # added where bit 2 is the highest coarse bit that changes
 JUMP_NS = 16.0          # first fine code, after the jump to the lock band, which may switch every coarse bit
 FINE_NS = 1.11          # each fine code, 2.5 periods at 3.78 GHz after the settling
 WINDOW_CROSSINGS = 5    # four half periods, so two whole periods
@@ -31,6 +35,13 @@ CODE_SETTLE_NS = 0.45   # line delay and the tank's response to a new code
 HOLD_NS = 2.0           # single-code runs, after the start
 EDGE_PS = 50.0
 STEPS = 50              # time steps a DCO cycle
+RAIL = 1.35
+TANK_KICK = 0.05
+HOLD_END_NS = 25.0      # end codes and the lock code, for the amplitude loop and the regulator
+PUSH_V = 0.05           # vdd step for pushing
+PUSH_PERIODS = 40       # window for pushing, long enough to resolve a few kHz
+PAUSE_AFTER_EDGE_NS = 0.1  # pause past the code edges, never on a breakpoint
+REGULATOR_CELLS = ("bandgap", "dco_ldo")
 
 
 # CODE SCHEDULE
@@ -55,14 +66,19 @@ def end_codes():
 
 def segment_times(codes, first_ns, step_ns, origin_ns=0.0):
     # A carry into the upper coarse bits switches the bits through a moment of
-    # much less capacitance. The swing and the gate bias then take about 7 ns to
-    # settle, and the tank reads up to 2 MHz high meanwhile.
+    # much less capacitance. The swing then takes several ns to recover, and the
+    # tank reads a few MHz low meanwhile.
     starts = [origin_ns]
     time = origin_ns + first_ns
     for previous, code in zip(codes, codes[1:]):
         starts.append(time)
-        changed = (previous[0] ^ code[0]) >> 3 or abs(previous[1] - code[1]) > 1
-        time += step_ns + (CARRY_NS if changed else 0.0)
+        carry = (previous[0] ^ code[0]) >> 2
+        if carry > 1 or abs(previous[1] - code[1]) > 1:
+            time += step_ns + CARRY_NS
+        elif carry:
+            time += step_ns + CARRY_BIT2_NS
+        else:
+            time += step_ns
     return starts, time
 
 
@@ -81,52 +97,69 @@ def pwl(levels, times, vdd_expr):
     return f"pwl({body})"
 
 
-def write_deck(path, codes, starts, header, netlist, vdd_offset):
+def supply_pwl(vdd, offset, steps):
+    """vdd plus `offset`, raised by PUSH_V over each (start, stop) ns interval in `steps`."""
+    base = vdd + offset
+    points = [(0.0, base)]
+    for start, stop in steps:
+        points += [(start * 1e-9, base), (start * 1e-9 + EDGE_PS * 1e-12, base + PUSH_V),
+                   (stop * 1e-9, base + PUSH_V), (stop * 1e-9 + EDGE_PS * 1e-12, base)]
+    if len(points) == 1:
+        return f"dc {base:.4f}"
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in points) + ")"
+
+
+def regulator_includes(netlist):
+    # The regulator's cells sit in the run's netlist where the bench lists them,
+    # and are read from circuits/ otherwise.
+    text = Path(netlist).read_text().lower() if Path(netlist).exists() else ""
+    return [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in REGULATOR_CELLS
+            if f".subckt {cell} " not in text]
+
+
+def pause_after_edges(start_ns):
+    return start_ns + EDGE_PS * 1e-3 + PAUSE_AFTER_EDGE_NS
+
+
+def write_deck(path, codes, starts, header, netlist, vdd, vdd_offset, pushes=(), saves=()):
+    level = f"{{vdd+{vdd_offset}}}" if vdd_offset else "{vdd}"
     vdd_expr = f"vdd+{vdd_offset}" if vdd_offset else "vdd"
+    code_nodes = " ".join(f"c{b}" for b in range(6)) + " " + " ".join(f"f{u}" for u in range(FINE_UNITS))
     lines = [
         "DCO tuning sweep",
         f".include {header}",
         f".include {netlist}",
+        *regulator_includes(netlist),
         f".include {PDK / 'libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'}",
         f".include {ROOT / 'circuits' / 'dco.sp'}",
         f".include {ROOT / 'circuits' / 'divider.sp'}",
         "",
         "* SUPPLY",
-        f"vsupply vdd 0 {{{vdd_expr}}}",
+        f"vsupply supply 0 {supply_pwl(vdd, vdd_offset, pushes)}",
         "",
-        "* DEVICE UNDER TEST",
-        "xdco tank_p tank_n ibias_dco " + " ".join(f"c{b}" for b in range(6)) + " "
-        + " ".join(f"f{u}" for u in range(FINE_UNITS)) + " vdd 0 dco",
-        "xbias en ibias_dco ibias_cml ibias_rt vdd 0 bias_gen",
-        "",
-        "* TANK LOADS",
-        "xbuffer tank_p tank_n ibias_cml clk_out vdd 0 dco_buffer",
-        "cout clk_out 0 50f",
-        "xphy clk_out 0 0 vdd vdd phy_clk sky130_fd_sc_hd__clkbuf_16",
-        "xdivider tank_p tank_n ibias_cml ibias_rt rst ckr ckr_late vdd 0 divider",
-        "* top-level wire from the tank to the buffer and divider",
-        "cw_tank_p tank_p 0 {8f*wire_scale}",
-        "cw_tank_n tank_n 0 {8f*wire_scale}",
+        "* DEVICE UNDER TEST AND ITS LOADS",
+        dco_loads.dco_with_loads(code_nodes),
         "ctdc_ckr ckr 0 5f",
         "ctdc_late ckr_late 0 5f",
         "",
         "* LOGIC LINES",
-        f"ven en_in 0 dc {{{vdd_expr}}}",
-        "xbuf_en en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1",
-        f"vrst rst_in 0 pwl(0 {{{vdd_expr}}} 1n {{{vdd_expr}}} 1.05n 0)",
-        "xbuf_rst rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1",
+        f"ven en_in 0 dc {level}",
+        "xbuf_en en_in 0 0 supply supply en sky130_fd_sc_hd__buf_1",
+        f"vrst rst_in 0 pwl(0 {level} 1n {level} 1.05n 0)",
+        "xbuf_rst rst_in 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
         "",
         "* BANK CODES",
         # The lock band is only known once the band ends are measured, so each
         # coarse line has a second source in series, set by alter between the sweeps
         # to the difference from the last band of the first sweep. Coarse lines pass
-        # a kit buffer and fine lines drive the bank's own inverters, as in the top level.
+        # a kit buffer on the rail and fine lines drive the bank's own inverters, as
+        # in the top level.
     ]
     for bit in range(6):
         levels = [coarse_bits(c)[bit] for c, _ in codes]
         lines.append(f"vc{bit} c{bit}_sweep 0 {pwl(levels, starts, vdd_expr)}")
         lines.append(f"vlock{bit} c{bit}_in c{bit}_sweep dc 0")
-        lines.append(f"xbuf_c{bit} c{bit}_in 0 0 vdd vdd c{bit} sky130_fd_sc_hd__buf_1")
+        lines.append(f"xbuf_c{bit} c{bit}_in 0 0 vdd_dco vdd_dco c{bit} sky130_fd_sc_hd__buf_1")
     for unit in range(FINE_UNITS):
         levels = [fine_lines(f)[unit] for _, f in codes]
         lines.append(f"vf{unit} f{unit} 0 {pwl(levels, starts, vdd_expr)}")
@@ -135,10 +168,14 @@ def write_deck(path, codes, starts, header, netlist, vdd_offset):
         "* PRESET",
         # A small split only: the coil series resistance turns a larger one into
         # tens of mA of preset current and a long, stiff start.
-        f".ic v(tank_p)={{{vdd_expr}+0.05}} v(tank_n)={{{vdd_expr}-0.05}}",
+        f".ic v(tank_p)={RAIL + TANK_KICK} v(tank_n)={RAIL - TANK_KICK}",
+        # With no swing at the operating point the amplitude loop's output sits at
+        # the top of its range, and the tank would start near 1.4 V a side and take
+        # some 40 ns to come down. The preset starts it near its settled current.
+        dco_loads.amplitude_ic(),
         "",
         ".options method=trap klu",
-        ".save v(tank_p) v(tank_n)",
+        ".save " + " ".join(["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in saves]),
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
@@ -162,11 +199,42 @@ class Simulator:
         mark = f"sweep_mark_{self.marks}"
         self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
         self.process.stdin.flush()
+        lines = []
         for line in self.process.stdout:
             if line.strip() == mark:
-                return
+                return lines
             self.log.write(line)
+            lines.append(line)
         raise RuntimeError(f"ngspice stopped early in {self.folder}")
+
+    def largest_differences(self, pairs, first, last):
+        """Largest |v(a) - v(b)| of each node pair between sample indices first and last."""
+        commands = []
+        for index, (a, b) in enumerate(pairs):
+            terms = [f"v({node})[{first},{last}]" for node in (a, b) if node != "0"]
+            commands += [f"let pair_value = vecmax(abs({' - '.join(terms)}))", f"echo pair_{index} $&pair_value"]
+        values = {}
+        for line in self.command(*commands):
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("pair_"):
+                values[pairs[int(words[0][5:])]] = float(words[1])
+        if len(values) != len(pairs):
+            raise RuntimeError(f"read {len(values)} of {len(pairs)} device voltages")
+        return values
+
+    def lowest_voltages(self, nodes, first, last):
+        """Lowest v(node) of each node between sample indices first and last."""
+        commands = []
+        for index, node in enumerate(nodes):
+            commands += [f"let node_value = vecmin(v({node})[{first},{last}])", f"echo node_{index} $&node_value"]
+        values = {}
+        for line in self.command(*commands):
+            words = line.split()
+            if len(words) == 2 and words[0].startswith("node_"):
+                values[nodes[int(words[0][5:])]] = float(words[1])
+        if len(values) != len(nodes):
+            raise RuntimeError(f"read {len(values)} of {len(nodes)} plate voltages")
+        return values
 
     def tank(self, name):
         path = self.folder / name
@@ -288,6 +356,149 @@ def lock_band(tops, bottoms):
     return min(holding, key=lambda band: abs(0.5 * (tops[band] + bottoms[band]) - F_TARGET))
 
 
+# DEVICE VOLTAGES
+
+def subcircuits(text):
+    """Subcircuit bodies by name, with continuation lines joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    cells, name = {}, None
+    for line in joined:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append([w.lower() for w in words])
+    return cells
+
+
+def transistors(cells, cell, nodes, prefix):
+    """(instance, drain, gate, source) of every MOSFET under `cell`, in ngspice's node names."""
+    ports, body = cells[cell]
+    if len(ports) != len(nodes):
+        raise RuntimeError(f"{cell} has {len(ports)} ports, the instance gives {len(nodes)}")
+    names = dict(zip(ports, nodes))
+
+    def node(word):
+        if word in ("0", "vss", "gnd"):
+            return names.get(word, "0")
+        return names.get(word, f"{prefix}.{word}")
+
+    found = []
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        args = [w for w in words[1:] if "=" not in w]
+        model = args[-1]
+        if model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+            found.append((f"{prefix}.{words[0]}", node(args[0]), node(args[1]), node(args[2])))
+        elif model in cells:
+            found += transistors(cells, model, [node(w) for w in args[:-1]], f"{prefix}.{words[0]}")
+    return found
+
+
+DCO_FILES = ("dco.sp", "dco_core.sp", "dco_coils.sp", "dco_coarse_bank.sp", "dco_fine_bank.sp")
+
+
+def dco_text():
+    return "\n".join((ROOT / "circuits" / name).read_text() for name in DCO_FILES)
+
+
+def kit_cell_names(text):
+    names = sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", text.lower())))
+    if not names:
+        raise RuntimeError("no kit cells named in the DCO's netlists")
+    return names
+
+
+def dco_transistors(kit_cells_text):
+    text = dco_text()
+    cells = subcircuits(kit_cells_text)
+    cells.update(subcircuits(text))
+    nodes = (["tank_p", "tank_n", "ibias_dco", "vref"] + [f"c{b}" for b in range(6)]
+             + [f"f{u}" for u in range(FINE_UNITS)] + ["vdd_dco", "0"])
+    return transistors(cells, "dco", nodes, "xdco")
+
+
+def kit_cells_text(names=("sky130_fd_sc_hd__inv_1",)):
+    text = (PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    blocks = []
+    for name in names:
+        start = text.lower().find(f".subckt {name} ")
+        if start < 0:
+            raise RuntimeError(f"kit cell {name} not found")
+        blocks.append(text[start:text.lower().find(".ends", start) + 5])
+    return "\n".join(blocks)
+
+
+def voltage_pairs(devices):
+    """Node pairs whose difference bounds every device's |Vgs|, |Vgd| and |Vds|."""
+    pairs = set()
+    for _, drain, gate, source in devices:
+        for a, b in ((gate, source), (gate, drain), (drain, source)):
+            if a != b:
+                pairs.add(tuple(sorted((a, b))))
+    return sorted(pairs)
+
+
+def largest_device_voltage(extremes):
+    if not extremes:
+        raise RuntimeError("no device voltages read")
+    return max(extremes.values())
+
+
+def off_plates(pairs):
+    """Bottom-plate nodes of the coarse bank, all off at coarse code 0."""
+    nodes = sorted({node for pair in pairs for node in pair if node.startswith("xdco.xcoarse.bot_")})
+    if not nodes:
+        raise RuntimeError("no coarse bottom plates among the saved nodes")
+    return nodes
+
+
+def lowest_plate(lows):
+    if not lows:
+        raise RuntimeError("no plate voltages read")
+    return min(lows.values())
+
+
+# AMPLITUDE AND PUSHING
+
+def amplitude(times, single_ended, first, last):
+    """Peak a side: half the peak-to-peak of one tank node over first..last."""
+    times = np.asarray(times, dtype=float)
+    inside = (times >= first) & (times <= last)
+    if np.count_nonzero(inside) < 10:
+        raise RuntimeError(f"no tank samples between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
+    values = np.asarray(single_ended, dtype=float)[inside]
+    return 0.5 * float(values.max() - values.min())
+
+
+def window_frequency(tank, start_ns, stop_ns, periods):
+    """Tank frequency over the last `periods` whole periods before stop_ns, unwarped."""
+    times, values = tank
+    crossings = [t for t in cubic_crossings(times, values) if start_ns * 1e-9 < t <= stop_ns * 1e-9]
+    if len(crossings) < 2 * periods + 1:
+        raise RuntimeError(f"under {periods} periods between {start_ns:.2f} and {stop_ns:.2f} ns")
+    first, last = crossings[-2 * periods - 1], crossings[-1]
+    return unwarped_frequency(periods / (last - first), times, first, last)
+
+
+def pushing(low, high, step_v):
+    """Frequency change in MHz/V between the tank at vdd and at vdd + step_v."""
+    if step_v <= 0.0:
+        raise RuntimeError("pushing needs a positive supply step")
+    return (high - low) / step_v / 1e6
+
+
 # RUNS
 
 class NoLockBand(RuntimeError):
@@ -296,19 +507,32 @@ class NoLockBand(RuntimeError):
         self.tops, self.bottoms = tops, bottoms
 
 
-def run_sweep(folder, args, header, netlist):
+def run_sweep(folder, args, header, netlist, vdd):
     ends = end_codes()
     end_starts, end_stop = segment_times(ends, START_NS, END_NS)
     fine = [(ends[-1][0], code) for code in range(FINE_UNITS + 1)]
     fine_starts, fine_stop = segment_times(fine, JUMP_NS, FINE_NS, end_stop)
+    # The lock code, then the lowest and the highest code, each at vdd + PUSH_V and
+    # then at vdd. The amplitude loop settles with a time constant near 22 ns after
+    # the jump to the bottom code at the slow corner, so the amplitude and the device
+    # voltages are read at the end of the second hold. The lock code still carries
+    # the lock band's offsets.
+    held = [(ends[-1][0], FINE_UNITS // 2)] * 2 + [(COARSE_CODES - 1, FINE_UNITS)] * 2 + [(0, 0)] * 2
+    held_starts = [fine_stop + index * HOLD_END_NS for index in range(len(held))]
+    held_stop = fine_stop + len(held) * HOLD_END_NS
+    pushes = [(held_starts[index], held_starts[index] + HOLD_END_NS) for index in (0, 2, 4)]
 
+    devices = dco_transistors(kit_cells_text(kit_cell_names(dco_text())))
+    pairs = voltage_pairs(devices)
+    saves = sorted({node for pair in pairs for node in pair if node != "0"} - {"tank_p", "tank_n"})
     deck = folder / "sweep.sp"
-    write_deck(deck, ends + fine, end_starts + fine_starts, header, netlist, args.vdd_offset)
+    write_deck(deck, ends + fine + held, end_starts + fine_starts + held_starts, header, netlist,
+               vdd, args.vdd_offset, pushes, saves)
     step = T_DCO / args.steps
     simulator = Simulator(folder, deck)
     try:
         simulator.command(f"stop when time > {end_stop}n",
-                          f"tran {step:.6g} {fine_stop:.6g}n 0 {step:.6g}")
+                          f"tran {step:.6g} {held_stop:.6g}n 0 {step:.6g}")
         frequencies = tank_frequencies(simulator.tank("ends.txt"), end_starts, end_stop)
         tops, bottoms = [0.0] * COARSE_CODES, [0.0] * COARSE_CODES
         for (band, code), frequency in zip(ends, frequencies):
@@ -318,20 +542,97 @@ def run_sweep(folder, args, header, netlist):
         except RuntimeError:
             raise NoLockBand(tops, bottoms) from None
 
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8")) + args.vdd_offset
-        alters = [f"alter vlock{bit} dc = {vdd * (level - last):.4f}"
-                  for bit, (level, last) in enumerate(zip(coarse_bits(band), coarse_bits(ends[-1][0])))]
-        simulator.command("delete all", *alters, "resume", "rusage all")
+        offsets = [level - last for level, last in zip(coarse_bits(band), coarse_bits(ends[-1][0]))]
+        alters = [f"alter vlock{bit} dc = {(vdd + args.vdd_offset) * offset:.4f}"
+                  for bit, offset in enumerate(offsets)]
+        # A pause that falls on a breakpoint of the code sources leaves ngspice with
+        # a zero step on resume ("timestep too small"), so the second pause comes a
+        # little after the end codes' edges.
+        simulator.command("delete all", *alters, f"stop when time > {pause_after_edges(held_starts[2]):.4f}n",
+                          "resume")
         frequencies = tank_frequencies(simulator.tank("tank.txt"), fine_starts, fine_stop)
+
+        alters = [f"alter vlock{bit} dc = 0" for bit in range(6)]
+        lines = simulator.command("delete all", *alters, "resume", "rusage all")
+        held_figures = end_code_figures(simulator, simulator.tank("held.txt"), held_starts, held_stop, pairs)
+        held_figures[1][:0] = [f"held codes: {line.strip()}" for line in lines
+                               if "simulation aborted" in line or "Timestep too small" in line][:1]
     finally:
         simulator.close()
-    return tops, bottoms, band, frequencies
+    return tops, bottoms, band, frequencies, held_figures
 
 
-def run_code(folder, coarse, fine, args, header, netlist):
+def end_code_figures(simulator, tank, starts, stop_ns, pairs):
+    """Amplitude, device voltages and pushing on the held codes, with the reasons for any that fail."""
+    times = tank[0]
+    stops = starts[1:] + [stop_ns]
+    figures, failures = {}, []
+
+    def attempt(name, compute):
+        try:
+            figures[name] = compute()
+        except RuntimeError as error:
+            failures.append(f"{name}: {error}")
+
+    try:
+        sides = read_sides(simulator)
+    except RuntimeError as error:
+        sides = ()
+        failures.append(f"amplitude: {error}")
+    extremes = {}
+    for name, segment in (("amp_low_code_v", 3), ("amp_high_code_v", 5)):
+        def level(segment=segment):
+            first, last = two_periods(tank, starts[segment], stops[segment])
+            if not sides:
+                raise RuntimeError("no tank nodes read")
+            return max(amplitude(times, side, first, last) for side in sides)
+        attempt(name, level)
+
+        def voltages(segment=segment):
+            first, last = two_periods(tank, starts[segment], stops[segment])
+            lower = int(np.searchsorted(times, first))
+            upper = int(np.searchsorted(times, last))
+            extremes.update({(segment, pair): value for pair, value in
+                             simulator.largest_differences(pairs, lower, upper).items()})
+        try:
+            voltages()
+        except RuntimeError as error:
+            failures.append(f"device_max_v: {error}")
+    if not any(message.startswith("device_max_v") for message in failures):
+        attempt("device_max_v", lambda: largest_device_voltage(extremes))
+
+    def plates():
+        first, last = two_periods(tank, starts[5], stops[5])
+        lower = int(np.searchsorted(times, first))
+        upper = int(np.searchsorted(times, last))
+        return lowest_plate(simulator.lowest_voltages(off_plates(pairs), lower, upper))
+    attempt("off_plate_min_v", plates)
+    for name, segment in (("push_lock_mhz_v", 1), ("push_low_mhz_v", 3), ("push_high_mhz_v", 5)):
+        attempt(name, lambda segment=segment: pushing(
+            window_frequency(tank, starts[segment], stops[segment], PUSH_PERIODS),
+            window_frequency(tank, starts[segment - 1], stops[segment - 1], PUSH_PERIODS), PUSH_V))
+    return figures, failures
+
+
+def two_periods(tank, start_ns, stop_ns):
+    windows = segment_windows(cubic_crossings(*tank), [start_ns], stop_ns, CODE_SETTLE_NS)
+    return windows[0]
+
+
+def read_sides(simulator):
+    path = simulator.folder / "sides.txt"
+    path.unlink(missing_ok=True)
+    simulator.command("wrdata sides.txt v(tank_p) v(tank_n)")
+    if not path.exists():
+        raise RuntimeError(f"no tank data in {simulator.folder}")
+    data = measure.read_wrdata(path, ["v(tank_p)", "v(tank_n)"])
+    return data["v(tank_p)"], data["v(tank_n)"]
+
+
+def run_code(folder, coarse, fine, args, header, netlist, vdd):
     deck = folder / "single.sp"
     stop = START_NS + HOLD_NS
-    write_deck(deck, [(coarse, fine)], [0.0], header, netlist, args.vdd_offset)
+    write_deck(deck, [(coarse, fine)], [0.0], header, netlist, vdd, args.vdd_offset)
     step = T_DCO / args.steps
     simulator = Simulator(folder, deck)
     try:
@@ -348,13 +649,21 @@ def local_files(folder):
         f".lib {PDK / 'libs.tech/combined/sky130.lib.spice'} tt\n"
         ".param vdd=1.8 wire_scale=1.0\n.temp 27\n")
     netlist = folder / "local_netlist.sp"
-    cells = ["bias_gen", "dco_core", "dco_coils", "dco_coarse_bank", "dco_fine_bank",
+    cells = ["bandgap", "dco_ldo", "bias_gen", "dco_core", "dco_coils", "dco_coarse_bank", "dco_fine_bank",
              "dco_buffer", "div_cml2", "cml_to_cmos", "div_tspc2", "retimer"]
     netlist.write_text("".join(f".include {ROOT / 'circuits' / (cell + '.sp')}\n" for cell in cells))
     return header, netlist
 
 
 # FIGURES
+
+def supply_level(header):
+    for line in Path(header).read_text().splitlines():
+        words = line.lower().replace("=", " ").split()
+        if words[:2] == [".param", "vdd"] and len(words) > 2:
+            return float(words[2])
+    raise RuntimeError(f"no vdd in {header}")
+
 
 def end_figures(tops, bottoms):
     overlaps = []
@@ -403,14 +712,18 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         header, netlist = local_files(folder)
-
     try:
+        vdd = supply_level(header)
         if args.code:
-            frequency = run_code(folder, *args.code, args, header, netlist)
+            frequency = run_code(folder, *args.code, args, header, netlist, vdd)
             print(f"frequency_ghz = {frequency / 1e9:.6f}")
             return 0
-        tops, bottoms, band, fine_sweep = run_sweep(folder, args, header, netlist)
-        figures = band_figures(tops, bottoms, fine_sweep)
+        tops, bottoms, band, fine_sweep, (held, failures) = run_sweep(folder, args, header, netlist, vdd)
+        try:
+            figures = band_figures(tops, bottoms, fine_sweep)
+        except RuntimeError as error:
+            figures, failures = {}, [str(error)] + failures
+        figures.update(held)
     except NoLockBand as error:
         # Without a lock band the band ends are still complete, so their figures are
         # printed and the bench fails for the fine step alone.
@@ -431,7 +744,9 @@ def main():
     write_table(folder, tops, bottoms, band, fine_sweep, args.steps, cpu_seconds)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    return 0
+    for failure in failures:
+        print(f"dco bench failed: {failure}".replace("=", ":"), file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

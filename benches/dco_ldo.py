@@ -7,6 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dco_loads  # noqa: E402
+
 ROOT = Path.cwd()
 PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "sky130A"
 CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -15,13 +19,21 @@ RIPPLE_HZ = 50e6
 RIPPLE_V = 0.01
 RIPPLE_PERIODS = 4
 SETTLE_FRACTION = 0.01
-START_STOP = 40e-9
-START_MEAN_FROM = 28e-9
-RAIL_DRIFT_V = 1e-3  # between the halves of the mean, about 0.13 mA on 800 pF
+OSCILLATION_SETTLE = 200e-9  # several time constants of the DCO's amplitude loop
+CURRENT_WINDOW = 75e-9
+OSCILLATION_STEP = 25e-12
+ESTIMATE_STOP = 100e-9
+ESTIMATE_WINDOW = 20e-9
+ESTIMATE_STEP = 40e-12  # a rough figure, which only sets the LDO's state for the measured run
+RAIL_CAPACITANCE = 800e-12
+CURRENT_DRIFT = 0.01  # between the halves of the window
+CAPACITOR_SHARE = 0.1
+ENABLE_AT = 1e-6
+START_STOP = 5e-6
 LOAD_TOLERANCE = 0.02
 LOAD_UNIT_A = 2e-3
 PSRR_POINTS = {"psrr_0p1mhz_db": 1e5, "psrr_1mhz_db": 1e6, "psrr_10mhz_db": 1e7, "psrr_50mhz_db": 5e7}
-PORTS = {"en": "en", "vref": "vref", "vdd_dco": "vdd_dco", "vdd": "vdd", "vss": "0"}
+PORTS = {"en": "en", "vref": "vref", "vdd_dco": "vdd_dco", "rail_good": "rail_good", "vdd": "vdd", "vss": "0"}
 
 
 # DECKS
@@ -44,26 +56,62 @@ def common(header, netlist, supply, enable="dc {vdd}"):
         "xen_buffer en_logic 0 0 vdd_reference vdd_reference en sky130_fd_sc_hd__buf_1",
         "",
         "xbandgap en vref vdd_reference 0 bandgap",
-        "xldo en vref vdd_dco vdd 0 dco_ldo",
+        "xldo en vref vdd_dco rail_good vdd 0 dco_ldo",
         "* the core's amplitude reference divider on vref",
         "xcore_divider vref 0 0 sky130_fd_pr__res_high_po_0p35 l=500",
+        "* the logic's input that reads rail_good",
+        "xrail_good_input rail_good 0 0 vdd_reference vdd_reference rail_good_logic sky130_fd_sc_hd__inv_1",
     ]
 
 
 def dco_load():
     # Mid codes (coarse 32, fine lines 0 to 31 on) from a kit tie cell on vdd,
     # at the levels that the logic drives
-    coarse = " ".join("code_high" if bit == 5 else "code_low" for bit in range(6))
-    fine = " ".join("code_high" if line < 32 else "code_low" for line in range(63))
     return [
         "",
         "* DCO LOAD",
         "xbias en ibias_dco ibias_cml ibias_rt vdd_reference 0 bias_gen",
         "xtie 0 0 vdd_reference vdd_reference code_high code_low sky130_fd_sc_hd__conb_1",
-        f"xdco tank_p tank_n ibias_dco {coarse} {fine} vdd_dco 0 dco",
+        "xdco " + " ".join(dco_nets(dco_ports(ROOT / "circuits" / "dco.sp"))) + " dco",
         "cw_tank_p tank_p 0 {8f*wire_scale}",
         "cw_tank_n tank_n 0 {8f*wire_scale}",
     ]
+
+
+def dco_ports(path):
+    """Ports of the dco subcircuit, continuation lines included."""
+    if not path.exists():
+        raise RuntimeError(f"no {path.name}")
+    words, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt dco "):
+            words, inside = line.split()[2:], True
+        elif inside and line.startswith("+"):
+            words += line[1:].split()
+        elif inside:
+            break
+    if not words:
+        raise RuntimeError("no .subckt dco line")
+    return words
+
+
+def dco_nets(ports):
+    """The bench's net for each port of dco, with the codes at mid range."""
+    fixed = {"tank_p": "tank_p", "tank_n": "tank_n", "ibias": "ibias_dco", "vref": "vref",
+             "vdd_dco": "vdd_dco", "vdd": "vdd_dco", "vss": "0"}
+    nets = []
+    for port in ports:
+        if port in fixed:
+            nets.append(fixed[port])
+        elif port[0] in "cf" and port[1:].isdigit():
+            bit = int(port[1:])
+            high = bit == 5 if port[0] == "c" else bit < 32
+            nets.append("code_high" if high else "code_low")
+        else:
+            raise RuntimeError(f"dco port {port} has no net in the bench")
+    if nets.count("tank_p") != 1 or "vdd_dco" not in nets:
+        raise RuntimeError("dco ports without a tank or a rail")
+    return nets
 
 
 def full_load():
@@ -87,9 +135,23 @@ def operating_deck(path, header, netlist):
     path.write_text("\n".join(lines) + "\n")
 
 
-def full_deck(path, header, netlist):
+def idle_deck(path, header, netlist):
+    lines = ["LDO rail and own current with no load"] + common(header, netlist, "dc {vdd}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "wrdata idle_op.txt v(vdd_dco) i(vsupply)",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def full_deck(path, header, netlist, resistance):
     lines = ["LDO rail and dropout at full load"] + common(header, netlist, "dc {vdd}")
-    lines += dco_load() + full_load() + [
+    lines += resistor_load("xoscillation_load", resistance) + full_load() + [
         "",
         ".control",
         "set num_threads=1",
@@ -103,26 +165,35 @@ def full_deck(path, header, netlist):
     path.write_text("\n".join(lines) + "\n")
 
 
-def ripple_deck(path, header, netlist, ripple, stop, preset=None):
-    lines = ["LDO rejection in a transient with the oscillating DCO"]
-    lines += common(header, netlist, f"sin({{vdd}} {ripple} {RIPPLE_HZ:g} 20n)")
+def oscillation_deck(path, header, netlist, state, ripple, stop=OSCILLATION_SETTLE, step=OSCILLATION_STEP):
+    # The oscillating DCO from a given state of the LDO. The step is coarse
+    # because the run only has to carry the amplitude loop to its settled
+    # current. At a corner the ripple follows on vdd.
+    stop += RIPPLE_PERIODS / RIPPLE_HZ if ripple else 0.0
+    lines = ["LDO with the oscillating DCO"]
+    lines += common(header, netlist, f"sin({{vdd}} {ripple} {RIPPLE_HZ:g} {OSCILLATION_SETTLE:g})")
     lines += dco_load() + [
         "* a small split starts the tank",
-        f".ic v(tank_p)={{1.35+0.05}} v(tank_n)={{1.35-0.05}}",
-    ]
-    if preset:
-        lines.append(".ic " + " ".join(f"v({net})={level:.5f}" for net, level in preset.items()))
-    lines += [
+        ".ic v(tank_p)={1.35+0.05} v(tank_n)={1.35-0.05}",
+        dco_loads.amplitude_ic(),
+        ".ic " + " ".join(f"v({net})={level:.5f}" for net, level in state.items()),
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"tran 4p {stop:g} 0 4p",
+        f"tran {step:g} {stop:g} 0 {step:g}",
         f"wrdata {path.stem}.txt v(vdd_dco) v(vdd) i(vsupply) " + device_vectors(),
         ".endc",
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
+
+
+def resistor_load(name, resistance):
+    # parallel units of at most 2 mA, since a short unit is mostly head resistance
+    units = math.ceil(RAIL_NOMINAL / resistance / LOAD_UNIT_A)
+    length = load_length(resistance * units)
+    return [f"{name}{unit} vdd_dco 0 0 sky130_fd_pr__res_high_po_1p41 l={length:.3f}" for unit in range(1, units + 1)]
 
 
 def load_length(resistance):
@@ -131,17 +202,11 @@ def load_length(resistance):
 
 
 def preset_deck(path, header, netlist, resistance):
-    # The LDO with the DCO at its operating point and, where the oscillating DCO
-    # draws more, a kit resistor for the rest of its mean current. The rejection
-    # is taken here, and the state starts the rippled transient.
+    # The DCO's operating point has its amplitude loop open and draws far more
+    # than the oscillating DCO, so kit resistors drawing the oscillating DCO's
+    # mean current stand for it here. The rejection is taken at that load.
     lines = ["LDO rejection at the oscillating DCO's mean current"]
-    lines += common(header, netlist, "dc {vdd} ac 1") + dco_load()
-    if resistance:
-        # parallel units of at most 2 mA, since a short unit is mostly head resistance
-        units = math.ceil(RAIL_NOMINAL / resistance / LOAD_UNIT_A)
-        length = load_length(resistance * units)
-        lines += [f"xoscillation_load{unit} vdd_dco 0 0 sky130_fd_pr__res_high_po_1p41 l={length:.3f}"
-                  for unit in range(1, units + 1)]
+    lines += common(header, netlist, "dc {vdd} ac 1") + resistor_load("xoscillation_load", resistance)
     lines += [
         "",
         ".control",
@@ -151,6 +216,26 @@ def preset_deck(path, header, netlist, resistance):
         "ac dec 20 1e4 2e8",
         "let rejection = -db(v(vdd_dco))",
         "wrdata ac.txt rejection",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def start_deck(path, header, netlist, resistance):
+    # en at 1 us into a rail loaded by kit resistors drawing the DCO's current,
+    # or by nothing
+    lines = ["LDO start and rail_good"]
+    lines += common(header, netlist, "dc {vdd}", f"pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + 0.2e-9:g} {{vdd}})")
+    if resistance:
+        lines += resistor_load("xstart_load", resistance)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 1n {START_STOP:g} 0 2n",
+        f"wrdata {path.stem}.txt v(vdd_dco) v(rail_good) i(vsupply) " + device_vectors(),
         ".endc",
         ".end",
     ]
@@ -315,26 +400,49 @@ def dropout(rows):
     raise RuntimeError("the rail never left regulation in the sweep")
 
 
-def ldo_own_ma(folder):
-    """Supply current of the LDO with no load, from the step run before its step."""
-    return -1e3 * value_at(read_rows(folder / "step.txt"), 19.5e-6, 2)
+def rail_good_start(rows, enable_at, vdd):
+    """Time from en to rail_good's rise, and the rail then. rail_good must be low before en."""
+    threshold = 0.5 * vdd
+    if any(row[2] > threshold for row in rows if row[0] <= enable_at):
+        raise RuntimeError("rail_good is high while en is low")
+    for before, after in zip(rows, rows[1:]):
+        if after[0] > enable_at and before[2] <= threshold < after[2]:
+            share = (threshold - before[2]) / (after[2] - before[2])
+            moment = before[0] + share * (after[0] - before[0])
+            return moment - enable_at, before[1] + share * (after[1] - before[1])
+    raise RuntimeError("rail_good never rose")
 
 
-def dco_op_ma(folder):
-    return -1e3 * read_rows(folder / "op.txt")[0][2] - ldo_own_ma(folder)
-
-
-def mean_supply_ma(rows, start):
-    """Mean supply current after start, with a check that the rail has stopped moving."""
-    late = [row for row in rows if row[0] >= start]
-    if len(late) < 8:
+def load_current_ma(rows, start, stop):
+    """Mean current into the rail's load over the window: the supply current less
+    what charges the rail capacitor. Fails while the current or the rail still moves."""
+    window = [row for row in rows if start <= row[0] <= stop]
+    if len(window) < 8 or window[-1][0] - window[0][0] < 0.9 * (stop - start):
         raise RuntimeError("too few points for the mean current")
-    middle = 0.5 * (late[0][0] + late[-1][0])
-    halves = [[row for row in late if row[0] < middle], [row for row in late if row[0] >= middle]]
-    drift = sum(row[1] for row in halves[1]) / len(halves[1]) - sum(row[1] for row in halves[0]) / len(halves[0])
-    if abs(drift) > RAIL_DRIFT_V:
-        raise RuntimeError(f"the rail still moves by {1e3 * drift:.1f} mV at the end of the start run")
-    return -1e3 * sum(row[3] for row in late) / len(late)
+
+    def mean(part, column):
+        span = part[-1][0] - part[0][0]
+        area = sum(0.5 * (a[column] + b[column]) * (b[0] - a[0]) for a, b in zip(part, part[1:]))
+        return area / span
+
+    # rail slope by least squares
+    times = [row[0] for row in window]
+    middle = sum(times) / len(times)
+    rail = sum(row[1] for row in window) / len(window)
+    slope = (sum((t - middle) * (row[1] - rail) for t, row in zip(times, window))
+             / sum((t - middle) ** 2 for t in times))
+    capacitor = RAIL_CAPACITANCE * slope
+    load = -mean(window, 3) - capacitor
+    if abs(capacitor) > CAPACITOR_SHARE * abs(load):
+        raise RuntimeError(f"the rail still moves by {1e-3 * slope:.1f} mV/us at the end of the oscillating run")
+
+    halfway = 0.5 * (window[0][0] + window[-1][0])
+    first = [row for row in window if row[0] <= halfway]
+    second = [row for row in window if row[0] >= halfway]
+    drift = mean(first, 3) - mean(second, 3)
+    if abs(drift) > CURRENT_DRIFT * abs(load):
+        raise RuntimeError(f"the DCO's current still moves by {1e3 * drift:.3f} mA at the end of the oscillating run")
+    return 1e3 * load
 
 
 def rail_error_pct(rails):
@@ -390,50 +498,57 @@ def main():
         DEVICES.extend(ldo_devices(text))
 
         # The temperature and supply crossings ask for the rail alone, so they
-        # skip the load step and the rippled run.
-        decks = ["operating.sp", "full.sp"]
+        # skip the load step, the starts and the ripple.
+        decks = ["idle.sp", "operating.sp"]
+        idle_deck(folder / "idle.sp", header, combined)
         operating_deck(folder / "operating.sp", header, combined)
-        full_deck(folder / "full.sp", header, combined)
         if not crossing:
             step_deck(folder / "step.sp", header, combined)
             decks.append("step.sp")
         for deck in decks:
             simulate(folder, folder / deck)
+        idle = read_rows(folder / "idle_op.txt")[0]
+        own_ma = -1e3 * idle[2]
         operating = read_rows(folder / "op.txt")[0]
-        operating_ma = -1e3 * operating[2]
+        figures["ldo_own_ma"] = own_ma
+        figures["dco_load_ma"] = -1e3 * operating[2] - own_ma
+        if not crossing:
+            starts = start_figures(folder, header, combined, figures, own_ma)
 
-        # The oscillating DCO draws more than at its operating point, and the
-        # LDO takes about 1 us to follow. A run from the LDO's operating state
-        # finds that mean current, the rejection is taken at that load, and the
-        # rippled run starts from the LDO's state there.
+        # The DCO draws several times less oscillating than at its operating
+        # point, where its amplitude loop is open, and a run from the LDO's state
+        # there leaves the rail recovering from that load step for microseconds.
+        # A short run estimates the oscillating current, and the measured run
+        # starts from the LDO's state at that estimate.
         state = dict(zip(PRESET_NETS, read_rows(folder / "operating_state.txt")[0][1:]))
-        ripple_deck(folder / "start.sp", header, combined, 0.0, START_STOP, state)
-        simulate(folder, folder / "start.sp")
-        extra_ma = mean_supply_ma(read_rows(folder / "start.txt"), START_MEAN_FROM) - operating_ma
-        figures["dco_extra_ma"] = extra_ma
+        oscillation_deck(folder / "estimate.sp", header, combined, state, 0.0, ESTIMATE_STOP, ESTIMATE_STEP)
+        simulate(folder, folder / "estimate.sp")
+        estimate = read_rows(folder / "estimate.txt")
+        window = [row for row in estimate if row[0] >= ESTIMATE_STOP - ESTIMATE_WINDOW]
+        estimate_ma = -1e3 * sum(row[3] for row in window) / max(len(window), 1) - own_ma
+        figures["dco_estimate_ma"] = estimate_ma
+        preset_row, resistance = preset_load(folder, header, combined, estimate_ma, own_ma)
 
-        # The load's length comes from typical sheet resistance, so it is
-        # rescaled from the current that it drew at the run's corner.
-        resistance = RAIL_NOMINAL / (extra_ma * 1e-3) if extra_ma > 0.05 else None
-        for attempt in range(3):
-            preset_deck(folder / "preset.sp", header, combined, resistance)
-            simulate(folder, folder / "preset.sp")
-            preset_row = read_rows(folder / "preset.txt")[0]
-            drawn_ma = -1e3 * preset_row[len(PRESET_NETS) + 1] - operating_ma
-            if not resistance or abs(drawn_ma - extra_ma) <= LOAD_TOLERANCE * extra_ma:
-                break
-            resistance *= drawn_ma / extra_ma
-        else:
-            raise RuntimeError(f"the preset load draws {drawn_ma:.2f} mA against {extra_ma:.2f} mA")
-        preset = dict(zip(PRESET_NETS, preset_row[1:]))
+        state = dict(zip(PRESET_NETS, preset_row[1:]))
+        oscillation_deck(folder / "oscillation.sp", header, combined, state, 0.0 if crossing else RIPPLE_V)
+        simulate(folder, folder / "oscillation.sp")
+        oscillation = read_rows(folder / "oscillation.txt")
+        load_ma = load_current_ma(oscillation, OSCILLATION_SETTLE - CURRENT_WINDOW, OSCILLATION_SETTLE)
+        target_ma = load_ma - own_ma
+        figures["dco_oscillating_ma"] = target_ma
+        preset_row, resistance = preset_load(folder, header, combined, target_ma, own_ma)
+        figures["ac_load_ma"] = -1e3 * preset_row[len(PRESET_NETS) + 1] - own_ma
 
-        # rail at the DCO load, at full load and at the oscillating DCO's mean current
-        rail_dco = operating[1]
-        rail_full = read_rows(folder / "full_op.txt")[0][1]
-        figures["rail_v"] = rail_dco
-        figures["rail_full_v"] = rail_full
-        figures["rail_oscillating_v"] = preset["vdd_dco"]
-        rails = [rail_dco, rail_full, preset["vdd_dco"]]
+        # full load: the oscillating DCO's current and the buffer's
+        full_deck(folder / "full.sp", header, combined, resistance)
+        simulate(folder, folder / "full.sp")
+
+        # rail with no load, at the DCO's operating point, at full load and at
+        # the oscillating DCO's mean current
+        rails = [idle[1], operating[1], read_rows(folder / "full_op.txt")[0][1], preset_row[1]]
+        for name, rail in zip(("rail_idle_v", "rail_v", "rail_full_v", "rail_oscillating_v"), rails):
+            figures[name] = rail
+        figures["rail_error_pct"] = rail_error_pct(rails)
 
         # rejection, small signal
         ac_rows = read_rows(folder / "ac.txt")
@@ -443,11 +558,12 @@ def main():
         # dropout at full load
         figures["dropout_v"] = dropout(read_rows(folder / "dropout.txt"))
 
-        if crossing:
-            figures["rail_error_pct"] = rail_error_pct(rails)
-        else:
-            corner_figures(folder, header, combined, figures, rails, operating, preset, preset_row)
+        if not crossing:
+            corner_figures(folder, figures, operating, oscillation, starts)
     except (RuntimeError, ValueError, OSError) as error:
+        # the figures measured so far are printed, and the run still fails
+        for name, value in figures.items():
+            print(f"{name} = {value:.5g}")
         print(f"dco_ldo bench failed: {error}".replace("=", ":"), file=sys.stderr)
         return 1
 
@@ -458,26 +574,36 @@ def main():
     return 0
 
 
-def corner_figures(folder, header, combined, figures, rails, operating, preset, preset_row):
-    """The rippled run, start-up, load step and device voltages, at a corner's own point."""
-    stop = 20e-9 + RIPPLE_PERIODS / RIPPLE_HZ
-    ripple_deck(folder / "ripple.sp", header, combined, RIPPLE_V, stop, preset)
-    simulate(folder, folder / "ripple.sp")
-    figures["dco_load_ma"] = dco_op_ma(folder)
-    figures["dco_oscillating_ma"] = figures["dco_load_ma"] + figures["dco_extra_ma"]
-    figures["ac_load_ma"] = -1e3 * preset_row[len(PRESET_NETS) + 1] - ldo_own_ma(folder)
+def preset_load(folder, header, combined, target_ma, own_ma):
+    """The preset deck with kit resistors drawing target_ma, as its row and their resistance."""
+    if target_ma < LOAD_TOLERANCE:
+        raise RuntimeError(f"the oscillating DCO draws {target_ma:.3f} mA")
 
-    # rejection, transient at 50 MHz over the whole periods after 20 ns
-    ripple = read_rows(folder / "ripple.txt")
-    window = [row for row in ripple if row[0] >= ripple[-1][0] - RIPPLE_PERIODS / RIPPLE_HZ]
+    # The load's length comes from typical sheet resistance, so it is
+    # rescaled from the current that it drew at the run's corner.
+    resistance = RAIL_NOMINAL / (target_ma * 1e-3)
+    for attempt in range(3):
+        preset_deck(folder / "preset.sp", header, combined, resistance)
+        simulate(folder, folder / "preset.sp")
+        preset_row = read_rows(folder / "preset.txt")[0]
+        drawn_ma = -1e3 * preset_row[len(PRESET_NETS) + 1] - own_ma
+        if abs(drawn_ma - target_ma) <= LOAD_TOLERANCE * target_ma:
+            return preset_row, resistance
+        resistance *= drawn_ma / target_ma
+    raise RuntimeError(f"the preset load draws {drawn_ma:.2f} mA against {target_ma:.2f} mA")
+
+
+def corner_figures(folder, figures, operating, oscillation, starts):
+    """The rippled end of the oscillating run, start-up, load step and device voltages, at a corner's own point."""
+    # rejection, transient at 50 MHz over the whole periods of the ripple
+    window = [row for row in oscillation if row[0] >= OSCILLATION_SETTLE]
+    if not window or window[-1][0] < OSCILLATION_SETTLE + 0.99 * RIPPLE_PERIODS / RIPPLE_HZ:
+        raise RuntimeError("the oscillating run stops before the end of its ripple")
     times = [row[0] for row in window]
     rail_tone = tone_amplitude(times, [row[1] for row in window], RIPPLE_HZ)
     supply_tone = tone_amplitude(times, [row[2] for row in window], RIPPLE_HZ)
     figures["rail_ripple_mean_v"] = sum(row[1] for row in window) / len(window)
     figures["psrr_50mhz_tran_db"] = 20 * math.log10(supply_tone / rail_tone)
-
-    # the rail's worst error, the rippled run's mean included
-    figures["rail_error_pct"] = rail_error_pct(rails + [figures["rail_ripple_mean_v"]])
 
     # start-up and load step
     step = read_rows(folder / "step.txt")
@@ -494,14 +620,47 @@ def corner_figures(folder, header, combined, figures, rails, operating, preset, 
     figures["release_settle_ns"] = 1e9 * settling_time(step, 40e-6, released, band)
     figures["step_load_ma"] = -1e3 * (value_at(step, 39.5e-6, 2) - value_at(step, 19.5e-6, 2))
 
-    # device voltages over the operating point, the ripple run and the step run
+    # device voltages over the operating point, the ripple, step and start runs
     worst = [largest_device_voltage([operating], 3),
-             largest_device_voltage(ripple, 4),
-             largest_device_voltage(step, 4)]
+             largest_device_voltage(oscillation, 4),
+             largest_device_voltage(step, 4)] + [largest_device_voltage(rows, 4) for rows in starts]
     figures["device_max_v"], device = max(worst)
     print(f"dco_ldo: largest device voltage in {device}", file=sys.stderr)
-    # own power: the supply current with no load, before the step
-    figures["ldo_power_mw"] = -1e3 * value_at(step, 19.5e-6, 2) * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    # own power, with no load
+    figures["ldo_power_mw"] = figures["ldo_own_ma"] * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def start_figures(folder, header, combined, figures, own_ma):
+    """rail_good and the rail after en, with the DCO's current at its operating point and with no load."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    target_ma = figures["dco_load_ma"]
+    resistance = RAIL_NOMINAL / (target_ma * 1e-3)
+    for attempt in range(3):
+        start_deck(folder / "start_load.sp", header, combined, resistance)
+        simulate(folder, folder / "start_load.sp")
+        loaded = read_rows(folder / "start_load.txt")
+        drawn_ma = -1e3 * loaded[-1][3] - own_ma
+        if abs(drawn_ma - target_ma) <= LOAD_TOLERANCE * target_ma:
+            break
+        resistance *= drawn_ma / target_ma
+    else:
+        raise RuntimeError(f"the start load draws {drawn_ma:.2f} mA against {target_ma:.2f} mA")
+    start_deck(folder / "start_idle.sp", header, combined, None)
+    simulate(folder, folder / "start_idle.sp")
+    idle = read_rows(folder / "start_idle.txt")
+
+    load_time, load_rail = rail_good_start(loaded, ENABLE_AT, vdd)
+    idle_time, idle_rail = rail_good_start(idle, ENABLE_AT, vdd)
+    figures["start_load_ma"] = drawn_ma
+    figures["rail_good_load_us"] = 1e6 * load_time
+    figures["rail_good_idle_us"] = 1e6 * idle_time
+    figures["rail_good_us"] = max(figures["rail_good_load_us"], figures["rail_good_idle_us"])
+    figures["rail_at_good_v"] = load_rail
+    figures["rail_at_good_idle_v"] = idle_rail
+    final = loaded[-1][1]
+    figures["start_settle_us"] = 1e6 * settling_time(loaded, ENABLE_AT, final, SETTLE_FRACTION * final)
+    figures["start_peak_v"] = max(row[1] for rows in (loaded, idle) for row in rows)
+    return loaded, idle
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 
 import dco  # noqa: E402
+import dco_loads  # noqa: E402
 import loop_lock  # noqa: E402
 from deltank import measure  # noqa: E402
 
@@ -28,8 +29,9 @@ TDC_TARGET = 8
 BAND_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 
 # DCO schedule (ns)
-START_NS = 4.0
-LOOP_WARM_UP_NS = 10.0      # bias nets read several MHz high before 10 ns
+# The amplitude loop brings the swing down from its start in about 25 ns.
+START_NS = 30.0
+LOOP_WARM_UP_NS = 30.0
 END_NS = 0.84
 CARRY_NS = 1.0
 JUMP_NS = 2.0
@@ -52,9 +54,18 @@ KICK_SETTLE = 1.0           # periods after a kick left out of the phase fit
 KICK_GUARD_NS = 2.0
 
 # supply
-PUSH_V = 0.02
-PUSH_SETTLE_NS = 4.0
-PUSH_MEASURE_NS = 2.0
+# The regulator passes a vdd step to the rail only while its loop catches up, so the
+# windows after the step see the rail move while vdd holds. Each window spans four
+# periods, an even count because the divider loads odd and even cycles differently.
+PUSH_V = 0.05
+# the model's ripple runs from 100 kHz to 50 MHz
+RAIL_F_LOW = 1e4
+RAIL_F_HIGH = 1e9
+RAIL_POINTS_PER_DECADE = 10
+PUSH_BEFORE_NS = 3.0
+PUSH_MEASURE_NS = 9.0
+PUSH_WINDOW_PERIODS = 4
+RAIL_LEAST_SPREAD_V = 0.5e-3
 TDC_STEP_MV = 10.0
 BUFFER_STEP_MV = 10.0
 
@@ -193,23 +204,9 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
         "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
         "",
         "* DCO WITH THE TOP LEVEL'S LOADS",
-        "xbias en ibias_dco ibias_cml ibias_rt supply 0 bias_gen",
-        "xdco tank_p tank_n ibias_dco " + " ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
-        + " ".join(f"f{u}" for u in range(FINE_UNITS)) + " supply 0 dco",
-        "xout tank_p tank_n ibias_cml clk_out supply 0 dco_buffer",
-        "xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late supply 0 divider",
-        "xload clk_out 0 0 supply supply clk_far sky130_fd_sc_hd__clkbuf_16",
-        "cload clk_out 0 50f",
-        "xckr ckr 0 0 supply supply ckr_far sky130_fd_sc_hd__inv_1",
+        dco_loads.dco_with_loads(" ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
+                                 + " ".join(f"f{u}" for u in range(FINE_UNITS))),
         "xckr_logic ckr 0 0 supply supply ckr_logic sky130_fd_sc_hd__clkbuf_1",
-        "xckl ckr_late 0 0 supply supply ckl_far sky130_fd_sc_hd__inv_1",
-        "cw_tank_p tank_p 0 {8f*wire_scale}",
-        "cw_tank_n tank_n 0 {8f*wire_scale}",
-        "cw_ckr ckr 0 {10f*wire_scale}",
-        "cw_ckr_late ckr_late 0 {10f*wire_scale}",
-        "cw_ibias_dco ibias_dco 0 {10f*wire_scale}",
-        "cw_ibias_cml ibias_cml 0 {20f*wire_scale}",
-        "cw_ibias_rt ibias_rt 0 {15f*wire_scale}",
         "",
         "* BANK CODES",
     ]
@@ -219,20 +216,21 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
         levels_ = [(coarse >> bit) & 1 for _, coarse, _ in schedule]
         lines.append(f"vc{bit} c{bit}_sweep 0 {line_pwl(levels_, times, vdd)}")
         lines.append(f"vlock{bit} c{bit}_drive c{bit}_sweep dc 0")
-        lines.append(f"xbc{bit} c{bit}_drive 0 0 supply supply c{bit} sky130_fd_sc_hd__buf_1")
+        lines.append(f"xbc{bit} c{bit}_drive 0 0 vdd_dco vdd_dco c{bit} sky130_fd_sc_hd__buf_1")
     for unit in range(FINE_UNITS):
         levels_ = [fine[unit] for _, _, fine in schedule]
         lines.append(f"vf{unit} f{unit}_sweep 0 {line_pwl(levels_, times, vdd)}")
         lines.append(f"vbase{unit} f{unit} f{unit}_sweep dc 0")
     if kicks:
         lines += ["", "* CHARGE KICKS", f"ikick 0 tank_p {kick_pwl(kicks)}"]
-    saved = ["v(tank_p)", "v(tank_n)", "v(ckr)", "v(xdiv.xretimer.early_p)", "v(xdiv.xretimer.early_n)",
-             "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)"]
+    saved = ["v(tank_p)", "v(tank_n)", "v(ckr)", "v(xdiv.xretimer.xdco_flops.early_p)", "v(xdiv.xretimer.xdco_flops.early_n)",
+             "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)", "v(vdd_dco)"]
     lines += [
         "",
         # A small split only, because a larger one drives tens of mA through the coil
         # series resistance and makes a long, stiff start.
-        f".ic v(tank_p)={vdd + 0.05:.4f} v(tank_n)={vdd - 0.05:.4f}",
+        f".ic v(tank_p)={loop_lock.RAIL + 0.05:.4f} v(tank_n)={loop_lock.RAIL - 0.05:.4f}",
+        dco_loads.amplitude_ic(),
         ".options method=trap klu",
         ".save " + " ".join(saved),
         ".end",
@@ -240,7 +238,7 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
     return "\n".join(lines) + "\n", saved
 
 
-DCO_VECTORS = ["tank_p", "tank_n", "ckr", "early_p", "early_n", "gate_p", "src_p", "ibias"]
+DCO_VECTORS = ["tank_p", "tank_n", "ckr", "early_p", "early_n", "gate_p", "src_p", "ibias", "vdd_dco"]
 
 
 class Pipe(dco.Simulator):
@@ -278,6 +276,47 @@ def relative_lines(offset, sweep_lines):
 
 def code_changed(previous, code):
     return bool((previous[0] ^ code[0]) >> 3) or abs(previous[1] - code[1]) > 1
+
+
+def frequency_windows(tank_times, tank_values, rail, start_s, stop_s, periods):
+    """(start, stop, frequency, mean rail) over back-to-back windows of `periods` periods."""
+    crossings = [t for t in dco.zero_crossings(tank_times, tank_values) if start_s < t <= stop_s]
+    times = np.asarray(tank_times, dtype=float)
+    windows = []
+    for first in range(0, len(crossings) - 2 * periods, 2 * periods):
+        a, b = crossings[first], crossings[first + 2 * periods]
+        inside = (times >= a) & (times <= b)
+        if np.count_nonzero(inside) < 2:
+            raise FitError(f"no rail samples between {a * 1e9:.3f} and {b * 1e9:.3f} ns")
+        mean_rail = np.trapezoid(np.asarray(rail)[inside], times[inside]) / (times[inside][-1] - times[inside][0])
+        windows.append((a, b, periods / (b - a), float(mean_rail)))
+    return windows
+
+
+def supply_pushing(windows, step_at_s, step_v):
+    """Pushing on vdd itself and on vdd_dco from the windows around a vdd step.
+
+    f = f0 + direct * dvdd + rail * (v_rail - v_rail0), by least squares, with dvdd
+    zero before the step and step_v after it. The rail must move by more than
+    RAIL_LEAST_SPREAD_V after the step for its share to be read. A window that holds
+    the step is left out.
+    """
+    before = [w for w in windows if w[1] < step_at_s]
+    after = [w for w in windows if w[0] > step_at_s]
+    if len(before) < 2 or len(after) < 3:
+        raise FitError("too few frequency windows around the supply step")
+    rails_after = [w[3] for w in after]
+    if max(rails_after) - min(rails_after) < RAIL_LEAST_SPREAD_V:
+        raise FitError(f"the rail moved {1e3 * (max(rails_after) - min(rails_after)):.3f} mV after the "
+                       f"supply step, too little to read pushing on the rail")
+    rail0 = float(np.mean([w[3] for w in before]))
+    rows = [[1.0, step_v if w[0] > step_at_s else 0.0, w[3] - rail0] for w in before + after]
+    frequencies = [w[2] for w in before + after]
+    (f0, direct, rail), *_ = np.linalg.lstsq(np.array(rows), np.array(frequencies), rcond=None)
+    fitted = np.array(rows) @ np.array([f0, direct, rail])
+    return {"direct_hz_per_v": float(direct), "rail_hz_per_v": float(rail),
+            "residual_hz": float(np.sqrt(np.mean(np.square(fitted - frequencies)))),
+            "rail_spread_v": float(max(rails_after) - min(rails_after)), "windows": len(rows)}
 
 
 def window_frequency(tank_times, tank_values, start_s, stop_s, periods):
@@ -479,8 +518,8 @@ def fine_dco(env, work):
     spacing = (KICK_SPACING + 1.0 / KICKS) * T_DCO
     kicks = [kick_start * 1e-9 + k * spacing for k in range(KICKS)]
     kick_stop = kicks[-1] * 1e9 + KICK_GUARD_NS
-    push_at = kick_stop
-    stop = push_at + PUSH_SETTLE_NS + PUSH_MEASURE_NS
+    push_at = kick_stop + PUSH_BEFORE_NS
+    stop = push_at + PUSH_MEASURE_NS
 
     text, saved = dco_deck(env, schedule, push_at_ns=push_at, kicks=kicks)
     deck = folder / "codes.sp"
@@ -527,7 +566,9 @@ def fine_dco(env, work):
     hold_code = base + HOLD_OFFSET
     f_hold = window_frequency(times, diff, hold_start * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
     f_after = window_frequency(times, diff, kicks[-1], kick_stop * 1e-9, HOLD_PERIODS)
-    f_push = window_frequency(times, diff, (stop - PUSH_MEASURE_NS) * 1e-9, stop * 1e-9, HOLD_PERIODS)
+    push_windows = frequency_windows(times, diff, waves["vdd_dco"], kick_stop * 1e-9, stop * 1e-9,
+                                     PUSH_WINDOW_PERIODS)
+    pushing = supply_pushing(push_windows, push_at * 1e-9, PUSH_V)
 
     # kicks
     crossings = np.concatenate([measure.crossings(times, diff, 0.0, "rise"),
@@ -554,7 +595,7 @@ def fine_dco(env, work):
         "band": band, "band_holds": band_holds,
         "f_band_fine0": f_band0, "f_band_fine63": f_band63, "estimate": estimate,
         "sweep_codes": sweep_codes, "sweep_frequencies": sweep_frequencies,
-        "hold_code": hold_code, "f_hold": f_hold, "f_after": f_after, "f_push": f_push,
+        "hold_code": hold_code, "f_hold": f_hold, "f_after": f_after, "pushing": pushing,
         "delays": delays, "phases": phases, "isf_rms": isf_rms, "isf_dc": isf_dc,
         "latency": latency, "swing": swing, "bias_points": bias_points, "cpu": cpu,
         "period_spread": period_spread, "peak_spread": peak_spread,
@@ -748,6 +789,60 @@ def run_tdc_supply(env, work, step, gap_zero):
 
 
 # BUFFERS
+
+def rail_transfer_deck(env, coarse, fine):
+    vdd = env["vdd"]
+    lines = [
+        "fit rail transfer",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        levels(),
+        f"vsupply supply 0 dc {vdd} ac 1",
+        f"ven en_drive 0 {vdd}",
+        "xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1",
+        "vrst rst_drive 0 0",
+        "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
+        dco_loads.dco_with_loads(" ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
+                                 + " ".join(f"f{u}" for u in range(FINE_UNITS))),
+    ]
+    for bit in range(COARSE_BITS):
+        lines.append(f"vc{bit} c{bit}_drive 0 {vdd * ((coarse >> bit) & 1):.4f}")
+        lines.append(f"xbc{bit} c{bit}_drive 0 0 vdd_dco vdd_dco c{bit} sky130_fd_sc_hd__buf_1")
+    for unit in range(FINE_UNITS):
+        lines.append(f"vf{unit} f{unit} 0 {vdd * (unit < fine):.4f}")
+    lines += [".control", "set num_threads=1", f"ac dec {RAIL_POINTS_PER_DECADE} {RAIL_F_LOW:.4g} {RAIL_F_HIGH:.4g}",
+              "let gain = mag(v(vdd_dco))", "let phase_deg = 180 / pi * cph(v(vdd_dco))",
+              "wrdata rail.txt gain phase_deg", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_rail_transfer(path):
+    """(f, gain, phase in degrees) from the AC run, checked for a usable table."""
+    try:
+        waves = measure.read_wrdata(path, ["gain", "phase_deg"])
+    except ValueError as problem:
+        raise FitError(str(problem)) from None
+    f, gain, phase = waves["time"], waves["gain"], waves["phase_deg"]
+    if f.size < 2 or np.any(np.diff(f) <= 0) or np.any(gain <= 0):
+        raise FitError(f"{path}: the rail transfer needs ascending frequencies and positive gains")
+    return f, gain, phase
+
+
+def run_rail_transfer(env, work, coarse, fine):
+    """vdd_dco over vdd with the DCO, buffer and divider at their operating point.
+
+    The DCO does not oscillate at the operating point, so the regulator carries its
+    start current rather than its running one. This is an approximation.
+    """
+    folder = work / "rail_transfer"
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = run_batch(folder, "rail", rail_transfer_deck(env, coarse, fine))
+    f, gain, phase = read_rail_transfer(folder / "rail.txt")
+    table = {"f_hz": [float(x) for x in f], "gain": [float(x) for x in gain],
+             "phase_deg": [float(x) for x in phase],
+             "note": "AC from vdd to vdd_dco at the operating point, DCO not oscillating"}
+    return table, cpu
+
 
 def corner_includes(text, env):
     """A bench deck with the corner's netlist in place of its schematic include."""
@@ -1026,10 +1121,15 @@ def measure_corner(work_folder, step="fine", preset=None):
                                                       "with the nearest end")
 
         buffer_sensitivity, buffer_delay, cpu["dco_buffer"] = run_dco_buffer(env, work)
+        rail, cpu["rail_transfer"] = run_rail_transfer(env, work, dco_result["band"], dco_result["hold_code"])
         tdc_sensitivity, cpu["tdc_supply"] = run_tdc_supply(env, work, tdc_step, tdc["gap_zero"])
         ref_sensitivity, ref_delay, cpu["ref_buffer"] = run_ref_buffer(env, work)
         parameters["supply"] = {
-            "dco_pushing_hz_per_v": (dco_result["f_push"] - dco_result["f_after"]) / PUSH_V,
+            "dco_pushing_rail_hz_per_v": dco_result["pushing"]["rail_hz_per_v"],
+            "dco_pushing_direct_hz_per_v": dco_result["pushing"]["direct_hz_per_v"],
+            "pushing_fit": {key: value for key, value in dco_result["pushing"].items()
+                            if key not in ("rail_hz_per_v", "direct_hz_per_v")},
+            "rail_transfer": rail,
             "buffer_ps_per_mv": buffer_sensitivity,
             "tdc_ps_per_mv": tdc_sensitivity,
             "ref_buffer_ps_per_mv": ref_sensitivity,

@@ -170,7 +170,7 @@ def main():
     extra = (["v(clk_out)", "i(vsupply)", "v(rstn_source)"]
              + [f"v(therm_logic{bit})" for bit in range(loop.THERM_BITS)])
     deck = loop.loop_deck(env, coarse, preset, edges, stop, data, with_tank=True, extra_saves=extra,
-                          load_supply=LOAD_SUPPLY)
+                          load_supply=LOAD_SUPPLY, amplitude=found["amplitude"])
     cpu = loop.run_ngspice(work, "lock10", deck)
     cost = loop.usage(work, "lock10")
 

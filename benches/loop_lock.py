@@ -26,6 +26,9 @@ TARGET_CODE = 8
 PHASE_ERROR = 100e-12
 REF_EDGE = 200e-12
 REF_SWING = 1.8
+# The tank's centre tap sits on the regulated rail, and a start kick splits it by 0.2 V.
+RAIL = 1.35
+TANK_KICK = 0.1
 COARSE_BITS = 6
 FINE_LINES = 63
 FINE_FRACTION_BITS = 8
@@ -36,12 +39,13 @@ STATE_BITS = 4
 
 SEARCH_COARSE = (0, 21, 42, 63)
 SEARCH_FINE = 31
-# The bias nets and the swing take about 10 ns to settle after the operating point, and
-# read several MHz high before that, so each search deck holds its first code that long.
-WARM_UP = 10.0e-9
-SEGMENT = 3.0e-9
-SEGMENT_SETTLE = 1.5e-9
-PRERUNS = 3
+# The amplitude loop takes about 25 ns to bring the swing down from its start, and the
+# coarse bank a few ns to settle after a code change, so each search deck holds its
+# first code 30 ns and every later one 6 ns, measuring the last 2 ns.
+WARM_UP = 30.0e-9
+SEGMENT = 6.0e-9
+SEGMENT_SETTLE = 4.0e-9
+PRERUNS = 4
 
 RELEASE_AT = 0.5e-9          # rst_n rises before the first reference edge
 FIRST_REF_EDGE = 1.5e-9
@@ -165,7 +169,7 @@ def search_deck(env, segments, data):
     coarse = [c for c, _ in segments]
     fine = [f for _, f in segments]
     # coarse lines pass a kit buffer as in the top level, fine lines drive the bank's own inverters
-    buffers = [f"xbc{i} coarse_drive{i} 0 0 supply supply c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS)]
+    buffers = [f"xbc{i} coarse_drive{i} 0 0 vdd_dco vdd_dco c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS)]
     codes = " ".join(f"c{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"fine_drive{i}" for i in range(FINE_LINES))
     return f"""loop_lock preset search
 .include {env['header']}
@@ -180,23 +184,37 @@ xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1
 {chr(10).join(buffers)}
 {code_sources('coarse', coarse, times, vdd, COARSE_BITS)}
 {code_sources('fine', fine, times, vdd, FINE_LINES)}
-.ic v(tank_p)={vdd + 0.3} v(tank_n)={vdd - 0.3}
+.ic v(tank_p)={RAIL + TANK_KICK} v(tank_n)={RAIL - TANK_KICK}
+{dco_loads.amplitude_ic()}
 .options klu
-.save v(tank_p) v(tank_n)
+.save v(tank_p) v(tank_n) v({dco_loads.AMPLITUDE_NODE})
 .tran {STEP:.4e} {segment_ends(len(segments))[-1]:.4e} 0 {STEP:.4e}
 .control
 run
-wrdata {data} v(tank_p) v(tank_n)
+wrdata {data} v(tank_p) v(tank_n) v({dco_loads.AMPLITUDE_NODE})
 .endc
 .end
 """
 
 
 def segment_frequencies(data, count):
-    waves = measure.read_wrdata(data, ["tank_p", "tank_n"])
+    waves = measure.read_wrdata(data, ["tank_p", "tank_n", "amplitude"])
     t = waves["time"]
     diff = waves["tank_p"] - waves["tank_n"]
     return [measure.frequency_hz(t, diff, 0.0, end - SEGMENT + SEGMENT_SETTLE, end) for end in segment_ends(count)]
+
+
+def segment_amplitude_levels(data, count):
+    """The amplitude loop's output over each segment's measuring window."""
+    waves = measure.read_wrdata(data, ["tank_p", "tank_n", "amplitude"])
+    t = waves["time"]
+    levels = []
+    for end in segment_ends(count):
+        inside = (t >= end - SEGMENT + SEGMENT_SETTLE) & (t <= end)
+        if not np.any(inside):
+            raise BenchError(f"no samples in the search window ending at {end * 1e9:.2f} ns")
+        levels.append(float(np.mean(waves["amplitude"][inside])))
+    return levels
 
 
 def search(env, work):
@@ -223,7 +241,9 @@ def search(env, work):
     if step <= 0:
         raise BenchError("fine code does not lower the DCO frequency")
     fine = SEARCH_FINE + (freqs[best] - F_TARGET) / step
-    return coarse, min(max(fine, 0.0), 62.0), freqs[best], step, cpu
+    neighbours = {guess - 1 + k: f for k, f in enumerate(freqs[:3])}
+    amplitude = segment_amplitude_levels(data, len(second))[best]
+    return coarse, min(max(fine, 0.0), 62.0), freqs[best], step, cpu, neighbours, amplitude
 
 
 # WHOLE LOOP
@@ -258,7 +278,8 @@ def fine_word(units):
     return min(max(word, 0), (62 << FINE_FRACTION_BITS) + 2**FINE_FRACTION_BITS - 1)
 
 
-def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False, extra_saves=(), load_supply="supply"):
+def loop_deck(env, coarse, fine, edges, stop, data, with_tank=False, extra_saves=(), load_supply="supply",
+              amplitude=None):
     vdd = env["vdd"]
     therm = " ".join(f"therm_logic{i}" for i in range(THERM_BITS))
     coarse_nodes = " ".join(f"coarse_logic{i}" for i in range(COARSE_BITS))
@@ -318,7 +339,8 @@ adac [{' '.join(digital_out)}] [{' '.join(analog_out)}] from_logic
 * d_cosim drives its bridges only from its first event, so they show 0 V at the operating
 * point although every output has a reset value. Without bias at the operating point the
 * tank's start-up kick decays and ckr never starts, so bias_en and div_rst start high.
-.ic v(xtop.tank_p)={vdd + 0.3} v(xtop.tank_n)={vdd - 0.3} v(xtop.xref.mean)={REF_SWING / 2}
+.ic v(xtop.tank_p)={RAIL + TANK_KICK} v(xtop.tank_n)={RAIL - TANK_KICK} v(xtop.xref.mean)={REF_SWING / 2}
+{dco_loads.amplitude_ic('xtop.', amplitude)}
 .ic v(xtop.bias_en)={vdd} v(xtop.div_rst)={vdd}
 .options klu
 .save {' '.join(saved)}
@@ -410,7 +432,7 @@ def find_preset(env, work):
     """Coarse code and fractional fine preset that hold 3.84 GHz in the loop deck, and the
     prerun's first skew, release edge and reference edges."""
     vdd = env["vdd"]
-    coarse, search_fine, f_search, fine_step, cpu_search = search(env, work)
+    coarse, search_fine, f_search, fine_step, cpu_search, neighbours, amplitude = search(env, work)
     cpu_pre = 0.0
 
     # PRERUN
@@ -426,7 +448,8 @@ def find_preset(env, work):
         stop = FIRST_REF_EDGE + PRESET_WINDOW[1] * T_REF + 0.3e-9
         edges = reference_edges(0.0, 10**6, stop)
         data = work / f"prerun{prerun}.data"
-        cpu_pre += run_ngspice(work, f"prerun{prerun}", loop_deck(env, coarse, fine, edges, stop, data, with_tank=True))
+        cpu_pre += run_ngspice(work, f"prerun{prerun}", loop_deck(env, coarse, fine, edges, stop, data, with_tank=True,
+                                                                amplitude=amplitude))
         waves = loop_waves(data, with_tank=True)
         f_prerun = preset_frequency(waves, vdd)
         release, ref, skew = comparisons(waves, vdd)
@@ -439,8 +462,18 @@ def find_preset(env, work):
                 raise BenchError(f"fine codes {readings[-2][0]} and {readings[-1][0]} do not order the frequency")
         preset = fine + (f_prerun - F_TARGET) / slope
         if not 0.0 <= preset <= 62.0:
-            raise BenchError(f"the preset fine code {preset:.2f} lies outside the bank "
-                             f"({f_prerun / 1e6:.1f} MHz at coarse {coarse}, fine {fine})")
+            # The search deck reads the bands before the DCO has settled as far as the
+            # loop deck has, so the preset may land in the next band. Its fine code there
+            # comes from the search's step between the two bands.
+            moved = coarse + (1 if preset > 62.0 else -1)
+            if moved not in neighbours or prerun == PRERUNS:
+                raise BenchError(f"the preset fine code {preset:.2f} lies outside the bank "
+                                 f"({f_prerun / 1e6:.1f} MHz at coarse {coarse}, fine {fine})")
+            preset += (neighbours[moved] - neighbours[coarse]) / fine_step
+            coarse = moved
+            readings = []
+            fine = int(np.floor(min(max(preset, 0.0), 62.0)))
+            continue
         # clipping to this integer part costs at most 0.4 unit, under 0.2 MHz
         if fine - 0.4 <= preset <= fine + 1.4:
             preset = min(max(preset, fine), fine + 1 - 2.0**-FINE_FRACTION_BITS)
@@ -450,7 +483,7 @@ def find_preset(env, work):
         raise BenchError(f"the preset's integer part still moved after {PRERUNS} preruns")
 
     release_edge = int(np.searchsorted(np.array(edges), release)) - 1
-    return {"coarse": coarse, "preset": preset, "search_fine": search_fine, "f_search": f_search,
+    return {"coarse": coarse, "preset": preset, "search_fine": search_fine, "f_search": f_search, "amplitude": amplitude,
             "fine_step": fine_step, "prerun": prerun, "f_prerun": f_prerun, "first_skew": skew[0] * 1e-12,
             "first_ref": ref[0], "release_edge": release_edge, "cpu_search": cpu_search, "cpu_pre": cpu_pre}
 
@@ -470,7 +503,8 @@ def run_loop(env, work, found, cycles):
     stop = found["first_ref"] + shift + cycles * T_REF + 2.5 * T_REF + 0.5e-9
     edges = reference_edges(shift, release_edge, stop)
     data = work / "loop.data"
-    cpu = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True))
+    cpu = run_ngspice(work, "loop", loop_deck(env, coarse, preset, edges, stop, data, with_tank=True,
+                                              amplitude=found["amplitude"]))
     cost = usage(work, "loop")
     waves = loop_waves(data, with_tank=True)
     f_preset = preset_frequency(waves, vdd)

@@ -21,7 +21,7 @@ sys.path.append(str(BENCHES))
 
 from deltank import measure, spectrum  # noqa: E402
 from model import noise, simulate, transfer  # noqa: E402
-from model.plant import CodeTable, Plant, Ripple, lock_phase_ps, require  # noqa: E402
+from model.plant import CodeTable, Plant, Ripple, lock_phase_ps, pushing_on_vdd, require  # noqa: E402
 
 START_PHASES = 8
 BAND_OFFSETS_HZ = np.linspace(-10e6, 10e6, 9)
@@ -321,7 +321,8 @@ def supply_linear(parameters, alpha, rho, shape, ripple_hz):
     omega = 2 * math.pi * ripple_hz
     closed = transfer.closed_loop(ripple_hz, alpha, rho, f_ref, **shape)
     error = transfer.error_transfer(ripple_hz, alpha, rho, f_ref, **shape)
-    dco = -sensitivity["dco_pushing_hz_per_v"] * RIPPLE_V / (f0 * 1j * omega) * error
+    pushing = pushing_on_vdd(sensitivity, ripple_hz)
+    dco = -pushing * RIPPLE_V / (f0 * 1j * omega) * error
     reference = (sensitivity["tdc_ps_per_mv"] + sensitivity["ref_buffer_ps_per_mv"]) * 1e-9 * RIPPLE_V * closed
     buffer = sensitivity["buffer_ps_per_mv"] * 1e-9 * RIPPLE_V
     return 2 * abs(dco + reference + buffer)

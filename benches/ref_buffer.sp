@@ -1,6 +1,6 @@
 Reference buffer: delay, duty, supply sensitivity, stopped reference and power
 .include circuits/ref_buffer.sp
-.param supply_step=0 ripple=0 ripple_hz=1e6 stop_level=0 cycles=1000
+.param supply_step=0 ripple=0 ripple_hz=1e6 stop_level=0 cycles=1000 mean_start=0.895
 
 * SUPPLIES
 * The load cells get their own source at the same level, so power is the buffer's alone.
@@ -21,8 +21,9 @@ xtdc_mux_a out vdd_load 0 0 vdd_load vdd_load tdc_a sky130_fd_sc_hd__nand2_1
 xtdc_mux_b out vdd_load 0 0 vdd_load vdd_load tdc_b sky130_fd_sc_hd__nand2_1
 xlogic_clock out 0 0 vdd_load vdd_load logic_clock sky130_fd_sc_hd__clkbuf_4
 
-* The filter starts at its settled mean to save the 1 us that it needs from 0 V.
-.ic v(xdut.mean)=0.895 v(xdut.filter_mid)=0.895
+* The filter starts at its settled mean to save the 1 us that it needs from 0 V,
+* except in the start case at the end.
+.ic v(xdut.mean)={mean_start} v(xdut.filter_mid)={mean_start}
 
 .control
 set num_threads=1
@@ -79,5 +80,23 @@ foreach level 0 1
 end
 
 print stopped_toggles
+
+* START FROM A DISCHARGED MEAN
+* The reference is at 0 V at time 0, so an .ic of 0 V on the mean is the operating
+* point that the deck finds without one. The reference starts at 1 ns, and every
+* reference rise in the first 2 us must give one out rise.
+alterparam mean_start=0
+alterparam ripple=0
+alterparam cycles=1000
+alterparam stop_level=0
+reset
+tran 10p 2u 0 50p
+let points = length(time)
+let above = v(out) gt 0.5*v(vdd)
+let rises = (above[1,points-1] - above[0,points-2]) gt 0
+let out_edges = mean(rises)*length(rises)
+let reference_edges = floor((2e-6 - 1e-9)/8.33333e-9) + 1
+let start_missing_edges = abs(reference_edges - out_edges)
+print reference_edges out_edges start_missing_edges
 .endc
 .end

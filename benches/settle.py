@@ -36,7 +36,7 @@ PHASE_ERROR = 100e-12
 # every fitted and searched frequency is divided by that factor. The codes fill the
 # 20 ns that the divider needs after its release to show two true ckr edges.
 FIT_STEP = T_DCO / 100
-FIT_WARM_UP = 10.0e-9
+FIT_WARM_UP = 30.0e-9
 FIT_RELEASE = 4.0e-9
 FIT_SEGMENT = 2.1e-9
 FIT_SETTLE = 0.7e-9
@@ -214,7 +214,7 @@ def fit_deck(env, coarse, data):
     fine = [FIT_WARM_CODE] + list(FIT_CODES)
     stop = FIT_WARM_UP + len(FIT_CODES) * FIT_SEGMENT
     coarse_lines = "\n".join(f"vcoarse{i} coarse_drive{i} 0 {vdd * ((coarse >> i) & 1)}" for i in range(COARSE_BITS))
-    buffers = "\n".join(f"xbc{i} coarse_drive{i} 0 0 supply supply c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS))
+    buffers = "\n".join(f"xbc{i} coarse_drive{i} 0 0 vdd_dco vdd_dco c{i} sky130_fd_sc_hd__buf_1" for i in range(COARSE_BITS))
     codes = " ".join(f"c{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"fine_drive{i}" for i in range(FINE_LINES))
     release = f"pwl(0 {vdd} {FIT_RELEASE:.4e} {vdd} {FIT_RELEASE + LOGIC_EDGE:.4e} 0)"
     return f"""settle block fit
@@ -234,7 +234,8 @@ cw_div_rst div_rst 0 {{10f*wire_scale}}
 {coarse_lines}
 {buffers}
 {loop_lock.code_sources('fine', fine, times, vdd, FINE_LINES)}
-.ic v(tank_p)={vdd + 0.3} v(tank_n)={vdd - 0.3}
+.ic v(tank_p)={loop_lock.RAIL + loop_lock.TANK_KICK} v(tank_n)={loop_lock.RAIL - loop_lock.TANK_KICK}
+{dco_loads.amplitude_ic()}
 .options klu
 .save v(tank_p) v(tank_n) v(ckr) v(ckr_late) v(div_rst) v(rst_drive)
 .tran {FIT_STEP:.4e} {stop:.4e} 0 {FIT_STEP:.4e}

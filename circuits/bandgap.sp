@@ -38,12 +38,18 @@ xcc drive vref sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF Miller capacitor, e
 xcout vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds vref against the LDO's input pair
 
 * START-UP
-* The core also rests with no current. start is high only while vref is low,
-* and then pulls the output device on.
-xmst_up start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 1.4 uA, so the kick is weak
-xmst_sense start vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls start low once vref passes about 0.5 V
+* The core also rests with no current, and at -40 C a start-up that lets go
+* below about 0.72 V leaves a second rest near 0.68 V, where the pair has no tail
+* current yet. The sense device is degenerated so that the kick holds until vref
+* passes 0.77 to 1.0 V, where the amplifier pushes 90 uA or more, and two kit
+* inverters turn the kick fully off above that.
+xmst_up start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 1.4 uA
+xmst_sense start vref sense_src vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the pair's length, so it tracks the pair's threshold
+xrst_sense sense_src vss vss sky130_fd_pr__res_high_po_0p35 l=150 ; about 140k, lifts the let-go by 0.2 V
 xmst_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, holds start low when disabled
-xmst_kick drive start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so the kick is a few uA and stops once start falls
+xst_inv start vss vss vdd vdd kick_b sky130_fd_sc_hd__inv_1
+xkick_inv kick_b vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
+xmst_kick drive kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long and weak, so vref overshoots less at the release
 
 * WIRE LOADS
 cw_vref vref vss {15f*wire_scale}

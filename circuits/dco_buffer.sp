@@ -1,4 +1,4 @@
-.subckt dco_buffer tank_p tank_n ibias out vdd vss
+.subckt dco_buffer tank_p tank_n ibias out vdd_dco vdd vss
 
 * INPUT COUPLING
 Xcin_p tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against an 8 um gate
@@ -15,8 +15,8 @@ Cgate_n gate_n vss {2f*wire_scale}
 Xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19 $ 1 mA at 20 uA/um
 Xpair_p cml_n gate_p tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ full steering at 0.4 V peak
 Xpair_n cml_p gate_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_p vdd cml_p vss sky130_fd_pr__res_high_po_1p41 l=1 $ about 420 ohm, 0.4 V swing
-Xload_n vdd cml_n vss sky130_fd_pr__res_high_po_1p41 l=1
+Xload_p vdd_dco cml_p vss sky130_fd_pr__res_high_po_1p41 l=1 $ about 420 ohm, 0.4 V swing
+Xload_n vdd_dco cml_n vss sky130_fd_pr__res_high_po_1p41 l=1
 Ccml_p cml_p vss {3f*wire_scale}
 Ccml_n cml_n vss {3f*wire_scale}
 Ctail tail vss {2f*wire_scale}

@@ -1,12 +1,26 @@
-.subckt dco_ldo en vref vdd_dco vdd vss
+.subckt dco_ldo en vref vdd_dco rail_good vdd vss
 
-* ENABLE
+* ENABLE AND RELEASE
+* The pass gate is released only once the follower has its bias (run), because a
+* follower with no current lets the gate fall to ctrl and the pass device slams
+* the rail. ctrl is held at its parked level for about 20 ns more (late), until
+* the gate has settled, since the gate's fall couples into ctrl through the
+* follower's gate capacitance.
 xinv en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
-xmoff_ctrl ctrl en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, holds ctrl and the compensation capacitor at vdd
-xmoff_gate gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides the buffer's source to park the pass device off
-xmoff_bias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, cuts the buffer's source
 xmtail_sw tail_sw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few mV at 25 uA
 xmbias_sw bias_sw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few mV at 10 uA
+xmoff_bias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, cuts the buffer's source
+xmok_copy bias_ok pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the follower's bias, 10 uA
+xrok_sink bias_ok vss vss sky130_fd_pr__res_high_po_0p35 l=300 ; about 280k, so bias_ok passes the inverter's threshold near 3 uA
+xok_inv bias_ok vss vss vdd vdd bias_low sky130_fd_sc_hd__inv_1
+xrun en_b bias_low vss vss vdd vdd run sky130_fd_sc_hd__nor2_1
+xrun_inv run vss vss vdd vdd run_b sky130_fd_sc_hd__inv_1
+xrdelay run run_slow vss sky130_fd_pr__res_high_po_0p35 l=100
+xcdelay run_slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF on 94k
+xlate_inv run_slow vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+xlate late_b vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+xmoff_gate gate run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds the pass device off
+xmbuf_sw buf_drain run vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9 ; a few mV at 150 uA
 
 * REFERENCE TAP
 * The amplifier compares 2/3 of vref with 11/18 of the rail, both 0.825 V, so that
@@ -15,11 +29,11 @@ xmbias_sw bias_sw en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 xrref_top vref ref_tap vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 94k a unit, 4.4 uA from vref
 xrref_bot1 ref_tap ref_mid vss sky130_fd_pr__res_high_po_0p35 l=100 ; same unit
 xrref_bot2 ref_mid vss vss sky130_fd_pr__res_high_po_0p35 l=100 ; same unit
-xcref ref_tap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, a 0.2 us ramp on the tap's 63k, so enable does not kick ctrl through Rz
+xcref ref_tap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, a 0.2 us ramp on the tap's 63k, which paces the start
 
 * FEEDBACK DIVIDER
 * Seven units above the tap and eleven below, 1.25k each. The 60 uA that it draws
-* is also the least load, which keeps the pass device's gm up at no load.
+* is also the least load at typical. div6 (12/18 of the rail) feeds the comparator.
 xrdiv1 vdd_dco div1 vss sky130_fd_pr__res_high_po_1p41 l=4.2
 xrdiv2 div1 div2 vss sky130_fd_pr__res_high_po_1p41 l=4.2
 xrdiv3 div2 div3 vss sky130_fd_pr__res_high_po_1p41 l=4.2
@@ -47,26 +61,70 @@ xmload_b ctrl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1
 xrtail tail tail_sw vss sky130_fd_pr__res_high_po_0p69 l=18 ; about 9k, 25 uA from the 0.23 V tail
 
 * COMPENSATION
-* ctrl is integrated on a capacitor to vdd with a zero near 160 kHz. Above it the
+* ctrl is integrated on a capacitor to vdd with a zero near 0.6 MHz. Above it the
 * amplifier's gain is flat (gm times Rz), and the rail capacitor sets the crossover,
-* 0.6 MHz with no load and 20 to 30 MHz with 5 to 10 mA. The network returns to vdd
-* rather than vss, so the pass gate follows vdd at high frequency.
+* 0.7 to 1.1 MHz with no load and 12 to 42 MHz with 3 to 10 mA. The zero sits this
+* high because the start settles with its time constant. The network returns to
+* vdd rather than vss, so the pass gate follows vdd at high frequency.
 xrz ctrl zero vss sky130_fd_pr__res_high_po_0p69 l=62 ; about 30k, sets the gain above the zero
-xcc zero vdd sky130_fd_pr__cap_mim_m3_1 w=130 l=130 ; about 34 pF, zero near 160 kHz
+xcc zero vdd sky130_fd_pr__cap_mim_m3_1 w=65 l=65 ; about 8.5 pF
+
+* PARKING
+* Before release ctrl and the compensation capacitor sit at the level that
+* passes about 1 mA, from a diode stack that copies the pass device and the
+* follower at the same current density. The loop then starts near its working
+* point instead of slewing the capacitor down from vdd.
+xmpark_pass park_gate park_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; 1/30 of the pass device
+xmpark_buf park park park_gate park_gate sky130_fd_pr__pfet_01v8_lvt w=1.35 l=0.35 ad=0.39 as=0.39 pd=3.28 ps=3.28 ; the follower's density
+xrpark park park_sw vss sky130_fd_pr__res_high_po_0p35 l=180 ; about 170k, 5 uA
+xmpark_sw park_sw late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhold_n ctrl late_b park vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhold_p ctrl late park vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GATE BUFFER
 * A pfet follower drives the 5 pF pass gate, which would otherwise put a pole
 * near 1 MHz on the compensation resistor. The follower's pole is above 50 MHz.
-xmbias_ref pbias ref_tap bias_src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA from ref_tap, so it does not follow vdd
+* Its bias comes from the unfiltered comparator tap, so it is up before the
+* reference tap has ramped.
+xmbias_ref pbias cmp_ref bias_src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA from vref, so it does not follow vdd
 xrbias bias_src bias_sw vss sky130_fd_pr__res_high_po_0p69 l=78 ; about 37k, 10 uA
 xmbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/15 of the buffer's source
 xmbuf_src gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 150 uA, saturated with the gate 0.3 V below vdd
-xmbuf vss ctrl gate gate sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide, for weak inversion and most gm at 150 uA
+xmbuf buf_drain ctrl gate gate sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide, for weak inversion and most gm at 150 uA
 
 * PASS DEVICE
 * Two halves because a single lvt pfet over 1,010 um wide falls outside the kit's bins.
 xmpass_a vdd_dco gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=30 ad=87 as=92.8 pd=608.7 ps=648.7 ; lvt, 10 mA with 0.25 V across it at ss 125 C
 xmpass_b vdd_dco gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=30 ad=87 as=92.8 pd=608.7 ps=648.7 ; lvt, 10 mA with 0.25 V across it at ss 125 C
+
+* LEAKAGE BLEEDER
+* Hot and fast, the amplifier cannot lift the pass gate closer than about 80 mV
+* to vdd, and the pass device then leaks up to 1 mA, which no fixed load of our
+* power can take. One pass finger, held off, feeds a 1:150 nfet mirror that sinks
+* about 2.5 times that leakage from the rail. It draws nothing at typical.
+xmleak_replica leak vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one finger of the pass device
+xmleak_diode leak leak vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbleed vdd_dco leak vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ad=21.75 as=24 pd=152.9 ps=168.2
+
+* RAIL COMPARATOR
+* div6 against 2/3 of vref with no filter trips at 91.7 % of the rail falling.
+* While rail_good is low a third mirror device doubles the pull-up, which moves
+* the rising threshold by n Vt ln 2 (94 to 95 %). The tap is unfiltered so that
+* the rail, which follows the filtered tap, cannot reach it while the
+* reference is still ramping.
+xrcmp_top vref cmp_ref vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 94k a unit
+xrcmp_bot1 cmp_ref cmp_mid vss sky130_fd_pr__res_high_po_0p35 l=100
+xrcmp_bot2 cmp_mid vss vss sky130_fd_pr__res_high_po_0p35 l=100
+xmcmp_sense cmp_out div6 cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmp_ref cmp_mirror cmp_ref cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmp_diode cmp_mirror cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcmp_load cmp_out cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcmp_hyst cmp_hyst cmp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcmp_hyst_sw cmp_out rail_good cmp_hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcmp_off cmp_out run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reads below until release
+xrcmp_tail cmp_tail cmp_tail_sw vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 94k, 3 to 5 uA
+xmcmp_tail_sw cmp_tail_sw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgood run_b cmp_out vss vss vdd vdd rail_good sky130_fd_sc_hd__nor2_1
 
 * RAIL CAPACITOR
 * 48 nfet gate capacitors of 2,000 um2, about 800 pF. The rail sits at 1.35 V, so
@@ -127,5 +185,9 @@ cw_gate gate vss {20f*wire_scale}
 cw_ctrl ctrl vss {5f*wire_scale}
 cw_fb fb vss {3f*wire_scale}
 cw_ref_tap ref_tap vss {3f*wire_scale}
+cw_cmp_ref cmp_ref vss {3f*wire_scale}
+cw_cmp_out cmp_out vss {3f*wire_scale}
+cw_park park vss {3f*wire_scale}
+cw_rail_good rail_good vss {5f*wire_scale}
 cw_rail vdd_dco vss {100f*wire_scale}
 .ends dco_ldo

@@ -1,4 +1,4 @@
-.subckt div_cml2 in_p in_n ibias rst out_p out_n vdd vss
+.subckt div_cml2 in_p in_n ibias rst out_p out_n master_p master_n vdd vss
 
 * SWITCH BIAS
 * The clock switches are the only current path below each latch, so their gate bias comes

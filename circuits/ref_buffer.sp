@@ -21,12 +21,15 @@ xset_supply set_supply out_late vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 
 
 * RESET COMPARATOR
 * Enabled while out is high. It pulls qb up once in falls below mean.
+* The mirror's ground switch opens with out itself, ahead of the head switch.
+* From a discharged mean both pfet gates sit near 0 V, so with the head cut
+* first qb drained through reset_in, reset_ref and the diode and out rose again.
 xreset_in qb in reset_head vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pfet at 0.9 V gives a third of the nfet current
 xreset_ref reset_mirror mean reset_head vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches reset_in
 xreset_diode reset_mirror reset_mirror reset_ground vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps reset_ref saturated
 xreset_load qb reset_mirror reset_ground vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 with reset_diode
 xreset_enable reset_head outb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; small series drop over the pair
-xreset_ground reset_ground out_late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small series drop under the mirror
+xreset_ground reset_ground out vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small series drop under the mirror
 
 * STATE KEEPER
 * Holds qb when the enabled comparator has no current, as when the reference
@@ -39,8 +42,8 @@ xdrive_p out qb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 xdrive_n out qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; falling edge only sets the duty
 xinvert_p outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small, so out stays light
 xinvert_n outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; enables switch after the edge
-xlate_p out_late outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives only the two mirror switches
-xlate_n out_late outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives only the two mirror switches
+xlate_p out_late outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drives only the set mirror switch
+xlate_n out_late outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives only the set mirror switch
 
 * WIRE LOADS
 cwire_in in vss {5f*wire_scale}

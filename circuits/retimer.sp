@@ -4,34 +4,61 @@
 Xsample_ck4 div32 ck4 slow_p slow_n vdd vss retimer_tspc
 
 * SAMPLE BY CK2
-* Captures on the falling edge of ck2_p. slow_p moves 300 to 550 ps after a rising edge of ck2_p
-* over the corners, which straddles the next rising edge at the slow corner.
-Xck2_tail_master ck2_tail_master ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 0.2 mA at 20 uA/um
-Xck2_tail_slave ck2_tail_slave ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-Xck2_master_track ck2_master_follow ck2_p ck2_tail_master vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-Xck2_master_hold ck2_master_keep ck2_n ck2_tail_master vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xck2_master_in_p mid2_n slow_p ck2_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm R near 3 at 0.2 mA
-Xck2_master_in_n mid2_p slow_n ck2_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_master_keep_p mid2_n mid2_p ck2_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_master_keep_n mid2_p mid2_n ck2_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_master_load_p vdd mid2_p vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kohm, 0.4 V swing
-Xck2_master_load_n vdd mid2_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Cck2_master_p mid2_p vss {2f*wire_scale}
-Cck2_master_n mid2_n vss {2f*wire_scale}
-Xck2_slave_track ck2_slave_follow ck2_n ck2_tail_slave vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xck2_slave_hold ck2_slave_keep ck2_p ck2_tail_slave vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xck2_slave_in_p half_n mid2_p ck2_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_slave_in_n half_p mid2_n ck2_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_slave_keep_p half_n half_p ck2_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_slave_keep_n half_p half_n ck2_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xck2_slave_load_p vdd half_p vss sky130_fd_pr__res_high_po_0p35 l=1
-Xck2_slave_load_n vdd half_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Cck2_slave_p half_p vss {2f*wire_scale}
-Cck2_slave_n half_n vss {2f*wire_scale}
-Cck2_tail_master ck2_tail_master vss {1f*wire_scale}
-Cck2_tail_slave ck2_tail_slave vss {1f*wire_scale}
+* ck2_p and ck2_n come from the master of div_cml2, half a DCO cycle ahead of its outputs.
+* The flop captures on the falling edge of ck2_p, which puts the data that ck4 launches
+* near the middle of its two DCO cycles over the corners.
+Xck2_flop slow_p slow_n ck2_p ck2_n ibias half_p half_n vdd vss retimer_ck2_flop
+
+* SAMPLE BY DCO
+Xdco_flops half_p half_n dco_p dco_n ibias ckr ckr_late vdd vss retimer_dco_flops
+.ends retimer
+
+.subckt retimer_ck2_flop d_p d_n ck2_p ck2_n ibias q_p q_n vdd vss
+Xtail_master tail_master ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 0.2 mA at 20 uA/um
+Xtail_slave tail_slave ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+Xmaster d_p d_n ck2_p ck2_n tail_master mid_p mid_n vdd vss retimer_latch
+Xslave mid_p mid_n ck2_n ck2_p tail_slave q_p q_n vdd vss retimer_latch
+Ctail_master tail_master vss {1f*wire_scale}
+Ctail_slave tail_slave vss {1f*wire_scale}
+.ends retimer_ck2_flop
+
+.subckt retimer_dco_flops half_p half_n dco_p dco_n ibias ckr ckr_late vdd vss
 
 * DCO CLOCK
+Xdco_clock dco_p dco_n ibias clock_p clock_n vdd vss retimer_dco_clock
+
+* SAMPLE BY DCO
+* Captures on the rising edge of dco_p, the edge that moves the master of div_cml2, so the
+* data has a whole DCO cycle less the divider's master and the ck2 slave delays.
+Xdco_master half_p half_n clock_n clock_p vss mid3_p mid3_n vdd vss retimer_latch
+Xdco_slave mid3_p mid3_n clock_p clock_n vss early_p early_n vdd vss retimer_latch
+
+* ONE DCO CYCLE LATER
+* The extra latch open while dco_p is high holds early for one more latch delay, because the
+* late master closes on the same DCO edge that moves early.
+Xlate_hold early_p early_n clock_p clock_n vss mid5_p mid5_n vdd vss retimer_latch
+Xlate_master mid5_p mid5_n clock_n clock_p vss mid4_p mid4_n vdd vss retimer_latch
+Xlate_slave mid4_p mid4_n clock_p clock_n vss late_p late_n vdd vss retimer_latch
+
+* TO CMOS
+Xconvert_early early_p early_n ckr vdd vss retimer_tocmos
+Xconvert_late late_p late_n ckr_late vdd vss retimer_tocmos
+.ends retimer_dco_flops
+
+.subckt retimer_latch d_p d_n track hold src q_p q_n vdd vss
+Xtrack follow track src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+Xhold keep hold src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xin_p q_n d_p follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm R near 3 at 0.2 mA
+Xin_n q_p d_n follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep_p q_n q_p keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep_n q_p q_n keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xload_p vdd q_p vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kohm, 0.4 V swing
+Xload_n vdd q_n vss sky130_fd_pr__res_high_po_0p35 l=1
+Cq_p q_p vss {2f*wire_scale}
+Cq_n q_n vss {2f*wire_scale}
+.ends retimer_latch
+
+.subckt retimer_dco_clock dco_p dco_n ibias clock_p clock_n vdd vss
 * Same coupling as the divider. The switches sit on vss, so their bias comes from a replica.
 Xbias_sink bias_mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 50 uA at 20 uA/um
 Xbias_diode bias_mirror bias_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,69 +72,7 @@ Xrck_n clock_bias clock_n vss sky130_fd_pr__res_high_po_0p35 l=12
 Cbias_mirror bias_mirror vss {1f*wire_scale}
 Cclock_p clock_p vss {3f*wire_scale}
 Cclock_n clock_n vss {3f*wire_scale}
-
-* SAMPLE BY DCO
-* Captures on the falling edge of dco_p, the same edge that moves ck2_p, so the data
-* has a whole DCO cycle less the divider and ck2 flop delays.
-Xdco_master_track dco_master_follow clock_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-Xdco_master_hold dco_master_keep clock_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdco_master_in_p mid3_n half_p dco_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm R near 3 at 0.2 mA
-Xdco_master_in_n mid3_p half_n dco_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_master_keep_p mid3_n mid3_p dco_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_master_keep_n mid3_p mid3_n dco_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_master_load_p vdd mid3_p vss sky130_fd_pr__res_high_po_0p35 l=1 $ about 2 kohm, 0.4 V swing
-Xdco_master_load_n vdd mid3_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Cdco_master_p mid3_p vss {2f*wire_scale}
-Cdco_master_n mid3_n vss {2f*wire_scale}
-Xdco_slave_track dco_slave_follow clock_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdco_slave_hold dco_slave_keep clock_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdco_slave_in_p early_n mid3_p dco_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_slave_in_n early_p mid3_n dco_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_slave_keep_p early_n early_p dco_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_slave_keep_n early_p early_n dco_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdco_slave_load_p vdd early_p vss sky130_fd_pr__res_high_po_0p35 l=1
-Xdco_slave_load_n vdd early_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Cdco_slave_p early_p vss {2f*wire_scale}
-Cdco_slave_n early_n vss {2f*wire_scale}
-
-* ONE DCO CYCLE LATER
-* The extra latch open while dco_n is high holds early for one more latch delay, because the
-* late master closes on the same DCO edge that moves early.
-Xlate_hold_track late_hold_follow clock_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_hold_hold late_hold_keep clock_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_hold_in_p mid5_n early_p late_hold_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_hold_in_n mid5_p early_n late_hold_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_hold_keep_p mid5_n mid5_p late_hold_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_hold_keep_n mid5_p mid5_n late_hold_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_hold_load_p vdd mid5_p vss sky130_fd_pr__res_high_po_0p35 l=1
-Xlate_hold_load_n vdd mid5_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Clate_hold_p mid5_p vss {2f*wire_scale}
-Clate_hold_n mid5_n vss {2f*wire_scale}
-Xlate_master_track late_master_follow clock_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_master_hold late_master_keep clock_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_master_in_p mid4_n mid5_p late_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_master_in_n mid4_p mid5_n late_master_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_master_keep_p mid4_n mid4_p late_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_master_keep_n mid4_p mid4_n late_master_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_master_load_p vdd mid4_p vss sky130_fd_pr__res_high_po_0p35 l=1
-Xlate_master_load_n vdd mid4_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Clate_master_p mid4_p vss {2f*wire_scale}
-Clate_master_n mid4_n vss {2f*wire_scale}
-Xlate_slave_track late_slave_follow clock_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_slave_hold late_slave_keep clock_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlate_slave_in_p late_n mid4_p late_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_slave_in_n late_p mid4_n late_slave_follow vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_slave_keep_p late_n late_p late_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_slave_keep_n late_p late_n late_slave_keep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlate_slave_load_p vdd late_p vss sky130_fd_pr__res_high_po_0p35 l=1
-Xlate_slave_load_n vdd late_n vss sky130_fd_pr__res_high_po_0p35 l=1
-Clate_slave_p late_p vss {2f*wire_scale}
-Clate_slave_n late_n vss {2f*wire_scale}
-
-* TO CMOS
-Xconvert_early early_p early_n ckr vdd vss retimer_tocmos
-Xconvert_late late_p late_n ckr_late vdd vss retimer_tocmos
-.ends retimer
+.ends retimer_dco_clock
 
 .subckt retimer_tspc d clk q qb vdd vss
 Xfirst_p first_mid d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

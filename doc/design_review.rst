@@ -189,7 +189,9 @@ built yet is also listed in ``signoff/pending``.
      - serious
      - Centre tap on a regulated 1.35 V rail and the swing set by a current.
      - project row of the largest device voltages over a settled cycle
-     - no
+     - yes: the tank's centre tap, the banks' drivers and the core sit on vdd_dco, and
+       the ``dco`` bench's device-voltage row reads 1.80, 1.75 and 1.89 V at the three
+       corners
    * - R21
      - The off coarse bank forward-biases its junctions at full swing and
        turns amplitude into frequency.
@@ -198,16 +200,18 @@ built yet is also listed in ``signoff/pending``.
        identical unit cells.
      - ``dco`` bench prints the tank amplitude at both end codes and pushing
        at three codes
-     - no
+     - yes: 63 identical unit cells, each bit's off plates held high through 113 kOhm a
+       side from the bit's inverted line; the lowest off plate reads 0.21 to 0.50 V,
+       and the planted fault ``off_plate_to_vss`` returns bit 5's resistors to vss
    * - R22
      - Supply jitter cannot close with the tank on the shared supply.
      - serious
      - ``dco_ldo`` feeding the tank, bank drivers and the buffer's CML stages.
      - LDO bench (PSRR and rail at three corners), pushing on both supplies,
        the model's supply sweep
-     - partly: ``dco_ldo`` with its rail, PSRR, dropout and device-voltage
-       rows, on the present DCO as load; the tank, banks and buffer are not
-       on the rail yet
+     - partly: the DCO and its bank drivers run on ``dco_ldo``'s rail and the model
+       reads the regulator's transfer; only the CML loads of ``dco_buffer`` are on
+       the rail, because its converter on the rail has not worked yet
    * - R23
      - The tuning range is narrower than the corner spread and carries step
        the tank unevenly.
@@ -215,14 +219,16 @@ built yet is also listed in ``signoff/pending``.
      - 3.50 to 4.20 GHz at typical with unit cells of about 10 fF and a fine
        unit of 0.5 to 0.57 MHz.
      - ``dco`` rows at three corners
-     - bench yes, rows not met
+     - partly: 3.39 to 4.26 GHz at typical, the band rows met at every corner
+       except the overlap at ss_125C_1v71 (27.6 %)
    * - R24
      - The divider and dco_buffer_supply benches drive their blocks with a
        swing and a bias that the product never gives them.
      - moderate
      - Drive each at the corner's tank swing and bias it from bias_gen.
      - those benches
-     - no
+     - yes: both benches drive their block at 0.45 V a side around a vdd_dco made by
+       the IP's bandgap and regulator, with biases from bias_gen
    * - R25
      - Mode 1 reads 8 % low at the slow corner because ckr carries a second
        mux input.
@@ -238,7 +244,8 @@ built yet is also listed in ``signoff/pending``.
      - Clock that flop from div_cml2's master outputs and move the
        DCO-clocked flops to the other edge.
      - ``divider`` bench window after aperture from 3.5 to 4.2 GHz
-     - no
+     - yes: the ``divider`` bench's window after every stage's aperture reads
+       52.5, 65.3 and 44.0 ps at the three corners
    * - R27
      - Measurements pass NaN through, the quantised-loop pytest has one cycle
        less latency than the RTL, and the notes disagree on the loop's step.
@@ -252,7 +259,8 @@ built yet is also listed in ``signoff/pending``.
      - moderate
      - A case with no ``.ic`` that counts edges over 2 us.
      - ``ref_buffer`` bench
-     - no
+     - yes: the ``ref_buffer`` bench counts no lost or added edge in the first 2 us
+       at any corner, after the reset comparator's switch order was fixed
    * - R29
      - A reference made from the beta multiplier's current cannot hold the
        rail over temperature.
@@ -267,7 +275,8 @@ built yet is also listed in ``signoff/pending``.
      - serious
      - An amplitude loop holding 0.45 V a side within 5 %.
      - device-voltage and amplitude rows at both end codes and every corner
-     - no
+     - partly: the amplitude loop holds the bottom code within 5 % at every corner, and
+       the top code at typical only (0.474 V at ss_125C_1v71, 0.419 V at ff_n40C_1v89)
    * - R31
      - With target 8 a code saturated low cannot pull a DCO 9.4 MHz fast back
        into range, and acquisition times out.
@@ -293,7 +302,8 @@ built yet is also listed in ``signoff/pending``.
      - A fine range of at least 1.5 times the widest coarse step at every
        corner.
      - ``dco`` rows
-     - bench yes, row not met
+     - partly: the ``dco`` rows hold at typical and at the fast corner; the overlap
+       misses at the slow corner
    * - R34
      - Locked at typical, a reference step of +0.75, +1 or -1 % leaves the
        loop in track for good. Each wrap of the phase through the TDC range
@@ -347,7 +357,11 @@ built yet is also listed in ``signoff/pending``.
        below and keeps the mirror diode conducting.
      - an amplitude kick at every corner that settles with at least 60
        degrees of margin; the amplitude row at both end codes
-     - no, waits for the regulated DCO
+     - yes: the amplitude loop sets the tail through an error amplifier whose
+       dominant pole sits at 0.39 to 0.49 MHz; a loss step from the bottom to the
+       top code settles with no overshoot at every corner (design decks recorded in
+       ``doc/notes/dco.md``, no phase-margin figure), and the amplitude rows run at
+       both end codes
    * - R39
      - With the DCO's current the LDO takes 3.6 to 4.9 us to come within 1 %
        against the sequencer's 1.0 us start step, so the first search windows
@@ -360,7 +374,9 @@ built yet is also listed in ``signoff/pending``.
        cal_fail.
      - ``dco_ldo`` start with and without the DCO load at every corner; the
        model's cold start including the rail's start
-     - no, waits for the sequencer's start on rail_good
+     - partly: ``dco_ldo`` parks its amplifier, carries a minimum load and raises
+       rail_good 0.64 to 1.79 us after en with the rail within 1 % by 1.90 us at
+       every corner; the sequencer does not wait on rail_good yet
    * - R40
      - The kit's MIM width bias moves a 1.6 um unit plate by -20 and +24 % at
        the capacitance corners, against -12 and +13 % for the fixed
@@ -371,7 +387,9 @@ built yet is also listed in ``signoff/pending``.
        sized for its worst case, so that no band's largest fine step exceeds
        0.85 MHz at any corner.
      - ``dco`` rows at three corners
-     - bench yes, the range waits for the regulated DCO
+     - yes: 3.39 to 4.26 GHz at typical, 3.18 to 4.03 GHz at the slow corner and
+       3.64 to 4.51 GHz at the fast one, with the largest fine step 0.53 to
+       0.59 MHz
    * - R41
      - M1 sees 3.45 V from drain to gate at typical (4.33 V at ff), and the
        off coarse bottom plates swing to -0.8 V, so their switches conduct in
@@ -381,7 +399,8 @@ built yet is also listed in ``signoff/pending``.
      - The regulated rail with the amplitude loop, and one bias resistor a bit
        side (or 500 kOhm a unit).
      - device-voltage row at both end codes and every corner
-     - no, waits for the regulated DCO
+     - yes: one 113 kOhm resistor a bit side, the device-voltage row at both end
+       codes (1.75 to 1.89 V) and the lowest off plate 0.21 V or higher
    * - R42 (a)
      - The settle row accepts any code within one of the target, up to two
        steps from the lock phase. In the recorded run the last excursion of

@@ -132,6 +132,7 @@ class Ripple:
         if not (math.isfinite(amplitude_v) and math.isfinite(frequency_hz) and frequency_hz > 0):
             raise ValueError("ripple needs a finite amplitude and a positive frequency")
         self.amplitude = amplitude_v
+        self.frequency = frequency_hz
         self.omega = 2 * math.pi * frequency_hz
         self.phase = phase_rad
 
@@ -142,6 +143,34 @@ class Ripple:
         """Integral of the ripple from t0 to t1, in volt seconds."""
         return self.amplitude / self.omega * (math.cos(self.omega * t0 + self.phase)
                                               - math.cos(self.omega * t1 + self.phase))
+
+
+def rail_transfer(supply, frequency_hz):
+    """vdd_dco over vdd at one ripple frequency, as a complex gain.
+
+    The table comes from an AC run of the regulator with the DCO as its load. Gain
+    in dB and phase are interpolated in log frequency, and the table must span the
+    ripple.
+    """
+    f = number_list(supply, "rail_transfer", "f_hz")
+    gain = number_list(supply, "rail_transfer", "gain", length=f.size)
+    phase = number_list(supply, "rail_transfer", "phase_deg", length=f.size)
+    if np.any(np.diff(f) <= 0) or f[0] <= 0 or np.any(gain <= 0):
+        raise ParameterError("supply.rail_transfer needs ascending positive frequencies and positive gains")
+    if not f[0] <= frequency_hz <= f[-1]:
+        raise ParameterError(f"supply.rail_transfer does not reach {frequency_hz:.4g} Hz")
+    at = math.log(frequency_hz)
+    decibels = np.interp(at, np.log(f), 20 * np.log10(gain))
+    degrees = np.interp(at, np.log(f), np.unwrap(np.radians(phase)))
+    return 10 ** (decibels / 20) * complex(math.cos(degrees), math.sin(degrees))
+
+
+def pushing_on_vdd(supply, frequency_hz):
+    """DCO frequency over vdd ripple at one frequency, in Hz/V as a complex gain:
+    the direct share plus the share on vdd_dco through the regulator."""
+    direct = float(require(supply, "dco_pushing_direct_hz_per_v"))
+    rail = float(require(supply, "dco_pushing_rail_hz_per_v"))
+    return direct + rail * rail_transfer(supply, frequency_hz)
 
 
 # PLANT
@@ -169,8 +198,8 @@ class Plant:
         self.latency = float(require(parameters, "divider", "latency_ps")) * 1e-12
 
         # the supply sensitivities are read only when a ripple needs them
-        self.pushing = self.buffer_s_per_v = self.tdc_s_per_v = self.ref_buffer_s_per_v = 0.0
-        self.ripple = None
+        self.buffer_s_per_v = self.tdc_s_per_v = self.ref_buffer_s_per_v = 0.0
+        self.ripple = self.frequency_ripple = None
         if ripple is not None:
             self.set_ripple(parameters, ripple)
 
@@ -203,9 +232,15 @@ class Plant:
         self.samples = []                # (time, clk_out time error) when samples_per_period > 0
 
     def set_ripple(self, parameters, ripple):
-        """Ripple on vdd from now on, with the corner's supply sensitivities."""
+        """Ripple on vdd from now on, with the corner's supply sensitivities.
+
+        The DCO sees the ripple only as it reaches vdd_dco through the regulator.
+        """
         supply = require(parameters, "supply")
-        self.pushing = float(require(supply, "dco_pushing_hz_per_v"))
+        pushing = pushing_on_vdd(supply, ripple.frequency)
+        # the DCO's frequency deviation, in Hz
+        self.frequency_ripple = Ripple(ripple.amplitude * abs(pushing), ripple.frequency,
+                                       ripple.phase + math.atan2(pushing.imag, pushing.real))
         self.buffer_s_per_v = float(require(supply, "buffer_ps_per_mv")) * 1e-9
         self.tdc_s_per_v = float(require(supply, "tdc_ps_per_mv")) * 1e-9
         self.ref_buffer_s_per_v = float(require(supply, "ref_buffer_ps_per_mv")) * 1e-9
@@ -215,8 +250,8 @@ class Plant:
 
     def _phase_at(self, t, t0, phase0, frequency):
         phase = phase0 + frequency * (t - t0)
-        if self.ripple is not None:
-            phase += self.pushing * self.ripple.integral(t0, t)
+        if self.frequency_ripple is not None:
+            phase += self.frequency_ripple.integral(t0, t)
         return phase
 
     def _time_of(self, cycle, t0, phase0, frequency):
@@ -224,7 +259,7 @@ class Plant:
         if self.ripple is None:
             return t
         for _ in range(4):
-            slope = frequency + self.pushing * self.ripple.volts(t)
+            slope = frequency + self.frequency_ripple.volts(t)
             t -= (self._phase_at(t, t0, phase0, frequency) - cycle) / slope
         return t
 

@@ -28,8 +28,8 @@ def wrap(words, width=100):
     return "\n".join(lines)
 
 
-def kit_buffer(name, a, x, cell="sky130_fd_sc_hd__buf_1"):
-    return f"x{name} {a} vss vss vdd vdd {x} {cell}"
+def kit_buffer(name, a, x, cell="sky130_fd_sc_hd__buf_1", supply="vdd"):
+    return f"x{name} {a} vss vss {supply} {supply} {x} {cell}"
 
 
 def top():
@@ -45,8 +45,12 @@ def top():
         "",
         wrap(f".subckt deltank {ports}"),
         "",
-        "* BIAS",
+        "* BIAS AND REGULATED RAIL",
         "xbias bias_en ibias_dco ibias_cml ibias_rt vdd vss bias_gen",
+        "xbandgap bias_en vref vdd vss bandgap",
+        "xldo bias_en vref vdd_dco rail_good vdd vss dco_ldo",
+        "* rail_good is read by the logic through one kit input.",
+        kit_buffer("railgood", "rail_good", "rail_good_load", "sky130_fd_sc_hd__inv_1"),
         "",
         "* REFERENCE",
         "xref ref_in clk_ref vdd vss ref_buffer",
@@ -54,8 +58,8 @@ def top():
         "* OSCILLATOR AND OUTPUT",
         "* The fine lines enter the bank directly, because the kit inverter of each bank unit",
         "* is the cell that the synthesised logic drives.",
-        wrap(f"xdco tank_p tank_n ibias_dco {names('c', COARSE)} {names('fine_logic', FINE)} vdd vss dco"),
-        "xout tank_p tank_n ibias_cml clk_out vdd vss dco_buffer",
+        wrap(f"xdco tank_p tank_n ibias_dco vref {names('c', COARSE)} {names('fine_logic', FINE)} vdd_dco vss dco"),
+        "xout tank_p tank_n ibias_cml clk_out vdd_dco vdd vss dco_buffer",
         "",
         "* DIVIDER AND RETIMER",
         "xdiv tank_p tank_n ibias_cml ibias_rt div_rst ckr ckr_late vdd vss divider",
@@ -75,7 +79,8 @@ def top():
         "* input of the kit inverter that stands for the first gate of the synthesised logic.",
     ]
     out += [kit_buffer(f"therm{i}", f"therm_logic{i}", f"therm_load{i}", "sky130_fd_sc_hd__inv_1") for i in range(THERM)]
-    out += [kit_buffer(f"coarse{i}", f"coarse_logic{i}", f"c{i}") for i in range(COARSE)]
+    out += ["* The coarse lines swing on the rail, like the fine bank's own inverters."]
+    out += [kit_buffer(f"coarse{i}", f"coarse_logic{i}", f"c{i}", supply="vdd_dco") for i in range(COARSE)]
     out += [
         kit_buffer("divrst", "div_rst_logic", "div_rst"),
         kit_buffer("mode", "tdc_mode_logic", "tdc_mode"),
@@ -94,6 +99,9 @@ def top():
         "cw_ibias_dco ibias_dco vss {10f*wire_scale}",
         "cw_ibias_cml ibias_cml vss {20f*wire_scale}",
         "cw_ibias_rt ibias_rt vss {15f*wire_scale}",
+        "cw_vref vref vss {10f*wire_scale}",
+        "cw_vdd_dco vdd_dco vss {50f*wire_scale}",
+        "cw_rail_good rail_good vss {10f*wire_scale}",
         ".ends deltank",
         "",
     ]

@@ -166,10 +166,150 @@ def test_missing_lock_band_prints_the_ends_and_fails(tmp_path, monkeypatch, caps
     monkeypatch.setattr(dco, "run_sweep", sweep)
     monkeypatch.setattr(sys, "argv", ["dco.py"])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param wire_scale=1.0\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     assert dco.main() == 1
     printed = capsys.readouterr()
     assert "overlap_pct = 25.0000" in printed.out
     assert "fine_step_mhz" not in printed.out
     assert "not measured" in printed.err
+
+
+def test_header_without_supply_fails(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param wire_scale=1.0\n")
+    monkeypatch.setattr(sys, "argv", ["dco.py"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert dco.main() == 1
+    assert "no vdd" in capsys.readouterr().err
+
+
+def test_supply_level_read_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_125C_1v71\n.param vdd=1.71\n")
+    assert dco.supply_level(header) == pytest.approx(1.71, abs=1e-12)
+
+
+# AMPLITUDE, PUSHING AND DEVICE VOLTAGES
+
+def test_amplitude_is_half_the_swing_of_one_side():
+    times = np.arange(0.0, 2e-9, 1e-12)
+    side = 1.35 + 0.45 * np.sin(2 * math.pi * 3.84e9 * times)
+    assert dco.amplitude(times, side, 0.5e-9, 1.5e-9) == pytest.approx(0.45, abs=1e-4)
+    assert dco.amplitude(times, 1.35 + 2.0 * (side - 1.35), 0.5e-9, 1.5e-9) == pytest.approx(0.9, abs=2e-4)
+
+
+def test_amplitude_outside_the_data_raises():
+    times = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(RuntimeError):
+        dco.amplitude(times, np.zeros_like(times), 2e-9, 3e-9)
+
+
+def test_window_frequency_over_many_periods():
+    frequency, step = 3.84e9, 5.2e-12
+    simulated = math.atan(math.pi * frequency * step) / (math.pi * step)
+    times = np.arange(0.0, 30e-9, step)
+    values = np.sin(2 * math.pi * simulated * times)
+    measured = dco.window_frequency((times, values), 5.0, 30.0, 40)
+    assert measured / 1e6 == pytest.approx(frequency / 1e6, abs=0.05)
+    assert simulated / 1e6 < frequency / 1e6 - 4.0
+
+
+def test_window_frequency_with_too_few_periods_raises():
+    times = np.arange(0.0, 5e-9, 1e-12)
+    values = np.sin(2 * math.pi * 3.84e9 * times)
+    with pytest.raises(RuntimeError):
+        dco.window_frequency((times, values), 0.0, 5.0, 40)
+
+
+def test_pushing_known_answer_and_sign():
+    assert dco.pushing(3840.0e6, 3840.1e6, 0.05) == pytest.approx(2.0, abs=1e-9)
+    assert dco.pushing(3840.1e6, 3840.0e6, 0.05) == pytest.approx(-2.0, abs=1e-9)
+    with pytest.raises(RuntimeError):
+        dco.pushing(3840.0e6, 3840.1e6, 0.0)
+
+
+NETLIST = """
+.subckt top a b vdd vss
+xpair a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ; comment
+xinner a mid
++ vdd vss inner
+.ends top
+.subckt inner in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+rload out vss 1k
+.ends inner
+"""
+
+
+def test_transistors_named_as_ngspice_names_them():
+    cells = dco.subcircuits(NETLIST)
+    devices = dco.transistors(cells, "top", ["tank", "0", "rail", "0"], "xdut")
+    assert devices == [("xdut.xpair", "tank", "xdut.g", "0"),
+                       ("xdut.xinner.xp", "xdut.mid", "tank", "rail")]
+    pairs = dco.voltage_pairs(devices)
+    assert ("0", "tank") in pairs and ("rail", "tank") in pairs
+    assert len(pairs) == 6
+
+
+def test_transistors_with_wrong_port_count_raise():
+    cells = dco.subcircuits(NETLIST)
+    with pytest.raises(RuntimeError):
+        dco.transistors(cells, "top", ["tank", "0"], "xdut")
+
+
+def test_largest_device_voltage_and_none():
+    assert dco.largest_device_voltage({("a", "b"): 1.2, ("b", "c"): 1.9}) == pytest.approx(1.9, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        dco.largest_device_voltage({})
+
+
+def test_supply_steps_by_the_push_only_inside_each_interval():
+    text = dco.supply_pwl(1.8, 0.0, [(10.0, 20.0)])
+    values = [float(word) for word in text[4:-1].split()]
+    levels = values[1::2]
+    assert levels[0] == pytest.approx(1.8, abs=1e-12)
+    assert max(levels) == pytest.approx(1.8 + dco.PUSH_V, abs=1e-12)
+    assert levels[-1] == pytest.approx(1.8, abs=1e-12)
+    assert dco.supply_pwl(1.71, 0.0, []) == "dc 1.7100"
+
+
+def test_off_plates_are_the_coarse_bottom_plates():
+    pairs = [("xdco.xcoarse.bot_p3", "xdco.xcoarse.line3"), ("xdco.xcoarse.bot_n3", "xdco.xcoarse.bot_p3"),
+             ("tank_p", "xdco.xcoarse.bot_p0"), ("0", "xdco.xfine.xunit0.line")]
+    assert dco.off_plates(pairs) == ["xdco.xcoarse.bot_n3", "xdco.xcoarse.bot_p0", "xdco.xcoarse.bot_p3"]
+    with pytest.raises(RuntimeError):
+        dco.off_plates([("tank_p", "tank_n")])
+
+
+def test_lowest_plate_in_both_orders_and_none():
+    assert dco.lowest_plate({"a": 0.91, "b": -0.12}) == pytest.approx(-0.12, abs=1e-12)
+    assert dco.lowest_plate({"b": -0.12, "a": 0.91}) == pytest.approx(-0.12, abs=1e-12)
+    with pytest.raises(RuntimeError):
+        dco.lowest_plate({})
+
+
+def test_pause_falls_after_the_code_edges():
+    start = dco.segment_times([(0, 0), (63, 63)], 10.0, 1.0)[0][1]
+    pause = dco.pause_after_edges(start)
+    assert pause > start + dco.EDGE_PS * 1e-3
+    assert pause < start + 1.0
+
+
+def test_carries_into_the_upper_bits_get_more_time():
+    codes = [(0, 0), (3, 0), (4, 0), (8, 0), (8, 63)]
+    starts, stop = dco.segment_times(codes, 5.0, 1.0)
+    lengths = [b - a for a, b in zip(starts, starts[1:] + [stop])]
+    assert lengths == pytest.approx([5.0, 1.0, 1.0 + dco.CARRY_BIT2_NS, 1.0 + dco.CARRY_NS, 1.0 + dco.CARRY_NS], abs=1e-9)
+    assert dco.CARRY_NS > dco.CARRY_BIT2_NS > 0.0
+
+
+def test_kit_cells_of_the_dco_are_found():
+    names = dco.kit_cell_names("xinv a vss vss vdd vdd y sky130_fd_sc_hd__inv_16\nxb a y SKY130_FD_SC_HD__INV_1\n")
+    assert names == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_16"]
+    with pytest.raises(RuntimeError):
+        dco.kit_cell_names("xm d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")

@@ -96,32 +96,48 @@ def test_read_rows_rejects_a_missing_file(tmp_path):
 
 # OSCILLATING CURRENT
 
-def start_rows(rail_slope, supply_ma):
-    # time, rail, vdd, supply current (negative into the source) over 40 ns
-    return [[k * 0.5e-9, 1.30 + rail_slope * k * 0.5e-9, 1.71, -supply_ma * 1e-3] for k in range(81)]
+def oscillation_rows(rail_slope, supply_ma, late_ma=None):
+    # time, rail, vdd, supply current (negative into the source) over 200 to 300 ns,
+    # with late_ma drawn over the second half where given
+    rows = []
+    for k in range(201):
+        t = 200e-9 + k * 0.5e-9
+        current = late_ma if late_ma is not None and t > 250e-9 else supply_ma
+        rows.append([t, 1.35 + rail_slope * (t - 200e-9), 1.8, -current * 1e-3])
+    return rows
 
 
-def test_mean_supply_current_in_ma_after_the_start():
-    rows = start_rows(0.0, 7.0)
-    for row in rows[:56]:
-        row[3] = -1e-3
-    assert dco_ldo.mean_supply_ma(rows, 28e-9) == pytest.approx(7.0, abs=1e-6)
+def test_load_current_of_a_steady_rail():
+    rows = [[k * 0.5e-9, 1.35, 1.8, -1e-3] for k in range(400)] + oscillation_rows(0.0, 2.9)[1:]
+    assert dco_ldo.load_current_ma(rows, 200e-9, 300e-9) == pytest.approx(2.9, abs=1e-6)
 
 
-def test_mean_supply_current_fails_while_the_rail_falls():
-    # 0.5 mV/ns moves the rail by 3 mV between the halves of the window
+def test_load_current_takes_off_what_charges_the_rail():
+    # 10 mV/us on 800 pF is 8 uA into the capacitor, 2.992 mA into the load
+    rows = oscillation_rows(1e4, 3.0)
+    assert dco_ldo.load_current_ma(rows, 200e-9, 300e-9) == pytest.approx(2.992, abs=1e-4)
+    # a falling rail feeds the load from the capacitor
+    rows = oscillation_rows(-1e4, 3.0)
+    assert dco_ldo.load_current_ma(rows, 200e-9, 300e-9) == pytest.approx(3.008, abs=1e-4)
+
+
+def test_load_current_fails_while_the_current_moves():
+    # 0.1 mA between the halves of 3 mA is 3 %
+    with pytest.raises(RuntimeError, match="current"):
+        dco_ldo.load_current_ma(oscillation_rows(0.0, 3.0, 3.1), 200e-9, 300e-9)
+
+
+def test_load_current_fails_while_the_rail_moves():
+    # 0.5 mV/ns on 800 pF is 0.4 mA, 13 % of the supply current
+    with pytest.raises(RuntimeError, match="rail"):
+        dco_ldo.load_current_ma(oscillation_rows(0.5e6, 3.0), 200e-9, 300e-9)
+
+
+def test_load_current_needs_the_whole_window():
     with pytest.raises(RuntimeError):
-        dco_ldo.mean_supply_ma(start_rows(-0.5e6, 7.0), 28e-9)
-
-
-def test_mean_supply_current_passes_a_settled_rail():
-    # 0.05 mV/ns, as in the slowest crossing
-    assert dco_ldo.mean_supply_ma(start_rows(0.05e6, 6.5), 28e-9) == pytest.approx(6.5, abs=1e-6)
-
-
-def test_mean_supply_current_needs_points_after_the_start():
+        dco_ldo.load_current_ma(oscillation_rows(0.0, 3.0), 200e-9, 400e-9)
     with pytest.raises(RuntimeError):
-        dco_ldo.mean_supply_ma(start_rows(0.0, 7.0), 38e-9)
+        dco_ldo.load_current_ma(oscillation_rows(0.0, 3.0)[:5], 200e-9, 300e-9)
 
 
 # RUN KIND
@@ -155,3 +171,75 @@ def test_rail_error_keeps_the_sign_of_the_largest():
 def test_rail_error_needs_a_rail():
     with pytest.raises(ValueError):
         dco_ldo.rail_error_pct([])
+
+
+# DCO PORTS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_dco_ports_read_the_continuation_lines():
+    ports = dco_ldo.dco_ports(CASES / "dco_subckt_new_ports.sp")
+    assert len(ports) == 75
+    assert ports[:4] == ["tank_p", "tank_n", "ibias", "vref"]
+    assert ports[-2:] == ["vdd_dco", "vss"]
+
+
+def test_dco_nets_put_the_codes_at_mid_range():
+    nets = dco_ldo.dco_nets(dco_ldo.dco_ports(CASES / "dco_subckt_new_ports.sp"))
+    assert nets[:4] == ["tank_p", "tank_n", "ibias_dco", "vref"]
+    coarse, fine = nets[4:10], nets[10:73]
+    assert coarse == ["code_low"] * 5 + ["code_high"]
+    assert fine.count("code_high") == 32 and fine[31] == "code_high" and fine[32] == "code_low"
+    assert nets[-2:] == ["vdd_dco", "0"]
+
+
+def test_dco_nets_reject_an_unknown_port():
+    with pytest.raises(RuntimeError):
+        dco_ldo.dco_nets(dco_ldo.dco_ports(CASES / "dco_subckt_unknown_port.sp"))
+
+
+def test_dco_ports_need_the_subcircuit(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(".subckt dco_core a b\n.ends\n")
+    with pytest.raises(RuntimeError):
+        dco_ldo.dco_ports(path)
+    with pytest.raises(RuntimeError):
+        dco_ldo.dco_ports(tmp_path / "none.sp")
+
+
+# RAIL GOOD
+
+def enable_rows(good_at_us, vdd=1.8):
+    # time, rail rising 1 V/us from en at 1 us, rail_good stepping at good_at_us
+    rows = []
+    for k in range(0, 401):
+        t = k * 1e-8
+        rail = min(1.35, max(0.0, (t - 1e-6) * 1e6))
+        good = vdd if good_at_us is not None and t >= good_at_us * 1e-6 else 0.0
+        rows.append([t, rail, good, -1e-3])
+    return rows
+
+
+def test_rail_good_time_from_en_and_the_rail_then():
+    elapsed, rail = dco_ldo.rail_good_start(enable_rows(2.3), 1e-6, 1.8)
+    # the edge is interpolated half way into the 10 ns step that contains it
+    assert 1e6 * elapsed == pytest.approx(1.295, abs=1e-6)
+    assert rail == pytest.approx(1.295, abs=1e-6)
+
+
+def test_rail_good_time_orders_two_starts():
+    early = 1e6 * dco_ldo.rail_good_start(enable_rows(1.5), 1e-6, 1.8)[0]
+    late = 1e6 * dco_ldo.rail_good_start(enable_rows(2.5), 1e-6, 1.8)[0]
+    assert (early, late) == (pytest.approx(0.495, abs=1e-6), pytest.approx(1.495, abs=1e-6))
+    assert max(late, early) == max(early, late) == late
+
+
+def test_rail_good_that_never_rises_fails():
+    with pytest.raises(RuntimeError):
+        dco_ldo.rail_good_start(enable_rows(None), 1e-6, 1.8)
+
+
+def test_rail_good_high_before_en_fails():
+    with pytest.raises(RuntimeError):
+        dco_ldo.rail_good_start(enable_rows(0.5), 1e-6, 1.8)

@@ -361,3 +361,45 @@ def test_line_residual_known_answer():
     frequencies = 3.84e9 - 0.33e6 * codes + 0.1e6 * np.array([1, -1, 1, -1, 1, -1])
     assert fit.line_residual(codes, frequencies) == pytest.approx(0.1e6, rel=0.1)
     assert fit.line_residual(codes, 3.84e9 - 0.33e6 * codes) < 1.0
+
+
+# SUPPLY PUSHING
+
+def synthetic_push(direct, rail, step_at=20e-9, stop=40e-9, step_v=0.05):
+    """A tank whose frequency follows vdd directly and a rail that decays after the step."""
+    dt = PERIOD / 200
+    t = np.arange(0.0, stop, dt)
+    after = t > step_at
+    rail_wave = 1.35 + np.where(after, 4e-3 * np.exp(-(t - step_at) / 3e-9), 0.0)
+    f = 3.84e9 + direct * step_v * after + rail * (rail_wave - 1.35)
+    phase = 2 * math.pi * np.cumsum(f) * dt
+    return t, np.sin(phase), rail_wave, step_at, step_v
+
+
+def test_supply_pushing_separates_direct_and_rail_shares():
+    t, tank, rail_wave, step_at, step_v = synthetic_push(direct=2e6, rail=-40e6)
+    windows = fit.frequency_windows(t, tank, rail_wave, 1e-9, t[-1], 4)
+    pushing = fit.supply_pushing(windows, step_at, step_v)
+    # 4 mV of rail at -40 MHz/V is 160 kHz, against 100 kHz from the direct share
+    assert pushing["rail_hz_per_v"] / 1e6 == pytest.approx(-40.0, abs=1.0)
+    assert pushing["direct_hz_per_v"] / 1e6 == pytest.approx(2.0, abs=0.2)
+
+
+def test_supply_pushing_refuses_a_rail_that_does_not_move():
+    t, tank, rail_wave, step_at, step_v = synthetic_push(direct=2e6, rail=-40e6)
+    windows = fit.frequency_windows(t, tank, np.full_like(t, 1.35), 1e-9, t[-1], 4)
+    with pytest.raises(fit.FitError):
+        fit.supply_pushing(windows, step_at, step_v)
+    with pytest.raises(fit.FitError):
+        fit.supply_pushing([w for w in windows if w[1] < step_at], step_at, step_v)
+
+
+def test_rail_transfer_file_is_read_and_checked(tmp_path):
+    good = tmp_path / "rail.txt"
+    good.write_text("1e4 0.01 1e4 -1.0\n1e5 0.02 1e5 -10.0\n")
+    f, gain, phase = fit.read_rail_transfer(good)
+    assert list(f) == [1e4, 1e5] and gain[1] == pytest.approx(0.02, abs=0) and phase[1] == pytest.approx(-10.0, abs=0)
+    for text in ("1e4 0.01 1e4 -1.0\n", "1e4 0.0 1e4 -1.0\n1e5 0.02 1e5 -10.0\n", "1e4 0.01 1e4\n"):
+        good.write_text(text)
+        with pytest.raises(fit.FitError):
+            fit.read_rail_transfer(good)

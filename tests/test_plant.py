@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.plant import CodeTable, ParameterError, Plant, Ripple, lock_phase_ps
+from model.plant import CodeTable, ParameterError, Plant, Ripple, lock_phase_ps, rail_transfer
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt_provisional.json"
 T_REF = 1 / 120e6
@@ -204,9 +204,50 @@ def test_pushing_moves_the_ckr_edges(parameters):
     released(quiet, edges=10)
     released(noisy, edges=10)
     # the phase gained over the run is pushing times the ripple's integral
-    expected = parameters["supply"]["dco_pushing_hz_per_v"] * ripple.integral(0.0, 10 * T_REF)
+    expected = parameters["supply"]["dco_pushing_rail_hz_per_v"] * ripple.integral(0.0, 10 * T_REF)
     assert noisy.phase - quiet.phase == pytest.approx(expected, rel=1e-6)
     assert expected < 0
+
+
+def test_the_regulator_scales_and_delays_the_ripple_that_the_dco_sees(parameters):
+    parameters["supply"]["rail_transfer"] = {"f_hz": [1e5, 1e7], "gain": [0.01, 0.1], "phase_deg": [0.0, -90.0]}
+    quiet = Plant(parameters)
+    noisy = Plant(parameters, ripple=Ripple(0.1, 1e6))
+    released(quiet, edges=10)
+    released(noisy, edges=10)
+    # halfway in log frequency: -30 dB and -45 degrees
+    rail = Ripple(0.1 * 10 ** (-30 / 20), 1e6, -math.pi / 4)
+    expected = parameters["supply"]["dco_pushing_rail_hz_per_v"] * rail.integral(0.0, 10 * T_REF)
+    assert noisy.phase - quiet.phase == pytest.approx(expected, rel=1e-6)
+
+
+def test_direct_pushing_adds_to_the_share_through_the_regulator(parameters):
+    parameters["supply"]["rail_transfer"] = {"f_hz": [1e5, 1e7], "gain": [0.1, 0.1], "phase_deg": [0.0, 0.0]}
+    parameters["supply"]["dco_pushing_rail_hz_per_v"] = -20e6
+    parameters["supply"]["dco_pushing_direct_hz_per_v"] = 3e6
+    quiet = Plant(parameters)
+    noisy = Plant(parameters, ripple=Ripple(0.1, 1e6))
+    released(quiet, edges=10)
+    released(noisy, edges=10)
+    # -20 MHz/V through 0.1 and +3 MHz/V directly: -2 + 3 = +1 MHz/V on vdd
+    expected = 1e6 * Ripple(0.1, 1e6).integral(0.0, 10 * T_REF)
+    assert noisy.phase - quiet.phase == pytest.approx(expected, rel=1e-6)
+
+
+def test_rail_transfer_interpolates_in_log_frequency():
+    supply = {"rail_transfer": {"f_hz": [1e5, 1e6, 1e7], "gain": [0.01, 0.01, 0.1], "phase_deg": [0.0, 10.0, 100.0]}}
+    through = rail_transfer(supply, 10 ** 6.5)
+    assert abs(through) == pytest.approx(10 ** (-30 / 20), rel=1e-9)
+    assert math.degrees(math.atan2(through.imag, through.real)) == pytest.approx(55.0, abs=1e-9)
+    assert abs(rail_transfer(supply, 1e5)) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_rail_transfer_refuses_a_ripple_outside_its_table():
+    supply = {"rail_transfer": {"f_hz": [1e5, 1e7], "gain": [0.01, 0.1], "phase_deg": [0.0, 0.0]}}
+    with pytest.raises(ParameterError):
+        rail_transfer(supply, 5e7)
+    with pytest.raises(ParameterError):
+        rail_transfer({"rail_transfer": {"f_hz": [1e7, 1e5], "gain": [1, 1], "phase_deg": [0, 0]}}, 1e6)
 
 
 def test_buffer_delay_reaches_the_time_error(parameters):

@@ -2,23 +2,66 @@
 
 ## Design
 
-The DCO is the balanced Colpitts of Chien and Lu ("40GHz Wide-Locking-Range Regenerative Frequency Divider and Low-Phase-Noise Balanced VCO in 0.18 µm CMOS", ISSCC, paper 30.4, section on the VCO and Figure 30.4.3). M1 and M2 have their drains on the tank and their sources on an Ls-Cs resonator. Cf couples each drain to the opposite gate, and the gates are biased from a diode-connected nfet through kit resistors. The tank coil is centre-tapped to vdd.
+The DCO is the balanced Colpitts of Chien and Lu ("40GHz Wide-Locking-Range Regenerative Frequency Divider and Low-Phase-Noise Balanced VCO in 0.18 µm CMOS", ISSCC, paper 30.4, section on the VCO and Figure 30.4.3). M1 and M2 have their drains on the tank and their sources on an Ls-Cs resonator. Cf couples each drain to the opposite gate, and the gates are biased from a diode-connected nfet through kit resistors. Every device of the DCO sits on vdd_dco (1.35 V) from `dco_ldo`, and the tank coil is centre-tapped to that rail.
 
-| Block | Main values |
-|---|---|
-| dco_core | M1, M2 27/0.15 µm (nf = 20), Cf 300 fF, Cs 2.9 pF, mirror 1:20 fed with 100 µA, 0.49 pF fixed MIM across the tank (15.5 × 15.5 µm) |
-| dco_coils | tank 2 × 1.25 nH, source coils 1.5 nH, Q = 10 at 3.84 GHz (AC check) |
-| dco_coarse_bank | 63 MIM units of 6.3 fF a side (1.6 × 1.6 µm) in binary groups, differential nfet switch of 0.75 µm a unit, bottom plates held at vss by 19 kΩ |
-| dco_fine_bank | 63 units of two 0.42/0.15 µm nfet capacitors, line driven by a kit inverter |
-| bias_gen | beta multiplier, 20 µA a branch, 100 µA into dco_core, 20 µA diodes of 1/0.5 µm for ibias_cml and ibias_rt |
+The source coils return to a tail device, and an amplitude loop sets its gate. Two weak followers, AC-coupled to tank_p and tank_n and biased from a tap of vref, charge a small hold capacitor near each peak. A replica pair with its gates at a higher tap of the same divider sets the level that the peak must reach. A pfet-input error amplifier on vdd_dco compares the two and drives the tail gate, with a MIM capacitor on its output as the dominant pole. The mirror diode is never pulled down by the loop, so the gate bias stays fixed and the ff wander of the old detectors (a limit cycle through the cut-off diode) cannot recur.
 
-The Ls-Cs resonance sits near 0.6 of the oscillation frequency. A fine line at 1 puts the nfet channel under the tank at vss, so the unit adds capacitance, and both line levels are rails that follow vdd. The coarse switch nodes sit at vss in both states to keep the off-state junctions independent of vdd.
+| Port | Direction | Use |
+|---|---|---|
+| tank_p, tank_n | inout | tank, to dco_buffer and the divider |
+| ibias | input | 100 µA from bias_gen into the gate-bias diode |
+| vref | input | 1.2375 V from the bandgap, the amplitude reference (resistor divider only) |
+| c0 to c5 | input | coarse code, one kit inverter of the bank on vdd_dco a bit |
+| f0 to f62 | input | fine lines, one kit inverter of the bank on vdd_dco a line |
+| vdd_dco | supply | 1.35 V rail |
+| vss | supply | ground |
 
-The coarse unit is sized against the fine range. With 63 fine units of about 0.35 MHz at 3.84 GHz the fine range is near 22 MHz, and a 6.3 fF unit moves the tank by about 7 MHz, so a band spans about three coarse steps and adjacent bands overlap by roughly two thirds. The fixed capacitor takes up the capacitance that the smaller bank gives away and keeps 3.84 GHz near the middle of the range. Coarse switches use only w = 0.75 and 1.5 µm single-finger devices and w ≥ 12 µm devices with 1.5 µm fingers. The kit bins at w = 3 µm and at w = 5 to 7 µm fail at some corners.
+The subcircuits below the level are `dco_core tank_p tank_n src_p src_n tail ibias vref vdd_dco vss` and `dco_coils tank_p tank_n src_p src_n tail vdd_dco vss`.
+
+| Block | Main values | Reason |
+|---|---|---|
+| M1, M2 | 60/0.15 µm, nf = 45 | start-up loop gain of 2.24 at the bottom code at ss_125C_1v71 (1.72 with 40 µm) |
+| Cf | 400 fF MIM | about four times the gate load |
+| Cs | 2.9 pF MIM a side | Ls-Cs near 2.4 GHz, 0.7 of the oscillation at the bottom of the range |
+| gate bias | diode 1.35/0.15 µm on a 3.6 kΩ kit resistor, 2.3 kΩ to each gate | lifts the gates about 0.36 V so that the sources leave the tail some drain voltage |
+| tail | nfet 600/0.25 µm, no capacitor on its drain | the bottom code at ss with amp_out near 0.75 V, well under the amplifier's ceiling near 0.95 V |
+| detector | nfet 2/0.15 µm followers, 55 fF coupling, 94 kΩ gate bias, 94 kΩ and 55 fF load | weak followers that conduct near the peaks only |
+| reference | 26 units of res_high_po_0p35 (about 21 kΩ each) from vref, detector gates at 18/26 and replica gates at 24/26, replica load 115 kΩ | 0.286 V of tap difference and the replica's lighter load hold 0.43 to 0.46 V a side |
+| error amplifier | pfet_01v8_lvt pair 8/0.5 µm, nfet mirror 2/0.5 µm, 8.5 kΩ tail resistor from vdd_dco, 3.2 pF on amp_out | input pair saturated at ss, dominant pole 0.39 to 0.49 MHz, DC gain 8.4 to 12.8 |
+| fixed capacitor | 16.55 × 16.55 µm MIM from each side to vss (0.56 pF a side) | 37.5 % of the tank at the bottom code at typical, and a low common-mode impedance at 2f |
+| dco_coils | tank 2 × 1.48 nH, source coils 1.5 nH to the tail, Q = 10 at 3.84 GHz | |
+| dco_coarse_bank | 63 identical unit cells (two 2.25 µm MIM plates, two 1.5/0.15 µm switches, 0.5 fF of wire a side), bit k of 2^k cells; a kit inverter on vdd_dco makes each bit's inverted line, a second one sized to the bit (inv_1 for bit 0 up to inv_16 for bits 4 and 5) drives the switch gates, and the off bottom plates return to the inverted line through 113 kΩ a side; in each cell two 0.42/0.15 µm pull-downs gated by the switch line | identical cells keep the bits binary; an off bit's plates rest at the rail, so no junction forward-biases at full swing |
+| dco_fine_bank | 63 units of two 0.42/0.15 µm nfet capacitors, each line driven by a kit inverter on vdd_dco | the line sits at vss (unit on) or vdd_dco, so neither level follows vdd |
+
+We sized the tank from the ends of the range first. The bank switches about 0.55 pF a side in 63 coarse units of about 8.5 fF, and a fine unit of about 0.32 fF a side gives a fine range of about 2.4 coarse steps. Both steps scale as f³, so the ratio holds across the band. The tank coil was then raised from 1.25 to 1.48 nH a side and the fixed capacitor cut to match, which brings the fixed MIM from about 45 % of the tank at the bottom code to 37.5 %, under the 40 % of the plan. The bank's share grows, so the range widens and the fine step grows with the inductance (about 18 %). The larger coil also raises the tank's parallel resistance, so the loop needs less tail current for the same swing.
+
+In design decks of the whole chain (bandgap, LDO, bias_gen, DCO, dco_buffer and divider, single codes, T_DCO/50, `build/work-dco2/`), the ends of the range are:
+
+| Corner | Coarse 63, fine 63 | Coarse 0, fine 0 |
+|---|---|---|
+| tt_027C_1v80 | 3391 MHz | 4246 MHz |
+| ss_125C_1v71 | 3179 MHz | 4009 MHz |
+| ff_n40C_1v89 | 3645 MHz | 4494 MHz |
+
+### Amplitude loop
+
+The detector reads the single-sided peak of each tank node above its mean, while the amplitude row is half the peak-to-peak of a side. A balanced tank carries its second harmonic in common mode, which lowers the peak and deepens the trough by the same amount, so the detector read the swing low by that harmonic. With the fixed capacitor across the tank, the common mode of each side saw only its coil and about 150 fF near 2f, and the harmonic grew towards the top of the range (about 65 mV at coarse 0 and 33 mV at coarse 63 at typical). The fixed capacitor now goes from each side to vss, which gives the same differential capacitance and puts about 0.6 pF on each side's common mode. The end codes then settle within about 12 to 27 mV of each other at every corner in design decks, against 48 mV before.
+
+The loop's gain changes about tenfold over the codes and corners. At the top code at ff_n40C_1v89 the tail carries only 1.3 mA near weak inversion, and the tank's parallel resistance is highest, so that corner sets the stability. With 0.85 pF on amp_out the envelope rang near 170 MHz there and never settled. With the tail gate held by a fixed source in the same deck the envelope settled within a few cycles, so the ringing came from the loop. With 3.2 pF on amp_out every corner settles without overshoot. The slow end is the bottom code at ss_125C_1v71, where the loop settles with a time constant near 22 ns.
+
+| Figure (design decks, final core) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Error amplifier DC gain, dominant pole, unity-gain frequency (AC deck with the operating point of the end code) | 21.6 dB, 0.39 MHz, 4.6 MHz | 18.5 dB, 0.39 MHz, 3.2 MHz | 22.2 dB, 0.49 MHz, 6.2 MHz |
+| Step from coarse 63, fine 63 to coarse 0, fine 0, where the tail current needed falls by half | monotonic, within 1 % after 35 ns | monotonic, 0.50 V a side 40 ns after the step and still falling | monotonic, within 1 % after 20 ns |
+| Start-up loop gain at coarse 63, fine 63 (AC admittance of the core against the rest of the tank at the operating point, amp_out at its ceiling) | not run | 2.24 | not run |
 
 ## Testbench
 
-The `dco` testbench runs one transient at T_DCO/50 (5.21 ps) with every load in place. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
+The `dco` testbench runs one transient at T_DCO/50 (5.21 ps) with every load in place. Its deck comes from `dco_with_loads` (`benches/dco_loads.py`), which the settle and loop benches share: the bandgap and dco_ldo make vdd_dco and vref from the supply node, and bias_gen, the DCO, dco_buffer and the divider sit on them as in the top level. The transient starts from the operating point, where the bandgap and the regulator are already settled, with a ±50 mV split on the tank and amp_out preset to 0.72 V. Without the preset the amplitude loop starts at the top of its range (no swing at the operating point), the tank starts near 1.4 V a side and takes some 40 ns to come down, and the first band ends are read during that. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
+
+After the fine sweep the testbench holds three codes for 25 ns at vdd + 50 mV and then 25 ns at the corner's vdd: the lock band at fine 32, coarse 63 with fine 63, and coarse 0 with fine 0. The supply reaches the tank only through the regulator. On the two end codes it reads the tank amplitude (half the peak-to-peak of each side, the larger side) and the largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the DCO (622 devices, node pairs taken from the netlists of the DCO's cells and of the kit inverters) over the last two periods at vdd, 50 ns after the jump to the code, because the amplitude loop settles slowly at the bottom code at ss. At coarse 0 it also prints the lowest voltage of any coarse bottom plate (`off_plate_min_v`), where every bit is off. Pushing is the change of frequency over the last 40 periods of each pair of holds, divided by 50 mV. A figure that cannot be read is left out and the testbench exits non-zero after printing the rest.
+
+The move back from the lock band to the end codes is a second pause, placed 0.15 ns after the end codes' edges. A pause on a breakpoint of the code sources leaves ngspice with a zero step when it resumes ("timestep too small"), and the transient then ends there.
 
 Every code is measured over the last two whole periods of its segment (five zero crossings of the differential tank voltage). The div_cml2 input loads odd and even tank cycles differently, so a window must hold an even number of periods. Each crossing is found on the cubic through the two samples on either side of it. A segment lasts 0.45 ns of settling plus 2.5 periods at the lowest frequency expected for it, and a segment with under two periods after its settling stops the testbench with an error. A band end below 3.3 GHz or a fine code below 3.78 GHz can do that.
 
@@ -27,9 +70,11 @@ The trapezoidal rule turns an LC tank by 2 atan(ωh/2) in a step h instead of ω
 | Setting | Value |
 |---|---|
 | Time step | T_DCO/50, 5.21 ps |
-| First code (start-up) | 4.0 ns |
-| Band end | 1.21 ns |
+| First code (start-up) | 8.0 ns |
+| Band end | 1.30 ns |
 | Added where coarse bit 3 or above, or every fine line, changes | 6.0 ns |
+| Added where bit 2 is the highest coarse bit that changes | 3.0 ns |
+| Each held code, at vdd + 50 mV and then at vdd | 25 ns |
 | First fine code, after the jump to the lock band | 16.0 ns |
 | Fine code | 1.11 ns |
 | Settling before a window may start | 0.45 ns |
@@ -45,21 +90,37 @@ The correction was checked on single codes held for 10 ns from the start, measur
 
 ## Results
 
-All figures are from the schematic, from `signoff sim signoff/deltank.toml dco --corner CORNER` with the 6.3 fF coarse unit and the testbench above.
+All figures are from the schematic, from `signoff sim signoff/deltank.toml dco --corner CORNER --out build/work-dco2-dco-CORNER`, on a machine shared with other runs.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| f_low_ghz | 3.6112 (coarse 63, fine 63) | 3.4073 | 3.8501, misses 3.76 |
-| f_high_ghz | 4.0578 (coarse 0, fine 0) | 3.8494, misses 3.92 | 4.2858 |
-| overlap_pct | 32.76 (band 15 against band 16) | 49.82 (band 15 against band 16) | -3.72 (band 31 against band 32) |
-| fine_step_mhz | 0.371 (fine 10 to 11) | 0.383 (fine 0 to 1) | not measured, the testbench fails |
-| Lock band | 28, fine 0 to 63 from 3.8477 to 3.8266 GHz | 0, from 3.8493 to 3.8265 GHz | none |
-| Code nearest 3.84 GHz | coarse 28, fine 23, 3.8399 GHz | coarse 0, fine 26, 3.8399 GHz | |
-| Fine step in the lock band | 0.300 to 0.371 MHz, 0.334 MHz on average | 0.343 to 0.383 MHz, 0.362 MHz on average | |
-| Fine range | 19.0 to 25.9 MHz a band | 17.6 to 22.9 MHz a band | 13.1 to 26.8 MHz a band |
-| CPU time | 527 s | 464 s | 434 s, to the failure |
+| f_low_ghz (at most 3.76) | 3.3932 | 3.1810 | 3.6402 |
+| f_high_ghz (at least 3.92) | 4.2624 | 4.0334 | 4.5058 |
+| overlap_pct (at least 30), band 47 against band 48 | 39.48 | 27.55, misses | 51.76 |
+| fine_step_mhz (at most 0.85 in the plan) | 0.5922 | 0.5289 | 0.5542 |
+| Lock band, fine 0 to 63 | 24, 3866.6 to 3836.3 MHz | 10, 3851.4 to 3835.0 MHz | 44, 3858.5 to 3831.9 MHz |
+| amp_low_code_v (0.4275 to 0.4725) | 0.4492 | 0.4608 | 0.4280 |
+| amp_high_code_v (0.4275 to 0.4725) | 0.4371 | 0.4739, misses | 0.4188, misses |
+| device_max_v (at most 1.95) | 1.8016 | 1.7498 | 1.8912 |
+| off_plate_min_v | 0.336 | 0.214 | 0.504 |
+| push_lock_mhz_v | 4.2 | -54.4 | 28.8 |
+| push_low_mhz_v, push_high_mhz_v | 6.4, -354.6 | -66.2, -689.9 | 29.7, -279.0 |
+| CPU | 1,015 s | 1,036 s | 1,026 s |
 
-At ff_n40C_1v89 no band holds 3.84 GHz, so the testbench prints the three figures of the band ends and then fails for the fine step, which it cannot measure there, and sign-off counts none of its figures. The band ends there are loose. After a carry the frequency rises and falls again by 3 to 5 MHz over several nanoseconds instead of settling (the DCO's wander at that corner), so the overlap there may be off by 15 points or more.
+The two end-code amplitudes span 0.419 to 0.474 V over the corners, as wide as the whole ±5 % window, so no tap setting holds them all. The top code at ss is read 50 ns after the jump from the bottom code and is still coming down (0.4639 V in the run below, read 60 ns after the jump). The pushing figures are not the supply's: over the 50 ns of each pair the tank still drifts with the amplitude loop and the off plates (see the open items).
+
+Earlier runs of the same core, with the testbench settings named:
+
+| Run | Coarse drivers | Carries (bit 3 up, bit 2), holds | f_low_ghz | f_high_ghz | overlap_pct | fine_step_mhz | Other figures | CPU |
+|---|---|---|---|---|---|---|---|---|
+| `build/work-dco2-first-dco-tt_027C_1v80` | inv_1 | 6.0 and 6.0 ns, 40 ns | 3.3932 | 4.2650 | 39.08 (band 47) | 0.5877 | amp_low_code_v 0.4409, amp_high_code_v 0.4314, device_max_v 1.8017, off_plate_min_v 0.6116 | 1,139 s |
+| `build/work-dco2-r2-dco-ss_125C_1v71` | sized | 6.0 and 3.0 ns, 30 ns | 3.1810 | 4.0334 | 27.55 (band 47) | 0.5289 | amp_low_code_v 0.4619, amp_high_code_v 0.4639, device_max_v 1.7531, off_plate_min_v 0.3048 | 911 s |
+| `build/work-dco2-r2-dco-tt_027C_1v80`, stopped at 20 minutes in the held codes, figures from its tank data | sized | 6.0 and 3.0 ns, 30 ns | 3.3932 | 4.2624 | 39.48 (band 47) | 0.5922 | | |
+| `build/work-dco2-r2-dco-ff_n40C_1v89`, the same | sized | 6.0 and 3.0 ns, 30 ns | 3.6402 | 4.5058 | 51.76 (band 47) | 0.5542 | | |
+
+The worst overlap is always that of band 47 against band 48, across the carry into bit 4. That carry steps the tank by 17 to 21 MHz at ss_125C_1v71 against about 10 MHz for the other steps near it, and the fine range of the bands with bits 4 and 5 on is 15 to 22 MHz there against 28 to 31 MHz for bands 32 to 47, so the bands of the lowest group overlap least. The same pattern shows at every corner (fine ranges of about 48, 44, 32 and 22 MHz for the four groups of 16 bands at typical), which is more than the f³ law gives.
+
+The DCO's own current from vdd_dco, read through a zero-volt source on its rail pin in design decks of 40 ns with the amplitude loop settled, 2.07 mA at tt_027C_1v80 (coarse 24, fine 32, rail 1.310 V), 2.48 mA at ss_125C_1v71 (coarse 10, fine 32, rail 1.281 V) and 2.01 mA at ff_n40C_1v89 (coarse 44, fine 32, rail 1.261 V), with the amplitude settled at 0.45 to 0.48 V a side (`build/work-dco2/runs/lock8_*`). The whole deck (bandgap, LDO, bias_gen, DCO, dco_buffer and divider) draws 9.2 to 10.4 mA from the supply at the end codes. At the operating point, before any swing, the amplitude loop's output sits at its ceiling and the DCO draws 19.6 mA at ss_125C_1v71 (coarse 63, fine 63).
 
 ### Check against the T_DCO/200 testbench
 
@@ -108,17 +169,32 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 
 ## Open items
 
-- The tank swings 1.25 V peak a side at typical with the real loads (tank_p from 0.43 V to 2.93 V), not 0.5 V. Drain and load gates see more than the 1.8 V rating at the peak. With no tail source, a pair whose small-signal loop gain exceeds about 1.5 keeps growing until M1 and M2 reach triode. Holding 0.5 V needs a tail (the source coils returning to a current source) or an amplitude loop that acts on the gate bias before start-up completes.
-- The pair runs near 0.08 mA/µm rather than 0.15 mA/µm. At 0.15 µm and that density the devices are velocity saturated, so loop gain follows width, and a loop gain of 2 at the slow corner needed 27 µm a side.
-- bias_gen moves 17 %/V with vdd against the 2 %/V budget. Cascodes on the mirror are the next step.
-- Carries into bit 2 and above step the tank by 10.6 to 15.6 MHz against 4 to 8 MHz inside a group of eight bands, so the upper bits are larger than their binary weight. The lower bits carry more switch junction and wire capacitance a unit in the off state. With settled band ends the worst overlap at typical is 32.8 % at band 15 against band 16, 2.8 points above the limit. Trimming the MIM of bits 2 to 5 by a few percent, or adding a dummy off-state load to bits 0 and 1, should bring every carry under 0.7 of the fine range.
-- Fine steps in the lock band run from 0.30 to 0.37 MHz at typical and from 0.34 to 0.38 MHz at ss_125C_1v71, with no pattern above the 0.04 MHz that the step leaves.
-- The band ends reach 3.611 to 4.058 GHz at typical, 3.407 to 3.849 GHz at ss_125C_1v71 and 3.850 to 4.286 GHz at ff_n40C_1v89 (the present testbench, with the top level's 8 fF a side of tank wire). The tuning range of about 12 % is narrower than the corner spread of about 11 % plus the margin that 3.76 and 3.92 GHz need, so f_high misses at ss and f_low at ff, and at ff no band holds 3.84 GHz and the testbench fails before its fine sweep. The coarse bank needs more range while keeping three coarse steps a fine range, so the fine unit must grow with it.
-- The coarse bank's MIM is 26 % of the top-code tank. The band-end segments hold two periods after their settling down to 3.3 GHz, because the slow corner reaches 3.41 GHz.
-- Pushing was -9.9 MHz/V at coarse 27, fine 32 of the 12 fF design, against the 6 MHz/V budget. Its source has not been split between the swing, the pair junctions and the loads yet.
-- At ff_n40C_1v89 an earlier probe stopped before the transient, because a dco_buffer device selected a kit bin with negative mobility at -40 C. That device is now two single-finger halves.
+- The overlap of band 47 against band 48 misses 30 % at ss_125C_1v71 (27.55 %). The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.
+- The end-code amplitudes span 0.419 to 0.474 V over the corners (amp_high_code_v 0.4188 at ff_n40C_1v89 and 0.4739 at ss_125C_1v71), against 0.4275 to 0.4725. The detector, the error amplifier's DC gain (8.4 at ss) and the fine bank's nonlinear off state all move the swing with code and corner.
+- The amplitude loop's gain changes about tenfold over the codes and corners. The capacitance that keeps the top code at ff free of ringing leaves the bottom code at ss with a settling time constant near 22 ns.
+- An off bit's plates rise to the rail through 113 kΩ, up to about 40 ns for bit 5, and its off capacitance drifts meanwhile. After the jump from coarse 63 to coarse 0, where every bit turns off at once, the tank rose from 4206 to 4267 MHz over 80 ns at typical (`build/work-dco2-first-dco-tt_027C_1v80`), so push_high_mhz_v measures this drift rather than the supply. off_plate_min_v (0.21 V at ss) is read while the plates are still rising.
+- The testbench takes 1,015 to 1,036 CPU s a corner on a shared machine, against 15 minutes, and the bench's 20-minute limit stopped two runs of 577 simulated ns.
+- From a cold start the amplitude loop's output rises with the rail, which the testbench does not simulate. It starts from a preset, and a start from the operating point overshoots to about 1.4 V a side for some 40 ns.
+- The older items on the T_DCO/200 check below describe the previous design on vdd.
 
 ## Failures met
+
+- Diode-connected pull-ups from each bit's inverted line to every plate (two 0.42/0.15 µm nfets a cell) were tried against the slow rise of an off bit's plates. With them, and with 4.0 and 2.0 ns after carries instead of 6.0 and 3.0, band 47 of the first sweep read a fine range of 21.8 MHz at typical and 15.9 MHz at ss_125C_1v71 (31.9 and 28.7 MHz without), and the worst overlap fell to 17.7 % and -22.5 % (`build/work-dco2-r3-dco-*`, band ends only). The top code also fell by 23 MHz at typical. The pull-ups were taken out.
+- Every coarse bit's switch gates hung on one inv_1. Bit 4 (16 cells) then took about 4 ns to turn on, and the tops read 1.21 ns after a carry into bits 3 and 4 came out 80 to 250 MHz high, which only the 6 ns added after each carry hid. The drivers now scale with the bit. After a carry into bit 4 (coarse 47 to 48, fine 0, tt) the switches have turned on by 1.5 ns, and the tank then runs about 4 MHz low for some 6 ns while the swing recovers (design deck, `build/work-dco2/runs/c8_tt_47`).
+- The testbench paused for the move back to the end codes exactly on the edges of the code sources. ngspice then resumed with a zero step ("timestep too small") and ended the transient at 413.6 ns, so no end-code figure was read. The pause now falls 0.15 ns after the edges.
+- The detector reads the single-sided peak, and the tank's second harmonic (common mode, up to about 65 mV at the top code) lowered that peak by its own amplitude, so the swing settled 48 mV higher at the top code than at the bottom code at typical. The fixed capacitor now goes from each side to vss, and the spread is 12 to 25 mV.
+- The error amplifier's pfet pair ran in triode at ss_125C_1v71, with its tail only 0.2 V above amp_out, and its DC gain was 4.4. The swing there then stayed 26 mV under the replica's level, and the loop took over 80 ns to settle. Both taps moved two units up the divider, the pair doubled to 8 µm and the tail resistor fell to 8.5 kΩ, which gives a gain of 8.4.
+- With 0.85 pF on amp_out the envelope at coarse 0, fine 0 at ff_n40C_1v89 rang near 170 MHz between 0.37 and 0.50 V a side without settling. With the tail gate held by a fixed source it settled within a few cycles, so the ringing was the amplitude loop's. The capacitor is now 3.2 pF, and the 1.8 pF on the tail node, which lengthened the ringing, is gone.
+- The start-up loop gain at the bottom code at ss_125C_1v71 was 1.72 with 40 µm devices and 300 fF of Cf, against 2 in the plan. 60 µm and 400 fF give 2.24.
+- With the first design's 240 µm tail the loop reached only 0.39 V a side at the bottom code at ss, with amp_out at its ceiling near 0.85 V. The tail is now 600 µm, and the larger coil needs less current.
+
+- With the tail nfet's gate on an nfet-input error amplifier the amplifier had no tail current, because the detector outputs sit near 0.45 V, and the tail stayed fully on (0.65 V a side at coarse 32, fine 32, tt). The amplifier now has a pfet_01v8_lvt input pair.
+- With the gate-bias diode straight on vss the sources sat near 0.05 V and left the tail no drain voltage. A 3.6 kΩ kit resistor under the diode lifts the gates. A 5.2 kΩ lift raised the diode node to 1.58 V at typical, near bias_gen's compliance, and put the pair in triode at the tank's troughs, so it was taken back.
+- A 48/0.5 µm tail limited the current at the amplifier's highest output (about 0.95 V), and the tank fell to 0.24 V a side at coarse 63, fine 63, tt. With the tail gate held at 1.3 V in a design deck the same code reached 0.61 V. The tail then became 240/0.25 µm.
+- At ss_125C_1v71 the bottom code did not start with 27 µm devices, Cs of 2.4 pF and one switch a unit, whatever the tail current. 40 µm devices, two switches a unit and Cs of 2.9 pF start it (0.44 V a side in a 50 ns design deck, with the tail gate near the top of its range).
+- The detector's conduction-angle offset is near 40 mV, so the tap difference is not the 0.45 V that the plan names. Design decks at typical settled at 0.53 to 0.56 V a side with a tap difference of 0.381 V and at about 0.50 V with 0.333 V.
+- In the first sign-off runs of this design the band ends were wrong at every corner: within each group of 16 bands the tops read alike (about 4.29 GHz for bands 0 to 15 at typical) and band 28 had no fine range. An off bit rests with its plates at the rail, and its switch cannot turn on until they fall through the 113 kΩ resistor, which with 2^k cells of MIM takes up to tens of ns. Each unit cell now has two 0.42 µm pull-downs gated by the switch line.
+- The first sign-off run at ss_125C_1v71 stopped in the fine sweep of a lock band chosen from those band ends, because one fine segment held under two periods.
 
 - An `.ic` split of 0.3 V on the tank forced over 100 mA through the coil series resistance, and the start took minutes of CPU. The bench now presets ±50 mV.
 - With 0.5 nH halves and 4 mA the oscillation died at typical. Loop gain was near 1.1, and more current did not help because gm saturates with velocity. Wider devices and 1.25 nH halves fixed it.

@@ -2,9 +2,9 @@
 
 ## Design
 
-The divider takes the DCO straight from the tank. div_cml2 is a master-slave pair of resistor-loaded CML latches. The tank sits at vdd, so each clock side reaches the switch gates through a 50 fF MIM cap and is re-biased by 12 kohm from a replica node. The switches sit directly on vss, and their DC current is set by a quarter-width replica fed from ibias_cml. cml_to_cmos is a five-transistor amplifier whose tail gate hangs on the mirror diode, followed by two inverters. Four div_tspc2 stages follow, and the last q is div32.
+The divider takes the DCO straight from the tank, which swings 0.45 V peak a side about vdd_dco (1.35 V). div_cml2 is a master-slave pair of resistor-loaded CML latches. Each clock side reaches the switch gates through a 50 fF MIM cap and is re-biased by 12 kohm from a replica node, so the tank's common mode does not reach the latches. The switches sit directly on vss, and their DC current is set by a quarter-width replica fed from ibias_cml. The master's outputs (ck2_master_p, ck2_master_n) leave the block for the retimer, half a DCO cycle ahead of out_p and out_n. cml_to_cmos is a pair with a pfet mirror load, whose 15 um tail is mirrored from ibias_cml (0.3 mA), followed by inverters of 2/4 and 3/6 um. Four div_tspc2 stages follow, and the last q is div32.
 
-The retimer samples div32 on the rising edge of ck4 (a TSPC flop), then on the falling edge of ck2_p (a CML flop with tails from ibias_rt), then on the falling edge of dco_p (a CML flop coupled to the tank like div_cml2). ckr is that last flop through a private converter. ckr_late passes one more latch open on dco_n and a second DCO flop, so it moves on the next falling edge of dco_p.
+The retimer samples div32 on the rising edge of ck4 (a TSPC flop), then on the falling edge of ck2_master_p (retimer_ck2_flop, a CML flop with tails from ibias_rt), then on the rising edge of dco_p (retimer_dco_flops, CML latches coupled to the tank like div_cml2). The DCO flop captures on the edge that moves the master of div_cml2, so its data has a whole DCO cycle less the master and ck2 slave delays. ckr is that flop through a private converter. ckr_late passes one more latch open while dco_p is high and a second DCO flop, so it moves on the next rising edge of dco_p. Every CML latch of the retimer is the one cell retimer_latch.
 
 dco_buffer is a tail-biased CML pair, AC-coupled from the tank, followed by two AC-coupled inverters held at their thresholds by 21 kohm feedback and tied by a weak cross pair, and a 6/12 um driver.
 
@@ -14,29 +14,50 @@ rst resets the master of div_cml2 so that out_p is high, and sets every TSPC sta
 
 The first retimer stage is clocked by ck4, which rests high in reset. That stage keeps whatever it held before reset, so ckr can rise once shortly after release (2 DCO cycles at tt from the DC state in the testbench). The logic must not read the TDC in the first reference cycle after release.
 
+## Bench
+
+The divider bench makes vdd_dco with the IP's bandgap and dco_ldo from vdd, loaded by a res_high_po resistor for the DCO's mean current and by a copy of the output buffer's tail. Each tank side is a sine of 0.45 V peak about vdd_dco behind 100 ohm. The biases come from bias_gen. ckr and ckr_late each drive two TDC input gates, a kit inverter and 10 fF. One deck runs the tank at 3.3, 3.5, 3.84, 4.2 and 4.4 GHz at T_DCO/200. Every run checks the division, and the three runs from 3.5 to 4.2 GHz give the retimer windows.
+
+A window is the time from the data crossing to the sampling edge on either side, taken on both data edges. The sampling edge is the tank's differential crossing for the DCO flops and the falling crossing of ck2_master_p less ck2_master_n for the ck2 flop.
+
+The apertures come from probe copies of every retimer stage beside the divider. A copy of the tank (tank a) clocks one copy of each stage: retimer_tspc on ck4 of its own div_cml2, cml_to_cmos and div_tspc2, retimer_ck2_flop on the master outputs of that div_cml2, and the DCO and late masters with their slaves on its own retimer_dco_clock. The data come from tanks that run fast, each through the cell that drives the stage in the retimer:
+
+| Stage | Data | Data tank | Step (T_DCO) |
+|---|---|---|---|
+| ck4 | div_tspc2 output changing every 8 DCO cycles | c, 3.5 % fast | 0.28 |
+| ck2 | retimer_tspc toggling on ck4 | b, 1.6 % fast | 0.064 |
+| DCO | retimer_ck2_flop toggling on its master outputs | b | 0.032 |
+| late | retimer_latch open while dco_p is high, behind a DCO flop | b | 0.032 |
+
+So each data edge reaches its sampling edge one step earlier than the one before, and the edges sweep the whole clock period. The data changes at most once in two sampling periods, so no two data edges share one. Each stage output drives a copy of its next stage.
+
+Every sampling edge of a probe stage is judged. Its sample is bad if the stage output does not take the data's value at that edge within 10 ps of the least clock-to-output delay for that direction (taken over samples whose output sat beyond half its swing at the edge), or if the output crosses the next stage's threshold again before the next sampling edge. The threshold is the differential zero of the next stage's input, so a bad sample is a push-out of more than 10 ps or a wrong value. The data edge nearest a bad sample lies inside the aperture. The setup time is the distance of the earliest such edge before the sampling edge and the hold time that of the latest after it, each widened by half a step, and a negative time is taken as zero. With no edge marked, the aperture is one step each side. Edges are judged within 1.5 DCO periods of the sampling edge at ck4 and within half a period elsewhere, and the bench fails if the marked edges come within one step of that range or if the sweep leaves part of it uncovered.
+
+Each stage's setup time is taken off its setup windows and its hold time off its hold windows. The least window over the four stages and over 3.5, 3.84 and 4.2 GHz is the row's figure.
+
 ## Results
 
-These figures are from the schematic, with the divider testbench at 3.84 GHz unless stated and the DCO buffer supply testbench. Corner models, supply, temperature and wire_scale were set in copies of each deck.
+These figures are from the schematic, from `signoff sim` of the divider bench in build/work-divider2-tt_027C_1v80, build/work-divider2-ss_125C_1v71 and build/work-divider2-ff_n40C_1v89 (623, 629 and 626 CPU s). Windows are hold and setup in ps after each stage's aperture, and apertures are setup and hold in ps.
 
-Each figure comes from one run of the testbench at that corner. The ss_125C_1v71 run at 4.4 GHz is the toggle check.
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Tank swing at dco_p (mV peak) | 444 | 445 | 444 |
+| vdd_dco (V) | 1.345 | 1.342 | 1.338 |
+| ckr period at 3.3, 3.5, 3.84, 4.2 and 4.4 GHz (DCO cycles) | 32 at each | 32 at each | 32 at each |
+| rst falling to the first true ckr rise at 3.84 GHz (DCO cycles) | 40.0 | 39.7 | 40.0 |
+| ckr after its rising edge of dco_p (ps) | 239 | 296 | 172 |
+| ckr_late after ckr (DCO cycles) | 0.973 | 0.970 | 0.979 |
+| Divider supply current at 3.84 GHz (mA) | 5.32 | 4.87 | 5.70 |
+| ck4 window at 3.5, 3.84, 4.2 GHz | 243/715, 320/560, 294/491 | 432/555, 402/508, 394/310 | 166/801, 173/707, 231/415 |
+| ck2 window at 3.5, 3.84, 4.2 GHz | 164/336, 170/291, 187/229 | 252/244, 268/174, 279/117 | 95/418, 103/365, 119/301 |
+| DCO flop window at 3.5, 3.84, 4.2 GHz | 68/184, 69/163, 68/140 | 80/156, 81/131, 82/111 | 56/208, 56/180, 54/160 |
+| Late flop window at 3.5, 3.84, 4.2 GHz | 53/201, 53/178, 52/153 | 65/173, 69/147, 68/128 | 44/213, 44/189, 45/167 |
+| ck2 aperture at 3.84 GHz | 10/6 | 16/6 | 12/5 |
+| DCO flop aperture at 3.84 GHz | 27/1 | 45/4 | 24/0 |
+| Late flop aperture at 3.84 GHz | 23/3 | 42/0 | 22/2 |
+| Least window, retimer_window (ps) | 52.5 | 65.3 | 44.0 |
 
-| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ss_125C_1v71, 4.4 GHz |
-|---|---|---|---|---|
-| div32 and ckr period (DCO cycles) | 32 | 32 | 32 | 32 |
-| rst falling to the first true ckr rise (DCO cycles) | 40.0 | 40.0 | 39.9 | 41.0 |
-| ckr after its falling edge of dco_p (ps) | 219 | 266 | 162 | 266 |
-| ckr_late after ckr (DCO cycles) | 0.972 | 0.973 | 0.976 | 0.969 |
-| hold and setup at ck4 (ps) | 320, 722 | 432, 611 | 244, 799 | 431, 479 |
-| hold and setup at ck2 (ps) | 155, 366 | 281, 239 | 45, 476 | 319, 136 |
-| hold and setup at the DCO flop (ps) | 72, 188 | 78, 183 | 64, 196 | 77, 151 |
-| hold and setup at the late flop (ps) | 58, 202 | 65, 195 | 54, 206 | 65, 162 |
-| least window (ps) | 58 | 65 | 45 | 65 |
-| divider supply current (mA) | 5.17 | 4.64 | 5.77 | 4.69 |
-| dco_buffer duty (%) | 49.0 | 47.1 | 49.4 | |
-| dco_buffer delay against vdd (ps/mV) | -0.18 | -0.23 | -0.15 | |
-| dco_buffer supply current (mA) | 2.14 | 1.96 | 2.28 | |
-
-A window figure is the time from the data crossing to the sampling clock edge on either side. The setup and hold of each flop have not been subtracted. The dco_buffer delay is taken from a rising tank crossing to the next rising crossing of out, so it is known only modulo one DCO period. Its supply sensitivity is about four times the 0.05 ps/mV aimed at, with the three inverters taking most of it.
+The least window is the late flop's hold side at every corner. The ck4 probe's step is 64 to 77 ps, so its apertures (up to 272 ps on the setup side at ff_n40C_1v89 and 4.2 GHz) are coarse, and they leave at least 166 ps at ck4.
 
 ## Design failures met
 
@@ -49,3 +70,8 @@ A window figure is the time from the data crossing to the sampling clock edge on
 - The late DCO flop first took early directly. Its master closes on the edge that moves early, so the hold side was 36 ps at tt. Fix: one latch open on dco_n in front of it.
 
 - The divider bench read the ckr period as 32.0001 DCO cycles at ss_125C_1v71 and missed the exact-32 row on numerical noise. The ratio is a count, so the bench now rounds the measured period ratio to the nearest whole cycle.
+- The ck2 flop on div_cml2's master outputs centres its data at typical, but at ss_125C_1v71 slow_p crossed about 585 ps after ck2_p rose, so the setup side fell to 66 ps at 3.84 GHz and 9 ps at 4.2 GHz. Most of the spread between the corners was cml_to_cmos (259 ps at ss against 134 ps at ff), whose tail gate hung on its own mirror diode and starved as the pfet threshold rose. Fix: the tail mirrored from ibias_cml and both inverters widened, which brings the converter to 137 ps at ss and 87 ps at ff for 0.2 mA more.
+- The probe's first criterion, a 10 % push-out of the DCO slave's own output, marked almost every edge, because that delay is only 28 to 38 ps from the tank crossing, and the bench printed an aperture of more than 100 ps each side. The ck4 and ck2 windows had no aperture taken off. Fix: a probe copy of every stage, judged by a 10 ps push-out or a wrong value at its output against the next stage's threshold.
+- Judging each data edge by its own output edge gave the ck2 stage 55 ps before and 38 ps after its edge at typical, against 22 and 1 ps when each sample is judged. Its data changes about once a clock period, so a hold violation by one data edge showed as a missing output for the edge before it. Fix: judge each sampling edge and mark the data edge nearest a bad sample.
+- The ck2 and ck4 probes first took data that changed once a sampling period. The TSPC outputs' rise and fall differ by 40 to 110 ps, so over part of the sweep two data edges fell between the same two sampling edges and cancelled, which left edges near the sampling edge untested and at ss_125C_1v71 stopped the output before the end of the run. Fix: data changing once in two sampling periods (toggled by ck4 for the ck2 stage, a div16 output for the ck4 stage), with coarser steps.
+- At ss_125C_1v71 the DCO probe's least falling delay first read 12.8 ps, from a sample whose output was still finishing the previous, pushed-out transition at the edge, so every falling sample looked late and the aperture reached 132 ps. Fix: take the least delay only from samples whose output sits beyond half its swing at the edge.
