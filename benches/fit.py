@@ -182,6 +182,22 @@ def kick_pwl(times):
     return "pwl(" + " ".join(points) + ")"
 
 
+def dco_drive(vdd, supply, release):
+    """Supply, enable and divider reset, then the DCO with the top level's loads."""
+    return [
+        "* SUPPLY",
+        f"vsupply supply 0 {supply}",
+        f"ven en_drive 0 {vdd}",
+        "xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1",
+        f"vrst rst_drive 0 {release}",
+        "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
+        "",
+        "* DCO WITH THE TOP LEVEL'S LOADS",
+        dco_loads.dco_with_loads(" ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
+                                 + " ".join(f"f{u}" for u in range(FINE_UNITS))),
+    ]
+
+
 def dco_deck(env, schedule, push_at_ns=None, kicks=()):
     """schedule: list of (start_ns, coarse_code, fine_line_levels) as driven by the sources.
 
@@ -196,16 +212,7 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
         f".include {env['netlist']}",
         levels(),
         "",
-        "* SUPPLY",
-        f"vsupply supply 0 {supply_pwl(vdd, push_at_ns)}",
-        f"ven en_drive 0 {vdd}",
-        "xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1",
-        f"vrst rst_drive 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-        "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
-        "",
-        "* DCO WITH THE TOP LEVEL'S LOADS",
-        dco_loads.dco_with_loads(" ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
-                                 + " ".join(f"f{u}" for u in range(FINE_UNITS))),
+        *dco_drive(vdd, supply_pwl(vdd, push_at_ns), f"pwl(0 {vdd} 1n {vdd} 1.05n 0)"),
         "xckr_logic ckr 0 0 supply supply ckr_logic sky130_fd_sc_hd__clkbuf_1",
         "",
         "* BANK CODES",
@@ -797,13 +804,7 @@ def rail_transfer_deck(env, coarse, fine):
         f".include {env['header']}",
         f".include {env['netlist']}",
         levels(),
-        f"vsupply supply 0 dc {vdd} ac 1",
-        f"ven en_drive 0 {vdd}",
-        "xben en_drive 0 0 supply supply en sky130_fd_sc_hd__buf_1",
-        "vrst rst_drive 0 0",
-        "xbrst rst_drive 0 0 supply supply div_rst sky130_fd_sc_hd__buf_1",
-        dco_loads.dco_with_loads(" ".join(f"c{b}" for b in range(COARSE_BITS)) + " "
-                                 + " ".join(f"f{u}" for u in range(FINE_UNITS))),
+        *dco_drive(vdd, f"dc {vdd} ac 1", "0"),
     ]
     for bit in range(COARSE_BITS):
         lines.append(f"vc{bit} c{bit}_drive 0 {vdd * ((coarse >> bit) & 1):.4f}")

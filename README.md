@@ -10,11 +10,12 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
                                                              v
         +--> dco_buffer -> clk_out (PHY)          ckr ---> tdc_vernier --> therm[39:0] --> logic
         |                                    ckr_late --->   (mode)
-   DCO: dco_core + dco_coils + dco_coarse_bank + dco_fine_bank
+   DCO on vdd_dco: dco_core (amplitude loop) + dco_coils + dco_coarse_bank + dco_fine_bank
         |                                                  ^
         +--> div_cml2 -> cml_to_cmos -> div_tspc2 x4 -> retimer -> ckr, ckr_late
         ^                                                             |
-   bias_gen (beta multiplier) feeds DCO, CML and retimer tails        |
+   bias_gen (cascoded beta multiplier) feeds DCO, CML and retimer     |
+   bandgap -> dco_ldo -> vdd_dco (1.35 V) and rail_good               |
                                                                       |
    logic (clk_ref): sequencer (band search, normalisation, KDCO       |
    estimate, acquire, track, loss), PI filter, fine-code sigma-delta, |
@@ -26,53 +27,52 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-Every figure in the table is from the whole `signoff run` on a clean clone of the commit that took the loop's gain from the mean fine step (`.ci/run`, 46 minutes on 8 cores).
+The figures in the table are from the whole `signoff run` on a clean clone of the commit that put the DCO on the regulated rail (`.ci/run` on 8 cores), except those marked (signoff sim): that run was still in its model, regulator, divider and fault runs when this table was written, and those rows come from `signoff sim` runs of the same circuits (`doc/notes/regulator.md`, `doc/notes/divider.md`; the model row from a run at tt_027C_1v80).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency | at most 3.76 GHz | 3.611 GHz | 3.407 GHz | 3.850 GHz, printed before the bench fails, open | `dco` |
-| Highest DCO frequency | at least 3.92 GHz | 4.058 GHz | 3.849 GHz, open | 4.286 GHz, printed before the bench fails | `dco` |
-| Band overlap | at least 30 % of a fine range | 32.8 % | 49.8 % | not measured, open | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.37 MHz | 0.38 MHz | not measured, open | `dco` |
+| Lowest DCO frequency | at most 3.76 GHz | 3.393 GHz | 3.181 GHz | 3.640 GHz | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.262 GHz | 4.033 GHz | 4.506 GHz | `dco` |
+| Band overlap | at least 30 % of a fine range | 39.5 % | 27.6 %, open | 51.8 % | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.59 MHz | 0.53 MHz | 0.55 MHz | `dco` |
+| DCO amplitude a side at coarse 63, fine 63 (project row) | 0.4275 to 0.4725 V | 0.449 V | 0.461 V | 0.428 V | `dco` |
+| DCO amplitude a side at coarse 0, fine 0 (project row) | 0.4275 to 0.4725 V | 0.437 V | 0.474 V, open | 0.419 V, open | `dco` |
+| Largest DCO device voltage at both end codes (project row) | at most 1.95 V | 1.80 V | 1.75 V | 1.89 V | `dco` |
+| Lowest off coarse plate at the top code (project row) | at least 0 V | 0.34 V | 0.21 V | 0.50 V | `dco` |
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
-| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 0 LSB | stops, open | 1 LSB | `loop_lock` |
-| Model against the whole transistor loop on its 100 ps step, same run | at most 20 % | 12.1 % (31 cycles compared, largest at 28) | stops, open | no figure, open | `loop_lock` |
-| DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | stops, open | 32 | `lock10` |
-| Correction against a phase offset, ten locked cycles | 1 | 1 | stops, open | 1 | `lock10` |
-| Reference spur, ten locked cycles | at most -40 dBc | -67.1 dBc | stops, open | -66.4 dBc | `lock10` |
-| Supply power in lock, analog and logic | at most 36 mW | 38.4 mW, open | | | `lock10` |
-| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 141.7 ns | 158.3 ns | stops, open | `settle` |
-| Closed-loop bandwidth (model) | 2 to 5 MHz | 2.23 MHz | 2.72 MHz | not measured, open | `model` |
-| Jitter transfer peaking (model) | at most 1.5 dB | 1.01 dB | 0.93 dB | not measured, open | `model` |
-| Integrated jitter, 10 kHz to 60 MHz (model estimate) | at most 2.5 ps | 1.48 ps | 1.61 ps | not measured, open | `model` |
-| Supply jitter, 10 mV peak from 100 kHz to 50 MHz (model) | at most 6 ps pp | 18.1 ps, open | 4.4 ps | not measured, open | `model` |
-| Cold start to lock (model, 72 starts) | at most 25 us | 23.2 us | 10 starts in cal_fail, open | every start in cal_fail, open | `model` |
-| DCO phase noise at 1 MHz (model estimate, stretch) | at most -110 dBc/Hz | -125.8 dBc/Hz | -123.4 dBc/Hz | -91.9 dBc/Hz, from a fit that the DCO's wander at that corner spoils | `model` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 8 LSB, open | 8 LSB, open | 3 LSB, open | `loop_lock` |
+| Model against the whole transistor loop on its 100 ps step, same run | at most 20 % | no figure, open | no figure, open | no figure, open | `loop_lock` |
+| DCO cycles in each of ten locked reference cycles | exactly 32 | 33 once, open | 33 once, open | 32 | `lock10` |
+| Correction against a phase offset, ten locked cycles | 1 | 1 | 1 | 1 | `lock10` |
+| Reference spur, ten locked cycles | at most -40 dBc | -68.7 dBc | -72.6 dBc | -65.9 dBc | `lock10` |
+| Supply power in lock, analog and logic | at most 36 mW | 26.5 mW (19.4 analog, 7.1 logic) | | | `lock10` |
+| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 233.3 ns | 125.0 ns | 225.0 ns | `settle` |
+| Closed-loop bandwidth, peaking, integrated jitter, supply jitter and cold start (model) | 2 to 5 MHz, at most 1.5 dB, 2.5 ps, 6 ps pp and 25 us | no settled gains: every cold start ends in cal_fail (signoff sim), open | open | open | `model` |
 | Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
-| Retimer window (project row) | at least 30 ps | 58 ps | 71 ps | 41 ps | `divider` |
-| Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0019 | 0.0017 | 0.0005 | `ref_buffer` |
+| Retimer window after every stage's aperture, 3.5 to 4.2 GHz (project row) | at least 30 ps | 52.5 ps (signoff sim) | 65.3 ps (signoff sim) | 44.0 ps (signoff sim) | `divider` |
+| Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0015 | 0.0008 | 0.0007 | `ref_buffer` |
+| Reference buffer edges lost or added in the first 2 us from a discharged mean (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
-| Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 3 % | -1.37 to +0.22 % over the three corners (worst at ff, 125 C, 1.71 V) | | | `bandgap` |
-| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -0.37 to -1.92 % over the three corners (worst at ss, -40 C, 1.71 V) | | | `dco_ldo` |
-| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, DCO load (project rows) | at least 20 dB | 29.7, 24.7, 24.4, 24.6 dB | 25.1, 21.7, 21.5, 24.9 dB | 33.2, 26.4, 26.0, 25.6 dB | `dco_ldo` |
-| LDO dropout at 1.71 V, DCO and 2.5 mA (project row) | at most 0.25 V | 0.143 V | 0.141 V | 0.129 V | `dco_ldo` |
-| Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.18, open | 0.20, open | 0.16, open | `dco_buffer_supply` |
+| Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 3 % | -1.82 to -0.07 % over the three corners (worst at ff, 125 C, 1.71 V) | | | `bandgap` |
+| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -2.85 % worst (signoff sim) | -12.99 % at -40 C, 1.71 V with the DCO at its operating point, open (signoff sim) | -3.05 % worst (signoff sim) | `dco_ldo` |
+| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, oscillating DCO's current (project rows) | at least 20 dB | 39.9, 26.9, 26.6, 33.6 dB (signoff sim) | 36.1, 24.4, 24.2, 31.1 dB (signoff sim) | 42.9, 29.2, 28.2, 35.8 dB (signoff sim) | `dco_ldo` |
+| LDO dropout at 1.71 V (project row) | at most 0.25 V | 0.110 V (signoff sim) | 0.114 V (signoff sim) | 0.097 V (signoff sim) | `dco_ldo` |
+| en to rail_good, with the DCO's current and with no load (project row) | at most 2 us | 1.01 us (signoff sim) | 1.79 us (signoff sim) | 0.64 us (signoff sim) | `dco_ldo` |
+| Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.177, open | 0.196, open | 0.152, open | `dco_buffer_supply` |
 
-Every row of the table comes from that run, on the schematic. The model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed. The locking run at typical took 34 CPU minutes (search 67 s, prerun 209 s, fit around the preset 105 s, 34-cycle loop 1,637 s), and 37 at ff, where the model never holds and the deck runs all 42 cycles. On transistors alone that is 32 and 35 minutes, over the 30 minutes a corner that the specification allows for the whole loop, so settle and lock10 stand beside them (`signoff/pending`).
+Every figure is from the schematic. The model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed.
 
-The locking run compares the model with the transistor loop on that same run. The transistor loop enters one TDC step of its lock phase at comparison 19 and the model at 17, and the largest difference, 12.1 ps at cycle 28, is the offset between the two lock phases: the TDC in the loop switches code 8 about 10 ps earlier at its pins than the block fit gives.
+The DCO now runs on vdd_dco, a 1.35 V rail from `dco_ldo` referred to `bandgap`, with a tail set by an amplitude loop at 0.45 V a side, and coarse and fine banks of identical unit cells whose off plates are held at the rail through 113 kOhm a bit side (`doc/notes/dco.md`, `doc/notes/regulator.md`). It spans 3.39 to 4.26 GHz at typical and reaches both band limits at every corner. The overlap misses at the slow corner, where the carry into bit 4 steps the tank about twice as far as its neighbours, and the top code's amplitude misses at ss and ff.
 
-At ff_n40C_1v89 no coarse band holds 3.84 GHz, so the `dco` bench prints its band-end figures and fails, and the `settle` and `model` benches stop there. The DCO's swing is modulated near 210 MHz at that corner, which moves its period by about 1 ps within a few ns and spoils the fit around the preset. The whole loop at T_DCO/25, which slows the tank by about 20 MHz, still finds 3.84 GHz in the top band there and holds it within one code. At ss the fastest band tops at 3.849 GHz, so the whole loop at T_DCO/25 cannot be preset there. The tuning range of about 12 % is narrower than the spread of the corners.
+The whole loop does not lock on the regulated DCO yet. The loop decks start from presets, and the sequencer's asynchronous reset holds the coarse code at mid-range until the first reference edge loads the preset. Coarse bit 5 therefore turns on and off again at the start, its off plates refill through their 113 kOhm resistors with a time constant near 40 ns, and the tank starts about 15 MHz slow and relaxes over about 150 ns (`doc/notes/loop.md`). The loop runs its fine code into the end of the bank while it chases that, and the block fit behind the model reads its fine sweep during the same kind of relaxation, so the model's rows have no settled gains. The settling run and lock10's correction sign, spur and power hold. The fast corner's preset keeps bit 5 on and comes closest (3 LSB).
 
-Acquisition runs at the tracking gains and the integral path is held at the start, so the loop settles from 100 ps without the undershoot that the integrator used to wind up, and the settling run enters one step of the lock phase at comparison 17 at typical. The KDCO estimate leaves alpha at 0.063 at typical, where the local fine step is 0.29 MHz against the 0.33 MHz that the register gains assume. The jitter figure is still almost all the limit cycle of the noiseless quantised loop (1.48 ps with and without noise at typical), which a dithered TDC would remove. Supply jitter is set by DCO pushing of about -25 MHz/V with the tank on vdd and by the output buffer, which the regulated DCO addresses.
+The sign-off run plants two faults: the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which the `logic_reset` row must catch, and the circuit fault `off_plate_to_vss` (`tests/cases/fault_off_plate_to_vss.patch`), which returns coarse bit 5's bias resistors to vss and must be caught by the `dco_off_plate` row.
 
-The sign-off run also plants the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which drops the coarse register's asynchronous reset, and the `logic_reset` row must catch it.
-
-The LDO is benched with the present DCO on the rail as its load (`doc/notes/regulator.md`), and the loop does not use the rail yet. At ss lock10 stops as `loop_lock` does, before its loop (`doc/notes/lock10.md`). The logic's stock flow and the layout are not built yet.
+The output buffer's converter still runs from vdd (0.15 to 0.20 ps/mV), because six converters on the 1.35 V rail did not toggle cleanly at 3.84 GHz (`doc/notes/dco_buffer.md`). The logic's stock flow and the layout are not built yet.
 
 ## Running it
 

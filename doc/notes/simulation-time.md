@@ -69,19 +69,20 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 
 ## CI table
 
-From the whole `signoff run` on a clean clone of the commit that gave the loop its mean fine step (`.ci/run`, 46 minutes on 8 cores, the spec stage 2,716 s, six benches at a time). Minutes are the wall time of each run with six runs at a time, which is close to its CPU time. An earlier sign-off run of the same benches on a machine that was also running two other locking runs took 62 minutes, with every run 20 to 40 % slower.
+From the whole `signoff run` on a clean clone of the commit that put the DCO on the regulated rail (`.ci/run` on 8 cores). The CPU figures are each bench's own prints at tt_027C_1v80.
 
-| CI bench | Runs | Minutes a run | Note |
+| CI bench | Runs | CPU a run | Note |
 |---|---|---|---|
-| `dco` | 3 corners | 6 to 8 | T_DCO/50 with the warping taken out of each window, 192 codes; fails after its band ends at ff_n40C_1v89 |
-| `tdc` | 3 corners and 10 samples | about 2 | 40 stages, three cycles at a 7 ps step |
-| `loop_lock` | 3 corners | 33 at tt, 37 at ff, 3 at ss (stops after the first prerun) | search, preruns, fit around the preset (under 2 minutes), then 34 loop cycles at tt and all 42 at ff, where the model never holds; transistors alone 1,914 and 2,112 CPU s |
-| `settle` | 3 corners | 18 at tt and ss, 1 at ff (stops in its fit) | T_DCO/25, 29 and 31 comparisons, ended 12 after the entry |
-| `lock10` | 3 corners | 16 at tt, 19 at ff (two more preruns), 3 at ss (stops after the first prerun) | T_DCO/25 |
-| `model` | 3 corners | 10 to 12 | fit about 590 CPU s, model about 120 s |
-| `divider`, `ref_buffer`, `dco_buffer_supply` | 3 corners each | under 1 | |
-| `logic`, `logic_reset` | no corners | under 1 | Icarus |
+| `dco` | 3 corners | about 17 minutes | T_DCO/50 with the warping taken out of each window, then three held codes for amplitude, device voltages and pushing |
+| `tdc` | 3 corners and 10 samples | about 2 minutes | 40 stages, three cycles at a 7 ps step |
+| `loop_lock` | 3 corners | 2,591, 2,242 and 2,621 CPU s on transistors at tt, ss and ff | search, preruns, fit around the preset, then all 42 loop cycles, because the model never holds on the regulated DCO (`doc/notes/loop.md`) |
+| `settle` | 3 corners | 1,310, 946 and 1,306 CPU s | T_DCO/25, ended 12 comparisons after the entry |
+| `lock10` | 3 corners | 1,427 and 1,160 CPU s on transistors at tt and ss | T_DCO/25 |
+| `model` | 3 corners | fit about 22 minutes (its DCO run alone 1,297 CPU s in a `signoff sim` run at tt), model about 1 minute | the fit's DCO run now waits 30 ns for the amplitude loop and 3 to 6 ns after carries |
+| `divider` | 3 corners | about 10.5 minutes | five tank frequencies, a probe copy of every retimer stage |
+| `ref_buffer`, `dco_buffer_supply` | 3 corners each | about 1 minute and 15 s | |
+| `logic`, `logic_reset` | no corners | under 1 minute | Icarus |
 | `bandgap` | 3 corners and four crossings each | seconds | |
-| `dco_ldo` | 3 corners and four crossings each | 1 to 2 (about 17 CPU minutes in all) | every deck at the corners, operating point, AC and a 40 ns current run at the crossings |
+| `dco_ldo` | 3 corners and four crossings each | 2 to 4 minutes a run | operating point, AC, starts with and without the DCO's current, and a 200 ns run of the oscillating DCO |
+| fault `off_plate_to_vss` | `dco` at 3 corners | about 17 minutes a run | |
 
-Sign-off starts the benches in the order of the locked rows, so `dco` and `tdc` take the first slots and the locking runs start after about 6 minutes. The fast corner's locking run then sets the end of the spec stage. The agreement bench, which repeated the whole transistor loop, is gone, and the slow corner's locking and lock10 runs will add about 50 minutes in two slots once the regulated DCO lets them reach their loops.
