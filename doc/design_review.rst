@@ -190,7 +190,7 @@ built yet is also listed in ``signoff/pending``.
      - Centre tap on a regulated 1.35 V rail and the swing set by a current.
      - project row of the largest device voltages over a settled cycle
      - yes: the tank's centre tap, the banks' drivers and the core sit on vdd_dco, and
-       the ``dco`` bench's device-voltage row reads 1.80, 1.75 and 1.89 V at the three
+       the ``dco`` bench's device-voltage row (sign-off run, schematic) reads 1.80, 1.75 and 1.89 V at the three
        corners
    * - R21
      - The off coarse bank forward-biases its junctions at full swing and
@@ -245,7 +245,7 @@ built yet is also listed in ``signoff/pending``.
        DCO-clocked flops to the other edge.
      - ``divider`` bench window after aperture from 3.5 to 4.2 GHz
      - yes: the ``divider`` bench's window after every stage's aperture reads
-       52.5, 65.3 and 44.0 ps at the three corners
+       52.5, 65.3 and 44.0 ps (``signoff sim`` runs, schematic) at the three corners
    * - R27
      - Measurements pass NaN through, the quantised-loop pytest has one cycle
        less latency than the RTL, and the notes disagree on the loop's step.
@@ -376,7 +376,7 @@ built yet is also listed in ``signoff/pending``.
        model's cold start including the rail's start
      - partly: ``dco_ldo`` parks its amplifier, carries a minimum load and raises
        rail_good 0.64 to 1.79 us after en with the rail within 1 % by 1.90 us at
-       every corner; the sequencer does not wait on rail_good yet
+       every corner (``signoff sim`` runs, schematic); the sequencer does not wait on rail_good yet
    * - R40
      - The kit's MIM width bias moves a 1.6 um unit plate by -20 and +24 % at
        the capacitance corners, against -12 and +13 % for the fixed
@@ -387,7 +387,7 @@ built yet is also listed in ``signoff/pending``.
        sized for its worst case, so that no band's largest fine step exceeds
        0.85 MHz at any corner.
      - ``dco`` rows at three corners
-     - yes: 3.39 to 4.26 GHz at typical, 3.18 to 4.03 GHz at the slow corner and
+     - yes: in the ``dco`` bench of the sign-off run (schematic), 3.39 to 4.26 GHz at typical, 3.18 to 4.03 GHz at the slow corner and
        3.64 to 4.51 GHz at the fast one, with the largest fine step 0.53 to
        0.59 MHz
    * - R41
@@ -400,7 +400,7 @@ built yet is also listed in ``signoff/pending``.
        side (or 500 kOhm a unit).
      - device-voltage row at both end codes and every corner
      - yes: one 113 kOhm resistor a bit side, the device-voltage row at both end
-       codes (1.75 to 1.89 V) and the lowest off plate 0.21 V or higher
+       codes (1.75 to 1.89 V, sign-off run, schematic) and the lowest off plate 0.21 V or higher
    * - R42 (a)
      - The settle row accepts any code within one of the target, up to two
        steps from the lock phase. In the recorded run the last excursion of

@@ -213,3 +213,5 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 - With 12 fF coarse units the fine range was only 1.3 to 1.8 coarse steps, and overlap_pct was -7.19 at typical. The unit is now 6.3 fF with the switch halved.
 - Halving the coarse unit fixed the fine-range ratio but narrowed the tuning range to about 12 %, which no longer covers the corners (see the open items).
 - A first fixed capacitor of 15.8 × 15.8 µm put coarse 0, fine 0 at 4.006 GHz (single-code run of the earlier testbench, 6 ns), lower than planned. 15.5 × 15.5 µm centres the range.
+- **Start current at the operating point.** Before the tank swings, the amplitude loop's output sits at its ceiling and the 600 um tail passes 19 to 23 mA, twice the regulator's rating. The rail then sags 13 % at ss, -40 C and 1.71 V in the `dco_ldo` bench, and jumps about 7 % when the tank starts. Every deck now presets the amplitude loop's output (`benches/dco_loads.py`). The fix in the circuit is a ceiling on the tail gate near twice its running level, which is not built yet (`dco_start_current` in `signoff/pending`).
+- **Bit 5 turned off at the start of the loop decks.** The sequencer's reset puts the coarse code at mid-range until the first reference edge loads the preset, so an off bit's plates are emptied by its pull-downs and refill through 113 kOhm with a time constant near 40 ns, and the tank starts about 15 MHz slow (`doc/notes/loop.md`). Not fixed yet.
