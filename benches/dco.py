@@ -34,12 +34,12 @@ SETTLE_NS = 0.08        # line delay
 CODE_SETTLE_NS = 0.45   # line delay and the tank's response to a new code
 HOLD_NS = 2.0           # single-code runs, after the start
 EDGE_PS = 50.0
-STEPS = 50              # time steps a DCO cycle
+STEPS = 40              # time steps a DCO cycle, with the trapezoidal warping taken out
 RAIL = 1.35
 TANK_KICK = 0.05
-HOLD_END_NS = 25.0      # end codes and the lock code, for the amplitude loop and the regulator
+HOLD_END_NS = 20.0      # each end code at vdd + PUSH_V and then at vdd, for the amplitude loop
 PUSH_V = 0.05           # vdd step for pushing
-PUSH_PERIODS = 40       # window for pushing, long enough to resolve a few kHz
+PUSH_PERIODS = 30       # window for pushing, about 0.05 MHz/V of resolution
 PAUSE_AFTER_EDGE_NS = 0.1  # pause past the code edges, never on a breakpoint
 REGULATOR_CELLS = ("bandgap", "dco_ldo")
 
@@ -512,15 +512,15 @@ def run_sweep(folder, args, header, netlist, vdd):
     end_starts, end_stop = segment_times(ends, START_NS, END_NS)
     fine = [(ends[-1][0], code) for code in range(FINE_UNITS + 1)]
     fine_starts, fine_stop = segment_times(fine, JUMP_NS, FINE_NS, end_stop)
-    # The lock code, then the lowest and the highest code, each at vdd + PUSH_V and
-    # then at vdd. The amplitude loop settles with a time constant near 22 ns after
-    # the jump to the bottom code at the slow corner, so the amplitude and the device
-    # voltages are read at the end of the second hold. The lock code still carries
-    # the lock band's offsets.
-    held = [(ends[-1][0], FINE_UNITS // 2)] * 2 + [(COARSE_CODES - 1, FINE_UNITS)] * 2 + [(0, 0)] * 2
+    # Coarse 0, fine 0 and then coarse 63, fine 63, each at vdd + PUSH_V and then at
+    # vdd. A jump up in frequency leaves the swing high, and the amplitude loop takes
+    # tens of ns to bring it down, so coarse 0 comes first, from the lock band. The
+    # loop recovers from the jump down to coarse 63 within about 15 ns. Amplitude and
+    # device voltages are read at the end of each code's second hold.
+    held = [(0, 0)] * 2 + [(COARSE_CODES - 1, FINE_UNITS)] * 2
     held_starts = [fine_stop + index * HOLD_END_NS for index in range(len(held))]
     held_stop = fine_stop + len(held) * HOLD_END_NS
-    pushes = [(held_starts[index], held_starts[index] + HOLD_END_NS) for index in (0, 2, 4)]
+    pushes = [(held_starts[index], held_starts[index] + HOLD_END_NS) for index in (0, 2)]
 
     devices = dco_transistors(kit_cells_text(kit_cell_names(dco_text())))
     pairs = voltage_pairs(devices)
@@ -548,7 +548,7 @@ def run_sweep(folder, args, header, netlist, vdd):
         # A pause that falls on a breakpoint of the code sources leaves ngspice with
         # a zero step on resume ("timestep too small"), so the second pause comes a
         # little after the end codes' edges.
-        simulator.command("delete all", *alters, f"stop when time > {pause_after_edges(held_starts[2]):.4f}n",
+        simulator.command("delete all", *alters, f"stop when time > {pause_after_edges(held_starts[0]):.4f}n",
                           "resume")
         frequencies = tank_frequencies(simulator.tank("tank.txt"), fine_starts, fine_stop)
 
@@ -580,7 +580,7 @@ def end_code_figures(simulator, tank, starts, stop_ns, pairs):
         sides = ()
         failures.append(f"amplitude: {error}")
     extremes = {}
-    for name, segment in (("amp_low_code_v", 3), ("amp_high_code_v", 5)):
+    for name, segment in (("amp_high_code_v", 1), ("amp_low_code_v", 3)):
         def level(segment=segment):
             first, last = two_periods(tank, starts[segment], stops[segment])
             if not sides:
@@ -602,12 +602,12 @@ def end_code_figures(simulator, tank, starts, stop_ns, pairs):
         attempt("device_max_v", lambda: largest_device_voltage(extremes))
 
     def plates():
-        first, last = two_periods(tank, starts[5], stops[5])
+        first, last = two_periods(tank, starts[1], stops[1])
         lower = int(np.searchsorted(times, first))
         upper = int(np.searchsorted(times, last))
         return lowest_plate(simulator.lowest_voltages(off_plates(pairs), lower, upper))
     attempt("off_plate_min_v", plates)
-    for name, segment in (("push_lock_mhz_v", 1), ("push_low_mhz_v", 3), ("push_high_mhz_v", 5)):
+    for name, segment in (("push_high_mhz_v", 1), ("push_low_mhz_v", 3)):
         attempt(name, lambda segment=segment: pushing(
             window_frequency(tank, starts[segment], stops[segment], PUSH_PERIODS),
             window_frequency(tank, starts[segment - 1], stops[segment - 1], PUSH_PERIODS), PUSH_V))

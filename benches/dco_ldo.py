@@ -19,12 +19,10 @@ RIPPLE_HZ = 50e6
 RIPPLE_V = 0.01
 RIPPLE_PERIODS = 4
 SETTLE_FRACTION = 0.01
-OSCILLATION_SETTLE = 200e-9  # several time constants of the DCO's amplitude loop
-CURRENT_WINDOW = 75e-9
+OSCILLATION_SETTLE = 100e-9
+CURRENT_WINDOW = 20e-9
 OSCILLATION_STEP = 25e-12
-ESTIMATE_STOP = 100e-9
-ESTIMATE_WINDOW = 20e-9
-ESTIMATE_STEP = 40e-12  # a rough figure, which only sets the LDO's state for the measured run
+START_LOAD_MA = 2.2  # the LDO's state for the oscillating run, near the DCO's running current
 RAIL_CAPACITANCE = 800e-12
 CURRENT_DRIFT = 0.01  # between the halves of the window
 CAPACITOR_SHARE = 0.1
@@ -119,22 +117,6 @@ def full_load():
     return ["* dco_buffer CML current", "xbuffer_load vdd_dco 0 0 sky130_fd_pr__res_high_po_1p41 l=1.15"]
 
 
-def operating_deck(path, header, netlist):
-    lines = ["LDO rail with the DCO load"] + common(header, netlist, "dc {vdd}")
-    lines += dco_load() + [
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vdd_dco) v(vref) i(vsupply)",
-        "wrdata op.txt v(vdd_dco) i(vsupply) " + device_vectors(),
-        "wrdata operating_state.txt " + " ".join(f"v({net})" for net in PRESET_NETS),
-        ".endc",
-        ".end",
-    ]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def idle_deck(path, header, netlist):
     lines = ["LDO rail and own current with no load"] + common(header, netlist, "dc {vdd}")
     lines += [
@@ -166,11 +148,12 @@ def full_deck(path, header, netlist, resistance):
 
 
 def oscillation_deck(path, header, netlist, state, ripple, stop=OSCILLATION_SETTLE, step=OSCILLATION_STEP):
-    # The oscillating DCO from a given state of the LDO. The step is coarse
-    # because the run only has to carry the amplitude loop to its settled
-    # current. At a corner the ripple follows on vdd.
+    # The oscillating DCO from a given state of the LDO, with its amplitude loop
+    # preset. The step is coarse because the run only has to carry the amplitude
+    # loop to its settled current. At a corner the ripple follows on vdd.
+    # The operating point comes first, since .ic sets only the transient's start.
     stop += RIPPLE_PERIODS / RIPPLE_HZ if ripple else 0.0
-    lines = ["LDO with the oscillating DCO"]
+    lines = ["LDO with the DCO at its operating point and oscillating"]
     lines += common(header, netlist, f"sin({{vdd}} {ripple} {RIPPLE_HZ:g} {OSCILLATION_SETTLE:g})")
     lines += dco_load() + [
         "* a small split starts the tank",
@@ -180,6 +163,9 @@ def oscillation_deck(path, header, netlist, state, ripple, stop=OSCILLATION_SETT
         "",
         ".control",
         "set num_threads=1",
+        "op",
+        "print v(vdd_dco) v(vref) i(vsupply)",
+        "wrdata op.txt v(vdd_dco) i(vsupply) " + device_vectors(),
         "option method=trap",
         f"tran {step:g} {stop:g} 0 {step:g}",
         f"wrdata {path.stem}.txt v(vdd_dco) v(vdd) i(vsupply) " + device_vectors(),
@@ -212,7 +198,7 @@ def preset_deck(path, header, netlist, resistance):
         ".control",
         "set num_threads=1",
         "op",
-        "wrdata preset.txt " + " ".join(f"v({net})" for net in PRESET_NETS) + " i(vsupply)",
+        f"wrdata {path.stem}.txt " + " ".join(f"v({net})" for net in PRESET_NETS) + " i(vsupply)",
         "ac dec 20 1e4 2e8",
         "let rejection = -db(v(vdd_dco))",
         "wrdata ac.txt rejection",
@@ -499,9 +485,8 @@ def main():
 
         # The temperature and supply crossings ask for the rail alone, so they
         # skip the load step, the starts and the ripple.
-        decks = ["idle.sp", "operating.sp"]
+        decks = ["idle.sp"]
         idle_deck(folder / "idle.sp", header, combined)
-        operating_deck(folder / "operating.sp", header, combined)
         if not crossing:
             step_deck(folder / "step.sp", header, combined)
             decks.append("step.sp")
@@ -509,29 +494,23 @@ def main():
             simulate(folder, folder / deck)
         idle = read_rows(folder / "idle_op.txt")[0]
         own_ma = -1e3 * idle[2]
-        operating = read_rows(folder / "op.txt")[0]
         figures["ldo_own_ma"] = own_ma
-        figures["dco_load_ma"] = -1e3 * operating[2] - own_ma
-        if not crossing:
-            starts = start_figures(folder, header, combined, figures, own_ma)
 
         # The DCO draws several times less oscillating than at its operating
         # point, where its amplitude loop is open, and a run from the LDO's state
         # there leaves the rail recovering from that load step for microseconds.
-        # A short run estimates the oscillating current, and the measured run
-        # starts from the LDO's state at that estimate.
-        state = dict(zip(PRESET_NETS, read_rows(folder / "operating_state.txt")[0][1:]))
-        oscillation_deck(folder / "estimate.sp", header, combined, state, 0.0, ESTIMATE_STOP, ESTIMATE_STEP)
-        simulate(folder, folder / "estimate.sp")
-        estimate = read_rows(folder / "estimate.txt")
-        window = [row for row in estimate if row[0] >= ESTIMATE_STOP - ESTIMATE_WINDOW]
-        estimate_ma = -1e3 * sum(row[3] for row in window) / max(len(window), 1) - own_ma
-        figures["dco_estimate_ma"] = estimate_ma
-        preset_row, resistance = preset_load(folder, header, combined, estimate_ma, own_ma)
-
-        state = dict(zip(PRESET_NETS, preset_row[1:]))
+        # The oscillating run starts from the LDO's state at a load near the DCO's
+        # running current instead, so its rail stays within about 2 % of its level.
+        preset_deck(folder / "guess.sp", header, combined, RAIL_NOMINAL / (START_LOAD_MA * 1e-3))
+        simulate(folder, folder / "guess.sp")
+        state = dict(zip(PRESET_NETS, read_rows(folder / "guess.txt")[0][1:]))
         oscillation_deck(folder / "oscillation.sp", header, combined, state, 0.0 if crossing else RIPPLE_V)
         simulate(folder, folder / "oscillation.sp")
+        operating = read_rows(folder / "op.txt")[0]
+        figures["dco_load_ma"] = -1e3 * operating[2] - own_ma
+        if not crossing:
+            starts = start_figures(folder, header, combined, figures, own_ma)
+
         oscillation = read_rows(folder / "oscillation.txt")
         load_ma = load_current_ma(oscillation, OSCILLATION_SETTLE - CURRENT_WINDOW, OSCILLATION_SETTLE)
         target_ma = load_ma - own_ma

@@ -136,6 +136,7 @@ Cdco_ckr dco_ckr 0 10f
 Clate_ckr late_ckr 0 10f
 
 .control
+set num_threads=1
 set windows = ( )
 set ratios = ( )
 foreach f 3.3e9 3.5e9 3.84e9 4.2e9 4.4e9
@@ -144,7 +145,9 @@ foreach f 3.3e9 3.5e9 3.84e9 4.2e9 4.4e9
   let fval = $f
   let window_run = (fval gt 3.4e9) & (fval lt 4.3e9)
   let tdco = 1/fval
-  let tstep = tdco/200
+  * 50 steps a cycle moved no window by more than 0.4 ps against 200 at typical,
+  * apart from one sample of the coarse ck4 probe
+  let tstep = tdco/50
   let tstop = 2.2n + 80*tdco
   if window_run
     let tstop = 3n + 156*tdco
@@ -188,53 +191,6 @@ foreach f 3.3e9 3.5e9 3.84e9 4.2e9 4.4e9
   meas tran ckr_rise when v(ckr)=v(half) rise=1 td=$&launch
   let ckr_from_dco_ps = (ckr_rise - launch)*1e12
 
-  * WINDOW AT CK4
-  let search = div32_second - 4*tdco
-  meas tran ck4_before when ck4_mid=0 rise=1 td=$&search
-  meas tran ck4_after when ck4_mid=0 rise=1 td=$&div32_second
-  meas tran div32_fall when div32_mid=0 fall=1 td=$&div32_first
-  let search = div32_fall - 4*tdco
-  meas tran ck4_before_fall when ck4_mid=0 rise=1 td=$&search
-  meas tran ck4_after_fall when ck4_mid=0 rise=1 td=$&div32_fall
-  let hold_ck4_ps = 1e12*((div32_second - ck4_before) + (div32_fall - ck4_before_fall) - abs((div32_second - ck4_before) - (div32_fall - ck4_before_fall)))/2
-  let setup_ck4_ps = 1e12*((ck4_after - div32_second) + (ck4_after_fall - div32_fall) - abs((ck4_after - div32_second) - (ck4_after_fall - div32_fall)))/2
-
-  * WINDOW AT CK2
-  meas tran slow_rise when slow_diff=0 rise=1 td=$&div32_second
-  meas tran slow_fall when slow_diff=0 fall=1 td=$&div32_first
-  let search = slow_rise - 2*tdco
-  meas tran ck2_before when ck2m_diff=0 fall=1 td=$&search
-  meas tran ck2_after when ck2m_diff=0 fall=1 td=$&slow_rise
-  let search = slow_fall - 2*tdco
-  meas tran ck2_before_fall when ck2m_diff=0 fall=1 td=$&search
-  meas tran ck2_after_fall when ck2m_diff=0 fall=1 td=$&slow_fall
-  let hold_ck2_ps = 1e12*((slow_rise - ck2_before) + (slow_fall - ck2_before_fall) - abs((slow_rise - ck2_before) - (slow_fall - ck2_before_fall)))/2
-  let setup_ck2_ps = 1e12*((ck2_after - slow_rise) + (ck2_after_fall - slow_fall) - abs((ck2_after - slow_rise) - (ck2_after_fall - slow_fall)))/2
-
-  * WINDOW AT THE DCO FLOP
-  meas tran half_rise when half_diff=0 rise=1 td=$&div32_second
-  meas tran half_fall when half_diff=0 fall=1 td=$&div32_first
-  let search = half_rise - tdco
-  meas tran dco_before when dco_diff=0 rise=1 td=$&search
-  meas tran dco_after when dco_diff=0 rise=1 td=$&half_rise
-  let search = half_fall - tdco
-  meas tran dco_before_fall when dco_diff=0 rise=1 td=$&search
-  meas tran dco_after_fall when dco_diff=0 rise=1 td=$&half_fall
-  let hold_dco_ps = 1e12*((half_rise - dco_before) + (half_fall - dco_before_fall) - abs((half_rise - dco_before) - (half_fall - dco_before_fall)))/2
-  let setup_dco_ps = 1e12*((dco_after - half_rise) + (dco_after_fall - half_fall) - abs((dco_after - half_rise) - (dco_after_fall - half_fall)))/2
-
-  * WINDOW AT THE LATE FLOP
-  meas tran mid5_rise when mid5_diff=0 rise=1 td=$&div32_second
-  meas tran mid5_fall when mid5_diff=0 fall=1 td=$&div32_first
-  let search = mid5_rise - tdco
-  meas tran late_before when dco_diff=0 rise=1 td=$&search
-  meas tran late_after when dco_diff=0 rise=1 td=$&mid5_rise
-  let search = mid5_fall - tdco
-  meas tran late_before_fall when dco_diff=0 rise=1 td=$&search
-  meas tran late_after_fall when dco_diff=0 rise=1 td=$&mid5_fall
-  let hold_late_ps = 1e12*((mid5_rise - late_before) + (mid5_fall - late_before_fall) - abs((mid5_rise - late_before) - (mid5_fall - late_before_fall)))/2
-  let setup_late_ps = 1e12*((late_after - mid5_rise) + (late_after_fall - mid5_fall) - abs((late_after - mid5_rise) - (late_after_fall - mid5_fall)))/2
-
   * DIVIDER CURRENT
   let from = 2.2n + 40*tdco
   let to = 2.2n + 80*tdco
@@ -242,15 +198,63 @@ foreach f 3.3e9 3.5e9 3.84e9 4.2e9 4.4e9
   let divider_ma = divider_avg*1e3
 
   echo "at $f Hz: tank $&tank_peak_mv mV on $&rail V, ratio $&div32_ratio $&ckr_ratio, latency $&latency_cycles, late $&late_cycles, ckr from dco $&ckr_from_dco_ps ps, divider $&divider_ma mA"
-  echo "at $f Hz: windows before the aperture, hold and setup (ps): ck4 $&hold_ck4_ps $&setup_ck4_ps, ck2 $&hold_ck2_ps $&setup_ck2_ps, dco $&hold_dco_ps $&setup_dco_ps, late $&hold_late_ps $&setup_late_ps"
   set ratios = ( $ratios $&ckr_ratio )
 
-  * APERTURES
-  * Each sampling edge of a probe stage is judged. Its sample is bad if the output does not
-  * take the data's value at that edge within pushout of the least delay for that
-  * direction, or if the output crosses its next stage's threshold again before the next
-  * edge. A bad sample puts the nearest data edge inside the aperture.
   if window_run
+    * WINDOW AT CK4
+    let search = div32_second - 4*tdco
+    meas tran ck4_before when ck4_mid=0 rise=1 td=$&search
+    meas tran ck4_after when ck4_mid=0 rise=1 td=$&div32_second
+    meas tran div32_fall when div32_mid=0 fall=1 td=$&div32_first
+    let search = div32_fall - 4*tdco
+    meas tran ck4_before_fall when ck4_mid=0 rise=1 td=$&search
+    meas tran ck4_after_fall when ck4_mid=0 rise=1 td=$&div32_fall
+    let hold_ck4_ps = 1e12*((div32_second - ck4_before) + (div32_fall - ck4_before_fall) - abs((div32_second - ck4_before) - (div32_fall - ck4_before_fall)))/2
+    let setup_ck4_ps = 1e12*((ck4_after - div32_second) + (ck4_after_fall - div32_fall) - abs((ck4_after - div32_second) - (ck4_after_fall - div32_fall)))/2
+
+    * WINDOW AT CK2
+    meas tran slow_rise when slow_diff=0 rise=1 td=$&div32_second
+    meas tran slow_fall when slow_diff=0 fall=1 td=$&div32_first
+    let search = slow_rise - 2*tdco
+    meas tran ck2_before when ck2m_diff=0 fall=1 td=$&search
+    meas tran ck2_after when ck2m_diff=0 fall=1 td=$&slow_rise
+    let search = slow_fall - 2*tdco
+    meas tran ck2_before_fall when ck2m_diff=0 fall=1 td=$&search
+    meas tran ck2_after_fall when ck2m_diff=0 fall=1 td=$&slow_fall
+    let hold_ck2_ps = 1e12*((slow_rise - ck2_before) + (slow_fall - ck2_before_fall) - abs((slow_rise - ck2_before) - (slow_fall - ck2_before_fall)))/2
+    let setup_ck2_ps = 1e12*((ck2_after - slow_rise) + (ck2_after_fall - slow_fall) - abs((ck2_after - slow_rise) - (ck2_after_fall - slow_fall)))/2
+
+    * WINDOW AT THE DCO FLOP
+    meas tran half_rise when half_diff=0 rise=1 td=$&div32_second
+    meas tran half_fall when half_diff=0 fall=1 td=$&div32_first
+    let search = half_rise - tdco
+    meas tran dco_before when dco_diff=0 rise=1 td=$&search
+    meas tran dco_after when dco_diff=0 rise=1 td=$&half_rise
+    let search = half_fall - tdco
+    meas tran dco_before_fall when dco_diff=0 rise=1 td=$&search
+    meas tran dco_after_fall when dco_diff=0 rise=1 td=$&half_fall
+    let hold_dco_ps = 1e12*((half_rise - dco_before) + (half_fall - dco_before_fall) - abs((half_rise - dco_before) - (half_fall - dco_before_fall)))/2
+    let setup_dco_ps = 1e12*((dco_after - half_rise) + (dco_after_fall - half_fall) - abs((dco_after - half_rise) - (dco_after_fall - half_fall)))/2
+
+    * WINDOW AT THE LATE FLOP
+    meas tran mid5_rise when mid5_diff=0 rise=1 td=$&div32_second
+    meas tran mid5_fall when mid5_diff=0 fall=1 td=$&div32_first
+    let search = mid5_rise - tdco
+    meas tran late_before when dco_diff=0 rise=1 td=$&search
+    meas tran late_after when dco_diff=0 rise=1 td=$&mid5_rise
+    let search = mid5_fall - tdco
+    meas tran late_before_fall when dco_diff=0 rise=1 td=$&search
+    meas tran late_after_fall when dco_diff=0 rise=1 td=$&mid5_fall
+    let hold_late_ps = 1e12*((mid5_rise - late_before) + (mid5_fall - late_before_fall) - abs((mid5_rise - late_before) - (mid5_fall - late_before_fall)))/2
+    let setup_late_ps = 1e12*((late_after - mid5_rise) + (late_after_fall - mid5_fall) - abs((late_after - mid5_rise) - (late_after_fall - mid5_fall)))/2
+
+    echo "at $f Hz: windows before the aperture, hold and setup (ps): ck4 $&hold_ck4_ps $&setup_ck4_ps, ck2 $&hold_ck2_ps $&setup_ck2_ps, dco $&hold_dco_ps $&setup_dco_ps, late $&hold_late_ps $&setup_late_ps"
+
+    * APERTURES
+    * Each sampling edge of a probe stage is judged. Its sample is bad if the output does not
+    * take the data's value at that edge within pushout of the least delay for that
+    * direction, or if the output crosses its next stage's threshold again before the next
+    * edge. A bad sample puts the nearest data edge inside the aperture.
     let pushout = 10p
     let start = 5n
     let period_ck4 = 4*tdco

@@ -26,7 +26,10 @@ FINE_UNITS = 63
 COARSE_BITS = 6
 TDC_STAGES = 40
 TDC_TARGET = 8
-BAND_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+BAND_CODES = [0, 16, 32, 48, 63]
+# The DCO deck runs at 50 steps a cycle with the trapezoidal warping taken out of
+# every frequency. FIT_DCO_STEPS=200 repeats it at the step of the DCO bench.
+DCO_STEPS = int(os.environ.get("FIT_DCO_STEPS", 50))
 
 # DCO schedule (ns)
 # The amplitude loop brings the swing down from its start in about 25 ns.
@@ -37,10 +40,20 @@ CARRY_NS = 1.0
 JUMP_NS = 2.0
 FINE_NS = 1.04              # four periods, the last two measured
 HOLD_NS = 2.0
+# A coarse bit that turns off refills its plates through the bias resistors with an
+# RC near 5 ns, and the tank reads slow until they settle. Band ends after a bit
+# turns off wait 15 ns. The lock band sets the loop gain and waits 35 ns, when the
+# tank still rises by 0.09 MHz/ns at tt and 0.4 at ss, which the sweep's order and
+# drift fit take out.
+PLATE_NS = 15.0
+LOCK_PLATE_NS = 35.0
+JUMP_WINDOW_PERIODS = 4
 SWEEP_LINES = 8             # codes base .. base + 8 in the lock band
-# The estimate from the lock band's ends reads 2 to 4 codes high at tt and ss, so the
-# codes run from 6 below it to 2 above, and the hold sits 2 below it.
-SWEEP_BELOW = 6
+# The tank still drifts up by some 0.05 MHz/ns when the sweep starts, so the codes run
+# in an order orthogonal to a linear and a quadratic drift, which then leaves the
+# fine step's slope and is taken out of each code's frequency.
+SWEEP_ORDER = (2, 3, 8, 7, 4, 1, 0, 5, 6)
+SWEEP_BELOW = 4             # codes from 4 below the estimate to 4 above, hold at the estimate
 HOLD_OFFSET = 4
 LOOP_SWEEP = (-3, 5)        # fine codes around the preset, from floor(preset)
 HOLD_PERIODS = 6
@@ -52,6 +65,14 @@ KICK_WIDTH = 10e-12
 KICK_SPACING = 3.0          # whole periods between kicks, plus 1/KICKS for the phase spread
 KICK_SETTLE = 1.0           # periods after a kick left out of the phase fit
 KICK_GUARD_NS = 2.0
+# The kicks' mean (isf dc) is a few hundredths of their rms, and at 50 steps a cycle
+# it read -6.1e10 rad/C against -1.2e9 at 200, so the kicks run in a deck of their
+# own at T_DCO/200, from the operating point at the lock band and the hold code.
+KICK_STEPS = 200
+# The kick deck presets the amplitude loop at the level that the DCO deck read at the
+# hold code, and the swing then settles within 8 ns of its start. The rail still
+# falls by some 10 mV over the kicks, which the drift terms of the phase fit absorb.
+KICK_START_NS = 10.0
 
 # supply
 # The regulator passes a vdd step to the rail only while its loop catches up, so the
@@ -71,6 +92,9 @@ BUFFER_STEP_MV = 10.0
 
 # noise
 NOISE_PHASES = 12
+# The bias path rolls off below its white floor above a few GHz, so the sweep ends
+# at the tank's frequency, where the pair's white noise is upconverted.
+NOISE_TOP_HZ = 4e9
 
 FINE_TDC_STEP = 7e-12       # the TDC bench's own step, within 0.2 ps of a 1 ps step on every bin
 # The reference buffer's mean starts settled, so the sixth edge serves as well as
@@ -198,11 +222,12 @@ def dco_drive(vdd, supply, release):
     ]
 
 
-def dco_deck(env, schedule, push_at_ns=None, kicks=()):
+def dco_deck(env, schedule, push_at_ns=None, kicks=(), amplitude=None):
     """schedule: list of (start_ns, coarse_code, fine_line_levels) as driven by the sources.
 
     Each coarse and fine line has a dc source in series, which alter can set between
-    parts of the run once the codes that follow are known.
+    parts of the run once the codes that follow are known. amplitude: the amplitude
+    loop's output (V) to start from, else the mid-band preset.
     """
     vdd = env["vdd"]
     times = [start for start, _, _ in schedule]
@@ -231,13 +256,14 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
     if kicks:
         lines += ["", "* CHARGE KICKS", f"ikick 0 tank_p {kick_pwl(kicks)}"]
     saved = ["v(tank_p)", "v(tank_n)", "v(ckr)", "v(xdiv.xretimer.xdco_flops.early_p)", "v(xdiv.xretimer.xdco_flops.early_n)",
-             "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)", "v(vdd_dco)"]
+             "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)", "v(vdd_dco)",
+             f"v({dco_loads.AMPLITUDE_NODE})"]
     lines += [
         "",
         # A small split only, because a larger one drives tens of mA through the coil
         # series resistance and makes a long, stiff start.
         f".ic v(tank_p)={loop_lock.RAIL + 0.05:.4f} v(tank_n)={loop_lock.RAIL - 0.05:.4f}",
-        dco_loads.amplitude_ic(),
+        dco_loads.amplitude_ic(level=amplitude),
         ".options method=trap klu",
         ".save " + " ".join(saved),
         ".end",
@@ -245,7 +271,7 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=()):
     return "\n".join(lines) + "\n", saved
 
 
-DCO_VECTORS = ["tank_p", "tank_n", "ckr", "early_p", "early_n", "gate_p", "src_p", "ibias", "vdd_dco"]
+DCO_VECTORS = ["tank_p", "tank_n", "ckr", "early_p", "early_n", "gate_p", "src_p", "ibias", "vdd_dco", "amp_out"]
 
 
 class Pipe(dco.Simulator):
@@ -462,16 +488,32 @@ def kick_phases(crossings, kicks, period):
     return np.array(phases)
 
 
-def isf_summary(delays, period, charge):
+def isf_summary(delays, period, charge, phases=None):
     """Phase shift per charge (rad/C) from the crossing delays of each kick:
-    its rms and its mean (the dc part)."""
+    its rms and its mean (the dc part).
+
+    With the kicks' phases (cycles) both are averages over the cycle by the
+    trapezoidal rule on the sorted phases, wrapped at one cycle. A train whose phase
+    steps do not divide the cycle evenly then does not weight its overlap twice.
+    """
     delays = np.asarray(delays, dtype=float)
     if delays.size < 2 or not np.all(np.isfinite(delays)):
         raise FitError("need two or more finite kick delays")
     if not (period > 0 and charge > 0):
         raise FitError("period and charge must be positive")
     advance = -2.0 * math.pi * delays / period / charge
-    return float(np.sqrt(np.mean(advance**2))), float(np.mean(advance))
+    if phases is None:
+        return float(np.sqrt(np.mean(advance**2))), float(np.mean(advance))
+    phases = np.asarray(phases, dtype=float)
+    if phases.size != delays.size or not np.all(np.isfinite(phases)) or np.any((phases < 0) | (phases >= 1)):
+        raise FitError("every kick needs a finite phase in [0, 1)")
+    order = np.argsort(phases)
+    wrapped = np.append(phases[order], phases[order][0] + 1.0)
+    values = np.append(advance[order], advance[order][0])
+    widths = np.diff(wrapped)
+    mean = np.sum(0.5 * (values[:-1] + values[1:]) * widths)
+    square = np.sum(0.5 * (values[:-1] ** 2 + values[1:] ** 2) * widths)
+    return float(np.sqrt(square)), float(mean)
 
 
 # DIVIDER LATENCY
@@ -497,66 +539,224 @@ def ckr_latencies(times, tank, early, ckr, vdd, start_s, stop_s, period):
 
 # DCO RUNS
 
-def fine_dco(env, work):
-    folder = work / "dco"
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = env["vdd"]
-    step = STEPS["fine"]
+def band_ends(codes):
+    """(coarse, fine) ends of every band, fine 0 and 63 in turn so that all fine lines
+    switch once a band."""
+    ends = []
+    for index, code in enumerate(codes):
+        fines = (0, FINE_UNITS) if index % 2 == 0 else (FINE_UNITS, 0)
+        ends += [(code, fine) for fine in fines]
+    return ends
 
-    # band ends, then the lock band's ends, then its codes around 3.84 GHz
-    ends = [(c, 0) for c in BAND_CODES] + [(c, FINE_UNITS) for c in reversed(BAND_CODES)]
-    starts, pause_one = dco.segment_times(ends, START_NS, END_NS)
-    last_coarse = ends[-1][0]
-    schedule = [(t, c, thermometer(f)) for t, (c, f) in zip(starts, ends)]
 
-    lock_ends = [(None, FINE_UNITS), (None, 0)]
-    # The swing recovers slowly after all fine lines switch, and the fine code is
-    # estimated from these two, so both get the time of a jump.
-    lock_starts = [pause_one, pause_one + JUMP_NS + CARRY_NS]
+def end_wait(previous, code):
+    """Settling time (ns) ahead of a band end's reading, after the change from `previous`."""
+    wait = 0.0
+    if previous[0] & ~code[0]:
+        wait = PLATE_NS
+    elif previous[0] != code[0]:
+        carry = (previous[0] ^ code[0]) >> 2
+        wait = dco.CARRY_NS if carry > 1 else dco.CARRY_BIT2_NS if carry else CARRY_NS
+    if abs(previous[1] - code[1]) > 1:
+        wait = max(wait, JUMP_NS + CARRY_NS)
+    return wait
+
+
+def end_times(ends):
+    starts = [0.0]
+    time = START_NS
+    for previous, code in zip(ends, ends[1:]):
+        starts.append(time)
+        time += END_NS + end_wait(previous, code)
+    return starts, time
+
+
+def settled_frequency(times, values, start_s, stop_s, periods):
+    """Frequency over the last `periods` whole periods before stop_s, from cubic zero
+    crossings, with the trapezoidal warping of the run's own steps taken out."""
+    crossings = [t for t in dco.cubic_crossings(times, values) if start_s < t <= stop_s]
+    count = 2 * periods + 1
+    if len(crossings) < count:
+        raise FitError(f"under {periods} periods between {start_s * 1e9:.2f} and {stop_s * 1e9:.2f} ns")
+    first, last = crossings[-count], crossings[-1]
+    return dco.unwarped_frequency(periods / (last - first), times, first, last)
+
+
+def unwarped_windows(times, windows):
+    return [(a, b, dco.unwarped_frequency(f, times, a, b), rail) for a, b, f, rail in windows]
+
+
+def unwarped_segments(times, values, starts, stop_ns, settle_ns):
+    """Frequency over the last two whole periods of each segment, warping taken out."""
+    windows = dco.segment_windows(dco.cubic_crossings(times, values), starts, stop_ns, settle_ns)
+    return [dco.unwarped_frequency(2.0 / (last - first), times, first, last) for first, last in windows]
+
+
+def in_code_order(order, frequencies):
+    """Frequencies of a sweep run in `order` (offsets 0 .. n-1), by ascending offset."""
+    if sorted(order) != list(range(len(frequencies))):
+        raise FitError("the sweep order and its frequencies do not match")
+    return [f for _, f in sorted(zip(order, frequencies))]
+
+
+def drift_removed(order, frequencies):
+    """Sweep frequencies in run order with a quadratic drift over the run taken out,
+    referred to the last code run. The slope on the code is fitted with the drift."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(order) != frequencies.size or frequencies.size < 5 or not np.all(np.isfinite(frequencies)):
+        raise FitError("the sweep needs five or more finite frequencies, one a code run")
+    run = np.arange(frequencies.size, dtype=float) - (frequencies.size - 1)
+    columns = np.column_stack([np.ones(run.size), np.asarray(order, dtype=float), run, run**2])
+    (_, _, linear, quadratic), *_ = np.linalg.lstsq(columns, frequencies, rcond=None)
+    return list(frequencies - linear * run - quadratic * run**2)
+
+
+def fine_schedule():
+    """Times (ns) of the DCO deck: band ends, a jump to the lock band at fine 63 and a
+    wait for its plates, its fine-0 end, then its codes around 3.84 GHz, the hold
+    through the kicks' time and the supply step."""
+    ends = band_ends(BAND_CODES)
+    starts, pause_one = end_times(ends)
+    lock_starts = [pause_one, pause_one + END_NS + LOCK_PLATE_NS]
     pause_two = lock_starts[1] + JUMP_NS + CARRY_NS
-    schedule += [(t, last_coarse, thermometer(f)) for t, (_, f) in zip(lock_starts, lock_ends)]
-
     sweep_starts = [pause_two + JUMP_NS + (j - 1) * FINE_NS if j else pause_two for j in range(SWEEP_LINES + 1)]
     sweep_stop = sweep_starts[-1] + FINE_NS
-    hold_start = sweep_stop
-    kick_start = hold_start + HOLD_NS
-    schedule += [(t, last_coarse, relative_lines(j, SWEEP_LINES)) for j, t in enumerate(sweep_starts)]
-    schedule.append((hold_start, last_coarse, relative_lines(HOLD_OFFSET, SWEEP_LINES)))
+    kick_start = sweep_stop + HOLD_NS
     spacing = (KICK_SPACING + 1.0 / KICKS) * T_DCO
     kicks = [kick_start * 1e-9 + k * spacing for k in range(KICKS)]
     kick_stop = kicks[-1] * 1e9 + KICK_GUARD_NS
     push_at = kick_stop + PUSH_BEFORE_NS
-    stop = push_at + PUSH_MEASURE_NS
+    return {"ends": ends, "starts": starts, "pause_one": pause_one, "lock_starts": lock_starts,
+            "pause_two": pause_two, "sweep_starts": sweep_starts, "sweep_stop": sweep_stop,
+            "hold_start": sweep_stop, "kick_start": kick_start, "kicks": kicks, "kick_stop": kick_stop,
+            "push_at": push_at, "stop": push_at + PUSH_MEASURE_NS}
 
-    text, saved = dco_deck(env, schedule, push_at_ns=push_at, kicks=kicks)
+
+def band_table(waves, plan):
+    diff = waves["tank_p"] - waves["tank_n"]
+    frequencies = unwarped_segments(waves["time"], diff, plan["starts"], plan["pause_one"], dco.CODE_SETTLE_NS)
+    f_low = [f for (_, fine), f in zip(plan["ends"], frequencies) if fine == 0]
+    f_high = [f for (_, fine), f in zip(plan["ends"], frequencies) if fine == FINE_UNITS]
+    every, fine0, fine63 = interpolate_bands(BAND_CODES, f_low, f_high)
+    band, band_holds = choose_band(every, fine0, fine63)
+    return {"every": every, "fine0": fine0, "fine63": fine63, "f_low": f_low, "f_high": f_high,
+            "band": band, "band_holds": band_holds}
+
+
+def lock_band_ends(waves, plan):
+    diff = waves["tank_p"] - waves["tank_n"]
+    f_band63, f_band0 = unwarped_segments(waves["time"], diff, plan["lock_starts"], plan["pause_two"],
+                                          dco.CODE_SETTLE_NS)
+    estimate = fine_estimate(f_band0, f_band63)
+    base = min(max(int(round(estimate)) - SWEEP_BELOW, 0), FINE_UNITS - SWEEP_LINES)
+    return {"f_band_fine0": f_band0, "f_band_fine63": f_band63, "estimate": estimate, "base": base}
+
+
+def lock_band_figures(waves, plan, base, vdd):
+    """Fine codes, hold, supply step and divider latency."""
+    times = waves["time"]
+    diff = waves["tank_p"] - waves["tank_n"]
+    pause_one, kicks = plan["pause_one"], plan["kicks"]
+    hold_start, kick_start, kick_stop = plan["hold_start"], plan["kick_start"], plan["kick_stop"]
+    push_at, stop = plan["push_at"], plan["stop"]
+
+    # settling after the jump
+    jump = unwarped_windows(times, frequency_windows(times, diff, waves["vdd_dco"], pause_one * 1e-9,
+                                                     plan["lock_starts"][1] * 1e-9, JUMP_WINDOW_PERIODS))
+    after_jump = [(0.5 * (a + b) - pause_one * 1e-9, f) for a, b, f, _ in jump]
+
+    # codes and hold
+    sweep_codes = [base + j for j in range(SWEEP_LINES + 1)]
+    swept = unwarped_segments(times, diff, plan["sweep_starts"], plan["sweep_stop"], dco.SETTLE_NS)
+    sweep_frequencies = in_code_order(SWEEP_ORDER, drift_removed(SWEEP_ORDER, swept))
+    f_hold = settled_frequency(times, diff, hold_start * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
+    f_after = settled_frequency(times, diff, kicks[-1], kick_stop * 1e-9, HOLD_PERIODS)
+
+    # supply step
+    push_windows = unwarped_windows(times, frequency_windows(times, diff, waves["vdd_dco"], kick_stop * 1e-9,
+                                                             stop * 1e-9, PUSH_WINDOW_PERIODS))
+    pushing = supply_pushing(push_windows, push_at * 1e-9, PUSH_V)
+
+    period = 1.0 / f_hold
+
+    # divider latency, from the tank, ckr and the retimer's early stage before the supply step
+    early = waves["early_p"] - waves["early_n"]
+    latency = ckr_latencies(times, diff, early, waves["ckr"], vdd, plan["sweep_starts"][0] * 1e-9,
+                            push_at * 1e-9, period)
+
+    swing = tank_swing(times, waves["tank_p"], hold_start * 1e-9, kick_start * 1e-9)
+    amplitude = window_mean(times, waves["amp_out"], kick_stop * 1e-9, push_at * 1e-9)
+    period_spread, peak_spread = cycle_spread(times, diff, kicks[-1], push_at * 1e-9)
+    return {
+        "after_jump": after_jump, "sweep_codes": sweep_codes, "sweep_frequencies": sweep_frequencies,
+        "hold_code": base + HOLD_OFFSET, "f_hold": f_hold, "f_after": f_after, "pushing": pushing,
+        "latency": latency, "swing": swing, "period_spread": period_spread, "peak_spread": peak_spread,
+        "amplitude": amplitude,
+    }
+
+
+def kick_dco(env, work, band, code, amplitude, steps=KICK_STEPS):
+    """Impulse sensitivity and the bias points at one code, in a deck of its own that
+    starts with the amplitude loop's output at `amplitude` volts."""
+    folder = work / "dco_kicks"
+    folder.mkdir(parents=True, exist_ok=True)
+    spacing = (KICK_SPACING + 1.0 / KICKS) * T_DCO
+    kick_start = KICK_START_NS + HOLD_NS
+    kicks = [kick_start * 1e-9 + k * spacing for k in range(KICKS)]
+    kick_stop = kicks[-1] * 1e9 + KICK_GUARD_NS
+    text, saved = dco_deck(env, [(0.0, band, thermometer(code))], kicks=kicks, amplitude=amplitude)
+    step = T_DCO / steps
+    text = text.replace(".end\n", f".control\nset num_threads=1\ntran {step:.6g} {kick_stop * 1e-9:.6g} 0 {step:.6g}\n"
+                        f"wrdata kicks.txt {' '.join(saved)}\n.endc\n.end\n")
+    cpu = run_batch(folder, "kicks", text)
+    waves = measure.read_wrdata(folder / "kicks.txt", DCO_VECTORS)
+    times = waves["time"]
+    diff = waves["tank_p"] - waves["tank_n"]
+
+    f_hold = settled_frequency(times, diff, KICK_START_NS * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
+    period = 1.0 / f_hold
+    crossings = np.array(dco.cubic_crossings(times, diff))
+    train = crossings[(crossings > kick_start * 1e-9 - HOLD_NS * 0.5e-9) & (crossings < kick_stop * 1e-9)]
+    delays = phase_steps(train, kicks, period, kick_signs(len(kicks)))
+    phases = kick_phases(measure.crossings(times, diff, 0.0, "rise"), kicks, period)
+    isf_rms, isf_dc = isf_summary(delays, period, KICK_CHARGE, phases)
+    return {"delays": delays, "phases": phases, "isf_rms": isf_rms, "isf_dc": isf_dc, "f_kicks": f_hold,
+            "bias_points": cycle_points(waves, KICK_START_NS * 1e-9, kick_start * 1e-9, period),
+            "kick_cpu": cpu, "kick_step": step}
+
+
+def fine_dco(env, work, steps=DCO_STEPS):
+    folder = work / "dco"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    step = T_DCO / steps
+    plan = fine_schedule()
+    last_coarse = plan["ends"][-1][0]
+
+    # SCHEDULE
+    schedule = [(t, c, thermometer(f)) for t, (c, f) in zip(plan["starts"], plan["ends"])]
+    schedule += [(t, last_coarse, thermometer(f)) for t, f in zip(plan["lock_starts"], (FINE_UNITS, 0))]
+    schedule += [(t, last_coarse, relative_lines(j, SWEEP_LINES)) for j, t in zip(SWEEP_ORDER, plan["sweep_starts"])]
+    schedule.append((plan["hold_start"], last_coarse, relative_lines(HOLD_OFFSET, SWEEP_LINES)))
+
+    # RUN
+    # The kicks run in their own deck, and this one holds the code through their time.
+    text, saved = dco_deck(env, schedule, push_at_ns=plan["push_at"])
     deck = folder / "codes.sp"
     deck.write_text(text)
     before = os.times()
     pipe = Pipe(folder, deck)
     try:
-        pipe.command("set num_threads=1", f"stop when time > {pause_one}n",
-                     f"tran {step:.6g} {stop:.6g}n 0 {step:.6g}")
-        waves = pipe.waves("ends.txt", saved)
-        diff = list(waves["tank_p"] - waves["tank_n"])
-        times = list(waves["time"])
-        frequencies = dco.segment_frequencies((times, diff), starts, pause_one)
-        f_low = [f for (c, f_code), f in zip(ends, frequencies) if f_code == 0]
-        f_high = list(reversed([f for (c, f_code), f in zip(ends, frequencies) if f_code == FINE_UNITS]))
-        every, fine0, fine63 = interpolate_bands(BAND_CODES, f_low, f_high)
-        band, band_holds = choose_band(every, fine0, fine63)
+        pipe.command("set num_threads=1", f"stop when time > {plan['pause_one']}n",
+                     f"tran {step:.6g} {plan['stop']:.6g}n 0 {step:.6g}")
+        bands = band_table(pipe.waves("ends.txt", saved), plan)
+        band = bands["band"]
         alters = [f"alter vlock{bit} dc = {vdd * (((band >> bit) & 1) - ((last_coarse >> bit) & 1)):.4f}"
                   for bit in range(COARSE_BITS)]
-        pipe.command("delete all", *alters, f"stop when time > {pause_two}n", "resume")
+        pipe.command("delete all", *alters, f"stop when time > {plan['pause_two']}n", "resume")
 
-        waves = pipe.waves("lock_band.txt", saved)
-        diff = list(waves["tank_p"] - waves["tank_n"])
-        times = list(waves["time"])
-        lock_frequencies = dco.segment_frequencies((times, diff), lock_starts, pause_two)
-        f_band63, f_band0 = lock_frequencies
-        estimate = fine_estimate(f_band0, f_band63)
-        base = int(round(estimate)) - SWEEP_BELOW
-        base = min(max(base, 0), FINE_UNITS - SWEEP_LINES)
-        alters = [f"alter vbase{SWEEP_LINES + line} dc = {vdd:.4f}" for line in range(base)]
+        lock = lock_band_ends(pipe.waves("lock_band.txt", saved), plan)
+        alters = [f"alter vbase{SWEEP_LINES + line} dc = {vdd:.4f}" for line in range(lock["base"])]
         pipe.command("delete all", *alters, "resume")
 
         waves = pipe.waves("codes.txt", saved)
@@ -564,49 +764,11 @@ def fine_dco(env, work):
         pipe.close()
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    print(f"dco fine run: {cpu:.1f} CPU s", file=sys.stderr, flush=True)
+    print(f"dco fine run: {cpu:.1f} CPU s at T_DCO/{steps}", file=sys.stderr, flush=True)
 
-    times = waves["time"]
-    diff = waves["tank_p"] - waves["tank_n"]
-    sweep_codes = [base + j for j in range(SWEEP_LINES + 1)]
-    sweep_frequencies = dco.segment_frequencies((list(times), list(diff)), sweep_starts, sweep_stop)
-    hold_code = base + HOLD_OFFSET
-    f_hold = window_frequency(times, diff, hold_start * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
-    f_after = window_frequency(times, diff, kicks[-1], kick_stop * 1e-9, HOLD_PERIODS)
-    push_windows = frequency_windows(times, diff, waves["vdd_dco"], kick_stop * 1e-9, stop * 1e-9,
-                                     PUSH_WINDOW_PERIODS)
-    pushing = supply_pushing(push_windows, push_at * 1e-9, PUSH_V)
-
-    # kicks
-    crossings = np.concatenate([measure.crossings(times, diff, 0.0, "rise"),
-                                measure.crossings(times, diff, 0.0, "fall")])
-    crossings.sort()
-    period = 1.0 / f_hold
-    train = crossings[(crossings > kick_start * 1e-9 - HOLD_NS * 0.5e-9) & (crossings < kick_stop * 1e-9)]
-    delays = phase_steps(train, kicks, period, kick_signs(len(kicks)))
-    rises = measure.crossings(times, diff, 0.0, "rise")
-    phases = kick_phases(rises, kicks, period)
-    isf_rms, isf_dc = isf_summary(delays, period, KICK_CHARGE)
-
-    # divider latency from the tank, ckr and the retimer's early stage, before the supply step
-    early = waves["early_p"] - waves["early_n"]
-    latency = ckr_latencies(times, diff, early, waves["ckr"], vdd, sweep_starts[0] * 1e-9, push_at * 1e-9, period)
-
-    swing = tank_swing(times, waves["tank_p"], hold_start * 1e-9, kick_start * 1e-9)
-    period_spread, peak_spread = cycle_spread(times, diff, kicks[-1], push_at * 1e-9)
-    bias_points = cycle_points(waves, hold_start * 1e-9, kick_start * 1e-9, period)
-
-    return {
-        "every": every, "fine0": fine0, "fine63": fine63,
-        "f_low": f_low, "f_high": f_high,
-        "band": band, "band_holds": band_holds,
-        "f_band_fine0": f_band0, "f_band_fine63": f_band63, "estimate": estimate,
-        "sweep_codes": sweep_codes, "sweep_frequencies": sweep_frequencies,
-        "hold_code": hold_code, "f_hold": f_hold, "f_after": f_after, "pushing": pushing,
-        "delays": delays, "phases": phases, "isf_rms": isf_rms, "isf_dc": isf_dc,
-        "latency": latency, "swing": swing, "bias_points": bias_points, "cpu": cpu,
-        "period_spread": period_spread, "peak_spread": peak_spread,
-    }
+    figures = lock_band_figures(waves, plan, lock["base"], vdd)
+    kicked = kick_dco(env, work, bands["band"], figures["hold_code"], figures["amplitude"])
+    return {**bands, **lock, **figures, **kicked, "cpu": cpu + kicked["kick_cpu"], "dco_cpu": cpu, "step": step}
 
 
 def loop_dco(env, work, preset):
@@ -642,6 +804,18 @@ def loop_dco(env, work, preset):
         "band": coarse, "band_holds": frequencies[0] <= F_TARGET <= frequencies[1],
         "sweep_codes": codes, "sweep_frequencies": frequencies[2:], "latency": latency, "cpu": cpu,
     }
+
+
+def window_mean(times, values, start_s, stop_s):
+    """Time average of a node over a window."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (times >= start_s) & (times <= stop_s)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"under two samples between {start_s * 1e9:.2f} and {stop_s * 1e9:.2f} ns")
+    if not np.all(np.isfinite(values[inside])):
+        raise FitError("a sample in the window is not finite")
+    return float(np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
 
 
 def tank_swing(times, tank_p, start_s, stop_s):
@@ -974,7 +1148,7 @@ def run_noise(env, work, points):
     outputs.append(("out_bias", "vsupply"))
     control = [".control", "set num_threads=1"]
     for number, (node, source) in enumerate(outputs):
-        control += [f"noise v({node}) {source} dec 10 1k 10g",
+        control += [f"noise v({node}) {source} dec 10 1k {NOISE_TOP_HZ / 1e9:g}g",
                     f"wrdata spectrum{number}.txt noise{2 * number + 1}.onoise_spectrum"]
     lines += control + [".endc", ".end", ""]
     cpu = run_batch(folder, "noise", "\n".join(lines))
@@ -1066,6 +1240,8 @@ def measure_corner(work_folder, step="fine", preset=None):
     else:
         dco_result = loop_dco(env, work, preset)
     cpu["dco"] = dco_result["cpu"]
+    if step == "fine":
+        cpu["dco"], cpu["dco_kicks"] = dco_result["dco_cpu"], dco_result["kick_cpu"]
 
     tdc_step = FINE_TDC_STEP if step == "fine" else STEPS["loop"]
     tdc = run_tdc(env, work, tdc_step)
@@ -1111,11 +1287,16 @@ def measure_corner(work_folder, step="fine", preset=None):
         parameters["dco"].update({
             "lock_band_f_fine0_hz": dco_result["f_band_fine0"],
             "lock_band_f_fine63_hz": dco_result["f_band_fine63"],
+            "step_s": dco_result["step"], "kick_step_s": dco_result["kick_step"],
+            "f_kick_code_hz": dco_result["f_kicks"],
+            "after_jump_s_hz": [[float(t), float(f)] for t, f in dco_result["after_jump"]],
             "hold_fine": dco_result["hold_code"], "f_hold_hz": dco_result["f_hold"],
             "swing_v": dco_result["swing"],
+            "amplitude_loop_v": dco_result["amplitude"],
             "hold_period_pp_ps": dco_result["period_spread"] * 1e12,
             "hold_swing_pp_v": dco_result["peak_spread"],
             "interpolated_note": "bands between the measured coarse codes are interpolated linearly in 1/f^2",
+            "unwarped_note": "frequencies have the trapezoidal warping of the DCO deck's step taken out",
         })
         if not dco_result["band_holds"]:
             parameters["dco"]["nearest_band_note"] = ("no band holds 3.84 GHz, so lock_coarse is the band "

@@ -32,18 +32,19 @@ FINE_FRACTION_BITS = 8
 PRESET_FINE_BITS = 6 + FINE_FRACTION_BITS
 PHASE_ERROR = 100e-12
 
-# The trapezoidal rule slows the tank by (2 pi h / T)^2 / 12, 1.3 MHz at T_DCO/100, so
-# every fitted and searched frequency is divided by that factor. The codes fill the
-# 20 ns that the divider needs after its release to show two true ckr edges.
-FIT_STEP = T_DCO / 100
+# The trapezoidal rule slows the tank by (2 pi h / T)^2 / 12, 5.2 MHz at T_DCO/50, so
+# every fitted and searched frequency is divided by that factor. The behavioural DCO
+# runs on the fitted table itself, so what is left of that error (0.15 MHz at typical)
+# moves the preset code and not the settling.
+FIT_STEP = T_DCO / 50
 FIT_WARM_UP = 30.0e-9
-FIT_RELEASE = 4.0e-9
+FIT_RELEASE = 4.0e-9         # leaves the divider 26 ns to show two true ckr edges in the warm-up
 FIT_SEGMENT = 2.1e-9
 FIT_SETTLE = 0.7e-9
 FIT_PERIODS = 4              # an even count, because the divider loads odd and even cycles unlike
-FIT_CODES = (0, 10, 21, 31, 42, 52, 63)
+FIT_CODES = (0, 21, 42, 63)  # the bank's units are alike, so the table is linear between them
 FIT_WARM_CODE = 31
-SEARCH_COARSE = (0, 21, 42, 63)
+SEARCH_COARSE = (0, 63)
 
 # T_DCO/18 and T_DCO/12.5 each changed three or four of the first 20 codes of a run at
 # this step, and left arbiter readings that no common threshold explains.
@@ -242,6 +243,7 @@ cw_div_rst div_rst 0 {{10f*wire_scale}}
 .control
 run
 wrdata {data} v(tank_p) v(tank_n) v(ckr) v(ckr_late) v(div_rst) v(rst_drive)
+rusage all
 .endc
 .end
 """
@@ -483,7 +485,9 @@ aobserve [{' '.join('d_' + name for name in observed)}] [{' '.join(observed).rep
 
 {behavioural}
 .ic v(xref.mean)={loop_lock.REF_SWING / 2}
-.options klu
+* Bypass reuses the last evaluation of a MOSFET whose voltages have not moved, which
+* most of the TDC's are at any instant. It saves 5 to 14 % of the load time.
+.options klu bypass=1
 .save {' '.join(f"v({name})" for name in saved)}
 {control}
 .end
@@ -773,7 +777,8 @@ def main():
     print(f"cpu_drive_s = {cpu_drive:.1f}")
     print(f"cpu_prerun_s = {cpu_pre:.0f}")
     print(f"cpu_run_s = {cpu_run:.0f}")
-    print(f"cpu_total_s = {cpu_search + cpu_fit + cpu_drive + cpu_pre + cpu_run:.0f}")
+    used = os.times()
+    print(f"cpu_total_s = {used.user + used.system + used.children_user + used.children_system:.0f}")
     print(f"run_points = {cost['points']:.0f}")
     print(f"run_rejected = {cost['rejected']:.0f}")
     print(f"run_iterations = {cost['iterations']:.0f}")

@@ -28,6 +28,17 @@ xrg_n ibias gate_n vss sky130_fd_pr__res_high_po_0p35 l=1.5 ; about 2.3k
 * further 1.8 pF there lengthened the envelope's ringing at the fast corner.
 xmtail tail amp_out vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.25 nf=100 ad=87 as=87 pd=656 ps=656 ; bottom code at ss with amp_out near 0.75 V
 
+* TAIL CURRENT CEILING
+* A one-finger copy of the tail draws a hundredth of its current through a kit
+* resistor. Past about 5 mA its drain falls far enough to turn on the pfet, which
+* takes the error amplifier's current off amp_out. Without the swing the amplifier
+* would otherwise drive the tail to about 20 mA, twice the regulator's rating. The
+* pfet has its own well on amp_out, since the body effect from the rail left it too
+* weak to hold the node. While the tank runs its gate sits near 0.8 V and it is off.
+xmsense sense amp_out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one tail finger
+xrsense vdd_dco sense vss sky130_fd_pr__res_high_po_0p35 l=15 ; about 15k, ceiling near 5 mA at ss
+xmclamp vss sense amp_out amp_out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sinks the amplifier's 30 to 50 uA
+
 * AMPLITUDE REFERENCE
 * Twenty-six identical units divide vref. The detector gates rest at 18/26 of it
 * and the replica gates at 24/26, 0.286 V higher. The pair sits high in the divider
@@ -106,6 +117,7 @@ cw_gate_n gate_n vss {3f*wire_scale}
 cw_ibias ibias vss {4f*wire_scale}
 cw_tail tail vss {6f*wire_scale}
 cw_amp_out amp_out vss {3f*wire_scale}
+cw_sense sense vss {2f*wire_scale}
 cw_peak peak vss {2f*wire_scale}
 cw_replica replica vss {2f*wire_scale}
 .ends dco_core

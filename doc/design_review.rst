@@ -524,9 +524,11 @@ built yet is also listed in ``signoff/pending``.
        15 CPU minutes a corner, settle ending after its hold, and the LDO's
        crossings run as operating-point and AC decks.
      - ``doc/notes/simulation-time.md``, restated from the sign-off run
-     - partly: dco (6 to 8 minutes a corner) and the LDO's crossings are in
-       place; settle takes about 19 and the locking run 32 to 35 CPU minutes
-       on transistors a corner, listed in ``signoff/pending`` (bench_cpu)
+     - partly: the LDO's crossings run as operating-point and AC decks
+       after a 100 ns run of the oscillating DCO, and the divider takes about
+       4.5 CPU minutes a corner; in ``signoff sim`` runs on a busy machine
+       settle took 12 to 20, dco 18 to 20 and the locking run 35 to 46 CPU
+       minutes a corner, listed in ``signoff/pending`` (bench_cpu)
    * - R51
      - The plan's gains were set for three edges of latency, and the loop has
        five. There 0.10 and 0.0011 give 3.61 to 5.29 MHz and 1.83 dB over a

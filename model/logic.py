@@ -369,7 +369,7 @@ class Logic:
         # sequencer: state
         self.state = START
         self.preset_path = False
-        self.coarse = MID_COARSE
+        self.coarse_code = MID_COARSE
         self.div_rst = 1
         self.tdc_mode = 0
         self.timer = 0
@@ -418,6 +418,10 @@ class Logic:
     @property
     def preset_pins(self):
         return bool(self.preset_en and self.settings["preset_use"])
+
+    @property
+    def coarse(self):
+        return self.preset_coarse if (self.state == START and self.preset_pins) else self.coarse_code
 
     @property
     def acquiring(self):
@@ -590,7 +594,7 @@ class Logic:
 
         if not settings["enable"] and state != START:
             self.state = START
-            self.coarse = MID_COARSE
+            self.coarse_code = MID_COARSE
             self.div_rst = 1
             self.timer = 0
             self.open_loop = 0
@@ -604,7 +608,7 @@ class Logic:
             self.timer = 0
             self.state = SEARCH
             self.preset_path = False
-            self.coarse = MID_COARSE
+            self.coarse_code = MID_COARSE
             self.search_bit = 5
             self.bracket = 0
             self.bracket_measure = 0
@@ -616,7 +620,7 @@ class Logic:
             return
 
         if state == START:
-            self.coarse = self.preset_coarse if self.preset_pins else MID_COARSE
+            self.coarse_code = self.preset_coarse if self.preset_pins else MID_COARSE
             self.preset_path = self.preset_pins
             self.mode_fresh = old.tdc_mode
             self.hops = 0
@@ -763,10 +767,10 @@ class Logic:
                     self.state = old.return_state
                     self.saturated_count = 0
                     self.clear_near()
-                elif old.hops == MAX_HOPS or old.coarse == (0 if slow else 63):
+                elif old.hops == MAX_HOPS or old.coarse_code == (0 if slow else 63):
                     self.fail()
                 else:
-                    self.coarse = old.coarse - 1 if slow else old.coarse + 1
+                    self.coarse_code = old.coarse_code - 1 if slow else old.coarse_code + 1
                     self.hops = old.hops + 1
                     self.reload_mid = 1
                     self.begin_restart(0, ACQUIRE)
@@ -794,15 +798,15 @@ class Logic:
             if old.bracket_wait:
                 self.bracket_wait = 0
             elif not old.low_known:
-                self.coarse = old.bracket_low
+                self.coarse_code = old.bracket_low
                 self.bracket_measure = 1
                 self.timer = 0
             elif old.bracket_low != 63 and not old.high_known:
-                self.coarse = (old.bracket_low + 1) & 63
+                self.coarse_code = (old.bracket_low + 1) & 63
                 self.bracket_measure = 1
                 self.timer = 0
             else:
-                self.coarse = (old.bracket_low + 1) & 63 if old.pick_high else old.bracket_low
+                self.coarse_code = (old.bracket_low + 1) & 63 if old.pick_high else old.bracket_low
                 self.bracket = 0
                 if old.final_off:
                     self.fail()
@@ -816,18 +820,18 @@ class Logic:
         self.last_count = old.window_held
         self.timer = 0
         if window == LONG_WINDOW:
-            self.history = [(old.coarse, abs(old.count_error), old.count_error > 0)] + old.history[:1]
+            self.history = [(old.coarse_code, abs(old.count_error), old.count_error > 0)] + old.history[:1]
         bit = old.search_bit
-        low = old.coarse if old.count_error > 0 else old.coarse - 1
+        low = old.coarse_code if old.count_error > 0 else old.coarse_code - 1
         if old.bracket:
             self.bracket_measure = 0
             self.bracket_wait = 1
         elif bit != 0:
             step = 1 << (bit - 1)
-            self.coarse = old.coarse + (step if old.count_error > 0 else -step if old.count_error < 0 else 0)
+            self.coarse_code = old.coarse_code + (step if old.count_error > 0 else -step if old.count_error < 0 else 0)
             self.search_bit = bit - 1
         else:
-            self.coarse = low
+            self.coarse_code = low
             self.bracket = 1
             self.bracket_measure = 0
             self.bracket_wait = 1

@@ -78,6 +78,7 @@ module loop_sequencer #(
 
   logic        preset_pins;
   logic        preset_path;
+  logic [5:0]  coarse_code;
   logic [9:0]  timer;
   logic [1:0]  released;
   logic        mode_request;
@@ -166,6 +167,12 @@ module loop_sequencer #(
   assign filter_run_next  = (state == ACQUIRE) || (state == KDCO) || (state == TRACK) || (state == HOP);
   assign error_total   = error_sum + 5'(seen_error) - 5'($signed(near_errors[15:14]));
 
+  // A preset start shows the preset pins on the bank from reset, not
+  // mid-range until the first reference edge. A bit that turned on and off
+  // again would leave its off plates refilling through their bias resistors
+  // for tens of ns.
+  assign coarse = (state == START && preset_pins) ? preset_coarse : coarse_code;
+
   always_comb begin
     if (bracket)
       window = 10'd512;
@@ -224,8 +231,8 @@ module loop_sequencer #(
   // A count one or more off has a certain sign, and the probe moves half the
   // last step that way. From 32 the probes reach 1 to 63.
   assign probe_step   = 6'd1 << (search_bit - 3'd1);
-  assign moved        = (count_error > 0) ? coarse + probe_step :
-                        (count_error < 0) ? coarse - probe_step : coarse;
+  assign moved        = (count_error > 0) ? coarse_code + probe_step :
+                        (count_error < 0) ? coarse_code - probe_step : coarse_code;
   assign bracket_high = bracket_low + 6'd1;
 
   always_comb begin
@@ -329,7 +336,7 @@ module loop_sequencer #(
     if (!rst_n) begin
       state           <= START;
       preset_path     <= 1'b0;
-      coarse          <= MID_COARSE;
+      coarse_code     <= MID_COARSE;
       div_rst         <= 1'b1;
       timer           <= '0;
       released        <= '0;
@@ -383,13 +390,13 @@ module loop_sequencer #(
 
       if (!enable && state != START) begin
         // DISABLE
-        state     <= START;
-        coarse    <= MID_COARSE;
-        div_rst   <= 1'b1;
-        timer     <= '0;
-        open_loop <= 1'b0;
-        lock_held <= 1'b0;
-        cal_fail  <= 1'b0;
+        state       <= START;
+        coarse_code <= MID_COARSE;
+        div_rst     <= 1'b1;
+        timer       <= '0;
+        open_loop   <= 1'b0;
+        lock_held   <= 1'b0;
+        cal_fail    <= 1'b0;
       end else if (reference_gap && state != START && state != RESTART && state != FAIL) begin
         // REFERENCE RETURNED AFTER A PAUSE
         lock_held <= 1'b0;
@@ -399,7 +406,7 @@ module loop_sequencer #(
         // searches too and goes on as a cold start.
         state           <= SEARCH;
         preset_path     <= 1'b0;
-        coarse          <= MID_COARSE;
+        coarse_code     <= MID_COARSE;
         search_bit      <= 3'd5;
         bracket         <= 1'b0;
         bracket_measure <= 1'b0;
@@ -413,7 +420,7 @@ module loop_sequencer #(
         case (state)
 
           START: begin
-            coarse      <= preset_pins ? preset_coarse : MID_COARSE;
+            coarse_code <= preset_pins ? preset_coarse : MID_COARSE;
             preset_path <= preset_pins;
             mode_fresh  <= tdc_mode;
             hops        <= '0;
@@ -453,16 +460,16 @@ module loop_sequencer #(
               if (bracket_wait) begin
                 bracket_wait <= 1'b0;
               end else if (!low_known) begin
-                coarse          <= bracket_low;
+                coarse_code     <= bracket_low;
                 bracket_measure <= 1'b1;
                 timer           <= '0;
               end else if (bracket_low != 6'd63 && !high_known) begin
-                coarse          <= bracket_high;
+                coarse_code     <= bracket_high;
                 bracket_measure <= 1'b1;
                 timer           <= '0;
               end else begin
-                coarse  <= pick_high ? bracket_high : bracket_low;
-                bracket <= 1'b0;
+                coarse_code <= pick_high ? bracket_high : bracket_low;
+                bracket     <= 1'b0;
                 if (final_off) begin
                   state    <= FAIL;
                   cal_fail <= 1'b1;
@@ -485,7 +492,7 @@ module loop_sequencer #(
                 older_error  <= newest_error;
                 older_fast   <= newest_fast;
                 newest_valid <= 1'b1;
-                newest_code  <= coarse;
+                newest_code  <= coarse_code;
                 newest_error <= 11'(magnitude(count_error));
                 newest_fast  <= count_error > 0;
               end
@@ -493,14 +500,14 @@ module loop_sequencer #(
                 bracket_measure <= 1'b0;
                 bracket_wait    <= 1'b1;
               end else if (search_bit != 3'd0) begin
-                coarse     <= moved;
-                search_bit <= search_bit - 3'd1;
+                coarse_code <= moved;
+                search_bit  <= search_bit - 3'd1;
               end else begin
-                coarse          <= (count_error > 0) ? coarse : coarse - 6'd1;
+                coarse_code     <= (count_error > 0) ? coarse_code : coarse_code - 6'd1;
                 bracket         <= 1'b1;
                 bracket_measure <= 1'b0;
                 bracket_wait    <= 1'b1;
-                bracket_low     <= (count_error > 0) ? coarse : coarse - 6'd1;
+                bracket_low     <= (count_error > 0) ? coarse_code : coarse_code - 6'd1;
               end
             end
           end
@@ -690,11 +697,11 @@ module loop_sequencer #(
                 near_count      <= '0;
                 near_errors     <= '0;
                 error_sum       <= '0;
-              end else if (hops == 3'd4 || (saturated_high ? coarse == 6'd0 : coarse == 6'd63)) begin
+              end else if (hops == 3'd4 || (saturated_high ? coarse_code == 6'd0 : coarse_code == 6'd63)) begin
                 state    <= FAIL;
                 cal_fail <= 1'b1;
               end else begin
-                coarse       <= saturated_high ? coarse - 6'd1 : coarse + 6'd1;
+                coarse_code  <= saturated_high ? coarse_code - 6'd1 : coarse_code + 6'd1;
                 hops         <= hops + 3'd1;
                 reload_mid   <= 1'b1;
                 state        <= RESTART;

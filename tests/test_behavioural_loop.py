@@ -35,14 +35,13 @@ PRESET_FINE = 0x214D / 256  # 33.30 units
 
 
 def preset_span(run):
-    """Indices of the first row with the coarse preset and of the first fine code from the filter.
+    """Indices of the row that releases the divider and of the first fine code from the filter.
 
-    The fine preset reaches the lines two rows after the coarse one.
+    The fine preset reaches the lines on the edge that releases the divider.
     """
-    start = int(np.argmax(run["coarse"] != 32))
-    shown = start + 2
+    shown = int(np.argmax(run["div_rst"] < VDD / 2))
     moved = shown + int(np.argmax(run["units"][shown:] != int(PRESET_FINE)))
-    return start, moved
+    return shown, moved
 
 
 def test_first_code_reads_the_start_error(run):
@@ -58,8 +57,8 @@ def test_late_code_lowers_the_fine_code_five_cycles_later(run):
     # TDC reads the skew while the divider is held too, so the shown codes are
     # late before the release as well. Acquire runs at the tracking gains, so
     # each code late takes 1.21 units off the preset.
-    start, moved = preset_span(run)
-    assert moved > start
+    shown, moved = preset_span(run)
+    assert moved > shown
     late = run["code"][moved - 3] - TARGET
     assert late >= 5
     assert PRESET_FINE - run["units"][moved] == pytest.approx(1.21 * late, abs=1.0)
@@ -91,17 +90,17 @@ def test_integrator_finds_the_frequency_offset(run):
 
 
 def test_preset_start_outputs(run):
-    # Mid codes until the first edge after the release at 20.2 ns (26.1 ns,
-    # read at 33.3 ns), then the coarse preset, and two edges later the integer
-    # part of the fine preset. The divider leaves reset on the third edge and
-    # the filter's first fine code leaves on the ninth.
-    start, moved = preset_span(run)
-    assert start == 3
-    assert moved == start + 8
-    assert np.all(run["units"][:start + 2] == 32)
-    assert np.all(run["coarse"][start:] == 20)
-    assert np.all(run["units"][start + 2:moved] == int(PRESET_FINE))
-    assert np.all(run["div_rst"][:start + 2] == pytest.approx(VDD))
-    assert np.all(run["div_rst"][start + 2:] == pytest.approx(0, abs=1e-6))
+    # The coarse preset is on the bank from reset. The third edge after the
+    # release at 20.2 ns (42.8 ns, read at 50.0 ns) puts the integer part of
+    # the fine preset on the lines and releases the divider, and the filter's
+    # first fine code leaves on the ninth.
+    shown, moved = preset_span(run)
+    assert shown == 5
+    assert moved == shown + 6
+    assert np.all(run["coarse"] == 20)
+    assert np.all(run["units"][:shown] == 32)
+    assert np.all(run["units"][shown:moved] == int(PRESET_FINE))
+    assert np.all(run["div_rst"][:shown] == pytest.approx(VDD))
+    assert np.all(run["div_rst"][shown:] == pytest.approx(0, abs=1e-6))
     assert np.all(run["tdc_mode"] == 0)
     assert np.all(run["bias_en"] == pytest.approx(VDD))

@@ -313,3 +313,65 @@ def test_kit_cells_of_the_dco_are_found():
     assert names == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_16"]
     with pytest.raises(RuntimeError):
         dco.kit_cell_names("xm d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+# HELD END CODES
+
+class HeldCodes:
+    """Stands in for ngspice on four held segments: coarse 0 at vdd + PUSH_V and at vdd, then coarse 63 the same."""
+
+    def __init__(self, folder, times, sides):
+        self.folder, self.times, self.sides = folder, times, sides
+
+    def command(self, *commands):
+        for command in commands:
+            if command.startswith("wrdata sides.txt"):
+                rows = np.column_stack([self.times, self.sides[0], self.times, self.sides[1]])
+                np.savetxt(self.folder / "sides.txt", rows)
+        return []
+
+    def largest_differences(self, pairs, first, last):
+        return {pair: 1.2 + 0.1 * index for index, pair in enumerate(pairs)}
+
+    def lowest_voltages(self, nodes, first, last):
+        return {node: 0.3 for node in nodes}
+
+
+def test_held_codes_read_each_figure_from_its_own_segment(tmp_path):
+    step = 1.0 / (3.6e9 * 50)
+    levels = [(4201e6, 0.46), (4199e6, 0.47), (3401e6, 0.40), (3400e6, 0.44)]
+    segment_ns = 8.0
+    times = np.arange(0.0, len(levels) * segment_ns * 1e-9, step)
+    index = np.minimum((times / (segment_ns * 1e-9)).astype(int), len(levels) - 1)
+    frequency = np.array([levels[k][0] for k in index])
+    swing = np.array([levels[k][1] for k in index])
+    phase = 2.0 * np.pi * np.cumsum(frequency) * step
+    positive, negative = 1.35 + swing * np.sin(phase), 1.35 - swing * np.sin(phase)
+    starts = [k * segment_ns for k in range(len(levels))]
+    stop = len(levels) * segment_ns
+    simulator = HeldCodes(tmp_path, times, (positive, negative))
+    pairs = [("xdco.xcoarse.bot_p0", "tank_p"), ("tank_n", "xdco.xcoarse.bot_n0")]
+
+    saved = dco.PUSH_PERIODS
+    dco.PUSH_PERIODS = 10
+    try:
+        figures, failures = dco.end_code_figures(simulator, (times, positive - negative), starts, stop, pairs)
+    finally:
+        dco.PUSH_PERIODS = saved
+
+    assert failures == []
+    assert figures["amp_low_code_v"] * 1e3 == pytest.approx(440.0, abs=2.0)
+    assert figures["amp_high_code_v"] * 1e3 == pytest.approx(470.0, abs=2.0)
+    assert figures["device_max_v"] == pytest.approx(1.3, abs=1e-9)
+    assert figures["off_plate_min_v"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["push_low_mhz_v"] == pytest.approx(20.0, abs=1.0)
+    assert figures["push_high_mhz_v"] == pytest.approx(40.0, abs=1.0)
+    assert "push_lock_mhz_v" not in figures
+
+
+def test_held_codes_without_tank_data_fail(tmp_path):
+    simulator = HeldCodes(tmp_path, np.arange(10) * 1e-12, (np.zeros(10), np.zeros(10)))
+    figures, failures = dco.end_code_figures(simulator, (np.arange(10) * 1e-12, np.zeros(10)),
+                                             [0.0, 1.0, 2.0, 3.0], 4.0, [("tank_p", "tank_n")])
+    assert "amp_low_code_v" not in figures and "amp_high_code_v" not in figures
+    assert any(failure.startswith("amp_low_code_v") for failure in failures)

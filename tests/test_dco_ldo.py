@@ -140,6 +140,51 @@ def test_load_current_needs_the_whole_window():
         dco_ldo.load_current_ma(oscillation_rows(0.0, 3.0)[:5], 200e-9, 300e-9)
 
 
+def test_load_current_over_the_bench_window():
+    # a 100 ns run at the bench's 25 ps step, steady at 2.24 mA
+    rows = [[k * 25e-12, 1.347, 1.8, -2.24e-3] for k in range(4001)]
+    start = dco_ldo.OSCILLATION_SETTLE - dco_ldo.CURRENT_WINDOW
+    assert dco_ldo.load_current_ma(rows, start, dco_ldo.OSCILLATION_SETTLE) == pytest.approx(2.24, abs=1e-6)
+
+
+# DECKS
+
+@pytest.fixture
+def dco_root(tmp_path, monkeypatch):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "dco.sp").write_text((CASES / "dco_subckt_new_ports.sp").read_text())
+    monkeypatch.setattr(dco_ldo, "ROOT", tmp_path)
+    return tmp_path
+
+
+def test_oscillation_deck_takes_the_operating_point_before_the_transient(dco_root):
+    deck = dco_root / "oscillation.sp"
+    dco_ldo.oscillation_deck(deck, "header.sp", "netlist.sp", {"xldo.ctrl": 0.9}, 0.0)
+    lines = deck.read_text().splitlines()
+    op = lines.index("op")
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert op < tran
+    assert lines[op + 2].startswith("wrdata op.txt v(vdd_dco) i(vsupply)")
+    assert ".ic v(xldo.ctrl)=0.90000" in lines
+    assert lines[tran] == "tran 2.5e-11 1e-07 0 2.5e-11"
+
+
+def test_oscillation_deck_adds_the_ripple_periods_at_a_corner(dco_root):
+    deck = dco_root / "oscillation.sp"
+    dco_ldo.oscillation_deck(deck, "header.sp", "netlist.sp", {}, 0.01)
+    text = deck.read_text()
+    assert "tran 2.5e-11 1.8e-07 0 2.5e-11" in text
+    assert "vsupply vdd 0 sin({vdd} 0.01 5e+07 1e-07)" in text
+
+
+def test_preset_deck_writes_under_its_own_name(tmp_path):
+    deck = tmp_path / "guess.sp"
+    dco_ldo.preset_deck(deck, "header.sp", "netlist.sp", 1.35 / 2.2e-3)
+    text = deck.read_text()
+    assert "wrdata guess.txt v(vdd_dco)" in text
+    assert text.count("sky130_fd_pr__res_high_po_1p41") == 2
+
+
 # RUN KIND
 
 @pytest.mark.parametrize("folder, crossing", [

@@ -89,6 +89,88 @@ def test_window_frequency_takes_the_last_periods():
         fit.window_frequency(list(t), list(np.sin(2 * np.pi * phase)), 5.5e-9, 6e-9, 4)
 
 
+
+def test_band_ends_switch_the_fine_lines_once_a_band():
+    assert fit.band_ends([0, 16, 32]) == [(0, 0), (0, 63), (16, 63), (16, 0), (32, 0), (32, 63)]
+
+
+def test_end_wait_waits_for_the_plates_only_where_a_bit_turns_off():
+    assert fit.end_wait((16, 0), (32, 0)) == fit.PLATE_NS
+    assert fit.end_wait((48, 63), (32, 63)) == fit.PLATE_NS
+    assert fit.end_wait((0, 63), (16, 63)) == fit.dco.CARRY_NS
+    assert fit.end_wait((0, 0), (0, 63)) == fit.JUMP_NS + fit.CARRY_NS
+    assert fit.PLATE_NS > fit.dco.CARRY_NS
+
+
+def test_settled_frequency_takes_the_warping_out():
+    step = PERIOD / 50
+    t = np.arange(0, 6e-9, step)
+    values = np.sin(2 * np.pi * 3.84e9 * t)
+    # a trapezoidal tank that turns by 2 atan(pi f h) a step runs at f
+    expected = math.tan(np.pi * 3.84e9 * step) / (np.pi * step)
+    found = fit.settled_frequency(t, values, 0.0, 6e-9, 6)
+    assert found / 1e6 == pytest.approx(expected / 1e6, abs=0.01)
+    assert (found - 3.84e9) / 1e6 == pytest.approx(5.05, abs=0.05)
+
+
+def test_settled_frequency_refuses_a_short_window():
+    t = np.arange(0, 6e-9, PERIOD / 50)
+    with pytest.raises(fit.FitError):
+        fit.settled_frequency(t, np.sin(2 * np.pi * 3.84e9 * t), 5.0e-9, 6e-9, 6)
+
+
+def test_unwarped_segments_read_each_segment_and_take_the_warping_out():
+    step = PERIOD / 50
+    t = np.arange(0, 4e-9, step)
+    # 3.85 GHz to 2 ns, 3.83 GHz after
+    phase = np.where(t < 2e-9, 3.85e9 * t, 3.85e9 * 2e-9 + 3.83e9 * (t - 2e-9))
+    found = fit.unwarped_segments(t, np.sin(2 * np.pi * phase), [0.0, 2.0], 4.0, 0.1)
+    expected = [math.tan(np.pi * f * step) / (np.pi * step) for f in (3.85e9, 3.83e9)]
+    assert np.array(found) / 1e6 == pytest.approx(np.array(expected) / 1e6, abs=0.01)
+    assert (found[0] - found[1]) / 1e6 == pytest.approx(20.05, abs=0.05)
+
+
+def test_unwarped_segments_refuse_a_segment_without_two_periods():
+    t = np.arange(0, 4e-9, PERIOD / 50)
+    with pytest.raises(RuntimeError):
+        fit.unwarped_segments(t, np.sin(2 * np.pi * 3.84e9 * t), [0.0, 3.7], 4.0, 0.1)
+
+
+def test_sweep_order_is_blind_to_linear_and_quadratic_drift():
+    time = np.arange(len(fit.SWEEP_ORDER)) - 4.0
+    code = np.array(fit.SWEEP_ORDER) - 4.0
+    assert sorted(fit.SWEEP_ORDER) == list(range(fit.SWEEP_LINES + 1))
+    assert time @ code == 0 and (time**2 - np.mean(time**2)) @ code == 0
+    # a 0.1 MHz a segment drift leaves a 0.46 MHz step as it is
+    frequencies = [3842e6 - 0.46e6 * j + 0.1e6 * k for k, j in enumerate(fit.SWEEP_ORDER)]
+    step = fit.mean_fine_step(range(9), fit.in_code_order(fit.SWEEP_ORDER, frequencies))
+    assert step / 1e6 == pytest.approx(0.46, abs=1e-6)
+
+
+def test_in_code_order_sorts_and_refuses_a_mismatch():
+    assert fit.in_code_order((2, 0, 1), [3.0, 1.0, 2.0]) == [1.0, 2.0, 3.0]
+    with pytest.raises(fit.FitError):
+        fit.in_code_order((2, 0, 1), [3.0, 1.0])
+    with pytest.raises(fit.FitError):
+        fit.in_code_order((2, 2, 1), [3.0, 1.0, 2.0])
+
+
+def test_drift_removed_refers_every_code_to_the_last_run():
+    run = np.arange(9) - 8.0
+    line = [3842e6 - 0.46e6 * j for j in fit.SWEEP_ORDER]
+    drifting = np.array(line) + 0.08e6 * run - 0.004e6 * run**2
+    found = fit.drift_removed(fit.SWEEP_ORDER, drifting)
+    assert np.array(found) / 1e6 == pytest.approx(np.array(line) / 1e6, abs=1e-6)
+    step = fit.mean_fine_step(range(9), fit.in_code_order(fit.SWEEP_ORDER, found))
+    assert step / 1e6 == pytest.approx(0.46, abs=1e-6)
+
+
+def test_drift_removed_refuses_short_or_non_finite_sweeps():
+    with pytest.raises(fit.FitError):
+        fit.drift_removed((1, 0, 2), [3.0e9, 3.1e9, 2.9e9])
+    with pytest.raises(fit.FitError):
+        fit.drift_removed(fit.SWEEP_ORDER, [3.84e9] * 8 + [float("nan")])
+
 # IMPULSE SENSITIVITY
 
 def synthetic_crossings(kicks, delays, count=120, drift=0.0, signs=None):
@@ -156,6 +238,23 @@ def test_isf_sign_rms_and_dc():
     assert rms == pytest.approx(expected)
     rms, dc = fit.isf_summary([1e-15, -1e-15], PERIOD, 1e-15)
     assert dc == pytest.approx(0.0, abs=1e-3) and rms == pytest.approx(expected)
+
+
+def test_isf_over_the_cycle_ignores_a_wrapped_kick():
+    # delays of 100 fs cos(2 pi phase) at 21 phases 0.05 apart, the last wrapping onto the first
+    phases = (0.05 * np.arange(21)) % 1.0
+    delays = 100e-15 * np.cos(2 * np.pi * phases)
+    scale = 2 * math.pi / PERIOD / 1e-15 * 1e-15
+    rms, dc = fit.isf_summary(delays, PERIOD, 1e-15, phases)
+    assert abs(dc) / scale < 0.1
+    assert rms / scale == pytest.approx(100 / math.sqrt(2), rel=0.02)
+    # the plain mean counts phase 0 twice and reads about 100/21 fs
+    _, plain = fit.isf_summary(delays, PERIOD, 1e-15)
+    assert -plain / scale == pytest.approx(100 / 21, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.isf_summary(delays, PERIOD, 1e-15, phases[:-1])
+    with pytest.raises(fit.FitError):
+        fit.isf_summary(delays, PERIOD, 1e-15, phases + 1.0)
 
 
 @pytest.mark.parametrize("delays", [[1e-15], [1e-15, float("nan")]])
@@ -245,6 +344,19 @@ def test_flicker_corner_needs_the_floor_inside_the_sweep():
     f = np.logspace(3, 6, 10)
     with pytest.raises(fit.FitError):
         fit.flicker_corner(f, np.sqrt(1e-14 / f))
+
+
+def test_bias_floor_lies_below_the_sweep_top():
+    # a white floor of 1.7e-23 that rolls off above 10 GHz, as the bias path does
+    sweep = 10 ** np.arange(3, 10.05, 0.1)
+    power = 1e-15 / sweep + 1.7e-23 / (1 + (sweep / 1e10) ** 2)
+    with pytest.raises(fit.FitError):
+        fit.flicker_corner(sweep, np.sqrt(power))
+    kept = sweep <= fit.NOISE_TOP_HZ
+    floor = power[kept].min()
+    assert floor * 1e24 == pytest.approx(14.9, abs=0.1)
+    corner = fit.flicker_corner(sweep[kept], np.sqrt(power[kept]))
+    assert corner / 1e6 == pytest.approx(1e-15 / (2 * floor - 1.7e-23) / 1e6, rel=0.05)
 
 
 def test_noise_density_outside_the_sweep_raises():
@@ -354,6 +466,26 @@ def test_cycle_spread_sees_amplitude_and_period_modulation():
     envelope = 1.0 + 0.2 * np.sin(2 * np.pi * 200e6 * t)
     period_pp, peak_pp = fit.cycle_spread(t, envelope * steady, 1e-9, 19e-9)
     assert peak_pp == pytest.approx(0.4, abs=0.02)
+
+
+def test_dco_deck_presets_the_amplitude_loop():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    text, saved = fit.dco_deck(env, [(0.0, 25, fit.thermometer(34))], amplitude=0.65)
+    assert ".ic v(xdco.xcore.amp_out)=0.6500" in text
+    assert len(saved) == len(fit.DCO_VECTORS) and saved[-1] == "v(xdco.xcore.amp_out)"
+    text, _ = fit.dco_deck(env, [(0.0, 25, fit.thermometer(34))])
+    assert ".ic v(xdco.xcore.amp_out)=0.7200" in text
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 10e-9, 1001)
+    level = 0.70 + 0.02 * (t > 5e-9)
+    assert fit.window_mean(t, level, 6e-9, 9e-9) * 1e3 == pytest.approx(720.0, abs=0.1)
+    assert fit.window_mean(t, level, 0.0, 10e-9) * 1e3 == pytest.approx(710.0, abs=0.2)
+    with pytest.raises(fit.FitError):
+        fit.window_mean(t, level, 11e-9, 12e-9)
+    with pytest.raises(fit.FitError):
+        fit.window_mean(t, np.where(t > 5e-9, np.nan, level), 4e-9, 6e-9)
 
 
 def test_line_residual_known_answer():

@@ -84,6 +84,12 @@ RECORDED = [
 ]
 
 
+def test_bank_shows_the_preset_from_reset():
+    assert Logic(preset=PRESET).outputs().coarse == 25
+    assert Logic(registers={"preset_use": 0}, preset=PRESET).outputs().coarse == 32
+    assert Logic().outputs().coarse == 32
+
+
 def test_preset_start_is_unchanged():
     lines, seen = preset_start(Logic(preset=PRESET))
     assert all(0 < code < 40 for code, _, _ in lines)

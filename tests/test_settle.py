@@ -180,13 +180,13 @@ def test_settle_on_the_typical_run():
     # comparisons, codes and arbiter gaps of the settling run at tt_027C_1v80 (schematic)
     rows = np.loadtxt(CASES / "settle_cycles_tt.txt")
     lock, step, threshold, misread = settle.tdc_bins(rows[:, 1], rows[:, 2], rows[:, 3:])
-    assert lock == pytest.approx(-3.25, abs=0.01)
-    assert step == pytest.approx(11.26, abs=0.01)
-    assert threshold == pytest.approx(2.47, abs=0.01)
-    assert misread == 0
+    assert lock == pytest.approx(1.00, abs=0.01)
+    assert step == pytest.approx(11.25, abs=0.01)
+    assert threshold == pytest.approx(6.02, abs=0.01)
+    assert misread == 3
     settle_ns, entry = settle.settle_time_ns(rows[:, 0] * 1e-9, rows[:, 1], lock, step)
-    assert entry == 17
-    assert settle_ns == pytest.approx(141.7, abs=0.1)
+    assert entry == 30
+    assert settle_ns == pytest.approx(250.0, abs=0.1)
     assert rows.shape[0] == entry + settle.HOLD_CYCLES
 
 

@@ -87,28 +87,42 @@ module tb_reset;
     end
 
     // RESET WITH THE CLOCKS STOPPED
+    // The bank shows the coarse preset pins in reset while preset_en is high,
+    // so the coarse register's reset value is seen only with it low.
     #1 din[1] = 1'b0;
     #1 check("stopped_clock");
-    expect_outputs("stopped_clock", 32, 32, 8);
+    expect_outputs("stopped_clock", 41, 32, 8);
+    din[3] = 1'b0;
+    #1 check("stopped_clock_cold");
+    expect_outputs("stopped_clock_cold", 32, 32, 8);
+    din[3] = 1'b1;
 
     // RESET WITH THE CLOCKS RUNNING
     clock_on = 1'b1;
     ckr_on = 1'b1;
     repeat (2) @(posedge clk_ref);
     #1 check("reset");
-    expect_outputs("reset", 32, 32, 8);
+    expect_outputs("reset", 41, 32, 8);
+    din[3] = 1'b0;
+    #1 check("reset_cold");
+    expect_outputs("reset_cold", 32, 32, 8);
+    din[3] = 1'b1;
 
     // RELEASE WITH THE CLOCKS STOPPED
     clock_on = 1'b0;
     ckr_on = 1'b0;
     #(2 * PERIOD) din[1] = 1'b1;
     #1 check("released");
-    expect_outputs("released", 32, 32, 8);
+    expect_outputs("released", 41, 32, 8);
+    din[3] = 1'b0;
+    #1 check("released_cold");
+    expect_outputs("released_cold", 32, 32, 8);
+    din[3] = 1'b1;
 
     // FIRST EDGES
-    // The coarse preset loads on the first edge. The fine preset is loaded into
-    // the integrator on the second and reaches the lines on the third, the edge
-    // that releases the divider.
+    // The coarse register takes the preset on the first edge, so the bank
+    // holds it. The fine preset is loaded into the integrator on the second
+    // and reaches the lines on the third, the edge that releases the divider.
     clock_on = 1'b1;
     @(posedge clk_ref);
     #1 check("first_edge");

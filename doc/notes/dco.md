@@ -6,6 +6,8 @@ The DCO is the balanced Colpitts of Chien and Lu ("40GHz Wide-Locking-Range Rege
 
 The source coils return to a tail device, and an amplitude loop sets its gate. Two weak followers, AC-coupled to tank_p and tank_n and biased from a tap of vref, charge a small hold capacitor near each peak. A replica pair with its gates at a higher tap of the same divider sets the level that the peak must reach. A pfet-input error amplifier on vdd_dco compares the two and drives the tail gate, with a MIM capacitor on its output as the dominant pole. The mirror diode is never pulled down by the loop, so the gate bias stays fixed and the ff wander of the old detectors (a limit cycle through the cut-off diode) cannot recur.
 
+Before the tank swings the detector reads no peak, and the error amplifier drives amp_out to its top. A ceiling on the tail current keeps the core within the regulator's rating there. A one-finger copy of the tail draws a hundredth of its current through a kit resistor from vdd_dco, and as the tail nears its ceiling (6.8 to 9.8 mA at the operating point over the corners) the copy's drain falls far enough to turn on an lvt pfet from amp_out to vss, which then takes the amplifier's output current. While the tank runs, the copy's drain sits 0.3 to 0.6 V above the pfet's threshold, so the pfet is off and the loop's dominant pole and gain are those of the amplifier alone.
+
 | Port | Direction | Use |
 |---|---|---|
 | tank_p, tank_n | inout | tank, to dco_buffer and the divider |
@@ -25,12 +27,13 @@ The subcircuits below the level are `dco_core tank_p tank_n src_p src_n tail ibi
 | Cs | 2.9 pF MIM a side | Ls-Cs near 2.4 GHz, 0.7 of the oscillation at the bottom of the range |
 | gate bias | diode 1.35/0.15 µm on a 3.6 kΩ kit resistor, 2.3 kΩ to each gate | lifts the gates about 0.36 V so that the sources leave the tail some drain voltage |
 | tail | nfet 600/0.25 µm, no capacitor on its drain | the bottom code at ss with amp_out near 0.75 V, well under the amplifier's ceiling near 0.95 V |
+| tail ceiling | nfet 6/0.25 µm (one tail finger) with 15 kΩ of res_high_po_0p35 from vdd_dco, pfet_01v8_lvt 10/0.5 µm from amp_out to vss in its own well on amp_out | tail at 6.8 to 9.8 mA at the operating point, and above the top code's need at ss |
 | detector | nfet 2/0.15 µm followers, 55 fF coupling, 94 kΩ gate bias, 94 kΩ and 55 fF load | weak followers that conduct near the peaks only |
 | reference | 26 units of res_high_po_0p35 (about 21 kΩ each) from vref, detector gates at 18/26 and replica gates at 24/26, replica load 115 kΩ | 0.286 V of tap difference and the replica's lighter load hold 0.43 to 0.46 V a side |
 | error amplifier | pfet_01v8_lvt pair 8/0.5 µm, nfet mirror 2/0.5 µm, 8.5 kΩ tail resistor from vdd_dco, 3.2 pF on amp_out | input pair saturated at ss, dominant pole 0.39 to 0.49 MHz, DC gain 8.4 to 12.8 |
 | fixed capacitor | 16.55 × 16.55 µm MIM from each side to vss (0.56 pF a side) | 37.5 % of the tank at the bottom code at typical, and a low common-mode impedance at 2f |
 | dco_coils | tank 2 × 1.48 nH, source coils 1.5 nH to the tail, Q = 10 at 3.84 GHz | |
-| dco_coarse_bank | 63 identical unit cells (two 2.25 µm MIM plates, two 1.5/0.15 µm switches, 0.5 fF of wire a side), bit k of 2^k cells; a kit inverter on vdd_dco makes each bit's inverted line, a second one sized to the bit (inv_1 for bit 0 up to inv_16 for bits 4 and 5) drives the switch gates, and the off bottom plates return to the inverted line through 113 kΩ a side; in each cell two 0.42/0.15 µm pull-downs gated by the switch line | identical cells keep the bits binary; an off bit's plates rest at the rail, so no junction forward-biases at full swing |
+| dco_coarse_bank | 63 identical unit cells (two 2.25 µm MIM plates, two 1.5/0.15 µm switches, 0.5 fF of wire a side), bit k of 2^k cells; a kit inverter on vdd_dco makes each bit's inverted line, a second one sized to the bit (inv_1 for bit 0 up to inv_16 for bits 4 and 5) drives the switch gates, and the off bottom plates return to the rail through about 480 kΩ a cell on every bit: 15, 30 and 60 kΩ a side on bits 5, 4 and 3 (each from its own kit inverter) and 120, 240 and 480 kΩ on the inverted line on bits 2, 1 and 0, each starting at the plate with a short res_xhigh_po_0p35 segment on bits 0 to 3; in each cell two 0.42/0.15 µm pull-downs gated by the switch line | identical cells and equal shares of bias resistance keep the bits binary; the plates refill with an RC near 5 ns; an off bit's plates rest at the rail, so no junction forward-biases at full swing |
 | dco_fine_bank | 63 units of two 0.42/0.15 µm nfet capacitors, each line driven by a kit inverter on vdd_dco | the line sits at vss (unit on) or vdd_dco, so neither level follows vdd |
 
 We sized the tank from the ends of the range first. The bank switches about 0.55 pF a side in 63 coarse units of about 8.5 fF, and a fine unit of about 0.32 fF a side gives a fine range of about 2.4 coarse steps. Both steps scale as f³, so the ratio holds across the band. The tank coil was then raised from 1.25 to 1.48 nH a side and the fixed capacitor cut to match, which brings the fixed MIM from about 45 % of the tank at the bottom code to 37.5 %, under the 40 % of the plan. The bank's share grows, so the range widens and the fine step grows with the inductance (about 18 %). The larger coil also raises the tank's parallel resistance, so the loop needs less tail current for the same swing.
@@ -55,26 +58,39 @@ The loop's gain changes about tenfold over the codes and corners. At the top cod
 | Step from coarse 63, fine 63 to coarse 0, fine 0, where the tail current needed falls by half | monotonic, within 1 % after 35 ns | monotonic, 0.50 V a side 40 ns after the step and still falling | monotonic, within 1 % after 20 ns |
 | Start-up loop gain at coarse 63, fine 63 (AC admittance of the core against the rest of the tank at the operating point, amp_out at its ceiling) | not run | 2.24 | not run |
 
+The tail ceiling was sized in design decks of the whole chain (bandgap, LDO, bias_gen, DCO, dco_buffer and divider, `benches/dco_loads.py`), with the DCO's currents read from its tail device (`build/work-dcostart/runs/`).
+
+| Tail current (design decks, final core) | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| At the operating point, coarse 63, fine 63, no preset (`op_v1_*_63`) | 8.21 mA | 6.80 mA | 9.32 mA |
+| Running, 40 ns after a start from the 0.72 V preset (`run_*`) | 2.81 mA (coarse 25, fine 32, 3456 MHz) | 2.51 mA (coarse 10, fine 32, 3842 MHz) | 2.01 mA (coarse 44, fine 32, 3852 MHz) |
+| Running at coarse 63, fine 63 (`run_ss63`) | | 4.39 mA and rising, 0.448 V a side, ceiling pfet 0.72 µA (3180 MHz) | |
+| Ceiling pfet while running | 15 pA | 0.7 nA | 6 fA |
+
+At ss, -40 C and 1.71 V, the crossing where the regulator failed, the tail passes 9.84 mA at the operating point, and the deck's rail reads 1.348 V there (`op_v1_sscold_63`). The ceiling is highest when cold (9.3 and 9.8 mA at -40 C) and lowest at ss_125C_1v71, against the tank's need, which is highest when hot. At its knee the copy of the tail runs in triode (its drain near 0.2 V), and more deeply at ff, so it passes a smaller share of the tail's current there. The knee is also soft enough that at the top code at ss the pfet already takes about 1 µA of the amplifier's 30 µA while the swing is still rising.
+
+From the operating point without a preset the tank swings 0.6 to 1.1 V a side within 4 ns and is back to 0.46 to 0.49 V a side 30 ns after the start (`v1c_tt63`, `v1c_ss63`, `fin_ff44`, the first two without the sense node's 2 fF of wire), against 0.74 V a side and a rail of 1.16 V at 40 ns without the ceiling at ss (`base_ss63`).
+
 ## Testbench
 
-The `dco` testbench runs one transient at T_DCO/50 (5.21 ps) with every load in place. Its deck comes from `dco_with_loads` (`benches/dco_loads.py`), which the settle and loop benches share: the bandgap and dco_ldo make vdd_dco and vref from the supply node, and bias_gen, the DCO, dco_buffer and the divider sit on them as in the top level. The transient starts from the operating point, where the bandgap and the regulator are already settled, with a ±50 mV split on the tank and amp_out preset to 0.72 V. Without the preset the amplitude loop starts at the top of its range (no swing at the operating point), the tank starts near 1.4 V a side and takes some 40 ns to come down, and the first band ends are read during that. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
+The `dco` testbench runs one transient at T_DCO/40 (6.51 ps) with every load in place. Its deck comes from `dco_with_loads` (`benches/dco_loads.py`), which the settle and loop benches share: the bandgap and dco_ldo make vdd_dco and vref from the supply node, and bias_gen, the DCO, dco_buffer and the divider sit on them as in the top level. The transient starts from the operating point, where the bandgap and the regulator are already settled, with a ±50 mV split on the tank and amp_out preset to 0.72 V. Without the preset the tail starts at its ceiling, the swing overshoots to about 1.0 V a side and takes some 30 ns to come down, and the first band ends would be read during that. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
 
-After the fine sweep the testbench holds three codes for 25 ns at vdd + 50 mV and then 25 ns at the corner's vdd: the lock band at fine 32, coarse 63 with fine 63, and coarse 0 with fine 0. The supply reaches the tank only through the regulator. On the two end codes it reads the tank amplitude (half the peak-to-peak of each side, the larger side) and the largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the DCO (622 devices, node pairs taken from the netlists of the DCO's cells and of the kit inverters) over the last two periods at vdd, 50 ns after the jump to the code, because the amplitude loop settles slowly at the bottom code at ss. At coarse 0 it also prints the lowest voltage of any coarse bottom plate (`off_plate_min_v`), where every bit is off. Pushing is the change of frequency over the last 40 periods of each pair of holds, divided by 50 mV. A figure that cannot be read is left out and the testbench exits non-zero after printing the rest.
+After the fine sweep the testbench holds the two end codes, coarse 63 with fine 63 and then coarse 0 with fine 0, each for 20 ns at vdd + 50 mV and then 20 ns at the corner's vdd. The supply reaches the tank only through the regulator. On each end code it reads the tank amplitude (half the peak-to-peak of each side, the larger side) and the largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the DCO (node pairs taken from the netlists of the DCO's cells and of the kit inverters) over the last two periods at vdd, 40 ns after the jump to the code, because the amplitude loop settles slowly after the jump. At coarse 0 it also prints the lowest voltage of any coarse bottom plate (`off_plate_min_v`), where every bit is off. Pushing is the change of frequency over the last 30 periods of each pair of holds, divided by 50 mV. A figure that cannot be read is left out and the testbench exits non-zero after printing the rest.
 
-The move back from the lock band to the end codes is a second pause, placed 0.15 ns after the end codes' edges. A pause on a breakpoint of the code sources leaves ngspice with a zero step when it resumes ("timestep too small"), and the transient then ends there.
+The move from the lock band to the end codes is a second pause, placed 0.15 ns after the end codes' edges. A pause on a breakpoint of the code sources leaves ngspice with a zero step when it resumes ("timestep too small"), and the transient then ends there.
 
 Every code is measured over the last two whole periods of its segment (five zero crossings of the differential tank voltage). The div_cml2 input loads odd and even tank cycles differently, so a window must hold an even number of periods. Each crossing is found on the cubic through the two samples on either side of it. A segment lasts 0.45 ns of settling plus 2.5 periods at the lowest frequency expected for it, and a segment with under two periods after its settling stops the testbench with an error. A band end below 3.3 GHz or a fine code below 3.78 GHz can do that.
 
-The trapezoidal rule turns an LC tank by 2 atan(ωh/2) in a step h instead of ωh, so the simulated tank runs slow by about (ωh)²/12, which is 5.0 MHz at 3.84 GHz and T_DCO/50. The testbench takes this out of every window. It finds the frequency whose turn, summed over the steps that ngspice took inside the window, makes the two periods that were measured. The correction is exact for a linear tank. On the DCO a residual of about 0.2 MHz at 3.83 GHz and 0.6 MHz at 4.06 GHz is left at T_DCO/50, because the rule warps the tank's harmonics more than its fundamental. The residual follows frequency smoothly, so it cancels in the fine steps and the overlaps.
+The trapezoidal rule turns an LC tank by 2 atan(ωh/2) in a step h instead of ωh, so the simulated tank runs slow by about (ωh)²/12, which is 7.9 MHz at 3.84 GHz and T_DCO/40 (5.0 MHz at T_DCO/50). The testbench takes this out of every window. It finds the frequency whose turn, summed over the steps that ngspice took inside the window, makes the two periods that were measured. The correction is exact for a linear tank. On the DCO a residual of about 0.2 MHz at 3.83 GHz and 0.6 MHz at 4.06 GHz is left at T_DCO/50, because the rule warps the tank's harmonics more than its fundamental, and it grows as h² at T_DCO/40. The residual follows frequency smoothly, so it cancels in the fine steps and the overlaps.
 
 | Setting | Value |
 |---|---|
-| Time step | T_DCO/50, 5.21 ps |
+| Time step | T_DCO/40, 6.51 ps |
 | First code (start-up) | 8.0 ns |
 | Band end | 1.30 ns |
 | Added where coarse bit 3 or above, or every fine line, changes | 6.0 ns |
 | Added where bit 2 is the highest coarse bit that changes | 3.0 ns |
-| Each held code, at vdd + 50 mV and then at vdd | 25 ns |
+| Each end code, at vdd + 50 mV and then at vdd | 20 ns |
 | First fine code, after the jump to the lock band | 16.0 ns |
 | Fine code | 1.11 ns |
 | Settling before a window may start | 0.45 ns |
@@ -90,26 +106,53 @@ The correction was checked on single codes held for 10 ns from the start, measur
 
 ## Results
 
-All figures are from the schematic, from `signoff sim signoff/deltank.toml dco --corner CORNER --out build/work-dco2-dco-CORNER`, on a machine shared with other runs.
+All figures are from the schematic, from `signoff sim signoff/deltank.toml dco --corner CORNER --out build/work-dco-CORNER`, with the tail ceiling and the coarse bank's off-plate resistors of 14, 28 and 56 kΩ on bits 5, 4 and 3, on a machine shared with other runs.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| f_low_ghz (at most 3.76) | 3.3932 | 3.1810 | 3.6402 |
-| f_high_ghz (at least 3.92) | 4.2624 | 4.0334 | 4.5058 |
-| overlap_pct (at least 30), band 47 against band 48 | 39.48 | 27.55, misses | 51.76 |
-| fine_step_mhz (at most 0.85 in the plan) | 0.5922 | 0.5289 | 0.5542 |
-| Lock band, fine 0 to 63 | 24, 3866.6 to 3836.3 MHz | 10, 3851.4 to 3835.0 MHz | 44, 3858.5 to 3831.9 MHz |
-| amp_low_code_v (0.4275 to 0.4725) | 0.4492 | 0.4608 | 0.4280 |
-| amp_high_code_v (0.4275 to 0.4725) | 0.4371 | 0.4739, misses | 0.4188, misses |
-| device_max_v (at most 1.95) | 1.8016 | 1.7498 | 1.8912 |
-| off_plate_min_v | 0.336 | 0.214 | 0.504 |
-| push_lock_mhz_v | 4.2 | -54.4 | 28.8 |
-| push_low_mhz_v, push_high_mhz_v | 6.4, -354.6 | -66.2, -689.9 | 29.7, -279.0 |
-| CPU | 1,015 s | 1,036 s | 1,026 s |
+| f_low_ghz (at most 3.76) | 3.3931 | 3.1806 | 3.6401 |
+| f_high_ghz (at least 3.92) | 4.2804 | 4.0575 | 4.5185 |
+| overlap_pct (at least 30), band 47 against band 48 | 31.21 | 17.78, misses | 46.17 |
+| fine_step_mhz (at most 0.85 in the plan) | 0.6059 | 0.6053 | 0.5656 |
+| Lock band, fine 0 to 63 | 25, 3857.7 to 3826.8 MHz | 11, 3852.2 to 3827.8 MHz | 45, 3853.6 to 3823.6 MHz |
+| amp_low_code_v (0.4275 to 0.4725) | 0.4546 | 0.4495 | 0.4318 |
+| amp_high_code_v (0.4275 to 0.4725) | 0.4472 | 0.4761, misses | 0.4284 |
+| device_max_v (at most 1.95) | 1.8017 | 1.7378 | 1.8912 |
+| off_plate_min_v | 0.962 | 0.887 | 0.975 |
+| push_low_mhz_v, push_high_mhz_v | -22.1, -65.8 | -92.8, -121.6 | 26.4, -91.4 |
+| CPU | 1,194 s | 1,070 s | 1,110 s |
 
-The two end-code amplitudes span 0.419 to 0.474 V over the corners, as wide as the whole ±5 % window, so no tap setting holds them all. The top code at ss is read 50 ns after the jump from the bottom code and is still coming down (0.4639 V in the run below, read 60 ns after the jump). The pushing figures are not the supply's: over the 50 ns of each pair the tank still drifts with the amplitude loop and the off plates (see the open items).
+With the faster off-plate bias the worst overlap fell at every corner, from 39.48 to 31.21 % at typical, from 27.55 to 17.78 % at ss_125C_1v71 and from 51.76 to 46.17 % at ff_n40C_1v89. Band 47's bottom, read after the carry that turns bit 4 off, now reads 5.4 MHz higher at ss (3331.3 against 3325.9 MHz), and its fine range is 24.8 MHz against 28.7. The earlier figures were read while bit 4's plates were still refilling through 113 kΩ, so they overstated the overlap. At ss the bands below the carries into bits 3 and 4 also miss now (band 55 23.7 %, band 15 24.8 %, band 39 28.1 %).
 
-Earlier runs of the same core, with the testbench settings named:
+The off plates have refilled by the time they are read (0.89 to 0.98 V, against 0.21 to 0.50 V before). The pushing figures still do not measure the supply. After each jump the swing settles with the amplitude loop, and the tank's frequency follows the swing by about -150 MHz per volt of amplitude a side. At coarse 0, fine 0 at typical the swing falls from 0.53 to 0.45 V a side over the 40 ns of the pair and the tank rises by 14 MHz, 3.4 MHz of it between the two pushing windows, so push_high_mhz_v reads that settling. Band ends read soon after a carry show the same error (see the failures).
+
+The tank reaches coarse 0 from the lock band, and the swing there still falls by about 0.8 mV/ns when it is read, so amp_high_code_v reads some 10 mV above the figure of the former testbench, which read it 50 ns after a jump from coarse 63 (0.4472 V at typical against 0.4370 V in the check below).
+
+### Faster testbench against the present one
+
+The testbench was cut from T_DCO/50 with three held codes of 2 × 25 ns (547 simulated ns) to T_DCO/40 with the two end codes of 2 × 20 ns (477 ns), the bottom code first. Both were run at typical on the same circuits, at the same time on the same machine.
+
+| Figure | T_DCO/50, lock code and end codes, 25 ns holds (`build/work-dco-ref-tt_027C_1v80`) | T_DCO/40, end codes, 20 ns holds (`build/work-dco-tt_027C_1v80`) | Difference |
+|---|---|---|---|
+| f_low_ghz | 3.3931 | 3.3931 | -0.03 MHz |
+| f_high_ghz | 4.2806 | 4.2804 | -0.16 MHz |
+| overlap_pct (band 47) | 31.37 | 31.21 | -0.16 points |
+| fine_step_mhz | 0.6144 | 0.6059 | -0.0085 MHz |
+| amp_low_code_v | 0.4493 | 0.4546 | +5.3 mV |
+| amp_high_code_v | 0.4370 | 0.4472 | +10.2 mV |
+| device_max_v | 1.8016 | 1.8017 | +0.1 mV |
+| off_plate_min_v | 0.978 | 0.962 | -16 mV |
+| push_lock_mhz_v | 5.7 | not measured | |
+| push_low_mhz_v | 5.0 | -22.1 | -27 MHz/V |
+| push_high_mhz_v | -138.3 | -65.8 | +72 MHz/V |
+| Time points | 106,396 | 74,550 | -30 % |
+| CPU | 1,634 s | 1,194 s | -27 % |
+
+The band ends differ by -0.52 to +0.16 MHz (0.05 MHz lower on average, 0.09 MHz rms about that), the fine codes by -0.14 to +0.02 MHz and the fine steps by 0.043 MHz rms (0.087 MHz at most), and no overlap moves by more than 1.9 points. The amplitudes differ because the end codes are now read 40 ns after the jump rather than 50, and coarse 63 is reached from coarse 0 rather than from the lock band. Pushing differs because it reads the swing's settling (above), which depends on the jump before each pair.
+
+The sign-off run of the present testbench took 1,015 CPU s at typical for 106,400 points, against 1,634 s here on a busier machine. At the same cost a point, the faster testbench takes about 710 s a corner.
+
+Earlier runs of the core before the tail ceiling, with 113 kΩ on every off-plate bias resistor and the testbench settings named:
 
 | Run | Coarse drivers | Carries (bit 3 up, bit 2), holds | f_low_ghz | f_high_ghz | overlap_pct | fine_step_mhz | Other figures | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +163,6 @@ Earlier runs of the same core, with the testbench settings named:
 
 The worst overlap is always that of band 47 against band 48, across the carry into bit 4. That carry steps the tank by 17 to 21 MHz at ss_125C_1v71 against about 10 MHz for the other steps near it, and the fine range of the bands with bits 4 and 5 on is 15 to 22 MHz there against 28 to 31 MHz for bands 32 to 47, so the bands of the lowest group overlap least. The same pattern shows at every corner (fine ranges of about 48, 44, 32 and 22 MHz for the four groups of 16 bands at typical), which is more than the f³ law gives.
 
-The DCO's own current from vdd_dco, read through a zero-volt source on its rail pin in design decks of 40 ns with the amplitude loop settled, 2.07 mA at tt_027C_1v80 (coarse 24, fine 32, rail 1.310 V), 2.48 mA at ss_125C_1v71 (coarse 10, fine 32, rail 1.281 V) and 2.01 mA at ff_n40C_1v89 (coarse 44, fine 32, rail 1.261 V), with the amplitude settled at 0.45 to 0.48 V a side (`build/work-dco2/runs/lock8_*`). The whole deck (bandgap, LDO, bias_gen, DCO, dco_buffer and divider) draws 9.2 to 10.4 mA from the supply at the end codes. At the operating point, before any swing, the amplitude loop's output sits at its ceiling and the DCO draws 19.6 mA at ss_125C_1v71 (coarse 63, fine 63).
 
 ### Check against the T_DCO/200 testbench
 
@@ -169,12 +211,12 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 
 ## Open items
 
-- The overlap of band 47 against band 48 misses 30 % at ss_125C_1v71 (27.55 %). The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.
-- The end-code amplitudes span 0.419 to 0.474 V over the corners (amp_high_code_v 0.4188 at ff_n40C_1v89 and 0.4739 at ss_125C_1v71), against 0.4275 to 0.4725. The detector, the error amplifier's DC gain (8.4 at ss) and the fine bank's nonlinear off state all move the swing with code and corner.
-- The amplitude loop's gain changes about tenfold over the codes and corners. The capacitance that keeps the top code at ff free of ringing leaves the bottom code at ss with a settling time constant near 22 ns.
-- An off bit's plates rise to the rail through 113 kΩ, up to about 40 ns for bit 5, and its off capacitance drifts meanwhile. After the jump from coarse 63 to coarse 0, where every bit turns off at once, the tank rose from 4206 to 4267 MHz over 80 ns at typical (`build/work-dco2-first-dco-tt_027C_1v80`), so push_high_mhz_v measures this drift rather than the supply. off_plate_min_v (0.21 V at ss) is read while the plates are still rising.
-- The testbench takes 1,015 to 1,036 CPU s a corner on a shared machine, against 15 minutes, and the bench's 20-minute limit stopped two runs of 577 simulated ns.
-- From a cold start the amplitude loop's output rises with the rail, which the testbench does not simulate. It starts from a preset, and a start from the operating point overshoots to about 1.4 V a side for some 40 ns.
+- The worst overlap misses 30 % at ss_125C_1v71 (17.78 %, band 47 against band 48), and bands 55, 15 and 39 miss there too. With the off plates now settled when read, the overlap is lower than the 113 kΩ design showed at every corner. The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.
+- The tail ceiling holds the operating point at 6.8 to 9.3 mA, which is 2.7 to 4.6 times the running current at the lock band rather than twice, and it is highest at ff, where the tank needs least. A ceiling referred to bias_gen's current, which rises with temperature as the tank's need does, is the next design.
+- The end-code amplitudes span 0.4284 to 0.4761 V over the corners (amp_high_code_v 0.4761 at ss_125C_1v71 and 0.4284 at ff_n40C_1v89), against 0.4275 to 0.4725, and coarse 0 is read while its swing still falls by about 0.8 mV/ns. The detector, the error amplifier's DC gain (8.4 at ss) and the fine bank's nonlinear off state all move the swing with code and corner.
+- The amplitude loop's gain changes about tenfold over the codes and corners. The capacitance that keeps the top code at ff free of ringing leaves a settling time constant near 20 ns after a jump up in frequency. The tank's frequency follows the swing by about -150 MHz/V, so band ends read soon after a carry and the pushing figures carry that settling.
+- The testbench takes 1,070 to 1,194 CPU s a corner on a busy shared machine (about 710 s at the cost a point of the last sign-off run), against 12 minutes.
+- From a cold start the amplitude loop's output rises with the rail, which the testbench does not simulate. It starts from a preset, and a start from the operating point overshoots to 0.6 to 1.1 V a side for some 30 ns.
 - The older items on the T_DCO/200 check below describe the previous design on vdd.
 
 ## Failures met
@@ -213,5 +255,9 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 - With 12 fF coarse units the fine range was only 1.3 to 1.8 coarse steps, and overlap_pct was -7.19 at typical. The unit is now 6.3 fF with the switch halved.
 - Halving the coarse unit fixed the fine-range ratio but narrowed the tuning range to about 12 %, which no longer covers the corners (see the open items).
 - A first fixed capacitor of 15.8 × 15.8 µm put coarse 0, fine 0 at 4.006 GHz (single-code run of the earlier testbench, 6 ns), lower than planned. 15.5 × 15.5 µm centres the range.
-- **Start current at the operating point.** Before the tank swings, the amplitude loop's output sits at its ceiling and the 600 um tail passes 19 to 23 mA, twice the regulator's rating. The rail then sags 13 % at ss, -40 C and 1.71 V in the `dco_ldo` bench, and jumps about 7 % when the tank starts. Every deck now presets the amplitude loop's output (`benches/dco_loads.py`). The fix in the circuit is a ceiling on the tail gate near twice its running level, which is not built yet (`dco_start_current` in `signoff/pending`).
-- **Bit 5 turned off at the start of the loop decks.** The sequencer's reset puts the coarse code at mid-range until the first reference edge loads the preset, so an off bit's plates are emptied by its pull-downs and refill through 113 kOhm with a time constant near 40 ns, and the tank starts about 15 MHz slow (`doc/notes/loop.md`). Not fixed yet.
+- **Start current at the operating point.** Before the tank swings, the amplitude loop's output sat at its top and the 600 µm tail passed 19 to 23 mA, twice the regulator's rating. The rail then sagged 13 % at ss, -40 C and 1.71 V in the `dco_ldo` bench, and jumped about 7 % when the tank started. The tail now has a current ceiling (see the amplitude loop).
+- The first ceiling had a 1/1 µm lvt pfet with its well on vdd_dco. At the operating point at ss_125C_1v71 the sense node fell to 43 mV and the tail still passed 18.6 mA, because the pfet, with its source 0.55 V below its well, sank less than the amplifier's 35 µA. At 4/0.5 µm it held the tail at 9.3 mA, and with its well on amp_out at 7.0 mA (`build/work-dcostart/runs/v1_op`). It is now 10/0.5 µm in its own well.
+- Band-end carries of 3.0 and 1.0 ns instead of 6.0 and 3.0, with 5 ns for the first code and 10 ns after the jump (`build/work-dco-fast1-tt_027C_1v80`), cut the testbench to 391 simulated ns but read every band end after a carry low, by up to 5.8 MHz after the carry that turns bit 5 off. The error decayed over 15 to 25 ns, near the amplitude loop's time constant and far slower than the 5 ns plate RC, and the worst overlap read 28.64 % against 31.37 %. The carries keep 6.0 and 3.0 ns.
+- **Bit 5 turned off at the start of the loop decks.** The sequencer's reset put the coarse code at mid-range until the first reference edge loaded the preset, so an off bit's plates were emptied by its pull-downs and refilled through 113 kOhm with a time constant near 40 ns, and the tank started about 15 MHz slow (`doc/notes/loop.md`). The logic now shows the preset from reset, and the plates of bits 3 to 5 refill through 60, 30 and 15 kΩ. A design deck at typical that steps coarse 63 to 0 now reads the top band within 3 MHz of its final frequency 10 ns after the jump.
+- **Bias resistors on the line driver's input.** The first 15, 30 and 60 kΩ hung on each bit's inverted line, which is also the input of the bit's gate driver. A bit turning off then held its plates at vss through the resistors, pulled that node low enough to turn its own line back on, and latched on: bits 3 to 5 had no effect on the tank (coarse 0 read 3.65 GHz at typical in a `signoff sim` run). Each of those bits now drives its resistors from a kit inverter of its own.
+- **Carry steps from the bias resistors' end capacitance.** The kit poly resistors carry half their substrate capacitance at each terminal, about 2 fF at the plate end of a 120 µm res_high_po_0p35. Bits 0 to 2 then had up to 2 fF of extra off capacitance on one or a few cells, so their cells switched about 14 % (bit 0) to 4 % (bit 2) less capacitance than those of bits 3 to 5, and the carries into bits 4 and 5 stepped the bank by 1.47 and 1.53 times the mean step (AC analysis of the bank at ss_125C_1v71, 3.4 GHz). At ss the overlap of bands 47 and 48 was 2.2 MHz in a design deck with each code settled for 40 ns. The resistors of bits 0 to 3 now start at the plate with a short res_xhigh_po_0p35 segment (16.3 µm for 120 kΩ, 8.1 µm for 60 kΩ), and the same steps are 1.03 and 1.09 times the mean; bands 47 and 48 then overlap by 7.1 MHz in the same deck. A res_xhigh_po_0p35 of 2 µm (15 kΩ) gave a wrong operating point (64.9 V on bit 5's plates), so bits 4 and 5 keep res_high_po_0p35.

@@ -16,7 +16,7 @@ The first retimer stage is clocked by ck4, which rests high in reset. That stage
 
 ## Bench
 
-The divider bench makes vdd_dco with the IP's bandgap and dco_ldo from vdd, loaded by a res_high_po resistor for the DCO's mean current and by a copy of the output buffer's tail. Each tank side is a sine of 0.45 V peak about vdd_dco behind 100 ohm. The biases come from bias_gen. ckr and ckr_late each drive two TDC input gates, a kit inverter and 10 fF. One deck runs the tank at 3.3, 3.5, 3.84, 4.2 and 4.4 GHz at T_DCO/200. Every run checks the division, and the three runs from 3.5 to 4.2 GHz give the retimer windows.
+The divider bench makes vdd_dco with the IP's bandgap and dco_ldo from vdd, loaded by a res_high_po resistor for the DCO's mean current and by a copy of the output buffer's tail. Each tank side is a sine of 0.45 V peak about vdd_dco behind 100 ohm. The biases come from bias_gen. ckr and ckr_late each drive two TDC input gates, a kit inverter and 10 fF. One deck runs the tank at 3.3, 3.5, 3.84, 4.2 and 4.4 GHz at T_DCO/50 on one ngspice thread. Every run checks the division. The runs at 3.3 and 4.4 GHz stop after 80 DCO cycles and give no windows. The three runs from 3.5 to 4.2 GHz run 156 cycles, which the probes need to sweep their whole clock periods, and give the retimer windows.
 
 A window is the time from the data crossing to the sampling edge on either side, taken on both data edges. The sampling edge is the tank's differential crossing for the DCO flops and the falling crossing of ck2_master_p less ck2_master_n for the ck2 flop.
 
@@ -37,7 +37,7 @@ Each stage's setup time is taken off its setup windows and its hold time off its
 
 ## Results
 
-These figures are from the schematic, from `signoff sim` of the divider bench in build/work-divider2-tt_027C_1v80, build/work-divider2-ss_125C_1v71 and build/work-divider2-ff_n40C_1v89 (623, 629 and 626 CPU s). Windows are hold and setup in ps after each stage's aperture, and apertures are setup and hold in ps.
+These figures are from the schematic, from `signoff sim -j 1 signoff/deltank.toml divider --corner NAME --out build/work-speed-divider-NAME` at each corner (285, 249 and 266 CPU s at tt, ss and ff, on a machine shared with other runs). Windows are hold and setup in ps after each stage's aperture, and apertures are setup and hold in ps.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -48,16 +48,45 @@ These figures are from the schematic, from `signoff sim` of the divider bench in
 | ckr after its rising edge of dco_p (ps) | 239 | 296 | 172 |
 | ckr_late after ckr (DCO cycles) | 0.973 | 0.970 | 0.979 |
 | Divider supply current at 3.84 GHz (mA) | 5.32 | 4.87 | 5.70 |
-| ck4 window at 3.5, 3.84, 4.2 GHz | 243/715, 320/560, 294/491 | 432/555, 402/508, 394/310 | 166/801, 173/707, 231/415 |
-| ck2 window at 3.5, 3.84, 4.2 GHz | 164/336, 170/291, 187/229 | 252/244, 268/174, 279/117 | 95/418, 103/365, 119/301 |
+| ck4 window at 3.5, 3.84, 4.2 GHz | 321/640, 321/560, 294/491 | 432/555, 402/508, 394/310 | 166/801, 173/706, 231/636 |
+| ck2 window at 3.5, 3.84, 4.2 GHz | 164/336, 169/291, 187/229 | 252/244, 268/174, 279/96 | 96/418, 103/365, 119/301 |
 | DCO flop window at 3.5, 3.84, 4.2 GHz | 68/184, 69/163, 68/140 | 80/156, 81/131, 82/111 | 56/208, 56/180, 54/160 |
-| Late flop window at 3.5, 3.84, 4.2 GHz | 53/201, 53/178, 52/153 | 65/173, 69/147, 68/128 | 44/213, 44/189, 45/167 |
-| ck2 aperture at 3.84 GHz | 10/6 | 16/6 | 12/5 |
-| DCO flop aperture at 3.84 GHz | 27/1 | 45/4 | 24/0 |
-| Late flop aperture at 3.84 GHz | 23/3 | 42/0 | 22/2 |
-| Least window, retimer_window (ps) | 52.5 | 65.3 | 44.0 |
+| Late flop window at 3.5, 3.84, 4.2 GHz | 53/201, 53/178, 52/153 | 65/173, 69/147, 69/128 | 44/213, 44/187, 45/167 |
+| ck2 aperture at 3.84 GHz | 9/7 | 16/6 | 11/5 |
+| DCO flop aperture at 3.84 GHz | 27/1 | 45/4 | 24/1 |
+| Late flop aperture at 3.84 GHz | 23/3 | 42/0 | 24/3 |
+| Least window, retimer_window (ps) | 52.4 | 65.3 | 44.0 |
 
-The least window is the late flop's hold side at every corner. The ck4 probe's step is 64 to 77 ps, so its apertures (up to 272 ps on the setup side at ff_n40C_1v89 and 4.2 GHz) are coarse, and they leave at least 166 ps at ck4.
+The least window is the late flop's hold side at every corner. The ck4 probe's step is 64 to 77 ps, so its apertures (up to 165 ps on the setup side at ss_125C_1v71 and 4.2 GHz) are coarse, and they leave at least 166 ps at ck4.
+
+### Step and run length
+
+The deck took 623 to 629 CPU s a corner at T_DCO/200 (build/work-divider2-NAME) and 774 to 860 s in a loaded sign-off run. With no thread count set, ngspice ran on two threads (about 1.8 cores in a run of the deck by hand), and both threads' time counted. It now sets num_threads=1 and takes 50 steps a DCO cycle in every run, and the runs at 3.3 and 4.4 GHz keep their 80 cycles, since the division, latency and current need no more. The window runs keep 156 cycles, because the ck2 probe needs about 125 cycles at its 1.6 % slip to sweep its whole clock period and the ck4 probe about 114 at its 3.5 %.
+
+At typical the new deck (build/work-speed-divider-tt_027C_1v80) and the deck at T_DCO/200 (build/work-divider2-tt_027C_1v80) compare as follows. Windows are hold/setup after the apertures and apertures are setup/hold, in ps.
+
+| Figure | T_DCO/200 | T_DCO/50 |
+|---|---|---|
+| Least window at 3.5, 3.84, 4.2 GHz | 53.11, 52.87, 52.46 | 53.08, 52.83, 52.42 |
+| retimer_window | 52.46 | 52.42 |
+| ck2 window at 3.84 GHz | 169.5/291.1 | 169.5/291.1 |
+| DCO flop window at 3.84 GHz | 69.3/162.6 | 69.3/162.6 |
+| ck2 aperture at 3.5 GHz | 27.5/0.0 | 27.1/0.0 |
+| DCO flop aperture at 3.84 GHz | 27.3/1.2 | 27.2/1.3 |
+| Late flop aperture at 3.84 GHz | 23.3/3.3 | 23.2/3.5 |
+| Divider current at 3.84 GHz (mA) | 5.32 | 5.32 |
+
+Every window and aperture of the ck2, DCO and late stages moved by 0.4 ps or less, the division and latency did not move, and ckr's delay from its DCO edge moved by less than 0.5 ps. At 3.5 GHz the ck4 probe marks one sample at T_DCO/50 that it did not mark at T_DCO/200, with its data edge 114 ps before the sampling edge, so the ck4 aperture there is 152.5 ps before the edge and none after, in place of one 77 ps step each side. That sample's push-out lies close to the 10 ps criterion, and the ck4 windows stay above 160 ps at every corner.
+
+The same comparison at the other corners (build/work-divider2-NAME against build/work-speed-divider-NAME) moves retimer_window from 65.27 to 65.30 ps at ss_125C_1v71 and from 43.97 to 43.95 ps at ff_n40C_1v89. Three figures moved by a probe step, each where one sample's push-out lies close to the criterion:
+
+| Corner and frequency | Figure | T_DCO/200 | T_DCO/50 |
+|---|---|---|---|
+| tt_027C_1v80, 3.5 GHz | ck4 aperture, window | 77.4/77.4, 243/715 | 152.5/0.0, 321/640 |
+| ss_125C_1v71, 4.2 GHz | ck2 aperture, window | 17.7/7.0, 279/117 | 38.0/7.2, 279/96 |
+| ff_n40C_1v89, 4.2 GHz | ck4 aperture, window | 272.4/12.2, 231/415 | 52.0/12.4, 231/636 |
+
+Every other window and aperture moved by less than 2 ps (the late flop's setup aperture at ff and 3.84 GHz, 22.1 against 24.0 ps), and most by less than 0.5 ps.
 
 ## Design failures met
 

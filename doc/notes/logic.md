@@ -63,6 +63,8 @@ Acquire runs at the tracking gains, and the logic has no separate acquire gain. 
 
 The sequencer reads registered copies of the code and its checks, the count differences and the bracket choice, one edge after their source.
 
+In a preset start the bank shows the preset from reset. The coarse register resets to 32 and loads the preset on the first edge in start, but the coarse lines are taken from the preset pins while the sequencer is in start with preset_en and preset_use high, and from the register otherwise. The output is thus known as soon as the pins are, with no clock edge, and a cold start still shows 32. The multiplexer hands over to the register on the edge that leaves start, which has just loaded the same preset. The reason is the coarse bank's bias. Each off plate is held at the rail through its resistor, so a bit that turns on in reset and off again on the first edge leaves its plates refilling for tens of ns. With preset 25 that was bit 5, and the tank started up to 15 MHz slow, a phase error that the loop model does not have. The fine lines still show 32 units in reset and take the preset on the third edge, as the model does bit-true. Showing the fine preset from reset would need a thermometer decode of preset_fine and a 63-line multiplexer, not a change of the select alone.
+
 The filter keeps eight times the mean word of about the last eight edges, average ← average − average/8 + word, one edge late. When the loop opens for the KDCO step the integrator takes that mean, so the step starts from the frequency that held the phase. The integrator alone is still settling under the proportional path when the acquire exit is met, and at typical it was about 7 units from its end value, so the open cycles drifted by half a code a cycle and the estimate read twice the gain. The 32 near codes before the step keep the slew of an earlier saturation out of the mean.
 
 The frequency counter's Gray count passes two synchroniser flops and a decode register, so an edge counted before clk_ref edge n reaches the sequencer's arithmetic on edge n+3. Only differences of the count are used.
@@ -73,13 +75,15 @@ The reference monitor toggles a flop every other clk_ref edge and counts ckr edg
 
 `make sta` synthesises deltank_logic with yosys (read_slang, Kogge-Stone carries, abc `map` on sky130_fd_sc_hd__ss_100C_1v60) and times it in OpenSTA with clk_ref at 8.333 ns, ckr as an asynchronous clock, therm arriving 7.1 ns after the reference edge and a 5 % derate.
 
-| Run (make sta), logic with the held integral path and no acquire gain | Value |
+| Run (make sta), logic with the coarse preset shown from reset | Value |
 |---|---|
-| setup slack | +0.835 ns |
+| setup slack | +0.720 ns, state register to the falling-edge TDC mode flop |
 | hold slack | +0.548 ns |
-| cells, area | 9,543, 70,600 µm² |
+| cells, area | 9,528, 70,400 µm² |
 
-The logic before it, with the acquire gain register and its multiplexer, timed at +0.71 ns with 10,019 cells and 74,300 µm².
+The worst setup path is now the half cycle from state[3] to the TDC mode flop. The state decode that selects the coarse preset loads the same state bits, and that path went from +0.966 to +0.720 ns when the multiplexer was added. The logic before it, with the held integral path and no acquire gain, timed at +0.835 ns (therm into the raw capture) with 9,543 cells and 70,600 µm².
+
+The revision before that, with the acquire gain register and its multiplexer, timed at +0.71 ns with 10,019 cells and 74,300 µm².
 
 The falling-edge mode flop and therm into the raw capture timed at +0.68 and +0.83 ns, and hold at ff_n40C_1v95 at +0.10 ns (no clock tree), on the netlist before the search and slew rework. A run between the slew rework and the new KDCO thresholds gave +0.84 ns with the same RTL structure, so abc's mapping moves the figure by a few tenths. The area is still nearly four times the 2,500 cells of the power budget.
 
@@ -145,7 +149,8 @@ The bridges show 0 V on every output until the logic's first event, whatever its
 
 | Result, behavioural deck, 150 cycles (RTL with the held integral path and behavioural blocks) | Value |
 |---|---|
-| coarse preset, fine preset on the lines, divider release | first, third and third edge after rst_n rises |
+| coarse preset on the bank | from reset |
+| fine preset on the lines, divider release | third edge after rst_n rises |
 | first fine code from the filter | ninth edge, 10.3 units below the preset for a code 8 late |
 | acquire | from the release to row 32 |
 | last cycle with the code outside 8 ± 1 | 22 (code 10, on the way in) |
@@ -153,7 +158,7 @@ The bridges show 0 V on every output until the logic's first event, whatever its
 | mean fine units over the last 40 cycles (34.06 needed) | 34.13 |
 | CPU time | 6.4 s user, 0.8 s system |
 
-Before the integral path was held at the start, the same deck last left 8 ± 1 on cycle 45 (code 6, the integrator taking up the offset).
+Before the integral path was held at the start, the same deck last left 8 ± 1 on cycle 45 (code 6, the integrator taking up the offset). With the coarse preset shown from reset the deck gave the same rows, except that the coarse lines read 20 from the first sample instead of from the first edge after the release.
 
 ## Transistor loop
 
@@ -177,14 +182,14 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 
 | Test | What it checks |
 |---|---|
-| tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. Without any reset it must find unknown bits. |
+| tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. In each reset phase the coarse lines must read the preset (41) with preset_en high and 32 with it low, with no clock edge between. Without any reset it must find unknown bits. |
 | tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, the edge on which the held integrator first moves, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
-| tests/test_logic_preset.py | a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral path was held at the start, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
+| tests/test_logic_preset.py | the model's coarse lines before the first edge (the preset in a preset start, 32 in a cold start or with preset_use low), and a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral path was held at the start, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
 | tests/test_model_loop.py | the per-cycle model in the corner plants from preset codes and 100 ps: settling within one TDC step of the lock phase for 12 comparisons, against known answers at nominal gain and against 250 ns over gain × 0.85 to × 1.15 and a preset error of ± 0.2 MHz (four listed misses, see Settling from presets) |
 | tests/test_logic_registers.py | reset values of every setting, the status codes, write and read-back, a read-only write ignored, a written gain reaching the filter, and disable |
 | tests/test_sigma_delta.py | the modulator mean, step, clamp and hold, the LFSR period, the steps per code at the reset gains, and a noise-free quantised loop: latency 5, settling from 100 ps without an undershoot below the target, and the undershoot of a step at twice the gains. Two cases of it, the integer fine code cycling over a whole bin and the modulator holding the cycle to a few fine steps, are listed misses since the integral error moved to half codes (about 7 ps and 5.6 ps pp on the transition above the target code) |
-| tests/test_behavioural_loop.py | the behavioural deck's first code, latency and step, the acquire exit, the last ten codes, the integrator's mean and the preset-start outputs |
-| benches/logic_reset.py | unknown_bits and wrong_values from tb_reset. tests/cases/fault_coarse_reset.patch, applied to a copy, drops the coarse register's reset value and reads unknown_bits 18. |
+| tests/test_behavioural_loop.py | the behavioural deck's first code, latency and step, the acquire exit, the last ten codes, the integrator's mean and the preset-start outputs (the coarse preset from the first sample) |
+| benches/logic_reset.py | unknown_bits and wrong_values from tb_reset. tests/cases/fault_coarse_reset.patch, applied to a copy, drops the coarse register's reset value and reads unknown_bits 18 and wrong_values 3, all from the reset phases with preset_en low. |
 
 ## Problems met
 
@@ -212,4 +217,5 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - With the integral path running from the first code, a preset start 100 ps late wound the integrator up during the approach. The design review's per-cycle calculation at ff's 9.7 ps bin has the phase undershoot to about −11 ps and return with the time constant of the integral path, α/ρ ≈ 114 cycles, so it enters one TDC step of the lock phase after 383 ns at nominal gain and 550 to 667 ns with gain × 0.85 or a 0.2 MHz preset error. In our model of the corner plants the same start took 433 ns at tt, 358 ns at ss and up to 867 ns over the spread (Settling from presets). The integral path is now held at the start until the first code within one of the target, or for 24 codes.
 - In the model's cold start on the block fits the KDCO estimate read 34188 at typical (scale +4, twice the gains, 7.2 MHz and 6.6 dB) and 91756 at ss_125C_1v71 (scale −2). At typical the near check let the loop open right after a slew, with the integrator still about 7 units below its end value, so the open cycles drifted by about −0.5 code a cycle against +1.1 from the step. A +16 then −16 step over 16 open cycles, read as the middle eight codes less the outer eight, cancels a constant drift, but the drift still ran the phase to code 0. The fix is the mean word as the step's base and 32 near codes before the loop opens. In the model on the same fits the estimate then reads 72k to 95k over 72 cold starts a corner, scale 0 or −1.
 - The step down (integrator above 47 units) moved the code down by about 9 codes and saturated the TDC, so every reading down was rejected, and its difference was read with the sign of a step up. The step down is 8 units and its difference is read the other way and doubled. tests/test_logic_trace.py has a case that takes it.
+- The coarse register reset to 32 and took the preset on the first reference edge, so in the transistor loop's preset start bit 5 turned on for about one edge and off again. Its off plates then refilled through their bias resistors with a time constant near 40 ns, and the tank started up to 15 MHz slow and relaxed over about 150 ns. The coarse lines now show the preset pins in start (see Sequencer).
 - The mean word was first formed from the integrator and step of the same edge, and with 32 edges of averaging the slew of an earlier saturation (word 64 units below the integrator) pulled it about 13 units low. The average takes eight edges and the word from a register.

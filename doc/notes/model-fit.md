@@ -18,8 +18,12 @@ Besides the keys that the model requires, the dictionary carries these.
 | dco | `lock_fine` | code of the run nearest 3.84 GHz |
 | dco | `fine_line_residual_hz` | rms distance of the run's codes from the line that gives `fine_step_hz` |
 | dco | `lock_band_f_fine0_hz`, `lock_band_f_fine63_hz` | the lock band's own ends (step `fine`) |
+| dco | `step_s`, `kick_step_s` | the steps of the DCO deck and of the kick deck |
+| dco | `f_kick_code_hz` | the hold code's frequency in the kick deck, before the kicks |
+| dco | `after_jump_s_hz` | time after the jump to the lock band and the frequency over each four periods of the wait |
 | dco | `hold_fine`, `f_hold_hz`, `swing_v` | hold code, its frequency and the single-ended peak swing of tank_p |
-| dco | `hold_period_pp_ps`, `hold_swing_pp_v` | spread of the period and of the cycle peak at the hold code, over the 2 ns after the kicks |
+| dco | `amplitude_loop_v` | the amplitude loop's output (amp_out) at the hold code in the DCO deck, which presets the kick deck |
+| dco | `hold_period_pp_ps`, `hold_swing_pp_v` | spread of the period and of the cycle peak at the hold code in the DCO deck, over the 2 ns after the kicks' time |
 | tdc | `mode1_code`, `zero_skew_code`, `period_ratio`, `lock_ps`, `step_s` | as in the TDC testbench, and the TDC deck's step |
 | divider | `latency_spread_ps`, `edges` | spread of the latency and the number of ckr edges read |
 | supply | `buffer_delay_ps`, `ref_buffer_delay_ps` | the two buffer delays at vdd |
@@ -35,7 +39,8 @@ Besides the keys that the model requires, the dictionary carries these.
 
 | Deck | Content | What it gives |
 |---|---|---|
-| `dco/codes.sp` | bias_gen, DCO, dco_buffer, divider and the top level's loads, one transient in pipe mode | band table, lock band, fine codes around 3.84 GHz, kicks, supply step, divider latency, bias points |
+| `dco/codes.sp` | bandgap, dco_ldo, bias_gen, DCO, dco_buffer, divider and the top level's loads, one transient at T_DCO/50 in pipe mode | band table, lock band, fine codes around 3.84 GHz, supply step, divider latency |
+| `dco_kicks/kicks.sp` | the same circuit at the lock band and the hold code, amp_out preset at `amplitude_loop_v`, T_DCO/200 | impulse sensitivity, bias points for `.noise` |
 | `tdc/tdc.sp` | `benches/tdc.sp` with every line node written out | code transitions, mode-1 code, mean step, lock point |
 | `tdc_supply/tdc.sp` | the same deck to the second register edge, TDC supply 10 mV higher | TDC lock point against supply |
 | `dco_buffer/buffer.sp` | `benches/dco_buffer_supply.sp` | buffer delay and its supply sensitivity |
@@ -47,21 +52,39 @@ The DCO deck has the top level's loads: coarse lines through a kit buf_1, fine l
 
 ## DCO codes
 
-The transient steps through coarse 0, 8, ..., 56, 63 at fine 0, then back at fine 63, with the segment lengths of the DCO testbench (0.84 ns, plus 1 ns after a change of coarse bit 3 or above or of every fine line, after a 4 ns start). It pauses there. The band table is interpolated linearly in 1/f² to every coarse code, and the lock band is the one whose range centre lies nearest 3.84 GHz among those that hold it. The coarse lines move to it through `alter` on a dc source in series with each line, and the run measures the band's own ends, 3 ns each, and pauses again.
+The DCO deck runs at T_DCO/50 (5.21 ps), which is 50 steps a cycle, and the kicks run in a deck of their own at T_DCO/200 (Impulse sensitivity below). Trapezoidal integration runs the tank slow by about (ωh)²/12 at that step, 5 MHz at 3.84 GHz, so every frequency is read from cubic zero crossings and has the warping of the steps that the solver took inside its window taken out (`dco.unwarped_frequency`). A fine step is a difference of two such frequencies, and the warping cancels in it to well under 1 %. `FIT_DCO_STEPS=200` in the environment runs the same deck at T_DCO/200, which is how the comparison in Step of the DCO deck was made.
 
-The fine code that holds 3.84 GHz is estimated from those two ends, linear in 1/f². The run then steps nine codes from 6 below that estimate to 2 above it, 1.04 ns each, and holds the code 2 below it. The estimate reads 2 to 4 codes high at tt and ss, which is why the codes are not centred on it. Every fine unit is the same cell, so only the number of lines at 1 sets the tank. The sources step lines 0 to 7 through the sweep, and `alter` sets as many of lines 8 to 62 as the first code needs. During this part the lines are therefore not a thermometer. That is exact in the schematic, and would not be on a drawn bank with mismatch.
+The transient starts at coarse 0 and fine 0 and reads the ends of coarse 0, 16, 32, 48 and 63, fine 0 and 63 in turn so that all fine lines switch once a band. A reading is the last two whole periods of its segment. The first comes after a 30 ns start. Each later one waits 0.84 ns plus the longest of these:
+
+- 15 ns where a coarse bit turns off, since its plates refill through the bias resistors with an RC near 5 ns (only 16 to 32 does so in this order)
+- 6 ns where bit 3 or above turns on, and 3 ns where bit 2 is the highest bit that changes, as in the DCO testbench
+- 3 ns where every fine line switches
+
+The run pauses there. The band table is interpolated linearly in 1/f² to every coarse code, and the lock band is the one whose range centre lies nearest 3.84 GHz among those that hold it. The coarse lines move to it through `alter` on a dc source in series with each line, at fine 63. After the jump from 63 to 25 at tt_027C_1v80 the tank read 3803.6 MHz at 4 ns, 3821.3 MHz at 16 ns and 3825.8 MHz at 35 ns, still rising by 0.09 MHz/ns. Large coarse steps that only turn bits on leave a similar, smaller tail (0.2 MHz/ns 6 ns after 32 to 48), so the slow part is not the plates alone. The band's fine-63 end is read 35 ns after the jump and its fine-0 end 3 ns later. The run reads the frequency over every four periods of the wait, and the dictionary carries them (`after_jump_s_hz`).
+
+The fine code that holds 3.84 GHz is estimated from the lock band's two ends, linear in 1/f². The run then steps nine codes from 4 below that estimate to 4 above it, 1.04 ns each after a 2 ns first code, and holds the estimate. The tank is still drifting up by about 0.05 MHz/ns when the sweep starts, and a sweep in ascending order read 0.461 MHz a unit at tt where the same deck in the order below reads 0.498. The codes therefore run in the order 2, 3, 8, 7, 4, 1, 0, 5, 6 above the first, which is orthogonal to a linear and a quadratic drift. The slope on the code is fitted together with a quadratic in the run order, and that drift is taken out of every code's frequency, referred to the last code run. The rms distance from the line fell from 0.089 to 0.006 MHz with it. Every fine unit is the same cell, so only the number of lines at 1 sets the tank. The sources step lines 0 to 7 through the sweep, and `alter` sets as many of lines 8 to 62 as the first code needs. During this part the lines are therefore not a thermometer. That is exact in the schematic, and would not be on a drawn bank with mismatch.
 
 Each code is read over its last two whole periods (the divide-by-2 input loads odd and even cycles differently), and the hold over six. `fine_step_hz` is the slope of a least-squares line through the nine codes, and `lock_fine` the code nearest 3.84 GHz. Where no band holds 3.84 GHz, `lock_coarse` is the band with the nearest end, `lock_band_holds_target` is false, and the codes run at the end of the bank nearest the target.
 
-At step `loop`, the preset band is held 10 ns at fine 63 for the bias to settle, then fine 0, then the codes from 3 below the preset's integer part to 5 above it.
+At step `loop`, the preset band is held 30 ns at fine 63 for the bias to settle, then fine 0, then the codes from 3 below the preset's integer part to 5 above it. That deck runs at T_DCO/25 with the warping left in, as in the loop deck.
 
 ## Impulse sensitivity
 
-Twenty triangular kicks of 5 fC (10 ps wide) enter tank_p at the hold code, 3.05 periods apart, so the phase moves by a twentieth of a cycle from one kick to the next. The kicks alternate in sign. The zero crossings of the differential tank are fitted with an offset, a period, a steady drift of the period and one step per kick, leaving out the crossings within one period after each kick. With kicks of one sign the steps add up to a ramp that the period absorbs, and a drift of 0.1 MHz over the train moved the mean of the steps as far as the mean itself. The dictionary gives the phase advance per charge in rad/C, its rms and its mean over the cycle, and the phase and delay of every kick. The tank's single-ended peak swing is given too, for normalising to the usual q_max.
+The kicks run in their own deck at T_DCO/200, since their mean is a few hundredths of their rms and the DCO deck's step does not resolve it (Step of the DCO deck). The deck starts from the operating point at the lock band and the hold code, with amp_out preset at the level that the DCO deck read over the 3 ns before its supply step (`amplitude_loop_v`). It holds 12 ns and then kicks. From the fixed 0.72 V preset at tt_027C_1v80 the swing settled within 8 ns and amp_out stayed within 2 mV of its final level, while vdd_dco fell from 1.344 to 1.311 V over about 25 ns. At ff_n40C_1v89 the swing reached 0.44 V a side only after 10 ns and amp_out settled 22 mV higher, at 0.742 V. Those probes ran at T_DCO/50 on the coarse bank before its xhigh segments. The rail still moves during the kicks, and the phase fit's drift terms take up the slow change of the period that follows. The DCO deck holds the code through the same time without kicks, for the period and peak spread. Twenty triangular kicks of 5 fC (10 ps wide) enter tank_p, 3.05 periods apart, so the phase moves by a twentieth of a cycle from one kick to the next. The kicks alternate in sign. The zero crossings of the differential tank are fitted with an offset, a period, a steady drift of the period and one step per kick, leaving out the crossings within one period after each kick. With kicks of one sign the steps add up to a ramp that the period absorbs, and a drift of 0.1 MHz over the train moved the mean of the steps as far as the mean itself. The dictionary gives the phase advance per charge in rad/C, its rms and its mean over the cycle, and the phase and delay of every kick. Both are averages over the cycle by the trapezoidal rule on the kicks' sorted phases, wrapped at one cycle. The kicks are spaced by 3.05 periods of 3.84 GHz, and where the tank runs 5 MHz faster the twenty phases span 1.03 cycles, so a plain mean counts the overlap twice. At tt_027C_1v80 that error reached ±4e10 rad/C, ten times the mean itself, and changed sign with the kick deck's start.
+
+The kick deck's start was checked at tt_027C_1v80 at coarse 25 and fine 34, on the same circuit (T_DCO/200, schematic). The rms agrees within 1 %. The mean stays within ±4e9 rad/C, 0.6 % of the rms, but changes sign between the three starts, so the train does not resolve it more finely than that. The model's bias share moves by 2.5 dB over that range.
+
+| Start, amp_out preset | Run | Kick deck CPU | rms | mean | plain mean |
+|---|---|---|---|---|---|
+| 30 ns, 0.72 V | `build/work-fit2-probe/ref30` | 403 s | 6.55e11 rad/C | +4.0e9 rad/C | -4.3e10 rad/C |
+| 20 ns, 0.7256 V | `build/work-fit2-probe/pre20` | 362 s | 6.60e11 rad/C | +3.8e9 rad/C | +4.8e10 rad/C |
+| 10 ns, 0.7256 V | `build/work-fit2a-model-tt` | 296 s | 6.59e11 rad/C | -3.0e9 rad/C | -3.3e10 rad/C |
+
+The kick deck reads the hold code 5 MHz above the DCO deck at tt (3845.2 MHz after a 30 ns start against 3840.4 MHz), where the two agreed within 0.5 MHz before the coarse bank's xhigh segments. The DCO deck reaches the code after the band ends and the sweep, and the kick deck starts from the operating point, so the off plates' state seems to depend on the history. The ISF is read at the kick deck's own period. The tank's single-ended peak swing is given too, for normalising to the usual q_max.
 
 ## Device noise
 
-`.noise` uses the default solver, because KLU breaks it. M1 is copied from the corner's netlist and held at its node voltages at 12 phases of one cycle of the hold code, with the drain current read through a zero-volt source and a noiseless CCVS. The pair's density is the mean of the 12 power spectra, because the noise is cyclostationary and the estimate uses its mean. At some phases M1 is off and its density is near zero and rises with frequency, so the flicker corner is taken from the mean spectrum. The corner is the lowest frequency where the density has fallen to twice its white floor (the lowest density of the 1 kHz to 10 GHz sweep).
+`.noise` uses the default solver, because KLU breaks it. M1 is copied from the corner's netlist and held at its node voltages at 12 phases of one cycle of the hold code in the kick deck, with the drain current read through a zero-volt source and a noiseless CCVS. The pair's density is the mean of the 12 power spectra, because the noise is cyclostationary and the estimate uses its mean. At some phases M1 is off and its density is near zero and rises with frequency, so the flicker corner is taken from the mean spectrum. The corner is the lowest frequency where the density has fallen to twice its white floor, the lowest density of the sweep, which at least three points must lie within 25 % of. The sweep runs from 1 kHz to 4 GHz. The bias current into the mirror diode is white near 1.7e-23 A²/Hz from about 100 MHz to 2 GHz and rolls off above that, and a sweep to 10 GHz took its floor from the roll-off (Failures met). The pair's white noise that the ISF upconverts lies near the tank's frequency, so 4 GHz also bounds the pair's floor.
 
 The bias entry is the noise current that bias_gen delivers into the core's mirror diode (xmd). The mirror ratio to one pair device (20) is given with it, so the model can refer it to the pair.
 
@@ -81,7 +104,7 @@ The lock point against supply comes from a second run of the first two cycles wi
 
 | Figure | Made from |
 |---|---|
-| `dco_pushing_hz_per_v` | the hold code over six periods before and 4 ns after a 20 mV supply step (100 ps ramp) in the DCO transient, code lines at the old level |
+| `dco_pushing_direct_hz_per_v`, `dco_pushing_rail_hz_per_v` | the hold code in windows of four periods, 3 ns before and 9 ns after a 50 mV vdd step (100 ps ramp) in the DCO transient, fitted to the step on vdd and the mean of vdd_dco in each window |
 | `buffer_ps_per_mv` | the DCO output buffer testbench, sign kept |
 | `tdc_ps_per_mv` | the TDC runs above |
 | `ref_buffer_ps_per_mv` | the sixth reference edge at vdd and vdd + 10 mV, sign kept. The buffer's mean starts settled, so the sixth edge reads within 0.0001 ps/mV of the eighteenth that the reference-buffer testbench uses, in a third of the run |
@@ -90,41 +113,82 @@ The lock point against supply comes from a second run of the first two cycles wi
 
 `latency_ps` is the time from the falling tank crossing that launches a ckr edge to that edge at half supply, averaged over the ckr edges of the DCO run before the supply step. The launching crossing is the first one after the retimer's early stage rises, less one period, as in the divider testbench. Unlike that testbench, the tank here is the DCO's own, at its full swing.
 
+## Step of the DCO deck
+
+The DCO deck was run twice at tt_027C_1v80 with the same netlist and schedule (the sweep then ran in ascending order and the kicks were in the DCO deck): `signoff sim signoff/deltank.toml model --corner tt_027C_1v80`, and the same with `FIT_DCO_STEPS=200`. Both are from the schematic.
+
+| Figure | T_DCO/200 | T_DCO/50, warping taken out | Difference |
+|---|---|---|---|
+| Band ends at fine 0, coarse 0, 16, 32, 48, 63 | 4280.28, 3991.77, 3755.84, 3563.20, 3412.60 MHz | 4280.15, 3991.65, 3755.78, 3563.08, 3412.55 MHz | -0.05 to -0.13 MHz |
+| Band ends at fine 63, same codes | 4237.05, 3955.71, 3728.06, 3538.37, 3392.58 MHz | 4236.92, 3955.65, 3727.93, 3538.30, 3392.54 MHz | -0.04 to -0.13 MHz |
+| Lock band, its ends at fine 0 and 63 | 25, 3857.35 and 3825.88 MHz | 25, 3857.27 and 3825.78 MHz | -0.08, -0.10 MHz |
+| Fine estimate, codes run | 34.54, 31 to 39 | 34.35, 30 to 38 | |
+| Code 34 | 3840.599 MHz | 3840.547 MHz | -0.05 MHz |
+| `fine_step_hz` (rms off the line) | 0.4543 MHz (0.011) | 0.4608 MHz (0.006) | +1.4 % |
+| Pushing on vdd, on vdd_dco | 13.72, -391.9 MHz/V | 14.14, -397.7 MHz/V | +3.1 %, +1.5 % |
+| Phase advance per charge, rms | 6.82e11 rad/C | 6.71e11 rad/C | -1.7 % |
+| Phase advance per charge, mean | -1.2e9 rad/C | -6.1e10 rad/C | 50 times |
+| Divider latency (spread) | 364.58 ps (0.13) | 364.86 ps (0.01) | +0.28 ps |
+| Tank swing a side | 0.448 V | 0.447 V | |
+| CPU of the DCO deck | 1,835 s | 403 s | |
+
+Every frequency agrees within 0.13 MHz, the fine step within 1.4 % (the two runs swept different codes), and pushing, the rms of the kicks and the latency within 3 %. The mean of the kicks does not. At T_DCO/50 it corresponds to a mean delay of 0.012 ps a kick, the same with linear and cubic crossings, so it comes from the integration. The model's bias-noise share goes with its square: with the T_DCO/50 kicks the model gave -92.5 dBc/Hz at 1 MHz and 2.24 ps of integrated jitter, and with the T_DCO/200 run -116.5 dBc/Hz and 1.56 ps. The kicks therefore run at T_DCO/200 in their own deck, and everything else at T_DCO/50.
+
+With the sweep in the order above and the kicks at T_DCO/200 in their own deck, `signoff sim signoff/deltank.toml model` gave the figures below (`build/work-fit-model-tt` and `build/work-fit-model-ss`). Those runs had the coarse bank before its xhigh segments, the kick deck's 30 ns start from the 0.72 V preset and the noise sweep to 10 GHz. The fit's figures are from the schematic, and the rest from the model fitted to it at the corner. Jitter and phase noise are estimates.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 |
+|---|---|---|
+| CPU: DCO deck, kick deck, whole fit, model | 380, 498, 1,088, 114 s | 437, 498, 1,151, 112 s |
+| Lock band, codes run, `fine_step_hz` (rms off the line) | 25, 30 to 38, 0.498 MHz (0.006) | 11, 19 to 27, 0.469 MHz (0.020) |
+| Phase advance per charge, rms and mean | 6.59e11, -2.8e9 rad/C | 6.15e11, -2.0e10 rad/C |
+| Pushing on vdd, on vdd_dco | 13.9, -397.9 MHz/V | -16.8, -328.6 MHz/V |
+| Cold start, 72 runs | 23.2 us, none in cal_fail | 23.0 us, none in cal_fail |
+| Bandwidth, peaking | 3.51 MHz, 0.88 dB | 3.09 MHz, 0.91 dB |
+| Integrated jitter | 1.61 ps | 1.87 ps |
+| DCO phase noise at 1 MHz | -115.1 dBc/Hz | -101.5 dBc/Hz |
+| Supply jitter | 74.4 ps pp | 95.2 ps pp |
+
+At ss the tank was still rising by 0.4 MHz/ns at the end of the 35 ns wait. The lock band's ends therefore read low, and the nine codes (3844.9 to 3841.2 MHz) stop short of 3.84 GHz. The model continues the band beyond them with their slope.
+
 ## Results
 
-All figures are from the schematic, from `measure_corner(step="fine")` run in the environment that `signoff sim signoff/deltank.toml model --corner NAME` sets up.
+The runs below are `signoff sim signoff/deltank.toml model --corner NAME` with the noise sweep to 4 GHz, the kick deck preset from the DCO deck with a 10 ns start, and the ISF averaged over the cycle, all from the schematic. They are `build/work-fit2-model-tt` and `build/work-fit2-model-ff`. The model's rows come from the model fitted to them at the corner, and jitter and phase noise are estimates.
 
-| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| Band table, coarse 63 fine 63 to coarse 0 fine 0 | 3.615 to 4.059 GHz | 3.408 to 3.854 GHz | 3.859 to 4.264 GHz |
-| Lock band | 28 | 0 | 63, holds no 3.84 GHz (nearest end) |
-| Lock band at fine 0 and 63 | 3848.57, 3828.70 MHz | 3850.35, 3828.47 MHz | 3869.57, 3863.24 MHz |
-| Codes run, nearest 3.84 GHz | 21 to 29, 23 at 3840.11 MHz | 24 to 32, 28 at 3839.82 MHz | 55 to 63, 59 at 3847.54 MHz |
-| `fine_step_hz` (rms off the line) | 0.3285 MHz (0.015 MHz) | 0.3716 MHz (0.020 MHz) | 0.815 MHz (9.1 MHz), not usable |
-| Hold code, frequency | 25, 3839.52 MHz | 28, 3839.83 MHz | 59, 3851.34 MHz |
-| Period and cycle-peak spread at the hold code, after the kicks | 0.006 ps, 0.001 V | 0.001 ps, 0.001 V | 0.29 ps, 0.53 V |
-| Tank peak swing a side | 1.35 V | 1.25 V | 1.61 V |
-| DCO pushing | -24.8 MHz/V | -1.9 MHz/V | -7.3 MHz/V |
-| TDC mean step, `period_codes` (period ratio) | 11.23 ps, 23 (23.19) | 13.27 ps, 20 (19.63) | 9.79 ps, 27 (26.60) |
-| TDC transitions 0 and 39, `lock_ps` | -81.9, 356.1, 1.87 ps | -99.4, 418.1, -0.85 ps | -74.7, 307.2, -1.01 ps |
-| TDC lock point against supply | 0.011 ps/mV | -0.0017 ps/mV | -0.146 ps/mV |
-| DCO buffer delay, against supply | 58.8 ps, -0.181 ps/mV | 96.8 ps, -0.196 ps/mV | 16.5 ps, -0.153 ps/mV |
-| Reference buffer delay, against supply | 87.2 ps, 0.0022 ps/mV | 99.7 ps, 0.0020 ps/mV | 69.3 ps, 0.0010 ps/mV |
-| Divider latency (spread over the edges) | 254.4 ps (0.03 ps) | 307.8 ps (0.10 ps) | 180.9 ps (8.9 ps) |
-| Phase advance per charge, rms and mean | 2.24e11, 7.6e8 rad/C | 2.34e11, 9.4e6 rad/C | 9.6e12, -2.1e11 rad/C |
-| Pair drain noise at 1 MHz, white floor, flicker corner | 2.5e-20, 1.7e-22 A²/Hz, 356 MHz | 1.8e-20, 2.0e-22 A²/Hz, 204 MHz | 5.0e-20, 1.7e-22 A²/Hz, 744 MHz |
-| Bias noise into the mirror at 1 MHz, white floor, flicker corner | 2.4e-21, 1.1e-23 A²/Hz, 190 MHz | 3.0e-21, 1.3e-23 A²/Hz, 194 MHz | 2.2e-21, 9.7e-24 A²/Hz, 231 MHz |
-| TDC and reference buffer jitter (estimates) | 122 fs, 295 fs rms | 166 fs, 212 fs rms | 94 fs, 282 fs rms |
-| CPU: DCO, TDC, TDC supply, the rest | 324, 172, 135, 24 s | 295, 167, 132, 32 s | 310, 175, 144, 27 s |
-| CPU for the corner | 656 s (10.9 min) | 626 s (10.4 min) | 656 s (10.9 min) |
+| Figure | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|
+| Band ends at fine 0, coarse 0, 16, 32, 48, 63 | 4282.5, 3993.8, 3758.0, 3565.3, 3430.0 MHz | 4525.4, 4246.8, 4014.9, 3821.9, 3665.7 MHz |
+| Band ends at fine 63, same codes | 4239.2, 3957.7, 3730.1, 3540.4, 3409.6 MHz | 4474.4, 4204.9, 3980.6, 3792.2, 3640.2 MHz |
+| Lock band, its ends at fine 0 and 63 | 25, 3856.97 and 3825.49 MHz | 45, 3855.75 and 3825.28 MHz |
+| Codes run, `fine_step_hz` (rms off the line) | 30 to 38, 0.501 MHz (0.021) | 28 to 36, 0.486 MHz (0.022) |
+| Hold code, its frequency in the DCO deck and in the kick deck | 34, 3840.37 and 3845.48 MHz | 32, 3840.12 and 3841.32 MHz |
+| `amplitude_loop_v`, tank swing a side | 0.726 V, 0.448 V | 0.747 V, 0.435 V |
+| Period and cycle-peak spread at the hold code | 0.014 ps, 1.7 mV | 0.012 ps, 1.4 mV |
+| Pushing on vdd, on vdd_dco | 14.3, -373.9 MHz/V | 11.4, -49.0 MHz/V |
+| Phase advance per charge, rms and mean over the cycle | 6.59e11, -3.0e9 rad/C | 6.97e11, -4.3e9 rad/C |
+| Pair drain noise at 1 MHz, white floor, flicker corner | 1.3e-20, 1.8e-22 A²/Hz, 150 MHz | 2.0e-20, 1.5e-22 A²/Hz, 305 MHz |
+| Bias noise into the mirror at 1 MHz, white floor, flicker corner | 1.5e-21, 1.7e-23 A²/Hz, 53 MHz | 1.4e-21, 1.7e-23 A²/Hz, 59 MHz |
+| TDC mean step, `period_codes` (period ratio), `lock_ps` | 11.23 ps, 23 (23.19), 1.87 ps | 9.69 ps, 27 (26.88), -0.61 ps |
+| TDC lock point against supply | 0.011 ps/mV | 0.129 ps/mV |
+| DCO buffer delay, against supply | 59.8 ps, -0.177 ps/mV | 19.9 ps, -0.152 ps/mV |
+| Reference buffer delay, against supply | 89.9 ps, 0.0014 ps/mV | 71.8 ps, 0.0007 ps/mV |
+| Divider latency (spread over the edges) | 364.9 ps (0.11) | 297.3 ps (0.08) |
+| TDC and reference buffer jitter (estimates) | 122 fs, 298 fs rms | 94 fs, 280 fs rms |
+| CPU: DCO deck, kick deck, TDC, TDC supply, the rest | 431, 205, 81, 73, 41 s | 401, 215, 71, 63, 46 s |
+| CPU: whole fit, model | 831, 134 s | 796, 142 s |
+| Cold start, 72 runs | 23.2 us, none in cal_fail | 23.3 us, none in cal_fail |
+| Bandwidth, peaking | 3.69 MHz, 0.85 dB | 2.57 MHz, 0.95 dB |
+| Integrated jitter | 1.80 ps | 1.43 ps |
+| DCO phase noise at 1 MHz (pair, bias) | -114.8 dBc/Hz (-117.1, -118.7) | -113.5 dBc/Hz (-117.4, -115.8) |
+| Supply jitter | 69.3 ps pp | 9.7 ps pp |
 
 Step `loop` at tt_027C_1v80 with the preset (28, 23.2) took 179 CPU s (DCO 25 s, TDC 153 s). At that step band 28 runs 3819.6 to 3822.3 MHz over codes 20 to 28, about 19 MHz below the step `fine` figures, close to the 20 MHz that the (ωh)²/12 rule for the trapezoidal step predicts. The TDC gives 23 period codes, a mean step of 11.20 ps and `lock_ps` 2.70 ps there. At ss_125C_1v71 (preset (0, 10), 189 CPU s) the top band reaches only 3830.9 MHz at fine 0 at that step, so the loop deck cannot reach 3.84 GHz at the slow corner.
 
-At ff_n40C_1v89 the tank swing is modulated by about 0.5 V with a period of about 18 DCO cycles (near 210 MHz), and the period follows it by ±0.9 ps. The fine codes, the kicks and the divider latency there are therefore not usable, and the JSON's spread figures show it. Two runs of the same code at each corner gave the same figures to the digits printed.
-
 ## Failures met
 
-- The first sweep held seven codes centred on the estimate from the lock band's ends, with the fine-0 end read 1.84 ns after every fine line switched. At tt all seven lay below 3.84 GHz. Both ends now get 3 ns, and the nine codes run from 6 below the estimate to 2 above it.
+- The regulated DCO's first fit read 0.06 MHz a fine unit at tt instead of about 0.5, and every cold start of the model ended in cal_fail. The sweep came right after the jump to the lock band, while the plates of the coarse bits that had turned off refilled through 113 kOhm (about 40 ns) and the tank read up to 15 MHz slow. With the bias resistors cut to an RC near 5 ns the lock band now waits 35 ns after the jump, and the sweep's order and drift fit take out what is left.
+- The first sweep held seven codes centred on the estimate from the lock band's ends, with the fine-0 end read 1.84 ns after every fine line switched. At tt all seven lay below 3.84 GHz. Both ends got 3 ns, and the nine codes ran from 6 below the estimate to 2 above it. With the lock band read after its wait the estimate lies within a code of the code nearest 3.84 GHz (34.35 against 35 at tt), and the codes run from 4 below it to 4 above.
 - With kicks of one sign, the mean of the impulse sensitivity changed sign between two runs at neighbouring codes (+5.0e10 and -1.9e10 rad/C at tt), because the slow drift of the period over the train was taken for it. The kicks now alternate in sign and the fit has a drift term.
 - A flicker corner per bias point failed at ss, because M1 is off at some phases and its density there rises with frequency. The corner is now taken from the mean spectrum over the cycle.
-- At ff_n40C_1v89 the DCO amplitude and period are modulated near 210 MHz (table above). The peak detectors of the amplitude limiter act on the mirror node through a corner near 200 MHz, close to the modulation, so that loop is the likely cause. No run has checked it yet. A fix belongs to the DCO, for example one dominant pole in that loop (a slower mirror node or detector) or a tail source in its place. The fit reports the spread and goes on, as it must where no band holds 3.84 GHz.
+- The first fit at ff_n40C_1v89 after the kick deck moved stopped in the device noise with "the noise density has no white floor inside the sweep" (`build/work-fit-model-ff`). The pair's mean spectrum had its floor, and the bias current's did not. It is white near 1.7e-23 A²/Hz from about 100 MHz to 2 GHz at every corner, and it falls again above 4 GHz, to 1.1e-23 A²/Hz at 10 GHz. Its lowest density therefore lay at the top of the 10 GHz sweep, with two points within 25 % of it at ff and three at tt, and the floor had come from the roll-off at every corner. Neither the kick deck's bias points (the bias deck does not use them) nor the device noise at -40 C was the cause. The sweep now ends at 4 GHz, where the bias current has ten points near its floor at tt and ff, and the ff fit runs to the end (`build/work-fit2-model-ff`).
+- After the coarse bank took its xhigh segments, the kick deck read its code 5 MHz above 3.84 GHz, the twenty kicks spanned 1.03 cycles, and the plain mean of their steps read -3.3e10, +4.8e10 and -4.3e10 rad/C after starts of 10, 20 and 30 ns at tt. With the DCO's phase noise at 1 MHz set by the bias share through that mean, the model gave -97.8 dBc/Hz at tt (`build/work-fit2a-model-tt`). The mean is now taken over the cycle (Impulse sensitivity).
+- An earlier amplitude limiter modulated the swing and the period at ff_n40C_1v89 near 210 MHz. With the present amplitude loop the period and cycle-peak spreads at the hold code there are 0.012 ps and 1.4 mV.

@@ -92,23 +92,22 @@ The tap is unfiltered on purpose. The rail follows the filtered reference tap, w
 
 `benches/dco_ldo.py` runs the bandgap and the LDO with the present `dco` on vdd_dco as load, biased from bias_gen on vdd, with its codes at mid range (coarse 32, fine lines 0 to 31 on) from a kit tie cell (conb_1) on vdd, as the logic drives them. The bandgap, bias_gen and the enable buffer have their own source at the corner's vdd, so that the dropout sweep moves the LDO's supply alone. No deck sets a node of the bandgap before its operating point.
 
-The DCO's operating point has its amplitude loop open, so there it draws its full tail current (22 mA at typical), about eleven times what it draws oscillating (2.0 mA). The running current is what the rail, rejection and dropout figures use, and kit resistors drawing it stand for the DCO wherever a DC or AC analysis needs it. The decks run in this order.
+The DCO's operating point has its amplitude loop open, so there it draws its tail current up to the core's ceiling (8.0 mA at typical), about four times what it draws oscillating (2.06 mA). The running current is what the rail, rejection and dropout figures use, and kit resistors drawing it stand for the DCO wherever a DC or AC analysis needs it. The decks run in this order.
 
 | Deck | What it gives |
 |---|---|
 | idle | the LDO with no load: rail_idle_v and the LDO's own current (ldo_own_ma) |
-| operating | the DCO at its operating point: rail_v, dco_load_ma (the supply current less the LDO's own) and the LDO's state there |
 | step | no load, en at 1 us (startup_us, startup_overshoot_v), then six kit resistors switched on at 20 us by a kit nfet (100/0.15 um) driven by a buf_4, and off at 40 us (step_settle_ns, step_undershoot_v, release_settle_ns, step_load_ma). Settling is to 1 % of the rail, so ringing counts |
+| guess | res_high_po_1p41 units drawing 2.2 mA, near the DCO's running current at every corner: the LDO's state that starts the oscillation deck |
+| oscillation | first the DCO's operating point, since `.ic` sets only the transient's start: rail_v and dco_load_ma (the supply current less the LDO's own). Then the DCO started with a 0.1 V split on the tank and its amplitude loop preset (`benches/dco_loads.py`), from the LDO's state in the guess deck, run for 100 ns at a 25 ps step: dco_oscillating_ma. At a corner 10 mV at 50 MHz follows on vdd for four periods: psrr_50mhz_tran_db and rail_ripple_mean_v |
 | start_load | en at 1 us through the kit buffer, with res_high_po_1p41 units drawing dco_load_ma (start_load_ma, rescaled until it is within 2 %), run to 5 us: rail_good_load_us (en to rail_good), rail_at_good_v (the rail then), start_settle_us (until the rail stays within 1 % of its level at 5 us) |
 | start_idle | the same with no load: rail_good_idle_us, rail_at_good_idle_v. rail_good_us is the worse of the two starts and start_peak_v the highest rail in either |
-| estimate | the DCO started with a 0.1 V split on the tank from the LDO's state in the operating deck, run for 100 ns at a 40 ps step: dco_estimate_ma, the mean supply current over the last 20 ns less the LDO's own |
-| preset | res_high_po_1p41 units in parallel (at most 2 mA each) drawing a given current (rescaled until it is within 2 %): the LDO's state there, AC rejection and the rail. It runs first at dco_estimate_ma, and again at dco_oscillating_ma for the psrr rows, rail_oscillating_v and ac_load_ma |
-| oscillation | the DCO started the same way from the LDO's state at dco_estimate_ma, run for 200 ns at a 25 ps step: dco_oscillating_ma. At a corner 10 mV at 50 MHz follows on vdd for four periods: psrr_50mhz_tran_db and rail_ripple_mean_v |
+| preset | res_high_po_1p41 units in parallel (at most 2 mA each) drawing dco_oscillating_ma (rescaled until it is within 2 %): the psrr rows from an AC analysis, rail_oscillating_v and ac_load_ma |
 | full | the same units and a res_high_po_1p41 drawing the dco_buffer's 2.5 mA: rail_full_v, then a DC sweep of vdd from 1.89 V down for dropout_v (vdd less the rail where the rail first falls 1 % below its level at 1.89 V) |
 
-The start decks load the rail with the DCO's current at its operating point, because the DCO draws that until it oscillates. A kit inverter on vdd stands for the logic's input on rail_good, and the bench fails when rail_good is high before en or never rises. A corner's own run makes every deck, and when a later deck fails it prints the figures that it has before it fails. A run at one of the ldo_rail row's twelve temperature and supply crossings makes the idle, operating, estimate, preset, oscillation (without the ripple) and full decks, since that row asks for the rail alone, and each such run measures its own oscillating current. The bench tells the two kinds apart by its run folder: signoff names a corner's own run after the corner (`SIGNOFF_CORNER`), and a crossing's after the corner with its temp and vdd, even where those equal the corner's own (ss at 125 C and 1.71 V, ff at -40 C and 1.89 V). Nothing else in a run's environment tells them apart.
+The start decks load the rail with the DCO's current at its operating point, because the DCO draws that until it oscillates. A kit inverter on vdd stands for the logic's input on rail_good, and the bench fails when rail_good is high before en or never rises. A corner's own run makes every deck, and when a later deck fails it prints the figures that it has before it fails. A run at one of the ldo_rail row's twelve temperature and supply crossings makes the idle, guess, oscillation (without the ripple), preset and full decks, since that row asks for the rail alone, and each such run measures its own oscillating current. The bench tells the two kinds apart by its run folder: signoff names a corner's own run after the corner (`SIGNOFF_CORNER`), and a crossing's after the corner with its temp and vdd, even where those equal the corner's own (ss at 125 C and 1.71 V, ff at -40 C and 1.89 V). Nothing else in a run's environment tells them apart.
 
-dco_oscillating_ma is the mean supply current from 125 to 200 ns of the oscillation deck, less the current that charges the rail capacitor (800 pF times the rail's least-squares slope over that window) and the LDO's own current. The bench fails the run when the current differs by more than 1 % between the halves of the window (the amplitude loop or the rail has not settled) or when the capacitor's share exceeds 10 %. The DCO draws its full tail current until its amplitude builds, about 75 ns, so the rail first falls and the LDO catches up. The estimate deck exists because a run from the LDO's state at the DCO's operating current leaves the rail 7 % high once the current falls, and it recovers over microseconds (see the design failures). rail_ripple_mean_v is taken while the rail still moves slowly, so it is printed and not judged.
+dco_oscillating_ma is the mean supply current from 80 to 100 ns of the oscillation deck, less the current that charges the rail capacitor (800 pF times the rail's least-squares slope over that window) and the LDO's own current. The bench fails the run when the current differs by more than 1 % between the halves of the window (the amplitude loop or the rail has not settled) or when the capacitor's share exceeds 10 %. The rail stays within about 2 % of its level, and at 27 C and below the current settles within about 30 ns of the start (50 ns at ss, -40 C and 1.71 V). At 125 C the amplitude preset lies further from the loop's level, the current overshoots to about 3.6 mA at 15 ns and falls back with a time constant near 16 ns (tt, 125 C, 1.71 V), and that sets the run's 100 ns. The guess deck replaces a 100 ns estimate run, because a run from the LDO's state at the DCO's operating current leaves the rail high once the current falls, and it recovers over microseconds (see the design failures). We checked the short run once against the 200 ns run that it replaced, as crossing runs at 27 C and 1.8 V on the netlist of the tt_027C_1v80 run above, outside signoff. The oscillating current is 2.0728 mA against 2.0737 mA (-0.04 %), every rail within 0.1 mV and every rejection point within 0.01 dB, in 48 CPU s against 167 (build/work-speed/x4/tt_x and build/work-speed/x0b/tt_x). The operating point in the oscillation deck reads the same 8.2318 mA as the separate operating deck did there, while the `signoff sim` run of the same deck and netlist reads 8.0002 mA and 2.0627 mA oscillating. We have not found the cause of that difference. rail_ripple_mean_v is taken while the rail still moves slowly, so it is printed and not judged.
 
 rail_error_pct is the worst error against 1.35 V of the rail with no load, with the DCO at its operating point, at the oscillating DCO's mean current and at full load. device_max_v is the largest |Vgs|, |Vgd| or |Vds| of any MOSFET inside dco_ldo, read from the netlist, at the operating point and over the oscillation, step and start runs. ldo_power_mw is the LDO's own current with no load times vdd.
 
@@ -140,31 +139,30 @@ The curve peaks near 27 C (0.13 % above the nominal) and the widest spread, -1.8
 
 ### LDO
 
-From `signoff sim -j 2 signoff/deltank.toml dco_ldo --corner NAME --out build/work-ldo2-NAME` at each corner, which makes the corner's own run and the four crossings of the ldo_rail row, with the reworked DCO core on the rail. The corner's own run gives:
+From `signoff sim -j 1 signoff/deltank.toml dco_ldo --corner NAME --out build/work-speed-dco_ldo-NAME` at each corner, which makes the corner's own run and the four crossings of the ldo_rail row, with the DCO core's tail ceiling on the rail. The corner's own run gives:
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | rail_idle_v (no load) | 1.3562 | 1.3574 | 1.3475 |
-| rail_v (DCO at its operating point) | 1.3311 | 1.3262 | 1.3266 |
-| rail_oscillating_v (oscillating DCO's mean current) | 1.3470 | 1.3433 | 1.3407 |
-| rail_full_v (oscillating DCO and 2.5 mA) | 1.3439 | 1.3404 | 1.3375 |
-| rail_error_pct (worst of the four) | -1.40 | -1.76 | -1.73 |
-| dco_load_ma (DCO at its operating point) | 22.02 | 18.85 | 22.69 |
-| dco_estimate_ma | 1.74 | 2.62 | 1.32 |
-| dco_oscillating_ma | 2.02 | 2.79 | 1.63 |
-| psrr_0p1mhz_db | 39.9 | 36.1 | 42.9 |
+| rail_v (DCO at its operating point) | 1.3391 | 1.3366 | 1.3327 |
+| rail_oscillating_v (oscillating DCO's mean current) | 1.3469 | 1.3431 | 1.3406 |
+| rail_full_v (oscillating DCO and 2.5 mA) | 1.3438 | 1.3403 | 1.3374 |
+| rail_error_pct (worst of the four) | -0.80 | -0.99 | -1.28 |
+| dco_load_ma (DCO at its operating point) | 8.00 | 6.60 | 8.92 |
+| dco_oscillating_ma | 2.06 | 2.90 | 1.66 |
+| psrr_0p1mhz_db | 39.8 | 36.0 | 42.9 |
 | psrr_1mhz_db | 26.9 | 24.4 | 29.2 |
-| psrr_10mhz_db | 26.6 | 24.3 | 28.2 |
-| psrr_50mhz_db | 33.6 | 31.2 | 35.8 |
-| psrr_50mhz_tran_db | 34.0 | 31.5 | 36.0 |
-| rail_ripple_mean_v | 1.3526 | 1.3494 | 1.3440 |
-| dropout_v | 0.110 | 0.113 | 0.097 |
-| rail_good_us (worse start) | 1.014 | 1.792 | 0.640 |
+| psrr_10mhz_db | 26.6 | 24.1 | 28.2 |
+| psrr_50mhz_db | 33.5 | 30.9 | 35.7 |
+| psrr_50mhz_tran_db | 33.8 | 31.4 | 35.9 |
+| rail_ripple_mean_v | 1.3465 | 1.3295 | 1.3446 |
+| dropout_v | 0.110 | 0.117 | 0.097 |
+| rail_good_us (worse start) | 0.902 | 1.524 | 0.580 |
 | rail_good_idle_us | 0.745 | 1.217 | 0.489 |
-| start_load_ma | 21.79 | 18.80 | 22.70 |
-| start_settle_us | 1.158 | 1.898 | 0.763 |
+| start_load_ma | 7.97 | 6.62 | 8.91 |
+| start_settle_us | 1.052 | 1.742 | 0.691 |
 | start_peak_v | 1.3682 | 1.3634 | 1.3601 |
-| rail_at_good_v | 1.3072 | 1.3102 | 1.2987 |
+| rail_at_good_v | 1.3108 | 1.3113 | 1.3030 |
 | startup_us (step deck, no load) | 0.85 | 1.44 | 0.54 |
 | startup_overshoot_v | 0.011 | 0.006 | 0.012 |
 | step_load_ma | 11.6 | 9.7 | 13.8 |
@@ -173,34 +171,36 @@ From `signoff sim -j 2 signoff/deltank.toml dco_ldo --corner NAME --out build/wo
 | release_settle_ns | 2329 | 2160 | 1837 |
 | device_max_v | 1.854 | 1.744 | 1.921 |
 | ldo_power_mw | 0.307 | 0.316 | 0.369 |
-| CPU s | 174 | 160 | 288 |
+| CPU s | 103 | 115 | 144 |
 
-Every row judged at the corners' own points is met. At ss_125C_1v71 three of the four crossings of the ldo_rail row fail, because the oscillating run is too short for the DCO's start there (see the design failures), so the ldo_rail row is not measured at that corner. With the AC analysis at the oscillating current, the rippled transient agrees with it within 0.4 dB at 50 MHz.
+Every row judged at the corners' own points is met, and so is the ldo_rail row at all twelve crossings (worst -3.13 % at ss_125C_1v71, -40 C, 1.71 V, with the DCO at its operating point). With the AC analysis at the oscillating current, the rippled transient agrees with it within 0.5 dB at 50 MHz. rail_ripple_mean_v at ss is 14 mV below rail_oscillating_v, because there the DCO's start overshoots the guess deck's 2.2 mA and the rail still recovers when the ripple begins (1.327 V from 80 to 100 ns, rising by about 0.06 mV/ns).
 
-The DCO at its operating point draws 19 to 23 mA, more than the LDO's 10 mA rating, and the rail then holds 1.309 to 1.331 V. That is the load of the start decks, and the start still settles within 1.90 us.
+With the core's tail ceiling the DCO at its operating point draws 6.6 to 9.6 mA (19 to 23 mA before), within the LDO's 10 mA rating, and the rail then holds 1.3077 to 1.3391 V. That is the load of the start decks, and the start settles within 1.74 us.
 
 The load step is the worst case for the rail capacitor. A kit buffer switches about 10 mA in about 100 ps, and the rail falls by 0.17 to 0.22 V before the loop takes over, then settles in 0.45 to 0.93 us. When the load is released the rail rises and comes back in 1.8 to 2.3 us, at the crossover of the unloaded loop. The largest device voltage is the |Vds| of a device that sits across the whole supply (an input device while the rail is low, or the follower), so it follows vdd.
 
 The twelve crossings of the ldo_rail row, from the same runs:
 
-| Crossing | rail_idle_v | rail_v | rail_oscillating_v | rail_full_v | dco_oscillating_ma | rail_error_pct | psrr 0.1 / 1 / 10 / 50 MHz, dB | dropout_v | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80, -40 C, 1.71 V | 1.3420 | 1.3115 | 1.3346 | 1.3316 | 1.82 | -2.85 | 39.0 / 26.9 / 26.3 / 32.6 | 0.177 | 158 |
-| tt_027C_1v80, -40 C, 1.89 V | 1.3435 | 1.3233 | 1.3364 | 1.3337 | 1.82 | -1.98 | 41.3 / 28.7 / 28.0 / 33.9 | 0.176 | 169 |
-| tt_027C_1v80, 125 C, 1.71 V | 1.3623 | 1.3230 | 1.3420 | 1.3379 | 2.49 | -2.00 | 36.9 / 24.4 / 24.1 / 32.4 | 0.090 | 141 |
-| tt_027C_1v80, 125 C, 1.89 V | 1.3674 | 1.3263 | 1.3442 | 1.3403 | 2.64 | -1.76 | 38.8 / 26.4 / 25.8 / 33.2 | 0.093 | 129 |
-| ss_125C_1v71, -40 C, 1.71 V | | | | | | not measured | the run failed: the current still moved by -1.514 mA (estimate 8.93 mA) | | |
-| ss_125C_1v71, -40 C, 1.89 V | | | | | | not measured | the run failed: the current still moved by -0.460 mA (estimate 8.11 mA) | | |
-| ss_125C_1v71, 125 C, 1.71 V | 1.3574 | 1.3262 | 1.3433 | 1.3404 | 2.79 | -1.76 | 36.1 / 24.4 / 24.3 / 31.2 | 0.113 | 144 |
-| ss_125C_1v71, 125 C, 1.89 V | | | | | | not measured | the run failed: the current still moved by -0.033 mA (estimate 2.71 mA) | | |
-| ff_n40C_1v89, -40 C, 1.71 V | 1.3461 | 1.3233 | 1.3391 | 1.3357 | 1.63 | -1.98 | 41.0 / 27.5 / 26.6 / 34.5 | 0.097 | 245 |
-| ff_n40C_1v89, -40 C, 1.89 V | 1.3475 | 1.3266 | 1.3407 | 1.3375 | 1.63 | -1.73 | 42.9 / 29.2 / 28.2 / 35.8 | 0.097 | 220 |
-| ff_n40C_1v89, 125 C, 1.71 V | 1.3687 | 1.3088 | 1.3325 | 1.3255 | 2.80 | -3.05 | 34.1 / 23.3 / 22.2 / 31.0 | 0.111 | 192 |
-| ff_n40C_1v89, 125 C, 1.89 V | 1.3775 | 1.3123 | 1.3357 | 1.3285 | 3.01 | -2.79 | 36.0 / 25.6 / 24.3 / 32.3 | 0.115 | 197 |
+| Crossing | rail_idle_v | rail_v | rail_oscillating_v | rail_full_v | dco_load_ma | dco_oscillating_ma | rail_error_pct | psrr 0.1 / 1 / 10 / 50 MHz, dB | dropout_v | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80, -40 C, 1.71 V | 1.3420 | 1.3263 | 1.3345 | 1.3316 | 8.82 | 1.86 | -1.75 | 38.9 / 26.9 / 26.2 / 32.4 | 0.177 | 65 |
+| tt_027C_1v80, -40 C, 1.89 V | 1.3435 | 1.3290 | 1.3363 | 1.3337 | 8.86 | 1.86 | -1.56 | 41.3 / 28.7 / 28.0 / 33.7 | 0.177 | 73 |
+| tt_027C_1v80, 125 C, 1.71 V | 1.3623 | 1.3337 | 1.3418 | 1.3378 | 6.57 | 2.56 | -1.21 | 36.8 / 24.3 / 24.0 / 32.1 | 0.090 | 77 |
+| tt_027C_1v80, 125 C, 1.89 V | 1.3674 | 1.3362 | 1.3440 | 1.3402 | 6.71 | 2.73 | 1.29 | 38.8 / 26.4 / 25.8 / 33.0 | 0.094 | 71 |
+| ss_125C_1v71, -40 C, 1.71 V | 1.3378 | 1.3077 | 1.3291 | 1.3258 | 9.40 | 2.15 | -3.13 | 34.0 / 25.1 / 24.7 / 29.9 | 0.315 | 68 |
+| ss_125C_1v71, -40 C, 1.89 V | 1.3394 | 1.3240 | 1.3316 | 1.3293 | 9.63 | 2.15 | -1.92 | 39.2 / 28.0 / 27.5 / 31.5 | 0.315 | 77 |
+| ss_125C_1v71, 125 C, 1.71 V | 1.3574 | 1.3366 | 1.3431 | 1.3403 | 6.60 | 2.90 | -0.99 | 36.0 / 24.4 / 24.1 / 30.9 | 0.117 | 84 |
+| ss_125C_1v71, 125 C, 1.89 V | 1.3601 | 1.3391 | 1.3451 | 1.3425 | 6.74 | 3.08 | -0.81 | 38.2 / 26.4 / 26.0 / 31.6 | 0.118 | 82 |
+| ff_n40C_1v89, -40 C, 1.71 V | 1.3461 | 1.3306 | 1.3390 | 1.3356 | 8.88 | 1.66 | -1.44 | 41.0 / 27.5 / 26.5 / 34.3 | 0.098 | 80 |
+| ff_n40C_1v89, -40 C, 1.89 V | 1.3475 | 1.3327 | 1.3406 | 1.3374 | 8.92 | 1.66 | -1.28 | 42.9 / 29.2 / 28.2 / 35.7 | 0.097 | 81 |
+| ff_n40C_1v89, 125 C, 1.71 V | 1.3687 | 1.3209 | 1.3342 | 1.3263 | 6.61 | 2.40 | -2.15 | 33.7 / 23.3 / 22.7 / 32.0 | 0.110 | 89 |
+| ff_n40C_1v89, 125 C, 1.89 V | 1.3775 | 1.3241 | 1.3375 | 1.3293 | 6.76 | 2.60 | 2.04 | 35.4 / 25.5 / 24.5 / 33.2 | 0.110 | 99 |
 
-The bench took 771 CPU s at tt_027C_1v80 and 1,142 CPU s at ff_n40C_1v89 over its five runs, so at ff it is over its 15 minutes a corner (190 to 245 s a crossing). At ss the runs that passed took 144 to 160 s.
+The rejection and dropout rows ask for the corners only, so the crossings are not judged on them. Every crossing has at least 23.3 dB at 1 MHz and 22.7 dB at 10 MHz (both at ff, 125 C, 1.71 V). The dropout at ss and -40 C is 0.315 V at both supplies (see the design failures).
 
-The rejection rows ask for the corners only, so the crossings are not judged, but every crossing measured has at least 23.3 dB at 1 MHz and 22.2 dB at 10 MHz (both at ff, 125 C, 1.71 V).
+### CPU time
+
+CPU s above is each run's own (`cpu_s`, its ngspice children), on a machine shared with other runs (load average 7 to 8 on 8 cores). The three corners took 394, 430 and 497 CPU s in all (tt, ss, ff, `signoff sim` with its own overhead), 22 CPU minutes for the bench, against 771 and 1,142 CPU s at tt and ff with the 200 ns oscillating run. A crossing now takes 65 to 99 s, of which the oscillating run is about 70 % (69 s of the 81 s at ff, -40 C, 1.89 V, from its files' times), and the decks without the DCO take about 1 s each apart from the dropout sweep (7 s).
 
 ## Design failures
 
@@ -216,7 +216,8 @@ The rejection rows ask for the corners only, so the crossings are not judged, bu
 - **Early rail_good.** With the comparator on the filtered reference tap, rail_good rose 20 ns after en, while vref was still near 0 and the rail had jumped to vdd (design deck, tt). The comparator now uses an unfiltered tap, the rail follows the filtered one, and rail_good also waits for the release.
 - **Bandgap at rest near 0.68 V.** The start-up let go once vref passed 0.65 to 0.7 V, while at -40 C the amplifier's pair conducts only from about 0.72 V. With vref forced in a DC sweep, the net current into vref in that gap was -0.76 uA at tt and -1.63 uA at ff (both 1.71 V), so the core had a stable state at 0.67 V there, and only 5 to 11 uA of margin at the other -40 C points. A transient started from that operating point stayed at 0.680 V (tt) and 0.667 V (ff) for 20 us, while supply ramps from zero in 1 to 100 us passed it (design decks, schematic). The sense nfet now has the pair's length and a 140k resistor under its source, so the kick holds until 0.77 to 1.0 V, and two kit inverters square it. A kick at full strength that long drove vref to 1.78 V at en, so the kick device is now 0.42/16 um, and vref peaks at 1.24 to 1.56 V (1.24 to 1.60 V before). The bench's `.nodeset` on vref is gone.
 - **Start settling with the DCO's current.** With the PI zero at 160 kHz (34 pF and 30k), the rail approached its level with a tail of about 1 us time constant after the fast part of the start. The rail reached 1 % of its level 2.07 us after en at typical and 2.69 us at ss with the DCO's 8 to 10 mA, rail_good rose 2.40 us after en at ss, and with no load the rail peaked at 1.39 V (design decks with the new bandgap). Parking ctrl at the loaded level would make the unloaded start overshoot further. We moved the zero to 0.6 MHz (8.5 pF), which costs 19 to 21 degrees of phase margin with no load (59 to 65 degrees left) and nothing with load, and the start settles in 0.76 to 1.90 us with a highest rail of 1.368 V (results above).
-- **Gate drive at ss and -40 C (open).** There the lvt threshold is about 0.65 V, and the lowest pass gate that the amplifier and follower can reach (the amplifier's floor near 0.28 V plus the follower's 0.63 V) leaves the pass device little drive at 1.71 V. With the core before its rework at its operating point (10.3 mA, amplitude loop open) the rail held only 1.300 V (-3.7 %), and the dropout at full load was 0.335 V. With its oscillating 3.1 mA the rail was at -1.7 % and the rejection 24.1 dB at 1 MHz. The reworked core's run fails there (below). A wider pass device, or a follower that does not shift the gate up, is the fix.
+- **Gate drive at ss and -40 C (open).** There the lvt threshold is about 0.65 V, and the lowest pass gate that the amplifier and follower can reach (the amplifier's floor near 0.28 V plus the follower's 0.63 V) leaves the pass device little drive at 1.71 V. With the core before its rework at its operating point (10.3 mA, amplitude loop open) the rail held only 1.300 V (-3.7 %), and the dropout at full load was 0.335 V. With its oscillating 3.1 mA the rail was at -1.7 % and the rejection 24.1 dB at 1 MHz. With the core's tail ceiling the DCO now draws 9.4 mA at its operating point there, the rail holds 1.3077 V (-3.13 %) and the dropout at full load is 0.315 V, and at the oscillating 2.15 mA the rail is at -1.55 % and the rejection 25.1 dB at 1 MHz (crossing runs above). A wider pass device, or a follower that does not shift the gate up, is the fix.
 - **Start run from a discharged pass device.** The start run used to begin from the operating point that `.ic` on the tank alone gave, in which the pass device carried almost nothing. At ss, -40 C and 1.71 V the rail then fell to 1.02 V within 60 ns while the LDO slewed, the supply current was still rising, and the bench read the DCO's oscillating current as 3.1 mA against 6.9 mA. The preset load was set from that figure, so the rippled run began with a 3.8 mA load step and its 100 ns mean (1.299 V, the -3.78 % once reported for that crossing) was the step's droop rather than the regulated rail. The start run now begins from the LDO's operating state.
-- **Rail recovery read as an unsettled DCO.** The 40 ns oscillating run failed its check at typical with the rail still moving by -1.3 to -1.5 mV between the halves of its window. With the core of that time the amplitude loop settled within 50 ns, and the DCO's current fell from 10.1 mA at its operating point to 2.9 mA. The LDO started from its state at 10.1 mA, so the rail rose to 1.40 V and recovered with the loop's slow tail, and that recovery moved the rail. A 300 ns run at a 20 ps step, with its current corrected for the rail capacitor's charge, measured it within the checks (10 and 20 ps steps agreed within 0.3 %). The reworked core then drew 13.4 mA at its operating point and 1.8 mA oscillating, the rail rose to 1.445 V (+7 %), and the current still moved by 1.5 to 2.5 % between the halves of the window at 300 ns, because the DCO's current follows the recovering rail. The measured run now starts from the LDO's state at an estimate of the oscillating current, and there the current moved by 1.1 % over the last 150 ns of a 300 ns run (tt, -40 C, 1.71 V). Because the DCO at its operating point draws several times its oscillating current, kit resistors at the oscillating current also stand for the DCO in the rejection and full-load decks, where the DCO with resistors added could only draw more.
-- **Oscillating run too short at ss and -40 C (open).** At ss and -40 C the reworked core takes 140 to 160 ns to build its amplitude, against about 75 ns at typical. The 100 ns estimate then reads 8.1 to 8.9 mA instead of about 2.1 mA, the measured run starts from the LDO's state at that current, and at 200 ns its current still falls (by 1.51 mA between the halves of the window at 1.71 V, 0.46 mA at 1.89 V), so the bench fails those crossings. At ss, 125 C and 1.89 V it fails by 0.033 mA (1.6 %). An estimate over 150 ns and a window ending at 250 ns would cover them, but add about 30 % to the bench's CPU time, which is then over 15 minutes a corner. A tank split near the working swing (0.45 V a side instead of 0.05 V) should shorten the build-up at every corner and is the next thing to try.
+- **Rail recovery read as an unsettled DCO.** The 40 ns oscillating run failed its check at typical with the rail still moving by -1.3 to -1.5 mV between the halves of its window. With the core of that time the amplitude loop settled within 50 ns, and the DCO's current fell from 10.1 mA at its operating point to 2.9 mA. The LDO started from its state at 10.1 mA, so the rail rose to 1.40 V and recovered with the loop's slow tail, and that recovery moved the rail. A 300 ns run at a 20 ps step, with its current corrected for the rail capacitor's charge, measured it within the checks (10 and 20 ps steps agreed within 0.3 %). The reworked core then drew 13.4 mA at its operating point and 1.8 mA oscillating, the rail rose to 1.445 V (+7 %), and the current still moved by 1.5 to 2.5 % between the halves of the window at 300 ns, because the DCO's current follows the recovering rail. The measured run was then started from the LDO's state at an estimate of the oscillating current, and there the current moved by 1.1 % over the last 150 ns of a 300 ns run (tt, -40 C, 1.71 V). Because the DCO at its operating point draws several times its oscillating current, kit resistors at the oscillating current also stand for the DCO in the rejection and full-load decks, where the DCO with resistors added could only draw more.
+- **Oscillating run too short at ss and -40 C.** At ss and -40 C the reworked core took 140 to 160 ns to build its amplitude from its operating point, against about 75 ns at typical. The 100 ns estimate then read 8.1 to 8.9 mA instead of about 2.1 mA, the measured run started from the LDO's state at that current, and at 200 ns its current still fell (by 1.51 mA between the halves of the window at 1.71 V, 0.46 mA at 1.89 V), so the bench failed those crossings. With the amplitude loop preset and the LDO started from its state at 2.2 mA, the current there settles within 50 ns (2.15 mA at both supplies), and the estimate run is gone.
+- **Oscillating run too short when hot.** A 70 ns run with its window from 50 ns failed at tt and 125 C, where the current still moved by 0.051 mA (2 %) between the halves of the window at both supplies. Hot, the amplitude preset lies further from the loop's level, the current overshoots to 3.6 mA about 15 ns after the start and falls back to 2.9 mA with a time constant near 16 ns. The run is now 100 ns long, with its window from 80 ns.
