@@ -43,10 +43,10 @@ def common(header, netlist, supply, enable="dc {vdd}"):
         f".include {CELLS}",
         "",
         "* SUPPLIES",
-        # bandgap and bias run from their own source at the corner's vdd, so
-        # the dropout sweep moves the LDO's supply alone
+        # The bandgap runs from its own source, so the dropout sweep moves the
+        # LDO's supply alone. Ripple and AC reach both, as they share vdd on chip.
         f"vsupply vdd 0 {supply}",
-        "vsupply_reference vdd_reference 0 dc {vdd}",
+        f"vsupply_reference vdd_reference 0 {supply}",
         "",
         "* ENABLE",
         "* bias_en from the logic through a kit buffer, shared by bandgap, LDO and bias",

@@ -75,18 +75,34 @@ KICK_STEPS = 200
 KICK_START_NS = 10.0
 
 # supply
-# The regulator passes a vdd step to the rail only while its loop catches up, so the
-# windows after the step see the rail move while vdd holds. Each window spans four
-# periods, an even count because the divider loads odd and even cycles differently.
+# The vdd step comes first and the rail pulse after it, because the pulse upsets the
+# amplitude loop for tens of ns. The pulse is a bench current drawn from vdd_dco
+# while vdd holds, so the bandgap, bias_gen and the regulator's reference stay put
+# and only the rail moves. Each window spans four periods, an even count because the
+# divider loads odd and even cycles differently.
 PUSH_V = 0.05
 # the model's ripple runs from 100 kHz to 50 MHz
 RAIL_F_LOW = 1e4
 RAIL_F_HIGH = 1e9
 RAIL_POINTS_PER_DECADE = 10
 PUSH_BEFORE_NS = 3.0
-PUSH_MEASURE_NS = 9.0
+PUSH_RAMP_NS = 0.1
+# The share on vdd itself settles over some 40 ns at tt, through the amplitude loop,
+# whose reference moves with vref. The windows run for 60 ns, because a 40 ns run left
+# a third of it to extrapolate. The first nanosecond after the step holds the supply
+# edge's coupling into the tank, far above the ripple band, and is left out.
+PUSH_MEASURE_NS = 60.0
+PUSH_SKIP_NS = 1.0
 PUSH_WINDOW_PERIODS = 4
+PUSH_TAU_NS = (0.5, 200.0)
+PUSH_TAUS = 60
+PUSH_FLAT_SHARE = 0.98      # residual of the pole against a plain step, above which the step serves
+RAIL_PULSE_A = 1e-3         # about 15 mV of droop on the rail at tt
+RAIL_BEFORE_NS = 3.0
+RAIL_PULSE_NS = 15.0
+RAIL_MEASURE_NS = 30.0
 RAIL_LEAST_SPREAD_V = 0.5e-3
+RAIL_OP_TOLERANCE = 0.05
 TDC_STEP_MV = 10.0
 BUFFER_STEP_MV = 10.0
 
@@ -191,7 +207,13 @@ def supply_pwl(vdd, step_at_ns):
     if step_at_ns is None:
         return f"dc {vdd:.4f}"
     t = step_at_ns * 1e-9
-    return f"pwl(0 {vdd:.4f} {t:.6g} {vdd:.4f} {t + 100e-12:.6g} {vdd + PUSH_V:.4f})"
+    return f"pwl(0 {vdd:.4f} {t:.6g} {vdd:.4f} {t + PUSH_RAMP_NS * 1e-9:.6g} {vdd + PUSH_V:.4f})"
+
+
+def rail_pulse_pwl(pulse_at_ns):
+    t, end = pulse_at_ns * 1e-9, (pulse_at_ns + RAIL_PULSE_NS) * 1e-9
+    ramp = PUSH_RAMP_NS * 1e-9
+    return f"pwl(0 0 {t:.6g} 0 {t + ramp:.6g} {RAIL_PULSE_A:.4g} {end:.6g} {RAIL_PULSE_A:.4g} {end + ramp:.6g} 0)"
 
 
 def kick_signs(count):
@@ -222,12 +244,13 @@ def dco_drive(vdd, supply, release):
     ]
 
 
-def dco_deck(env, schedule, push_at_ns=None, kicks=(), amplitude=None):
+def dco_deck(env, schedule, push_at_ns=None, kicks=(), amplitude=None, pulse_at_ns=None):
     """schedule: list of (start_ns, coarse_code, fine_line_levels) as driven by the sources.
 
     Each coarse and fine line has a dc source in series, which alter can set between
     parts of the run once the codes that follow are known. amplitude: the amplitude
-    loop's output (V) to start from, else the mid-band preset.
+    loop's output (V) to start from, else the mid-band preset. pulse_at_ns: start of
+    the current pulse drawn from vdd_dco, if any.
     """
     vdd = env["vdd"]
     times = [start for start, _, _ in schedule]
@@ -255,6 +278,8 @@ def dco_deck(env, schedule, push_at_ns=None, kicks=(), amplitude=None):
         lines.append(f"vbase{unit} f{unit} f{unit}_sweep dc 0")
     if kicks:
         lines += ["", "* CHARGE KICKS", f"ikick 0 tank_p {kick_pwl(kicks)}"]
+    if pulse_at_ns is not None:
+        lines += ["", "* RAIL PULSE", f"irail vdd_dco 0 {rail_pulse_pwl(pulse_at_ns)}"]
     saved = ["v(tank_p)", "v(tank_n)", "v(ckr)", "v(xdiv.xretimer.xdco_flops.early_p)", "v(xdiv.xretimer.xdco_flops.early_n)",
              "v(xdco.xcore.gate_p)", "v(xdco.src_p)", "v(ibias_dco)", "v(vdd_dco)",
              f"v({dco_loads.AMPLITUDE_NODE})"]
@@ -326,30 +351,79 @@ def frequency_windows(tank_times, tank_values, rail, start_s, stop_s, periods):
     return windows
 
 
-def supply_pushing(windows, step_at_s, step_v):
-    """Pushing on vdd itself and on vdd_dco from the windows around a vdd step.
+def rail_pushing(windows, pulse_at_s):
+    """Pushing on vdd_dco from the windows around a current pulse on the rail, vdd held.
 
-    f = f0 + direct * dvdd + rail * (v_rail - v_rail0), by least squares, with dvdd
-    zero before the step and step_v after it. The rail must move by more than
-    RAIL_LEAST_SPREAD_V after the step for its share to be read. A window that holds
-    the step is left out.
+    f = f0 + drift * (t - pulse_at_s) + rail * (v_rail - v_rail0), by least squares,
+    with v_rail0 the mean rail before the pulse. The pulse moves the rail down and back
+    within the windows, so the drift term takes up the slow settling of the tank
+    without taking the rail's share.
     """
-    before = [w for w in windows if w[1] < step_at_s]
-    after = [w for w in windows if w[0] > step_at_s]
-    if len(before) < 2 or len(after) < 3:
-        raise FitError("too few frequency windows around the supply step")
-    rails_after = [w[3] for w in after]
-    if max(rails_after) - min(rails_after) < RAIL_LEAST_SPREAD_V:
-        raise FitError(f"the rail moved {1e3 * (max(rails_after) - min(rails_after)):.3f} mV after the "
-                       f"supply step, too little to read pushing on the rail")
+    before = [w for w in windows if w[1] < pulse_at_s]
+    if len(before) < 2 or len(windows) - len(before) < 6:
+        raise FitError("too few frequency windows around the rail pulse")
+    rails = [w[3] for w in windows]
+    if np.ptp(rails) < RAIL_LEAST_SPREAD_V:
+        raise FitError(f"the rail moved {1e3 * np.ptp(rails):.3f} mV in the pulse, "
+                       f"too little to read pushing on the rail")
     rail0 = float(np.mean([w[3] for w in before]))
-    rows = [[1.0, step_v if w[0] > step_at_s else 0.0, w[3] - rail0] for w in before + after]
-    frequencies = [w[2] for w in before + after]
-    (f0, direct, rail), *_ = np.linalg.lstsq(np.array(rows), np.array(frequencies), rcond=None)
-    fitted = np.array(rows) @ np.array([f0, direct, rail])
-    return {"direct_hz_per_v": float(direct), "rail_hz_per_v": float(rail),
-            "residual_hz": float(np.sqrt(np.mean(np.square(fitted - frequencies)))),
-            "rail_spread_v": float(max(rails_after) - min(rails_after)), "windows": len(rows)}
+    rows = np.array([[1.0, 0.5 * (w[0] + w[1]) - pulse_at_s, w[3] - rail0] for w in windows])
+    frequencies = np.array([w[2] for w in windows])
+    solution, *_ = np.linalg.lstsq(rows, frequencies, rcond=None)
+    return {"rail_hz_per_v": float(solution[2]), "drift_hz_per_s": float(solution[1]),
+            "residual_hz": float(np.sqrt(np.mean(np.square(rows @ solution - frequencies)))),
+            "rail_spread_v": float(np.ptp(rails)), "windows": len(windows)}
+
+
+def direct_step(times_after, tau):
+    """Step response of the direct share, as the columns of its fast and settled parts."""
+    decay = np.exp(-np.asarray(times_after, dtype=float) / tau)
+    return decay, 1.0 - decay
+
+
+def supply_pushing(windows, step_at_s, step_v, rail_hz_per_v):
+    """Pushing on vdd itself from the windows around a vdd step, with the rail's share known.
+
+    The rail's share, rail_hz_per_v times the move of the rail from its mean before
+    the step, is taken out of every window. What is left follows one pole:
+    f = f0 before the step and f0 + step_v * (settled + (fast - settled) exp(-t / tau))
+    t after it, by least squares at each tau of a log grid. A window that starts within
+    PUSH_SKIP_NS of the step is left out. The best tau must lie inside the grid, else
+    the share has not settled within the windows.
+    """
+    skip_end = step_at_s + PUSH_SKIP_NS * 1e-9
+    before = [w for w in windows if w[1] < step_at_s]
+    after = [w for w in windows if w[0] > skip_end]
+    if len(before) < 2 or len(after) < 6:
+        raise FitError("too few frequency windows around the supply step")
+    rail0 = float(np.mean([w[3] for w in before]))
+    used = before + after
+    frequencies = np.array([w[2] - rail_hz_per_v * (w[3] - rail0) for w in used])
+    since = np.array([max(0.5 * (w[0] + w[1]) - step_at_s, 0.0) for w in used])
+    stepped = np.array([step_v if w[0] > skip_end else 0.0 for w in used])
+
+    def solve(rows):
+        solution, *_ = np.linalg.lstsq(rows, frequencies, rcond=None)
+        return float(np.sqrt(np.mean(np.square(rows @ solution - frequencies)))), solution
+
+    flat_residual, (_, flat) = solve(np.column_stack([np.ones(len(used)), stepped]))
+    best = None
+    for tau in np.geomspace(PUSH_TAU_NS[0] * 1e-9, PUSH_TAU_NS[1] * 1e-9, PUSH_TAUS):
+        fast, settled = direct_step(since, tau)
+        residual, solution = solve(np.column_stack([np.ones(len(used)), stepped * fast, stepped * settled]))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    residual, tau, (_, fast, settled) = best
+    # A share without dynamics leaves tau free, and a plain step then serves.
+    if residual > PUSH_FLAT_SHARE * flat_residual:
+        residual, tau, fast, settled = flat_residual, PUSH_TAU_NS[0] * 1e-9, flat, flat
+    elif tau >= PUSH_TAU_NS[1] * 1e-9 or tau <= PUSH_TAU_NS[0] * 1e-9:
+        raise FitError(f"the share on vdd fits no time constant between {PUSH_TAU_NS[0]} and "
+                       f"{PUSH_TAU_NS[1]} ns after the step")
+    last = max(since)
+    return {"direct_hz_per_v": float(settled), "direct_fast_hz_per_v": float(fast), "direct_tau_s": float(tau),
+            "unsettled_share": float(math.exp(-last / tau)), "residual_hz": residual,
+            "rail_moved_v": float(np.ptp([w[3] for w in after])), "windows": len(used)}
 
 
 def window_frequency(tank_times, tank_values, start_s, stop_s, periods):
@@ -614,7 +688,7 @@ def drift_removed(order, frequencies):
 def fine_schedule():
     """Times (ns) of the DCO deck: band ends, a jump to the lock band at fine 63 and a
     wait for its plates, its fine-0 end, then its codes around 3.84 GHz, the hold
-    through the kicks' time and the supply step."""
+    through the kicks' time, the vdd step and the pulse on the rail."""
     ends = band_ends(BAND_CODES)
     starts, pause_one = end_times(ends)
     lock_starts = [pause_one, pause_one + END_NS + LOCK_PLATE_NS]
@@ -626,10 +700,12 @@ def fine_schedule():
     kicks = [kick_start * 1e-9 + k * spacing for k in range(KICKS)]
     kick_stop = kicks[-1] * 1e9 + KICK_GUARD_NS
     push_at = kick_stop + PUSH_BEFORE_NS
+    push_stop = push_at + PUSH_MEASURE_NS
+    pulse_at = push_stop + RAIL_BEFORE_NS
     return {"ends": ends, "starts": starts, "pause_one": pause_one, "lock_starts": lock_starts,
             "pause_two": pause_two, "sweep_starts": sweep_starts, "sweep_stop": sweep_stop,
             "hold_start": sweep_stop, "kick_start": kick_start, "kicks": kicks, "kick_stop": kick_stop,
-            "push_at": push_at, "stop": push_at + PUSH_MEASURE_NS}
+            "push_at": push_at, "push_stop": push_stop, "pulse_at": pulse_at, "stop": pulse_at + RAIL_MEASURE_NS}
 
 
 def band_table(waves, plan):
@@ -672,10 +748,22 @@ def lock_band_figures(waves, plan, base, vdd):
     f_hold = settled_frequency(times, diff, hold_start * 1e-9, kick_start * 1e-9, HOLD_PERIODS)
     f_after = settled_frequency(times, diff, kicks[-1], kick_stop * 1e-9, HOLD_PERIODS)
 
-    # supply step
+    # rail pulse, then the vdd step with the rail's share known
+    pulse_windows = unwarped_windows(times, frequency_windows(times, diff, waves["vdd_dco"],
+                                                              plan["push_stop"] * 1e-9, stop * 1e-9,
+                                                              PUSH_WINDOW_PERIODS))
+    on_rail = rail_pushing(pulse_windows, plan["pulse_at"] * 1e-9)
     push_windows = unwarped_windows(times, frequency_windows(times, diff, waves["vdd_dco"], kick_stop * 1e-9,
-                                                             stop * 1e-9, PUSH_WINDOW_PERIODS))
-    pushing = supply_pushing(push_windows, push_at * 1e-9, PUSH_V)
+                                                             plan["push_stop"] * 1e-9, PUSH_WINDOW_PERIODS))
+    pushing = supply_pushing(push_windows, push_at * 1e-9, PUSH_V, on_rail["rail_hz_per_v"])
+    held = unwarped_windows(times, frequency_windows(times, diff, waves["vdd_dco"], kick_start * 1e-9,
+                                                     push_at * 1e-9, PUSH_WINDOW_PERIODS))
+    if len(held) < 3:
+        raise FitError("too few frequency windows in the hold before the supply step")
+    centres = [0.5 * (a + b) for a, b, _, _ in held]
+    pushing["drift_before_hz_per_s"] = float(np.polyfit(centres, [f for _, _, f, _ in held], 1)[0])
+    pushing.update({"rail_hz_per_v": on_rail["rail_hz_per_v"],
+                    "rail_fit": {key: value for key, value in on_rail.items() if key != "rail_hz_per_v"}})
 
     period = 1.0 / f_hold
 
@@ -741,7 +829,7 @@ def fine_dco(env, work, steps=DCO_STEPS):
 
     # RUN
     # The kicks run in their own deck, and this one holds the code through their time.
-    text, saved = dco_deck(env, schedule, push_at_ns=plan["push_at"])
+    text, saved = dco_deck(env, schedule, push_at_ns=plan["push_at"], pulse_at_ns=plan["pulse_at"])
     deck = folder / "codes.sp"
     deck.write_text(text)
     before = os.times()
@@ -971,7 +1059,14 @@ def run_tdc_supply(env, work, step, gap_zero):
 
 # BUFFERS
 
-def rail_transfer_deck(env, coarse, fine):
+def rail_transfer_deck(env, coarse, fine, amplitude):
+    """AC from vdd to vdd_dco and vref at the operating point.
+
+    The DCO does not oscillate there, so its amplitude loop rests at the tail's ceiling
+    and the regulator carries three to four times the running load. No source may hold
+    amp_out inside the core, so this stays an approximation; `amplitude` is recorded
+    beside the table for comparison.
+    """
     vdd = env["vdd"]
     lines = [
         "fit rail transfer",
@@ -979,43 +1074,54 @@ def rail_transfer_deck(env, coarse, fine):
         f".include {env['netlist']}",
         levels(),
         *dco_drive(vdd, f"dc {vdd} ac 1", "0"),
+        # the operating point can land on a false solution with the rail above the
+        # supply, so it starts at the rail
+        f".nodeset v(vdd_dco)={loop_lock.RAIL}",
     ]
     for bit in range(COARSE_BITS):
         lines.append(f"vc{bit} c{bit}_drive 0 {vdd * ((coarse >> bit) & 1):.4f}")
         lines.append(f"xbc{bit} c{bit}_drive 0 0 vdd_dco vdd_dco c{bit} sky130_fd_sc_hd__buf_1")
     for unit in range(FINE_UNITS):
         lines.append(f"vf{unit} f{unit} 0 {vdd * (unit < fine):.4f}")
-    lines += [".control", "set num_threads=1", f"ac dec {RAIL_POINTS_PER_DECADE} {RAIL_F_LOW:.4g} {RAIL_F_HIGH:.4g}",
+    lines += [".control", "set num_threads=1", "op",
+              f"let tail_ma = 1e3 * @m.xdco.xcore.xmtail.msky130_fd_pr__nfet_01v8[id]",
+              "echo \"tail_ma = $&tail_ma\"",
+              "let rail_v = v(vdd_dco)",
+              "echo \"rail_v = $&rail_v\"",
+              f"ac dec {RAIL_POINTS_PER_DECADE} {RAIL_F_LOW:.4g} {RAIL_F_HIGH:.4g}",
               "let gain = mag(v(vdd_dco))", "let phase_deg = 180 / pi * cph(v(vdd_dco))",
-              "wrdata rail.txt gain phase_deg", ".endc", ".end", ""]
+              "let vref_gain = mag(v(vref))",
+              "wrdata rail.txt gain phase_deg vref_gain", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_rail_transfer(path):
-    """(f, gain, phase in degrees) from the AC run, checked for a usable table."""
+    """(f, gain, phase in degrees, vref gain) from the AC run, checked for a usable table."""
     try:
-        waves = measure.read_wrdata(path, ["gain", "phase_deg"])
+        waves = measure.read_wrdata(path, ["gain", "phase_deg", "vref_gain"])
     except ValueError as problem:
         raise FitError(str(problem)) from None
-    f, gain, phase = waves["time"], waves["gain"], waves["phase_deg"]
+    f, gain, phase, vref = waves["time"], waves["gain"], waves["phase_deg"], waves["vref_gain"]
     if f.size < 2 or np.any(np.diff(f) <= 0) or np.any(gain <= 0):
         raise FitError(f"{path}: the rail transfer needs ascending frequencies and positive gains")
-    return f, gain, phase
+    return f, gain, phase, vref
 
 
-def run_rail_transfer(env, work, coarse, fine):
-    """vdd_dco over vdd with the DCO, buffer and divider at their operating point.
-
-    The DCO does not oscillate at the operating point, so the regulator carries its
-    start current rather than its running one. This is an approximation.
-    """
+def run_rail_transfer(env, work, coarse, fine, amplitude):
+    """vdd_dco over vdd at the operating point, where the DCO does not oscillate."""
     folder = work / "rail_transfer"
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = run_batch(folder, "rail", rail_transfer_deck(env, coarse, fine))
-    f, gain, phase = read_rail_transfer(folder / "rail.txt")
+    cpu = run_batch(folder, "rail", rail_transfer_deck(env, coarse, fine, amplitude))
+    rail_v = log_value(folder, "rail", "rail_v")
+    if abs(rail_v - loop_lock.RAIL) > RAIL_OP_TOLERANCE * loop_lock.RAIL:
+        raise FitError(f"the rail transfer's operating point has vdd_dco at {rail_v:.3f} V")
+    f, gain, phase, vref = read_rail_transfer(folder / "rail.txt")
     table = {"f_hz": [float(x) for x in f], "gain": [float(x) for x in gain],
-             "phase_deg": [float(x) for x in phase],
-             "note": "AC from vdd to vdd_dco at the operating point, DCO not oscillating"}
+             "phase_deg": [float(x) for x in phase], "vref_gain": [float(x) for x in vref],
+             "hold_amp_out_v": float(amplitude), "tail_ma": log_value(folder, "rail", "tail_ma"), "rail_v": rail_v,
+             "note": ("AC from vdd to vdd_dco (and vref) at the operating point, the DCO not oscillating, so "
+                      "the amplitude loop rests at the tail's ceiling and tail_ma is that ceiling current; "
+                      "hold_amp_out_v is the running level that the DCO deck read")}
     return table, cpu
 
 
@@ -1303,14 +1409,18 @@ def measure_corner(work_folder, step="fine", preset=None):
                                                       "with the nearest end")
 
         buffer_sensitivity, buffer_delay, cpu["dco_buffer"] = run_dco_buffer(env, work)
-        rail, cpu["rail_transfer"] = run_rail_transfer(env, work, dco_result["band"], dco_result["hold_code"])
+        rail, cpu["rail_transfer"] = run_rail_transfer(env, work, dco_result["band"], dco_result["hold_code"],
+                                                       dco_result["amplitude"])
         tdc_sensitivity, cpu["tdc_supply"] = run_tdc_supply(env, work, tdc_step, tdc["gap_zero"])
         ref_sensitivity, ref_delay, cpu["ref_buffer"] = run_ref_buffer(env, work)
         parameters["supply"] = {
             "dco_pushing_rail_hz_per_v": dco_result["pushing"]["rail_hz_per_v"],
             "dco_pushing_direct_hz_per_v": dco_result["pushing"]["direct_hz_per_v"],
+            "dco_pushing_direct_fast_hz_per_v": dco_result["pushing"]["direct_fast_hz_per_v"],
+            "dco_pushing_direct_tau_s": dco_result["pushing"]["direct_tau_s"],
             "pushing_fit": {key: value for key, value in dco_result["pushing"].items()
-                            if key not in ("rail_hz_per_v", "direct_hz_per_v")},
+                            if key not in ("rail_hz_per_v", "direct_hz_per_v", "direct_fast_hz_per_v",
+                                           "direct_tau_s")},
             "rail_transfer": rail,
             "buffer_ps_per_mv": buffer_sensitivity,
             "tdc_ps_per_mv": tdc_sensitivity,

@@ -148,9 +148,9 @@ class Ripple:
 def rail_transfer(supply, frequency_hz):
     """vdd_dco over vdd at one ripple frequency, as a complex gain.
 
-    The table comes from an AC run of the regulator with the DCO as its load. Gain
-    in dB and phase are interpolated in log frequency, and the table must span the
-    ripple.
+    The table comes from an AC run of the bandgap and regulator with the DCO as their
+    load. Gain in dB and phase are interpolated in log frequency, and the table must
+    span the ripple.
     """
     f = number_list(supply, "rail_transfer", "f_hz")
     gain = number_list(supply, "rail_transfer", "gain", length=f.size)
@@ -165,12 +165,30 @@ def rail_transfer(supply, frequency_hz):
     return 10 ** (decibels / 20) * complex(math.cos(degrees), math.sin(degrees))
 
 
+def direct_pushing(supply, frequency_hz):
+    """DCO frequency over vdd ripple by every path but vdd_dco, in Hz/V as a complex gain.
+
+    One pole: the fast share at high frequency, the settled share at low frequency,
+
+        K(f) = K_settled + (K_fast - K_settled) j 2 pi f tau / (1 + j 2 pi f tau)
+    """
+    settled = float(require(supply, "dco_pushing_direct_hz_per_v"))
+    fast = float(require(supply, "dco_pushing_direct_fast_hz_per_v"))
+    tau = float(require(supply, "dco_pushing_direct_tau_s"))
+    if tau <= 0:
+        raise ParameterError("supply.dco_pushing_direct_tau_s must be positive")
+    s = 2j * math.pi * frequency_hz * tau
+    return settled + (fast - settled) * s / (1 + s)
+
+
 def pushing_on_vdd(supply, frequency_hz):
     """DCO frequency over vdd ripple at one frequency, in Hz/V as a complex gain:
-    the direct share plus the share on vdd_dco through the regulator."""
-    direct = float(require(supply, "dco_pushing_direct_hz_per_v"))
+
+        K(f) = K_direct(f) + K_rail H_rail(f)
+
+    with K_rail the tank's pushing on vdd_dco and H_rail the rail's transfer from vdd."""
     rail = float(require(supply, "dco_pushing_rail_hz_per_v"))
-    return direct + rail * rail_transfer(supply, frequency_hz)
+    return direct_pushing(supply, frequency_hz) + rail * rail_transfer(supply, frequency_hz)
 
 
 # PLANT
@@ -232,10 +250,7 @@ class Plant:
         self.samples = []                # (time, clk_out time error) when samples_per_period > 0
 
     def set_ripple(self, parameters, ripple):
-        """Ripple on vdd from now on, with the corner's supply sensitivities.
-
-        The DCO sees the ripple only as it reaches vdd_dco through the regulator.
-        """
+        """Ripple on vdd from now on, with the corner's supply sensitivities."""
         supply = require(parameters, "supply")
         pushing = pushing_on_vdd(supply, ripple.frequency)
         # the DCO's frequency deviation, in Hz

@@ -497,41 +497,89 @@ def test_line_residual_known_answer():
 
 # SUPPLY PUSHING
 
-def synthetic_push(direct, rail, step_at=20e-9, stop=40e-9, step_v=0.05):
-    """A tank whose frequency follows vdd directly and a rail that decays after the step."""
-    dt = PERIOD / 200
-    t = np.arange(0.0, stop, dt)
+def synthetic_tank(t, f):
+    dt = t[1] - t[0]
+    return np.sin(2 * math.pi * np.cumsum(f) * dt)
+
+
+def synthetic_push(settled, fast, tau, rail, step_at=10e-9, stop=80e-9, step_v=0.05):
+    """A tank that follows vdd through one pole and a rail that creeps up after the step."""
+    t = np.arange(0.0, stop, PERIOD / 200)
+    since = np.clip(t - step_at, 0.0, None)
     after = t > step_at
-    rail_wave = 1.35 + np.where(after, 4e-3 * np.exp(-(t - step_at) / 3e-9), 0.0)
-    f = 3.84e9 + direct * step_v * after + rail * (rail_wave - 1.35)
-    phase = 2 * math.pi * np.cumsum(f) * dt
-    return t, np.sin(phase), rail_wave, step_at, step_v
+    rail_wave = 1.35 + np.where(after, 0.2 * since * 1e6, 0.0)
+    direct = settled + (fast - settled) * np.exp(-since / tau)
+    f = 3.84e9 + step_v * direct * after + rail * (rail_wave - 1.35)
+    return t, synthetic_tank(t, f), rail_wave, step_at, step_v
 
 
-def test_supply_pushing_separates_direct_and_rail_shares():
-    t, tank, rail_wave, step_at, step_v = synthetic_push(direct=2e6, rail=-40e6)
+def test_supply_pushing_reads_the_direct_share_with_the_rail_known():
+    t, tank, rail_wave, step_at, step_v = synthetic_push(settled=16e6, fast=-10e6, tau=12e-9, rail=30e6)
     windows = fit.frequency_windows(t, tank, rail_wave, 1e-9, t[-1], 4)
-    pushing = fit.supply_pushing(windows, step_at, step_v)
-    # 4 mV of rail at -40 MHz/V is 160 kHz, against 100 kHz from the direct share
-    assert pushing["rail_hz_per_v"] / 1e6 == pytest.approx(-40.0, abs=1.0)
-    assert pushing["direct_hz_per_v"] / 1e6 == pytest.approx(2.0, abs=0.2)
+    pushing = fit.supply_pushing(windows, step_at, step_v, 30e6)
+    assert pushing["direct_hz_per_v"] / 1e6 == pytest.approx(16.0, abs=0.3)
+    assert pushing["direct_fast_hz_per_v"] / 1e6 == pytest.approx(-10.0, abs=1.0)
+    assert pushing["direct_tau_s"] * 1e9 == pytest.approx(12.0, rel=0.15)
+    assert pushing["unsettled_share"] < 0.01
 
 
-def test_supply_pushing_refuses_a_rail_that_does_not_move():
-    t, tank, rail_wave, step_at, step_v = synthetic_push(direct=2e6, rail=-40e6)
+def test_supply_pushing_takes_the_rail_share_out():
+    t, tank, rail_wave, step_at, step_v = synthetic_push(settled=16e6, fast=16e6, tau=12e-9, rail=30e6)
+    windows = fit.frequency_windows(t, tank, rail_wave, 1e-9, t[-1], 4)
+    pushing = fit.supply_pushing(windows, step_at, step_v, 30e6)
+    assert pushing["direct_hz_per_v"] / 1e6 == pytest.approx(16.0, abs=0.3)
+    assert pushing["direct_fast_hz_per_v"] == pushing["direct_hz_per_v"]
+    # left in, the rail's creep reads as a share on vdd that never settles
+    with pytest.raises(fit.FitError):
+        fit.supply_pushing(windows, step_at, step_v, 0.0)
+
+
+def test_supply_pushing_refuses_a_share_that_does_not_settle_or_short_windows():
+    t, tank, rail_wave, step_at, step_v = synthetic_push(settled=60e6, fast=-10e6, tau=2e-6, rail=0.0)
+    windows = fit.frequency_windows(t, tank, rail_wave, 1e-9, t[-1], 4)
+    with pytest.raises(fit.FitError):
+        fit.supply_pushing(windows, step_at, step_v, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.supply_pushing([w for w in windows if w[1] < step_at + 5e-9], step_at, step_v, 0.0)
+
+
+def synthetic_pulse(rail, drift, pulse_at=5e-9, width=15e-9, stop=35e-9):
+    """A rail pulled down through an RC while a current pulse lasts, and a drifting tank."""
+    t = np.arange(0.0, stop, PERIOD / 200)
+    droop = np.zeros_like(t)
+    on = (t > pulse_at) & (t <= pulse_at + width)
+    droop[on] = -15e-3 * (1 - np.exp(-(t[on] - pulse_at) / 6e-9))
+    off = t > pulse_at + width
+    droop[off] = -15e-3 * (1 - math.exp(-width / 6e-9)) * np.exp(-(t[off] - pulse_at - width) / 6e-9)
+    rail_wave = 1.35 + droop
+    f = 3.84e9 + drift * t + rail * droop
+    return t, synthetic_tank(t, f), rail_wave, pulse_at
+
+
+def test_rail_pushing_reads_the_rail_through_a_drift():
+    t, tank, rail_wave, pulse_at = synthetic_pulse(rail=30e6, drift=-20e6 / 1e-6)
+    pushing = fit.rail_pushing(fit.frequency_windows(t, tank, rail_wave, 1e-9, t[-1], 4), pulse_at)
+    assert pushing["rail_hz_per_v"] / 1e6 == pytest.approx(30.0, abs=1.5)
+    assert pushing["drift_hz_per_s"] * 1e-12 == pytest.approx(-20.0, abs=1.0)
+
+
+def test_rail_pushing_refuses_a_rail_that_does_not_move():
+    t, tank, rail_wave, pulse_at = synthetic_pulse(rail=30e6, drift=0.0)
     windows = fit.frequency_windows(t, tank, np.full_like(t, 1.35), 1e-9, t[-1], 4)
     with pytest.raises(fit.FitError):
-        fit.supply_pushing(windows, step_at, step_v)
+        fit.rail_pushing(windows, pulse_at)
     with pytest.raises(fit.FitError):
-        fit.supply_pushing([w for w in windows if w[1] < step_at], step_at, step_v)
+        fit.rail_pushing([w for w in windows if w[1] < pulse_at + 3e-9], pulse_at)
 
 
 def test_rail_transfer_file_is_read_and_checked(tmp_path):
     good = tmp_path / "rail.txt"
-    good.write_text("1e4 0.01 1e4 -1.0\n1e5 0.02 1e5 -10.0\n")
-    f, gain, phase = fit.read_rail_transfer(good)
+    good.write_text("1e4 0.01 1e4 -1.0 1e4 0.1\n1e5 0.02 1e5 -10.0 1e5 0.3\n")
+    f, gain, phase, vref = fit.read_rail_transfer(good)
     assert list(f) == [1e4, 1e5] and gain[1] == pytest.approx(0.02, abs=0) and phase[1] == pytest.approx(-10.0, abs=0)
-    for text in ("1e4 0.01 1e4 -1.0\n", "1e4 0.0 1e4 -1.0\n1e5 0.02 1e5 -10.0\n", "1e4 0.01 1e4\n"):
+    assert vref[1] == pytest.approx(0.3, abs=0)
+    for text in ("1e4 0.01 1e4 -1.0 1e4 0.1\n", "1e4 0.0 1e4 -1.0 1e4 0.1\n1e5 0.02 1e5 -10.0 1e5 0.3\n",
+                 "1e4 0.01 1e4 -1.0\n1e5 0.02 1e5 -10.0\n"):
         good.write_text(text)
         with pytest.raises(fit.FitError):
             fit.read_rail_transfer(good)

@@ -131,10 +131,10 @@ SPREAD = [(corner, gain, error) for corner in ("tt", "ss", "ff") for gain in (0.
 # Listed misses, each with its settling time
 HELD_OFFSET = ("with the DCO 0.2 MHz fast the proportional path alone holds the phase near the 7/8 "
                "transition, one TDC step below the lock phase, until the integrator takes the error over")
-FAST_GAIN = ("the fast plant's loop gain is about 1.5 times the register design (0.45 MHz a unit, 9.7 ps "
-             "bins), so the phase undershoots to -15 to -24 ps, and a DCO 0.2 MHz fast slows its return")
+FAST_GAIN = ("the fast plant's loop gain is about 1.5 times the register design (0.49 MHz a unit, 9.7 ps "
+             "bins), so the phase undershoots to -20 to -35 ps and overshoots on its return")
 SLOW = {("tt", 1.15, 0.2e6): (283.3, HELD_OFFSET), ("ss", 1.15, 0.2e6): (266.7, HELD_OFFSET),
-        ("ff", 0.85, 0.2e6): (300.0, FAST_GAIN), ("ff", 1.0, 0.2e6): (258.3, FAST_GAIN)}
+        ("ff", 0.85, 0.2e6): (258.3, FAST_GAIN), ("ff", 1.15, -0.2e6): (283.3, FAST_GAIN)}
 
 
 @pytest.mark.parametrize("corner, gain, error_hz", [

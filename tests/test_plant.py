@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from model.plant import CodeTable, ParameterError, Plant, Ripple, lock_phase_ps, rail_transfer
+from model.plant import (CodeTable, ParameterError, Plant, Ripple, direct_pushing, lock_phase_ps,
+                         pushing_on_vdd, rail_transfer)
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_tt_provisional.json"
 T_REF = 1 / 120e6
@@ -15,7 +16,12 @@ T_REF = 1 / 120e6
 
 @pytest.fixture
 def parameters():
-    return json.loads(CASE.read_text())
+    table = json.loads(CASE.read_text())
+    # The provisional case predates the direct share's pole, so it is given a flat one.
+    supply = table["supply"]
+    supply["dco_pushing_direct_fast_hz_per_v"] = supply["dco_pushing_direct_hz_per_v"]
+    supply["dco_pushing_direct_tau_s"] = 10e-9
+    return table
 
 
 def outputs(coarse=25, fine=26, div_rst=0, mode=0):
@@ -225,6 +231,7 @@ def test_direct_pushing_adds_to_the_share_through_the_regulator(parameters):
     parameters["supply"]["rail_transfer"] = {"f_hz": [1e5, 1e7], "gain": [0.1, 0.1], "phase_deg": [0.0, 0.0]}
     parameters["supply"]["dco_pushing_rail_hz_per_v"] = -20e6
     parameters["supply"]["dco_pushing_direct_hz_per_v"] = 3e6
+    parameters["supply"]["dco_pushing_direct_fast_hz_per_v"] = 3e6
     quiet = Plant(parameters)
     noisy = Plant(parameters, ripple=Ripple(0.1, 1e6))
     released(quiet, edges=10)
@@ -248,6 +255,37 @@ def test_rail_transfer_refuses_a_ripple_outside_its_table():
         rail_transfer(supply, 5e7)
     with pytest.raises(ParameterError):
         rail_transfer({"rail_transfer": {"f_hz": [1e7, 1e5], "gain": [1, 1], "phase_deg": [0, 0]}}, 1e6)
+
+
+def test_direct_share_runs_from_settled_to_fast_through_one_pole():
+    supply = {"dco_pushing_direct_hz_per_v": 20e6, "dco_pushing_direct_fast_hz_per_v": -10e6,
+              "dco_pushing_direct_tau_s": 10e-9}
+    corner = 1 / (2 * math.pi * 10e-9)
+    assert direct_pushing(supply, 1e3).real / 1e6 == pytest.approx(20.0, abs=1e-3)
+    assert direct_pushing(supply, 1e12).real / 1e6 == pytest.approx(-10.0, abs=1e-3)
+    # at the pole: half way, and 15 MHz/V in quadrature
+    at_pole = direct_pushing(supply, corner) / 1e6
+    assert at_pole.real == pytest.approx(5.0, abs=1e-9)
+    assert at_pole.imag == pytest.approx(-15.0, abs=1e-9)
+
+
+def test_direct_share_needs_a_positive_time_constant():
+    supply = {"dco_pushing_direct_hz_per_v": 20e6, "dco_pushing_direct_fast_hz_per_v": -10e6,
+              "dco_pushing_direct_tau_s": 0.0}
+    with pytest.raises(ParameterError):
+        direct_pushing(supply, 1e6)
+    del supply["dco_pushing_direct_tau_s"]
+    with pytest.raises(ParameterError):
+        direct_pushing(supply, 1e6)
+
+
+def test_pushing_on_vdd_adds_the_rail_share_to_the_direct_one():
+    supply = {"dco_pushing_direct_hz_per_v": 20e6, "dco_pushing_direct_fast_hz_per_v": 20e6,
+              "dco_pushing_direct_tau_s": 10e-9, "dco_pushing_rail_hz_per_v": 50e6,
+              "rail_transfer": {"f_hz": [1e4, 1e9], "gain": [0.1, 0.1], "phase_deg": [90.0, 90.0]}}
+    total = pushing_on_vdd(supply, 1e6) / 1e6
+    assert total.real == pytest.approx(20.0, abs=1e-9)
+    assert total.imag == pytest.approx(5.0, abs=1e-9)
 
 
 def test_buffer_delay_reaches_the_time_error(parameters):

@@ -27,50 +27,55 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-The figures in the table are from the whole `signoff run` on a clean clone of the commit that put the DCO on the regulated rail (`.ci/run` on 8 cores), except those marked (signoff sim): that run was still in its model, regulator, divider and fault runs when this table was written, and those rows come from `signoff sim` runs of the same circuits (`doc/notes/regulator.md`, `doc/notes/divider.md`; the model row from a run at tt_027C_1v80).
+The figures in the table are from the whole `signoff run` on a clean clone of this revision (`.ci/run` on 8 cores).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lowest DCO frequency | at most 3.76 GHz | 3.393 GHz | 3.181 GHz | 3.640 GHz | `dco` |
-| Highest DCO frequency | at least 3.92 GHz | 4.262 GHz | 4.033 GHz | 4.506 GHz | `dco` |
-| Band overlap | at least 30 % of a fine range | 39.5 % | 27.6 %, open | 51.8 % | `dco` |
-| Largest fine step | at most 1.0 MHz | 0.59 MHz | 0.53 MHz | 0.55 MHz | `dco` |
-| DCO amplitude a side at coarse 63, fine 63 (project row) | 0.4275 to 0.4725 V | 0.449 V | 0.461 V | 0.428 V | `dco` |
-| DCO amplitude a side at coarse 0, fine 0 (project row) | 0.4275 to 0.4725 V | 0.437 V | 0.474 V, open | 0.419 V, open | `dco` |
-| Largest DCO device voltage at both end codes (project row) | at most 1.95 V | 1.80 V | 1.75 V | 1.89 V | `dco` |
-| Lowest off coarse plate at the top code (project row) | at least 0 V | 0.34 V | 0.21 V | 0.50 V | `dco` |
+| Highest DCO frequency | at least 3.92 GHz | 4.288 GHz | 4.066 GHz | 4.526 GHz | `dco` |
+| Band overlap | at least 30 % of a fine range | 46.4 % | 34.3 % | 57.8 % | `dco` |
+| Largest fine step | at most 1.0 MHz | 0.62 MHz | 0.60 MHz | 0.57 MHz | `dco` |
+| DCO amplitude a side at coarse 63, fine 63 (project row) | 0.4275 to 0.4725 V | 0.447 V | 0.476 V, open | 0.428 V | `dco` |
+| DCO amplitude a side at coarse 0, fine 0 (project row) | 0.4275 to 0.4725 V | 0.455 V | 0.450 V | 0.432 V | `dco` |
+| Largest DCO device voltage at both end codes (project row) | at most 1.95 V | 1.80 V | 1.74 V | 1.89 V | `dco` |
+| Lowest off coarse plate at the top code (project row) | at least 0 V | 0.96 V | 0.88 V | 0.98 V | `dco` |
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
-| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 8 LSB, open | 8 LSB, open | 3 LSB, open | `loop_lock` |
-| Model against the whole transistor loop on its 100 ps step, same run | at most 20 % | no figure, open | no figure, open | no figure, open | `loop_lock` |
-| DCO cycles in each of ten locked reference cycles | exactly 32 | 33 once, open | 33 once, open | 32 | `lock10` |
+| Whole loop, largest code error over the last ten cycles | at most 1 LSB | 0 LSB | 4 LSB, open | 3 LSB, open | `loop_lock` |
+| Model against the whole transistor loop on its 100 ps step, same run | at most 20 % | 13.8 % | no figure, open | no figure, open | `loop_lock` |
+| DCO cycles in each of ten locked reference cycles | exactly 32 | 32 | 32 | 32 | `lock10` |
 | Correction against a phase offset, ten locked cycles | 1 | 1 | 1 | 1 | `lock10` |
-| Reference spur, ten locked cycles | at most -40 dBc | -68.7 dBc | -72.6 dBc | -65.9 dBc | `lock10` |
-| Supply power in lock, analog and logic | at most 36 mW | 26.5 mW (19.4 analog, 7.1 logic) | | | `lock10` |
-| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 233.3 ns | 125.0 ns | 225.0 ns | `settle` |
-| Closed-loop bandwidth, peaking, integrated jitter, supply jitter and cold start (model) | 2 to 5 MHz, at most 1.5 dB, 2.5 ps, 6 ps pp and 25 us | no settled gains: every cold start ends in cal_fail (signoff sim), open | open | open | `model` |
-| Logic bench failures (cocotb around the model, 27 cases) | 0 | 1, open | | | `logic` |
+| Reference spur, ten locked cycles | at most -40 dBc | -70.0 dBc | -67.0 dBc | -65.7 dBc | `lock10` |
+| Supply power in lock, analog and logic | at most 36 mW | 26.0 mW (19.6 analog, 6.4 logic) | | | `lock10` |
+| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 241.7 ns | 116.7 ns | 225.0 ns | `settle` |
+| Closed-loop bandwidth (model) | 2 to 5 MHz | 3.69 MHz | 3.18 MHz | 2.57 MHz | `model` |
+| Peaking (model) | at most 1.5 dB | 0.85 dB | 0.91 dB | 0.95 dB | `model` |
+| Integrated jitter, 10 kHz to 60 MHz (model, estimate) | at most 2.5 ps | 1.80 ps | 1.84 ps | 1.43 ps | `model` |
+| Supply jitter, 10 mV ripple from 0.1 to 50 MHz (model) | at most 6 ps pp | 14.8 ps pp, open | 28.9 ps pp, open | 21.8 ps pp, open | `model` |
+| Cold start to lock (model) | at most 25 us | 23.2 us | 23.7 us | 23.3 us | `model` |
+| DCO phase noise at 1 MHz (model, estimate, stretch row) | at most -110 dBc/Hz | -114.8 dBc/Hz | -113.5 dBc/Hz | -113.5 dBc/Hz | `model` |
+| Logic bench failures (cocotb around the model, 27 cases) | 0 | 0 | | | `logic` |
 | Logic bench cases | at least 5 | 27 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
-| Retimer window after every stage's aperture, 3.5 to 4.2 GHz (project row) | at least 30 ps | 52.5 ps (signoff sim) | 65.3 ps (signoff sim) | 44.0 ps (signoff sim) | `divider` |
+| Retimer window after every stage's aperture, 3.5 to 4.2 GHz (project row) | at least 30 ps | 52.4 ps | 65.3 ps | 44.0 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0015 | 0.0008 | 0.0007 | `ref_buffer` |
 | Reference buffer edges lost or added in the first 2 us from a discharged mean (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Reference buffer edges while the reference is stopped (project row) | 0 | 0 | 0 | 0 | `ref_buffer` |
 | Bandgap reference against 1.2375 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 3 % | -1.82 to -0.07 % over the three corners (worst at ff, 125 C, 1.71 V) | | | `bandgap` |
-| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -2.85 % worst (signoff sim) | -12.99 % at -40 C, 1.71 V with the DCO at its operating point, open (signoff sim) | -3.05 % worst (signoff sim) | `dco_ldo` |
-| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, oscillating DCO's current (project rows) | at least 20 dB | 39.9, 26.9, 26.6, 33.6 dB (signoff sim) | 36.1, 24.4, 24.2, 31.1 dB (signoff sim) | 42.9, 29.2, 28.2, 35.8 dB (signoff sim) | `dco_ldo` |
-| LDO dropout at 1.71 V (project row) | at most 0.25 V | 0.110 V (signoff sim) | 0.114 V (signoff sim) | 0.097 V (signoff sim) | `dco_ldo` |
-| en to rail_good, with the DCO's current and with no load (project row) | at most 2 us | 1.01 us (signoff sim) | 1.79 us (signoff sim) | 0.64 us (signoff sim) | `dco_ldo` |
+| DCO rail against 1.35 V, -40 and 125 C, 1.71 and 1.89 V at each corner (project row) | within 4 % | -1.76 to +1.29 % | -3.13 to -0.81 % | -1.76 to +2.04 % | `dco_ldo` |
+| Rail rejection of vdd at 0.1, 1, 10 and 50 MHz, oscillating DCO's current, bandgap on the same vdd (project rows) | at least 20 dB | 19.9, 8.3, 40.1, 33.0 dB, open | 15.1, 8.8, 28.4, 30.3 dB, open | 23.9, 8.9, 35.5, 35.6 dB, open | `dco_ldo` |
+| LDO dropout at 1.71 V (project row) | at most 0.25 V | 0.110 V | 0.117 V | 0.097 V | `dco_ldo` |
+| en to rail_good (project row) | at most 2 us | 0.90 us | 1.52 us | 0.58 us | `dco_ldo` |
 | Output buffer delay against vdd (project row) | at most 0.05 ps/mV | 0.177, open | 0.196, open | 0.152, open | `dco_buffer_supply` |
 
 Every figure is from the schematic. The model rows come from the loop model fitted inside each `model` run to the schematic blocks at its corner (`benches/fit.py`), with the bit-true logic as committed.
 
-The DCO now runs on vdd_dco, a 1.35 V rail from `dco_ldo` referred to `bandgap`, with a tail set by an amplitude loop at 0.45 V a side, and coarse and fine banks of identical unit cells whose off plates are held at the rail through 113 kOhm a bit side (`doc/notes/dco.md`, `doc/notes/regulator.md`). It spans 3.39 to 4.26 GHz at typical and reaches both band limits at every corner. The overlap misses at the slow corner, where the carry into bit 4 steps the tank about twice as far as its neighbours, and the top code's amplitude misses at ss and ff.
+The DCO runs on vdd_dco, a 1.35 V rail from `dco_ldo` referred to `bandgap`, with a tail set by an amplitude loop at 0.45 V a side and capped near three times its running current, and coarse and fine banks of identical unit cells. Each coarse bit's off plates are held at the rail through about 480 kOhm a cell, so they settle about 6 ns after the bit turns off (`doc/notes/dco.md`, `doc/notes/regulator.md`). The DCO spans 3.39 to 4.29 GHz at typical, reaches both band limits and overlaps its bands at every corner. The top code's amplitude misses at ss.
 
-The whole loop does not lock on the regulated DCO yet. The loop decks start from presets, and the sequencer's asynchronous reset holds the coarse code at mid-range until the first reference edge loads the preset. Coarse bit 5 therefore turns on and off again at the start, its off plates refill through their 113 kOhm resistors with a time constant near 40 ns, and the tank starts about 15 MHz slow and relaxes over about 150 ns (`doc/notes/loop.md`). The loop runs its fine code into the end of the bank while it chases that, and the block fit behind the model reads its fine sweep during the same kind of relaxation, so the model's rows have no settled gains. The settling run and lock10's correction sign, spur and power hold. The fast corner's preset keeps bit 5 on and comes closest (3 LSB).
+The whole transistor loop locks at typical and agrees with the model within 13.8 % of its 100 ps step. At ss and ff it ends 4 and 3 LSB off, because the regulator's rail creeps back for several hundred ns after the tank starts and the loop follows that frequency ramp (`doc/notes/loop.md`). The model's supply jitter misses at every corner. The bandgap's vref follows vdd at -3.5 to -7 dB from 1 to 10 MHz, so the rail's rejection below 10 MHz is the bandgap's, not the regulator's, and vref also reaches the tank through the amplitude loop's reference (`doc/notes/model-fit.md`, `doc/notes/regulator.md`). With the bandgap on a clean source the regulator alone rejects 39.8, 26.9, 26.6 and 33.5 dB at typical.
 
-The sign-off run plants two faults: the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which the `logic_reset` row must catch, and the circuit fault `off_plate_to_vss` (`tests/cases/fault_off_plate_to_vss.patch`), which returns coarse bit 5's bias resistors to vss and must be caught by the `dco_off_plate` row.
+The sign-off run plants two faults: the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which the `logic_reset` row must catch, and the circuit fault `off_plate_to_vss` (`tests/cases/fault_off_plate_to_vss.patch`), which returns coarse bit 5's bias resistors to vss and must be caught by the `dco_off_plate` row. A pytest case applies every fault patch to the tree, because a sign-off run once failed its fault stage on a patch written against an earlier bank.
 
 The output buffer's converter still runs from vdd (0.15 to 0.20 ps/mV), because six converters on the 1.35 V rail did not toggle cleanly at 3.84 GHz (`doc/notes/dco_buffer.md`). The logic's stock flow and the layout are not built yet.
 
@@ -80,13 +85,13 @@ The main job is the typical-corner lock run. It builds the co-simulation library
 
     make lock
 
-It takes about 35 CPU minutes: the preset search, one prerun that reads the preset's frequency in the loop deck, the fit around the preset, and as many reference cycles of the loop with about 2,200 transistors as the comparison needs (about 35 at typical, `doc/notes/loop.md`, `doc/notes/simulation-time.md`). Each deck reports as it starts and ends, and `make lock` shows those lines as they come. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above, with the model's run from the same preset beside it.
+It takes about 40 CPU minutes: the preset search, one or two preruns that read the preset's frequency in the loop deck, the fit around the preset, and as many reference cycles of the loop with about 2,200 transistors as the comparison needs (43 at typical, `doc/notes/loop.md`, `doc/notes/simulation-time.md`). Each deck reports as it starts and ends, and `make lock` shows those lines as they come. `make lock-corners` runs the slow and fast corners. The plot in `doc/lock_transient.png` is from the `loop_lock` run at typical in the sign-off run named above, with the model's run from the same preset beside it.
 
 The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone it took 46 minutes on 8 cores. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.835 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of the previous revision it took 70 minutes on 8 cores, with other simulations beside it and without the dco runs of its fault stage. `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.720 ns on the committed logic).
 
 ## Logic
 

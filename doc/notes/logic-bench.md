@@ -23,7 +23,7 @@ The frequency counter and the reference-activity counter therefore see a real ck
 | ss_125C_1v71 | fit of this corner at T_DCO/200 | 3.408 to 3.854 | 0.370 | 13.27 | 20 | 4.56 |
 | ff_n40C_1v89 | typed in from the last sign-off run | about 3.87 to 4.30 | about 0.45 (estimate) | 9.7 | 27 | 2.92 |
 
-The fit measures every eighth band and a few fine codes of the lock band, and the plant interpolates the rest. No fit exists at ff_n40C_1v89, where no band holds 3.84 GHz, so that file carries only the band ends of a CI trial and 63 fine steps inside each end band, with TDC edges uniform at the mean step and code 8 at zero skew. Those edges give exactly the period_codes of the table.
+The fit measures every eighth band and a few fine codes of the lock band, and the plant interpolates the rest. The fast corner's file comes from the model run at ff_n40C_1v89 of the sign-off run of the present DCO, whose band 45 holds 3.84 GHz. An earlier file of that corner carried only the band ends of a CI trial, where no band held 3.84 GHz, and cold_ff ended in cal_fail on cycle 1,702.
 
 The divider latency is taken from the divider testbench in every file. The first true ckr edge comes 40.0 DCO cycles after the divider's reset falls (39.9 at ff), which the plant needs as 7.5 cycles (1.95 ns) from the 32nd DCO edge after release. The fit's own figure of 254 ps (308 ps at ss) is only the last retimer stage, from its launching DCO edge to ckr, and is kept in each file as `last_stage_ps`. The TDC latency places the code on therm and is taken from the TDC's sign-off run.
 
@@ -64,12 +64,11 @@ The bench prints one line per case (pass or FAIL with its reasons and figures), 
 
 ## Results
 
-The figures are from the model plant around the RTL in Icarus, with the corner files above. The `logic` bench of the whole `signoff run` on a clean clone of the committed logic gave failures = 1, cases = 27 (about 25 CPU seconds).
+The figures are from the model plant around the RTL in Icarus, with the corner files above. The `logic` bench run by hand on the committed logic with the refreshed fast-corner file gave failures = 0, cases = 27 (17.9 CPU seconds). The whole `signoff run` before that refresh gave failures = 1 (cold_ff).
 
 | Result | Cases |
 |---|---|
-| fail: cal_fail on cycle 1,702, because no band of the fast corner's table holds 3.84 GHz | cold_ff |
-| pass | the other 26, among them both unreachable searches ending in cal_fail with lock low, every cold start at tt within 3,000 cycles (slowest cold_ss on cycle 2,740), the fast corner's residuals from −10 to +10 MHz, and both reference stops |
+| pass | all 27, among them cold_ff (lock on cycle 2,589 in band 45), both unreachable searches ending in cal_fail with lock low, every cold start at tt within 3,000 cycles (slowest cold_ss on cycle 2,740), the fast corner's residuals from −10 to +10 MHz, and both reference stops |
 
 The KDCO cases judge the gains against alpha 0.080 and rho 0.0007, the tracking gains of the five-cycle logic.
 

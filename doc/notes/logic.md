@@ -104,11 +104,11 @@ model/logic.py is bit-true to the RTL at the pins, one call per rising clk_ref e
 
 The search takes 1,580 cycles of windows and settling, and 521 more when the bracket band has no count yet (1,701 or 2,222 edges from reset in these runs).
 
-In the logic bench (`signoff sim signoff/deltank.toml logic`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on the revision with the held integral path, in 21.4 CPU s. Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss is listed below.
+In the logic bench (`signoff sim signoff/deltank.toml logic`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on the revision with the held integral path, in 21.4 CPU s, with the earlier fast-corner file. With the fast-corner file refreshed from the present DCO's fit all 27 pass (17.9 CPU s). Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss with the earlier file is listed below.
 
 | Case | Cause |
 |---|---|
-| cold_ff | no band reaches 3.84 GHz in the fast plant, a DCO range fact, cal_fail on cycle 1,702 |
+| cold_ff | no band reached 3.84 GHz in the earlier fast plant, a DCO range fact, cal_fail on cycle 1,702; with the refreshed file it locks on cycle 2,589 in band 45 |
 
 These figures come from the RTL and a toy plant, not from the schematic.
 

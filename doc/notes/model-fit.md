@@ -27,6 +27,10 @@ Besides the keys that the model requires, the dictionary carries these.
 | tdc | `mode1_code`, `zero_skew_code`, `period_ratio`, `lock_ps`, `step_s` | as in the TDC testbench, and the TDC deck's step |
 | divider | `latency_spread_ps`, `edges` | spread of the latency and the number of ckr edges read |
 | supply | `buffer_delay_ps`, `ref_buffer_delay_ps` | the two buffer delays at vdd |
+| supply | `dco_pushing_rail_hz_per_v` | the tank's pull by vdd_dco alone, from the rail pulse with vdd held |
+| supply | `dco_pushing_direct_hz_per_v`, `dco_pushing_direct_fast_hz_per_v`, `dco_pushing_direct_tau_s` | the rest of the vdd path after the vdd step, settled and fast shares and the pole between them |
+| supply | `pushing_fit` | residuals, windows and spreads of the two fits |
+| supply | `rail_transfer` | vdd_dco over vdd from the AC deck, with vref over vdd and the operating point's rail and tail current |
 | noise | `isf_rms_rad_per_c`, `isf_dc_rad_per_c` | phase advance per charge into tank_p, rms and mean over the cycle |
 | noise | `kick_c`, `kicks`, `kick_phase_cycles`, `kick_delay_s` | the kicks, the phase of each after a rising crossing, and the delay that a positive kick causes there |
 | noise | `pair_a2_per_hz_1mhz`, `pair_white_a2_per_hz`, `pair_flicker_corner_hz`, `pair_a2_per_hz_1mhz_by_phase` | drain current noise of one pair device, mean over the cycle and at each of its 12 points |
@@ -39,7 +43,8 @@ Besides the keys that the model requires, the dictionary carries these.
 
 | Deck | Content | What it gives |
 |---|---|---|
-| `dco/codes.sp` | bandgap, dco_ldo, bias_gen, DCO, dco_buffer, divider and the top level's loads, one transient at T_DCO/50 in pipe mode | band table, lock band, fine codes around 3.84 GHz, supply step, divider latency |
+| `dco/codes.sp` | bandgap, dco_ldo, bias_gen, DCO, dco_buffer, divider and the top level's loads, one transient at T_DCO/50 in pipe mode | band table, lock band, fine codes around 3.84 GHz, vdd step and rail pulse, divider latency |
+| `rail_transfer/rail.sp` | the same circuit at the hold code, `.ac` from vdd at the operating point | rail transfer and vref over vdd |
 | `dco_kicks/kicks.sp` | the same circuit at the lock band and the hold code, amp_out preset at `amplitude_loop_v`, T_DCO/200 | impulse sensitivity, bias points for `.noise` |
 | `tdc/tdc.sp` | `benches/tdc.sp` with every line node written out | code transitions, mode-1 code, mean step, lock point |
 | `tdc_supply/tdc.sp` | the same deck to the second register edge, TDC supply 10 mV higher | TDC lock point against supply |
@@ -102,12 +107,57 @@ The lock point against supply comes from a second run of the first two cycles wi
 
 ## Supply
 
+The model turns ripple on vdd into a frequency deviation of the DCO through
+
+    K(f) = K_direct(f) + K_rail H_rail(f)
+    K_direct(f) = K_settled + (K_fast - K_settled) j2πfτ / (1 + j2πfτ)
+
+where H_rail is vdd_dco over vdd, K_rail the tank's pushing on its own rail, and K_direct every other path from vdd to the tank (bias_gen, the bandgap's vref into the amplitude loop's reference, and the buffer and divider on vdd). The two pushing figures come from two disturbances in the DCO deck at the hold code, each read over back-to-back windows of four periods (an even count, because the divider loads odd and even cycles differently).
+
 | Figure | Made from |
 |---|---|
-| `dco_pushing_direct_hz_per_v`, `dco_pushing_rail_hz_per_v` | the hold code in windows of four periods, 3 ns before and 9 ns after a 50 mV vdd step (100 ps ramp) in the DCO transient, fitted to the step on vdd and the mean of vdd_dco in each window |
+| `dco_pushing_rail_hz_per_v` | a 1 mA current pulse drawn from vdd_dco by a bench source for 15 ns while vdd holds, so the bandgap, bias_gen and the regulator's reference stay put. The windows run from 3 ns before the pulse to 30 ns after its start, and are fitted to a constant, a linear drift and the mean of vdd_dco in each window |
+| `dco_pushing_direct_hz_per_v`, `dco_pushing_direct_fast_hz_per_v`, `dco_pushing_direct_tau_s` | a 50 mV vdd step (100 ps ramp) 3 ns after the kicks' time. The rail's share, K_rail times the move of vdd_dco from its mean before the step, is taken out of every window from 3 ns before to 60 ns after the step, and the rest is fitted to a step through one pole at every τ of a log grid from 0.5 to 200 ns. The best τ must lie inside the grid. Windows that start within 1 ns of the step are left out, because they hold the supply edge's coupling into the tank |
+| `rail_transfer` | AC from vdd to vdd_dco (and to vref) at the operating point, with the bandgap, dco_ldo and bias_gen on vdd and the DCO at the lock band and the hold code. The DCO does not oscillate there, so its amplitude loop rests at the tail's ceiling (`tail_ma`) and the regulator carries three to four times the running load. The table's note says so, and keeps the running amp_out level beside it |
 | `buffer_ps_per_mv` | the DCO output buffer testbench, sign kept |
 | `tdc_ps_per_mv` | the TDC runs above |
 | `ref_buffer_ps_per_mv` | the sixth reference edge at vdd and vdd + 10 mV, sign kept. The buffer's mean starts settled, so the sixth edge reads within 0.0001 ps/mV of the eighteenth that the reference-buffer testbench uses, in a third of the run |
+
+The vdd step comes before the rail pulse, because the pulse upsets the amplitude loop for tens of ns. `pushing_fit` keeps the fit's own figures: the rms residual, the share of the pole still unsettled at the last window (`unsettled_share`), the rail's move after the step, the drift of the hold before the step (`drift_before_hz_per_s`), and for the pulse its drift, residual and the rail's spread (`rail_fit`). The two parts add 64 ns to the DCO deck, whose CPU time rose from about 430 s to 580 to 600 s (Results below).
+
+At the operating point the amplitude loop rests at the tail's ceiling, near 8 mA at typical against the oscillating DCO's 2.06 mA. A source that held amp_out at its running level gave the running load, but it is an ideal element inside the core, so the deck takes the operating point as it is. The deck sets `.nodeset v(vdd_dco)=1.35`, because signoff's simulator settings once found a false operating point with the rail above the supply, and the fit fails where the operating point's rail lies more than 5 % from 1.35 V.
+
+### What carries the ripple
+
+The bandgap's vref follows vdd at -21 dB at 100 kHz and -5 to -6 dB from 1 to 10 MHz at tt, and the regulator passes vref to the rail. In this deck, with the bandgap and bias_gen on vdd as in the top level, the rail's rejection at typical is 19.8, 8.5, 40.6 and 22.5 dB at 0.1, 1, 10 and 50 MHz. The dco_ldo testbench with the bandgap on a clean source read 39.8, 26.9, 26.6 and 33.5 dB, and with both on the rippled vdd 19.9, 8.3, 40.1 and 33.0 dB (`doc/notes/regulator.md`), so below 10 MHz the rail's ripple is set by the bandgap's rejection and not by the regulator's.
+
+The tank's pushing on its rail is small. At tt the 1 mA pulse moves the rail by 14 mV and the tank by about 0.3 MHz, so K_rail is -21 MHz/V, where the earlier fit, which took its rail share from the vdd step, read -392 MHz/V. That figure was a proxy for the other transients that follow a vdd step. The pulse does not fit a static coefficient well. After the pulse ends the rail overshoots while the amplitude loop recovers, and the tank moves against the sign that the pulse itself gave, which leaves an 81 kHz residual at tt and 124 kHz at ss. A slower part of K_rail cannot be told apart from the drift in 30 ns.
+
+K_direct dominates at every corner. After the vdd step amp_out rises by 3 mV over about 30 ns at tt, and the tank follows with τ = 19 ns from -8.7 to +29.6 MHz/V. Most of it comes through vref. Two trial decks at tt outside signoff (the hold code from the operating point, a 50 mV vdd step at 25 ns) differ only in the bandgap's supply. With the bandgap on vdd, vref rises by 28 mV and the tank is 1.05 MHz higher 40 to 60 ns after the step than with the bandgap on a clean source, which is 21 MHz/V on vdd, or 37 MHz per volt of vref through the amplitude loop's reference.
+
+The model holds K_settled down to 100 kHz, although vref's own transfer falls from 0.57 at 1 MHz to 0.09 at 100 kHz. The share through vref is therefore read high below about 1 MHz. At ss the hold was still rising by 0.069 MHz/ns before the step, and that drift was not taken out of the step.
+
+### Results
+
+The runs are `signoff sim signoff/deltank.toml model --corner NAME` on the schematic, with the rail transfer at the operating point as committed. The pushing and transfer figures are the fit's, and the jitter figures come from the model fitted to them at the corner. Jitter and phase noise are estimates.
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| CPU: DCO deck, kick deck, rail transfer, whole fit | 587, 295, 21, 1,058 s | 566, 248, 5, 975 s | 660, 226, 16, 1,051 s |
+| K_rail (rail spread in the pulse, residual) | -21.2 MHz/V (13.8 mV, 81 kHz) | 75.0 MHz/V (15.4 mV, 124 kHz) | -54.7 MHz/V (13.5 mV, 85 kHz) |
+| K_fast, K_settled, τ | -8.7, 29.6 MHz/V, 19.3 ns | -29.8, -59.1 MHz/V, 19.3 ns | -6.0, 39.5 MHz/V, 10.5 ns |
+| Unsettled at the last window, residual, hold drift before the step | 4.7 %, 72 kHz, 0.008 MHz/ns | 4.7 %, 43 kHz, 0.069 MHz/ns | 0.4 %, 54 kHz, -0.003 MHz/ns |
+| Rail rejection at 0.1, 1, 10, 50 MHz | 19.8, 8.5, 40.6, 22.5 dB | 15.0, 9.2, 26.9, 24.4 dB | 23.8, 9.1, 35.6, 22.3 dB |
+| vref over vdd at the same points | -21.4, -5.0, -6.2, -16.5 dB | -16.4, -3.5, -6.7, -17.5 dB | -25.5, -7.2, -5.8, -15.5 dB |
+| Tail current (the ceiling) and rail at the operating point | 7.89 mA, 1.341 V | 6.50 mA, 1.338 V | 8.79 mA, 1.334 V |
+| Bandwidth, peaking | 3.69 MHz, 0.84 dB | 3.18 MHz, 0.91 dB | 2.57 MHz, 0.95 dB |
+| Integrated jitter | 1.80 ps | 1.84 ps | 1.43 ps |
+| Cold start, 72 runs | 23.2 us, none in cal_fail | 23.7 us, none in cal_fail | 23.3 us, none in cal_fail |
+| DCO phase noise at 1 MHz | -114.8 dBc/Hz | -113.5 dBc/Hz | -113.5 dBc/Hz |
+| Supply jitter (worst ripple) | 14.8 ps pp (2.97 MHz) | 28.9 ps pp (1.69 MHz) | 21.8 ps pp (0.55 MHz) |
+| Linear loop, buffer alone | 15.8 ps pp, 3.5 ps pp | 25.7 ps pp, 3.9 ps pp | 21.7 ps pp, 3.0 ps pp |
+
+The supply_jitter row (6 ps pp for 10 mV peak from 100 kHz to 50 MHz) is still missed, by 8.8 ps at tt, 22.9 ps at ss and 15.8 ps at ff, against 69.3, 95.2 and 9.7 ps pp with the earlier fit. At every corner the DCO's frequency deviation sets it, and the share on vdd other than the rail is the larger part at the worst ripple: in the linear loop at tt it alone gives 15.2 ps pp at 1.7 MHz and the rail's share 3.2 ps pp, at ss 31.8 and 9.6 ps pp at 1.7 MHz, and at ff 24.4 and 6.2 ps pp at 0.31 MHz. The two partly cancel, and the output buffer adds 3.0 to 3.9 ps pp at every frequency. At tt most of both DCO shares starts at the bandgap, whose vref follows vdd at -3.5 to -7 dB from 1 to 10 MHz and reaches the tank through the amplitude loop's reference and through the regulator. The bandwidth, peaking, integrated jitter and cold-start rows are met at all three corners.
 
 ## Divider latency
 
@@ -191,4 +241,7 @@ Step `loop` at tt_027C_1v80 with the preset (28, 23.2) took 179 CPU s (DCO 25 s,
 - A flicker corner per bias point failed at ss, because M1 is off at some phases and its density there rises with frequency. The corner is now taken from the mean spectrum over the cycle.
 - The first fit at ff_n40C_1v89 after the kick deck moved stopped in the device noise with "the noise density has no white floor inside the sweep" (`build/work-fit-model-ff`). The pair's mean spectrum had its floor, and the bias current's did not. It is white near 1.7e-23 A²/Hz from about 100 MHz to 2 GHz at every corner, and it falls again above 4 GHz, to 1.1e-23 A²/Hz at 10 GHz. Its lowest density therefore lay at the top of the 10 GHz sweep, with two points within 25 % of it at ff and three at tt, and the floor had come from the roll-off at every corner. Neither the kick deck's bias points (the bias deck does not use them) nor the device noise at -40 C was the cause. The sweep now ends at 4 GHz, where the bias current has ten points near its floor at tt and ff, and the ff fit runs to the end (`build/work-fit2-model-ff`).
 - After the coarse bank took its xhigh segments, the kick deck read its code 5 MHz above 3.84 GHz, the twenty kicks spanned 1.03 cycles, and the plain mean of their steps read -3.3e10, +4.8e10 and -4.3e10 rad/C after starts of 10, 20 and 30 ns at tt. With the DCO's phase noise at 1 MHz set by the bias share through that mean, the model gave -97.8 dBc/Hz at tt (`build/work-fit2a-model-tt`). The mean is now taken over the cycle (Impulse sensitivity).
+- The first fit read the tank's pushing on its rail from a vdd step, regressed on the mean of vdd_dco in windows 9 ns after it (-392 MHz/V at tt, -329 at ss, -49 at ff). The rail moves only a few mV there, and the bandgap, bias_gen and the amplitude loop's reference move with it in time, so the coefficient was a proxy and gave the model 69.3 ps pp of supply jitter at tt. The rail is now disturbed alone, by a current pulse while vdd holds, and the vdd step is read with the rail's share known (Supply).
+- The rail transfer is taken at the operating point, where the amplitude loop rests at its ceiling and the core draws 6.5 to 8.8 mA instead of 2.0 to 2.9. A source holding amp_out at its running level gave the running load (supply jitter 14.9, 29.5 and 22.1 ps pp), but it is an ideal element inside the core and left out the amplitude loop's answer to the rail, so the deck takes the operating point as it is (14.8, 28.9 and 21.8 ps pp). With that source the first signoff run landed on a false operating point with vdd_dco at 2.2 V, so the deck starts the rail at 1.35 V with `.nodeset`, and the fit checks the rail at the operating point.
+- In a trial deck at tt (the hold code from the operating point), 40 ns of windows after the vdd step put τ at 36 ns with a third of the share still to come, so the settled figure rested on the extrapolation. Over 70 ns the same record gave 17 ns. The windows now run for 60 ns, and under 5 % is left at the last one at tt and ss.
 - An earlier amplitude limiter modulated the swing and the period at ff_n40C_1v89 near 210 MHz. With the present amplitude loop the period and cycle-peak spreads at the hold code there are 0.012 ps and 1.4 mV.

@@ -150,10 +150,11 @@ From `signoff sim -j 1 signoff/deltank.toml dco_ldo --corner NAME --out build/wo
 | rail_error_pct (worst of the four) | -0.80 | -0.99 | -1.28 |
 | dco_load_ma (DCO at its operating point) | 8.00 | 6.60 | 8.92 |
 | dco_oscillating_ma | 2.06 | 2.90 | 1.66 |
-| psrr_0p1mhz_db | 39.8 | 36.0 | 42.9 |
-| psrr_1mhz_db | 26.9 | 24.4 | 29.2 |
-| psrr_10mhz_db | 26.6 | 24.1 | 28.2 |
-| psrr_50mhz_db | 33.5 | 30.9 | 35.7 |
+| psrr_0p1mhz_db, bandgap on a clean source | 39.8 | 36.0 | 42.9 |
+| psrr_1mhz_db, bandgap on a clean source | 26.9 | 24.4 | 29.2 |
+| psrr_10mhz_db, bandgap on a clean source | 26.6 | 24.1 | 28.2 |
+| psrr_50mhz_db, bandgap on a clean source | 33.5 | 30.9 | 35.7 |
+| psrr at 0.1, 1, 10 and 50 MHz, bandgap on the rippled vdd | 19.9, 8.3, 40.1, 33.0 | 15.1, 8.8, 28.4, 30.3 | 23.9, 8.9, 35.5, 35.6 |
 | psrr_50mhz_tran_db | 33.8 | 31.4 | 35.9 |
 | rail_ripple_mean_v | 1.3465 | 1.3295 | 1.3446 |
 | dropout_v | 0.110 | 0.117 | 0.097 |
@@ -203,6 +204,8 @@ The rejection and dropout rows ask for the corners only, so the crossings are no
 CPU s above is each run's own (`cpu_s`, its ngspice children), on a machine shared with other runs (load average 7 to 8 on 8 cores). The three corners took 394, 430 and 497 CPU s in all (tt, ss, ff, `signoff sim` with its own overhead), 22 CPU minutes for the bench, against 771 and 1,142 CPU s at tt and ff with the 200 ns oscillating run. A crossing now takes 65 to 99 s, of which the oscillating run is about 70 % (69 s of the 81 s at ff, -40 C, 1.89 V, from its files' times), and the decks without the DCO take about 1 s each apart from the dropout sweep (7 s).
 
 ## Design failures
+
+- **Rejection read with a clean bandgap.** The bench powered the bandgap from its own clean source, so that its dropout sweep moves the regulator's supply alone, and its AC and ripple decks then left vref still. On chip the bandgap shares vdd, and its vref follows vdd at -21 dB at 100 kHz and -3.5 to -7 dB from 1 to 10 MHz, which the regulator passes to the rail. The model's fit found it with both on vdd. The AC and ripple decks now drive both sources, and the rejection falls to 8.3 to 8.9 dB at 1 MHz and 15.1 to 23.9 dB at 100 kHz (last table row, `signoff sim` runs of the dco_ldo bench at each corner), so ldo_psrr_0p1mhz and ldo_psrr_1mhz are open. The fix is in the bandgap: a supply-rejecting core or a filter between vref and the regulator's reference.
 
 - **Amplifier polarity in the bandgap.** The first netlist put node_a on the mirror side of the pair, which made the loop positive through the R1 branch (its tap moves more with vref than the diode branch does), and vref sat at 1.59 V. We swapped the inputs.
 - **Long pfet threshold.** At L = 2 um pfet_01v8 has a threshold of 1.03 to 1.13 V (tt to ss at -40 C). The bandgap's mirror then left the pair 0.1 V across it and the output device at its limit. We moved the mirrors, the output device and every LDO pfet in the signal path to pfet_01v8_lvt.

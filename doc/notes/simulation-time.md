@@ -69,20 +69,19 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 
 ## CI table
 
-From the whole `signoff run` on a clean clone of the commit that put the DCO on the regulated rail (`.ci/run` on 8 cores). The CPU figures are each bench's own prints at tt_027C_1v80.
+From the whole `signoff run` on a clean clone of the revision before this one (`.ci/run` on 8 cores, six runs at a time). That run took 70 minutes in all while two to six other ngspice runs shared the machine, and its fault stage stopped at once on a stale patch, so the `off_plate_to_vss` fault's three dco runs (about 12 CPU minutes each) are not in it. The CPU figures are each bench's own prints.
 
-| CI bench | Runs | CPU a run | Note |
+| CI bench | Runs | CPU a run (tt, ss, ff) | Note |
 |---|---|---|---|
-| `dco` | 3 corners | about 17 minutes | T_DCO/50 with the warping taken out of each window, then three held codes for amplitude, device voltages and pushing |
+| `dco` | 3 corners | 12 to 14 minutes of wall time each | T_DCO/40 with the warping taken out of each window, then the end codes for amplitude, device voltages and pushing |
 | `tdc` | 3 corners and 10 samples | about 2 minutes | 40 stages, three cycles at a 7 ps step |
-| `loop_lock` | 3 corners | 2,591, 2,242 and 2,621 CPU s on transistors at tt, ss and ff | search, preruns, fit around the preset, then all 42 loop cycles, because the model never holds on the regulated DCO (`doc/notes/loop.md`) |
-| `settle` | 3 corners | 1,310, 946 and 1,306 CPU s | T_DCO/25, ended 12 comparisons after the entry |
-| `lock10` | 3 corners | 1,427 and 1,160 CPU s on transistors at tt and ss | T_DCO/25 |
-| `model` | 3 corners | fit about 22 minutes (its DCO run alone 1,297 CPU s in a `signoff sim` run at tt), model about 1 minute | the fit's DCO run now waits 30 ns for the amplitude loop and 3 to 6 ns after carries |
-| `divider` | 3 corners | about 10.5 minutes | five tank frequencies, a probe copy of every retimer stage |
+| `loop_lock` | 3 corners | 2,275, 2,122 and 2,421 CPU s on transistors, plus the fit around the preset (113, 109 and 122 s) | search, two preruns, then 43 loop cycles at every corner (`doc/notes/loop.md`) |
+| `settle` | 3 corners | 851, 640 and 808 CPU s | T_DCO/25, ended 12 comparisons after the entry |
+| `lock10` | 3 corners | 1,137, 987 and 1,067 CPU s on transistors | T_DCO/25 |
+| `model` | 3 corners | fit 812, 807 and 885 CPU s, model about 2 minutes | the fit's supply part has since grown by about 200 CPU s a corner (`doc/notes/model-fit.md`) |
+| `divider` | 3 corners | about 4.5 minutes | three tank frequencies, a probe copy of every retimer stage |
 | `ref_buffer`, `dco_buffer_supply` | 3 corners each | about 1 minute and 15 s | |
 | `logic`, `logic_reset` | no corners | under 1 minute | Icarus |
 | `bandgap` | 3 corners and four crossings each | seconds | |
-| `dco_ldo` | 3 corners and four crossings each | 2 to 4 minutes a run | operating point, AC, starts with and without the DCO's current, and a 200 ns run of the oscillating DCO |
-| fault `off_plate_to_vss` | `dco` at 3 corners | about 17 minutes a run | |
-
+| `dco_ldo` | 3 corners and four crossings each | 56 to 88 CPU s a crossing | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
+| fault `off_plate_to_vss` | `dco` at 3 corners | about 12 minutes a run | not run in the run above |
