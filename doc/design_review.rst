@@ -514,7 +514,9 @@ built yet is also listed in ``signoff/pending``.
        0.2 MHz of preset error). Settle ends 12 comparisons after entry.
      - ``settle`` and ``loop_lock`` at three corners;
        ``tests/test_logic_trace.py``
-     - yes (settle's fast corner is listed in ``signoff/pending``)
+     - yes (settle 241.7, 116.7 and 225.0 ns in the sign-off run; the
+       transistor loop holds at tt, while at ss and ff the regulator's slow
+       tail keeps it off, listed in ``signoff/pending``, lock_corners)
    * - R50
      - From the measured costs (settle 33 CPU minutes a corner at 60
        comparisons, dco 26 to 38, lock10 70 over three corners, the LDO's 15
@@ -526,9 +528,9 @@ built yet is also listed in ``signoff/pending``.
      - ``doc/notes/simulation-time.md``, restated from the sign-off run
      - partly: the LDO's crossings run as operating-point and AC decks
        after a 100 ns run of the oscillating DCO, and the divider takes about
-       4.5 CPU minutes a corner; in ``signoff sim`` runs on a busy machine
-       settle took 12 to 20, dco 18 to 20 and the locking run 35 to 46 CPU
-       minutes a corner, listed in ``signoff/pending`` (bench_cpu)
+       4.5 CPU minutes a corner; in the sign-off run settle took 11 to 14
+       and the locking run 38 to 42 CPU minutes a corner, and dco 12 to 14
+       minutes of wall time, listed in ``signoff/pending`` (bench_cpu)
    * - R51
      - The plan's gains were set for three edges of latency, and the loop has
        five. There 0.10 and 0.0011 give 3.61 to 5.29 MHz and 1.83 dB over a

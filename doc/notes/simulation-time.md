@@ -69,19 +69,19 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 
 ## CI table
 
-From the whole `signoff run` on a clean clone of the revision before this one (`.ci/run` on 8 cores, six runs at a time). That run took 70 minutes in all while two to six other ngspice runs shared the machine, and its fault stage stopped at once on a stale patch, so the `off_plate_to_vss` fault's three dco runs (about 12 CPU minutes each) are not in it. The CPU figures are each bench's own prints.
+From the whole `.ci/run` on a clean clone of this revision on 8 cores, with signoff running six benches at a time and nothing else on the machine. It took 94 minutes and ended in SIGNOFF OPEN: 73 minutes for the rows and 20 for the planted faults, whose `off_plate_to_vss` copy runs the dco bench at three corners after every row has finished. The CPU figures are each bench's own prints at tt, ss and ff.
 
 | CI bench | Runs | CPU a run (tt, ss, ff) | Note |
 |---|---|---|---|
-| `dco` | 3 corners | 12 to 14 minutes of wall time each | T_DCO/40 with the warping taken out of each window, then the end codes for amplitude, device voltages and pushing |
+| `dco` | 3 corners | about 16 CPU minutes (15 minutes of wall time) | T_DCO/40 with the warping taken out of each window, then the end codes for amplitude, device voltages and pushing |
 | `tdc` | 3 corners and 10 samples | about 2 minutes | 40 stages, three cycles at a 7 ps step |
-| `loop_lock` | 3 corners | 2,275, 2,122 and 2,421 CPU s on transistors, plus the fit around the preset (113, 109 and 122 s) | search, two preruns, then 43 loop cycles at every corner (`doc/notes/loop.md`) |
-| `settle` | 3 corners | 851, 640 and 808 CPU s | T_DCO/25, ended 12 comparisons after the entry |
-| `lock10` | 3 corners | 1,137, 987 and 1,067 CPU s on transistors | T_DCO/25 |
-| `model` | 3 corners | fit 812, 807 and 885 CPU s, model about 2 minutes | the fit's supply part has since grown by about 200 CPU s a corner (`doc/notes/model-fit.md`) |
+| `loop_lock` | 3 corners | 2,569, 2,376 and 2,669 CPU s on transistors, plus the fit around the preset (119, 117 and 121 s) | search, two preruns, then 43 loop cycles at every corner (`doc/notes/loop.md`) |
+| `settle` | 3 corners | 1,046, 764 and 1,062 CPU s | T_DCO/25, ended 12 comparisons after the entry |
+| `lock10` | 3 corners | 1,110, 1,076 and 1,211 CPU s on transistors | T_DCO/25 |
+| `model` | 3 corners | fit 1,154, 1,132 and 1,207 CPU s, model 125, 124 and 132 s | the fit's DCO deck carries the vdd step and the rail pulse (`doc/notes/model-fit.md`) |
 | `divider` | 3 corners | about 4.5 minutes | three tank frequencies, a probe copy of every retimer stage |
 | `ref_buffer`, `dco_buffer_supply` | 3 corners each | about 1 minute and 15 s | |
 | `logic`, `logic_reset` | no corners | under 1 minute | Icarus |
 | `bandgap` | 3 corners and four crossings each | seconds | |
-| `dco_ldo` | 3 corners and four crossings each | 56 to 88 CPU s a crossing | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
-| fault `off_plate_to_vss` | `dco` at 3 corners | about 12 minutes a run | not run in the run above |
+| `dco_ldo` | 3 corners and four crossings each | 45 to 90 CPU s a crossing | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
+| fault `off_plate_to_vss` | `dco` at 3 corners | about 16 CPU minutes a run | starts after the rows, so it adds its whole run to the sign-off time |
