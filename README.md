@@ -27,7 +27,7 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-The figures in the table are from the whole `signoff run` on a clean clone of this revision (`.ci/run` on 8 cores).
+The figures in the table are from the whole `signoff run` on a clean clone of commit 7c28071 (`.ci/run` on 8 cores); the commits after it change only documents and the project's own rows of `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of this revision it took 94 minutes on 8 cores and ended in SIGNOFF OPEN (73 minutes for the rows, 20 for the planted faults), over the 90 minutes that leave room under CI's 120 (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.720 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit 7c28071 it took 94 minutes on 8 cores and ended in SIGNOFF OPEN (73 minutes for the rows, 20 for the planted faults), over the 90 minutes that leave room under CI's 120 (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.720 ns on the committed logic).
 
 ## Logic
 

@@ -43,7 +43,7 @@ The bench prints the preset, the frequency of the search, of every prerun and of
 
 ## Runs
 
-All runs are on the schematic at T_DCO/25, from `signoff sim signoff/deltank.toml loop_lock --corner CORNER` on this revision of the loop (40-stage TDC, trtol restored).
+All runs are on the schematic at T_DCO/25, from `signoff sim signoff/deltank.toml loop_lock --corner CORNER` on the first revision of the loop with the 40-stage TDC and trtol restored, before the regulated DCO.
 
 | Figure | tt_027C_1v80, acquire | tt_027C_1v80, tracking gains only | ff_n40C_1v89, tracking gains only |
 |---|---|---|---|
@@ -67,9 +67,26 @@ The skew is read at the TDC's pins (clk_ref and ckr at half supply). Code 8 span
 
 The fast-corner run is made with the tracking gains only and with the older prerun rule (a quarter unit of tolerance and the search's mean step). It needed three preruns because the fine step at code 52 (0.30 MHz) is well below the search's mean. Its loop run read the preset 1.4 MHz faster than its last prerun at the same code, so the first cycles drifted 3.1 ps a cycle before the filter acted, and the last ten codes did not settle within one. The cause is not known yet. At ss_125C_1v71 the bench stops after its first prerun, because the fastest code of the DCO reaches only about 3.83 GHz in the loop deck (`lock_corners` in `signoff/pending`).
 
-### Sign-off run
+### Sign-off run, regulated DCO
 
-The whole `signoff run` on a clean clone of this revision gave, on the schematic:
+The whole `.ci/run` on a clean clone of commit 7c28071 (DCO on the regulated rail, off plates biased through about 480 kOhm a cell, coarse preset shown from reset) gave, on the schematic:
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| preset (coarse, fine) | 24, 30.428 | 10, 29.000 | 43, 39.531 |
+| preruns, prerun and loop frequency at the preset's integer code | 2, 3840.21 and 3840.21 MHz | 2, 3840.00 and 3839.87 MHz | 2, 3840.26 and 3840.18 MHz |
+| locked fine units (from the last ten cycles) | 30.80 | 34.50 | 36.00 |
+| final phase error | −2.2 ps | −64.9 ps | +22.0 ps |
+| residual_lsb | 0 | 4 | 3 |
+| hold entry, transistor and model | 30 and 26 | none and none | none and none |
+| step_error_pct | 13.8 % | no figure | no figure |
+| CPU: search, preruns, loop | 214 s, 373 s, 1,982 s | 162 s, 364 s, 1,850 s | 168 s, 427 s, 2,074 s |
+
+At ss and ff the locked fine code ends 5.5 and 3.5 units from the preset, which is the regulator's slow tail above (Problems met).
+
+### Sign-off run, first loop
+
+The whole `signoff run` on a clean clone of the first loop's revision, before the regulated DCO, gave, on the schematic:
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

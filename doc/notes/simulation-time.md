@@ -69,7 +69,7 @@ The settling run costs about 32 ms a point, about half the whole loop's, because
 
 ## CI table
 
-From the whole `.ci/run` on a clean clone of this revision on 8 cores, with signoff running six benches at a time and nothing else on the machine. It took 94 minutes and ended in SIGNOFF OPEN: 73 minutes for the rows and 20 for the planted faults, whose `off_plate_to_vss` copy runs the dco bench at three corners after every row has finished. The CPU figures are each bench's own prints at tt, ss and ff.
+From the whole `.ci/run` on a clean clone of commit 7c28071 on 8 cores, with signoff running six benches at a time and nothing else on the machine. It took 94 minutes and ended in SIGNOFF OPEN: 73 minutes for the rows and 20 for the planted faults, whose `off_plate_to_vss` copy runs the dco bench at three corners after every row has finished. The CPU figures are each bench's own prints at tt, ss and ff.
 
 | CI bench | Runs | CPU a run (tt, ss, ff) | Note |
 |---|---|---|---|
