@@ -48,7 +48,7 @@ The figures in the table are from the whole `signoff run` on a clean clone of co
 | Correction against a phase offset, ten locked cycles | 1 | 1 | 1 | 1 | `lock10` |
 | Reference spur, ten locked cycles | at most -40 dBc | -70.0 dBc | -67.0 dBc | -65.7 dBc | `lock10` |
 | Supply power in lock, analog and logic | at most 36 mW | 26.0 mW (19.6 analog, 6.4 logic) | | | `lock10` |
-| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 241.7 ns | 116.7 ns | 225.0 ns | `settle` |
+| Settling from preset codes and 100 ps to within one TDC step of the lock phase for 12 comparisons (behavioural DCO and dividers fitted at the corner) | at most 500 ns | 241.7 ns | 116.7 ns, from a first comparison of 76.8 ps, not 100 ps (`signoff/pending`, settle_start_ss) | 225.0 ns | `settle` |
 | Closed-loop bandwidth (model) | 2 to 5 MHz | 3.69 MHz | 3.18 MHz | 2.57 MHz | `model` |
 | Peaking (model) | at most 1.5 dB | 0.85 dB | 0.91 dB | 0.95 dB | `model` |
 | Integrated jitter, 10 kHz to 60 MHz (model, estimate) | at most 2.5 ps | 1.80 ps | 1.84 ps | 1.43 ps | `model` |

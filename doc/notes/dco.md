@@ -261,4 +261,4 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 - Band-end carries of 3.0 and 1.0 ns instead of 6.0 and 3.0, with 5 ns for the first code and 10 ns after the jump (`build/work-dco-fast1-tt_027C_1v80`), cut the testbench to 391 simulated ns but read every band end after a carry low, by up to 5.8 MHz after the carry that turns bit 5 off. The error decayed over 15 to 25 ns, near the amplitude loop's time constant and far slower than the 5 ns plate RC, and the worst overlap read 28.64 % against 31.37 %. The carries keep 6.0 and 3.0 ns.
 - **Bit 5 turned off at the start of the loop decks.** The sequencer's reset put the coarse code at mid-range until the first reference edge loaded the preset, so an off bit's plates were emptied by its pull-downs and refilled through 113 kOhm with a time constant near 40 ns, and the tank started about 15 MHz slow (`doc/notes/loop.md`). The logic now shows the preset from reset, and the plates of bits 3 to 5 refill through 60, 30 and 15 kΩ. A design deck at typical that steps coarse 63 to 0 now reads the top band within 3 MHz of its final frequency 10 ns after the jump.
 - **Bias resistors on the line driver's input.** The first 15, 30 and 60 kΩ hung on each bit's inverted line, which is also the input of the bit's gate driver. A bit turning off then held its plates at vss through the resistors, pulled that node low enough to turn its own line back on, and latched on: bits 3 to 5 had no effect on the tank (coarse 0 read 3.65 GHz at typical in a `signoff sim` run). Each of those bits now drives its resistors from a kit inverter of its own.
-- **Carry steps from the bias resistors' end capacitance.** The kit poly resistors carry half their substrate capacitance at each terminal, about 2 fF at the plate end of a 120 µm res_high_po_0p35. Bits 0 to 2 then had up to 2 fF of extra off capacitance on one or a few cells, so their cells switched about 14 % (bit 0) to 4 % (bit 2) less capacitance than those of bits 3 to 5, and the carries into bits 4 and 5 stepped the bank by 1.47 and 1.53 times the mean step (AC analysis of the bank at ss_125C_1v71, 3.4 GHz). At ss the overlap of bands 47 and 48 was 2.2 MHz in a design deck with each code settled for 40 ns. The resistors of bits 0 to 3 now start at the plate with a short res_xhigh_po_0p35 segment (16.3 µm for 120 kΩ, 8.1 µm for 60 kΩ), and the same steps are 1.03 and 1.09 times the mean; bands 47 and 48 then overlap by 7.1 MHz in the same deck. A res_xhigh_po_0p35 of 2 µm (15 kΩ) gave a wrong operating point (64.9 V on bit 5's plates), so bits 4 and 5 keep res_high_po_0p35.
+- **Carry steps from the bias resistors' end capacitance.** The kit poly resistors carry half their substrate capacitance at each terminal, about 2 fF at the plate end of a 120 µm res_high_po_0p35. Bits 0 to 2 then had up to 2 fF of extra off capacitance on one or a few cells, so their cells switched about 14 % (bit 0) to 4 % (bit 2) less capacitance than those of bits 3 to 5, and the carries into bits 4 and 5 stepped the bank by 1.47 and 1.53 times the mean step (AC analysis of the bank at ss_125C_1v71, 3.4 GHz). At ss the overlap of bands 47 and 48 was 2.2 MHz in a design deck with each code settled for 40 ns. The resistors of bits 0 to 3 now start at the plate with a short res_xhigh_po_0p35 segment (16.3 µm for 120 kΩ, 8.1 µm for 60 kΩ), and the same steps are 1.03 and 1.09 times the mean; bands 47 and 48 then overlap by 7.1 MHz in the same deck. A res_xhigh_po_0p35 of 2 µm (15 kΩ) gave a wrong operating point (64.9 V on bit 5's plates), so bits 4 and 5 keep res_high_po_0p35. The present segments still admit such a solution. The kit's res_xhigh_po body resistance falls as the voltage across it grows, and by the model's own equation it turns negative near 195 V across a 16.3 µm segment, so a deck that holds the DCO can also solve with hundreds of volts on the bias chains of bits 0 to 3, which no chip can reach. It has been seen at tt, 125 °C and 1.71 V with the regulator and the top level's loads, at the operating point and in a transient started from `.ic` on the tank, with vdd_dco then above the supply; our dco bench runs at 125 °C (`signoff sim signoff/deltank.toml dco --at temp=-40,125` at tt, ss and ff, with their own supplies) held every chain at the rail, 1.349 V at the operating point. A deck that holds the DCO at 125 °C should place the bias chains at the rail with `.nodeset`, or start the tank with a current kick from the plain operating point rather than with `.ic`, and check vdd_dco and the chains before it reads the tank.

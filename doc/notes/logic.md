@@ -41,7 +41,7 @@ Whenever the loop starts to run (the preset start, and acquire after every resta
 
 ## Gains
 
-With five cycles of latency the loop gain is L(z) = (α + ρ z^−1 z/(z−1)) z^−5/(z−1). We restated the tracking gains as α = 0.080 and ρ = 0.0007, which give 2.51 to 4.03 MHz and at most 0.96 dB of peaking over ±15 % of loop gain (per-cycle calculation, no circuit). The register reset values are kp 116/2^10 and ki 130/2^9 with norm 2731. With the convention of the Deltank architecture (Loop and logic) they give exactly these shares at 0.330 MHz a fine unit. At the 0.34 MHz measured on the DCO they are 3 % higher.
+With five cycles of latency the loop gain is L(z) = (α + ρ z^−1 z/(z−1)) z^−5/(z−1). We restated the tracking gains as α = 0.080 and ρ = 0.0007, which give 2.51 to 4.03 MHz and at most 0.96 dB of peaking over ±15 % of loop gain (per-cycle calculation, no circuit). The register reset values are kp 116/2^10 and ki 130/2^9 with norm 2731. With the convention of the Deltank architecture (Loop and logic) they give exactly these shares at 0.330 MHz a fine unit. The regulated DCO steps 0.495, 0.461 and 0.481 MHz a unit at its preset at tt, ss and ff (fitted fine step of the settle runs, `doc/notes/settle.md`), so before the KDCO estimate, and throughout a preset start, which has none, the loop gain is about 1.40 to 1.50 times that of the register design from the fine step alone.
 
 The filter holds each gain per code with 6 fractional bits (kp 19799, ki 44378 at reset), so its multiplier has a 17-bit operand and a fixed shift of 7 on the half-code product. One code of error gives 309 word LSBs (1.21 units) and 693 integrator LSBs, and the code at the target gives −347 integrator LSBs. The gain calculator multiplies the mantissas by norm and by the KDCO scale one bit an edge and loads both gains on the same edge, every 19 edges.
 
