@@ -631,7 +631,7 @@ def read_sides(simulator):
 
 def run_code(folder, coarse, fine, args, header, netlist, vdd):
     deck = folder / "single.sp"
-    stop = START_NS + HOLD_NS
+    stop = START_NS + args.hold_ns
     write_deck(deck, [(coarse, fine)], [0.0], header, netlist, vdd, args.vdd_offset)
     step = T_DCO / args.steps
     simulator = Simulator(folder, deck)
@@ -705,6 +705,9 @@ def main():
     parser.add_argument("--vdd-offset", type=float, default=0.0, help="supply offset in V")
     parser.add_argument("--code", type=int, nargs=2, metavar=("COARSE", "FINE"),
                         help="one code only; prints its frequency")
+    parser.add_argument("--hold-ns", type=float, default=HOLD_NS,
+                        help="with --code, ns that the code is held after the start; the regulator's rail "
+                             "creeps back for some hundred ns after the tank starts")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

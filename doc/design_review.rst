@@ -324,7 +324,10 @@ built yet is also listed in ``signoff/pending``.
      - The hop's direction from the fine word resting at its rail (or a count
        of at least 2,048 cycles), and every return counted.
      - the cocotb cases of R34
-     - no, waits for the reference-step recovery rules
+     - partly: codes saturated through the whole hop count move the band
+       however small the residual (drift cases of the logic bench and
+       ``tests/test_model_drift.py``); returns are not counted, and wraps
+       wait for the reference-step rules
    * - R36
      - The logic holds 10,284 cells and 1,167 flops, four times its budget.
        77 % of its 7.05 mW is clock power, mostly in flops that hold

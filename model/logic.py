@@ -390,6 +390,7 @@ class Logic:
         self.error_sum = 0
         self.saturated_count = 0
         self.saturated_high = 0
+        self.held_out = 0                    # every code of the hop count saturated on the side that started it
         self.lock_count = 0
         self.acquire_timer = 0
         self.return_state = ACQUIRE
@@ -754,16 +755,25 @@ class Logic:
                     elif old.lock_count != LOCK_READS - 1:
                         self.lock_count = old.lock_count + 1
                     else:
+                        # a held lock ends a hop search, so the limit bounds the moves of one search
                         self.lock_held = 1
+                        self.hops = 0
 
         elif state == HOP:
+            # The slew holds the fine lines at the end of their range while the code
+            # saturates, so a window whose every code saturates on the side that started
+            # it moves the band however small the residual. A count one or more off on
+            # that side moves it too.
             self.timer = old.timer + 1
             if old.return_state == ACQUIRE:
                 self.acquire_timer = (old.acquire_timer + 1) & 0xFFFF
+            if old.seen_valid and not (old.seen_saturated and old.seen_high == bool(old.saturated_high)):
+                self.held_out = 0
             if old.timer == HOP_WINDOW:
                 self.last_count = old.window_count
                 slow = old.saturated_high
-                if (old.window_count >= HOP_WINDOW) if slow else (old.window_count <= HOP_WINDOW):
+                count_even = (old.window_count >= HOP_WINDOW) if slow else (old.window_count <= HOP_WINDOW)
+                if not old.held_out and count_even:
                     self.state = old.return_state
                     self.saturated_count = 0
                     self.clear_near()
@@ -785,6 +795,7 @@ class Logic:
             self.timer = 0
             self.snapshot = old.ckr_count
             self.saturated_count = 0
+            self.held_out = 1
         else:
             self.saturated_count = old.saturated_count + 1
 

@@ -18,17 +18,21 @@ class Record:
     next_count: int = 0
 
 
-def run(logic, plant, cycles, stop_on_lock=False, shift=None, start_code=None, start_count=0):
+def run(logic, plant, cycles, stop_on_lock=False, shift=None, start_code=None, start_count=0, offset_hz=None):
     """Clock the logic and the plant together for a number of reference edges.
 
     Record entry k holds the logic's outputs at edge k, the code that the TDC
     register holds there and the skew measured at edge k - 1. shift, as
     (edge, seconds), delays every reference edge after that edge once.
+    offset_hz, a function of the edge, moves the whole DCO table from that
+    edge on, as a drift with temperature does.
     """
     record = Record()
     code = plant.code if start_code is None else start_code
     ckr_count = start_count
     for edge in range(cycles):
+        if offset_hz is not None:
+            plant.band_offset = offset_hz(edge)
         outputs = logic.clock(code, ckr_count, True)
         record.codes.append(code)
         record.skews_s.append(np.nan if plant.skew is None else plant.skew)

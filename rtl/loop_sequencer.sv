@@ -135,6 +135,7 @@ module loop_sequencer #(
   logic signed [4:0] error_total;
   logic [8:0]  saturated_count;
   logic        saturated_high;
+  logic        held_out;              // every code of the hop count saturated on the side that started it
   logic [5:0]  lock_count;
   logic [15:0] acquire_timer;
   logic [3:0]  return_state;
@@ -363,6 +364,7 @@ module loop_sequencer #(
       error_sum       <= '0;
       saturated_count <= '0;
       saturated_high  <= 1'b0;
+      held_out        <= 1'b0;
       lock_count      <= '0;
       acquire_timer   <= '0;
       return_state    <= ACQUIRE;
@@ -571,6 +573,7 @@ module loop_sequencer #(
                   timer           <= '0;
                   snapshot        <= ckr_count;
                   saturated_count <= '0;
+                  held_out        <= 1'b1;
                 end else begin
                   saturated_count <= saturated_count + 9'd1;
                 end
@@ -669,6 +672,7 @@ module loop_sequencer #(
                   timer           <= '0;
                   snapshot        <= ckr_count;
                   saturated_count <= '0;
+                  held_out        <= 1'b1;
                 end else begin
                   saturated_count <= saturated_count + 9'd1;
                 end
@@ -678,20 +682,33 @@ module loop_sequencer #(
                   lock_count <= '0;
                 else if (lock_count != 6'd63)
                   lock_count <= lock_count + 6'd1;
-                else
+                else begin
+                  // A held lock ends a hop search, so the limit of four
+                  // bounds the moves of one search, not of the chip's life.
                   lock_held <= 1'b1;
+                  hops      <= '0;
+                end
               end
             end
           end
 
           HOP: begin
+            // The slew holds the fine lines at the end of their range while
+            // the code saturates. If every code of the window still saturates
+            // on the side that started it, the end of the fine range cannot
+            // bring the phase back, and the band moves however small the
+            // residual, such as a drift with temperature just past the range.
+            // A count one or more off on that side moves it too, also when
+            // the phase wrapped through the range during the window.
             timer <= timer + 10'd1;
             if (return_state == ACQUIRE)
               acquire_timer <= acquire_timer + 16'd1;
+            if (seen_valid && !(seen_saturated && seen_high == saturated_high))
+              held_out <= 1'b0;
             if (timer == HOP_WINDOW) begin
               last_count <= window_count;
-              // DCO slow (late codes) and at least one count short, or fast and one over
-              if (saturated_high ? window_count >= 12'd256 : window_count <= 12'd256) begin
+              // the phase came back, or the count is not off on the side of the saturation
+              if (!held_out && (saturated_high ? window_count >= 12'd256 : window_count <= 12'd256)) begin
                 state           <= return_state;
                 saturated_count <= '0;
                 near_count      <= '0;

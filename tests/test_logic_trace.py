@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.logic import ACQUIRE, FAIL, KDCO, NORMALISE, SEARCH, TRACK, Logic, preset_word
+from model.logic import ACQUIRE, FAIL, HOP, KDCO, NORMALISE, SEARCH, TRACK, Logic, preset_word
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -111,6 +111,15 @@ def rtl_outputs(binary, folder, lines, preset=None):
     return rows
 
 
+def open_loop(logic, lines):
+    """The model's outputs for a fixed stimulus, with no plant around it."""
+    expected = []
+    for code, edges, active in lines:
+        outputs = logic.clock(code, edges, bool(active))
+        expected.append(tuple(getattr(outputs, name) for name in FIELDS))
+    return expected
+
+
 def compare(rows, expected):
     for cycle, (row, model_row) in enumerate(zip(rows, expected)):
         assert row == model_row, f"edge {cycle + 1}: RTL {dict(zip(FIELDS, row))} model {dict(zip(FIELDS, model_row))}"
@@ -212,11 +221,7 @@ def test_saturated_codes_drop_lock_after_eight(trace_binary, tmp_path):
     # of 40 (ckr far late) drop lock on the eighth.
     preset = (25, preset_word(32))
     lines = [(TARGET, 1, 1)] * 140 + [(STAGES, 1, 1)] * 12 + [(TARGET, 1, 1)] * 20
-    logic = Logic(preset=preset)
-    expected = []
-    for code, edges, active in lines:
-        outputs = logic.clock(code, edges, bool(active))
-        expected.append(tuple(getattr(outputs, name) for name in FIELDS))
+    expected = open_loop(Logic(preset=preset), lines)
     compare(rtl_outputs(trace_binary, tmp_path, lines, preset), expected)
 
     lock = [row[FIELDS.index("lock")] for row in expected]
@@ -246,3 +251,65 @@ def test_integral_path_held_at_the_start(trace_binary, tmp_path, codes, last_hel
     loaded = preset_word(26.22) << 8
     assert integrator[last_held] == loaded and integrator[last_held + 1] != loaded
     assert all(value == loaded for value in integrator[1:last_held + 1])
+
+
+class WalkingToy(ToyLoop):
+    """The toy loop whose DCO walks by swing_hz over walk_edges from edge start, rests there
+    for as many edges, and walks back the same way, as often as asked."""
+
+    def __init__(self, seed, start, swing_hz, walk_edges, walks, **keywords):
+        super().__init__(seed, **keywords)
+        self.base_hz = self.offset_hz
+        self.start, self.swing_hz, self.walk_edges, self.walks = start, swing_hz, walk_edges, walks
+
+    def step(self, n, outputs):
+        walk, into = divmod(max(n - self.start, 0), 2 * self.walk_edges)
+        if n >= self.start and walk < self.walks:
+            share = min((into + 1) / self.walk_edges, 1.0)
+            self.offset_hz = self.base_hz + self.swing_hz * (share if walk % 2 == 0 else 1 - share)
+        return super().step(n, outputs)
+
+
+def band_moves(expected):
+    coarse = [row[FIELDS.index("coarse")] for row in expected]
+    return sum(1 for before, after in zip(coarse, coarse[1:]) if before != after)
+
+
+def test_drift_past_the_fine_range_moves_the_band_and_relocks(trace_binary, tmp_path):
+    # Locked at band 25 near 38 units, the DCO walks 14 MHz slow over 20 us, which needs
+    # about 3 units more than the fine range has below the lock code, rests for 20 us, and
+    # walks back, three times each way. The residual past the range is about 1 MHz, which
+    # a 256-cycle count reads as no error, so only the codes saturated through the count
+    # move the band. Six moves are more than the four of one search, so the count must
+    # start again at every held lock.
+    logic = Logic()
+    plant = WalkingToy(8, 2700, -14e6, 2400, 6, lock_band=25, offset_hz=2.1e6)
+    lines, expected = closed_loop(logic, plant, 2700 + 6 * 4800)
+    compare(rtl_outputs(trace_binary, tmp_path, lines), expected)
+
+    states = [row[-1] for row in expected]
+    locked = [row[FIELDS.index("lock")] for row in expected]
+    assert locked[2699] and locked[-1]
+    assert FAIL not in states and not any(row[FIELDS.index("cal_fail")] for row in expected)
+    assert band_moves(expected[2700:]) == 6
+    assert logic.hops == 0
+
+
+def test_codes_saturated_through_the_hop_count_move_the_band(trace_binary, tmp_path):
+    # Open loop with one ckr edge a cycle, so every hop count reads exactly 256. Codes of
+    # 40 from edge 140 on saturate through the count and move the band up in frequency
+    # (coarse down). With codes at the target again from edge 420, inside the count, the
+    # loop goes back to track on the same band.
+    preset = (25, preset_word(32))
+    runs = {}
+    for name, back in (("held", None), ("returned", 420)):
+        lines = [(TARGET if n < 140 or (back and n >= back) else STAGES, 1, 1) for n in range(800)]
+        logic = Logic(preset=preset)
+        expected = open_loop(logic, lines)
+        compare(rtl_outputs(trace_binary, tmp_path, lines, preset), expected)
+        runs[name] = ([row[FIELDS.index("coarse")] for row in expected], [row[-1] for row in expected], logic)
+    coarse, states, logic = runs["held"]
+    assert coarse[139] == 25 and coarse[-1] == 24 and logic.last_count == 256
+    assert HOP in states
+    coarse, states, logic = runs["returned"]
+    assert set(coarse) == {25} and HOP in states and states[-1] == TRACK and logic.last_count == 256

@@ -15,9 +15,10 @@ import case_checks
 ROOT = pathlib.Path(os.environ["DELTANK_ROOT"])
 sys.path.insert(0, str(ROOT))
 
-from model.plant import Plant  # noqa: E402
+from model.plant import Plant, lock_phase_ps  # noqa: E402
 
 CASES = json.loads((ROOT / "tests" / "cases" / "logic_cases.json").read_text())
+DRIFT = json.loads((ROOT / "tests" / "cases" / "temperature_drift.json").read_text())
 RESULTS = pathlib.Path(os.environ["LOGIC_RESULTS"])
 
 Outputs = collections.namedtuple(
@@ -330,9 +331,38 @@ async def run_case(dut, case, traces):
         await run_lock(loop, relock)
         reasons += [f"after the reference returned, {reason}" for reason in case_checks.judge_lock(loop.trace, relock)]
         figures.update({f"relock_{key}": value for key, value in loop.trace.figures().items()})
+    drift = case.get("drift")
+    if drift and not reasons:
+        walk_reasons, walk_figures = await walk_dco(loop, parameters, case, drift, limits, traces)
+        reasons += walk_reasons
+        figures.update(walk_figures)
     if loop.ckr.late:
         figures["late_ckr_edges"] = loop.ckr.late
     return reasons, figures
+
+
+async def walk_dco(loop, parameters, case, drift, limits, traces):
+    """Walks the whole DCO at an even rate from the locked loop on, by the corner's drift
+    over its temperature range or just past an end of the locked band's fine range, and
+    runs on for a while after the walk."""
+    plant = loop.plant
+    start = plant.band_offset
+    coarse = loop.outputs.coarse
+    swing = case_checks.walk_swing_hz(DRIFT, case["corner"], drift["walk"], plant.f_target,
+                                      plant.table.frequency(coarse, 0) + start,
+                                      plant.table.frequency(coarse, 63) + start)
+    lock_ps, step_ps = lock_phase_ps(parameters, case_checks.TARGET_CODE)
+    loop.trace = case_checks.Trace()
+    traces.append(loop.trace)
+    skews = []
+    for cycle in range(drift["walk_cycles"] + drift["after_cycles"]):
+        plant.band_offset = start + swing * min(1.0, (cycle + 1) / drift["walk_cycles"])
+        await loop.cycle()
+        skews.append(None if plant.skew is None else plant.skew * 1e12)
+    reasons, figures = case_checks.judge_drift(loop.trace, skews, lock_ps, step_ps, limits)
+    figures["walk_pct"] = 100 * swing / plant.f_target
+    figures["lock_low_us"] = figures["lock_low_cycles"] / parameters["f_ref_hz"] * 1e6
+    return [f"in the walk, {reason}" for reason in reasons], figures
 
 
 def record(case, reasons, figures):

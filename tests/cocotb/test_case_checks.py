@@ -103,3 +103,50 @@ def test_empty_trace_raises():
 def test_missing_limit_raises():
     with pytest.raises(KeyError):
         case_checks.judge_lock(run(lock_at=20), {"lock_cycles": 100})
+
+
+# DRIFT CASES
+DRIFT_LIMITS = {"end_cycles": 16}
+
+
+def drift_run(lock, skew=7.5, coarse=None, cal_fail_at=None, length=200):
+    trace = run(lock_at=0, coarse=coarse, cal_fail_at=cal_fail_at, length=length)
+    for cycle in range(length):
+        row = list(trace.rows[cycle])
+        row[6] = int(lock(cycle))
+        trace.rows[cycle] = tuple(row)
+    skews = [skew(cycle) if callable(skew) else skew for cycle in range(length)]
+    return trace, skews
+
+
+def test_drift_that_relocks_passes_and_reports_the_low_time():
+    trace, skews = drift_run(lambda cycle: not 40 <= cycle < 100, coarse=lambda cycle: 30 if cycle < 60 else 29)
+    reasons, figures = case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)
+    assert reasons == []
+    assert figures["lock_low_cycles"] == 60 and figures["longest_low_cycles"] == 60
+    assert figures["first_low_cycle"] == 41 and figures["last_low_cycle"] == 100
+    assert figures["band_moves"] == 1 and figures["end_coarse"] == 29
+
+
+def test_drift_that_ends_unlocked_fails():
+    trace, skews = drift_run(lambda cycle: cycle < 120)
+    reasons, figures = case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)
+    assert any("lock low at the end, after 80 cycles low" in reason for reason in reasons)
+
+
+def test_drift_phase_beyond_one_step_at_the_end_fails():
+    trace, skews = drift_run(lambda cycle: True, skew=lambda cycle: 7.5 + (11.5 if cycle == 190 else 0.0))
+    reasons, figures = case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)
+    assert any("beyond one TDC step" in reason for reason in reasons)
+    trace, skews = drift_run(lambda cycle: True, skew=lambda cycle: 7.5 + (30.0 if cycle == 183 else 10.9))
+    assert case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)[0] == []
+
+
+def test_drift_with_a_missing_phase_or_cal_fail_fails():
+    trace, skews = drift_run(lambda cycle: True, skew=lambda cycle: None if cycle == 199 else 7.5)
+    assert any("have no phase" in reason for reason in case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)[0])
+    trace, skews = drift_run(lambda cycle: True, cal_fail_at=150)
+    assert any("cal_fail set on cycle 151" in reason
+               for reason in case_checks.judge_drift(trace, skews, 7.5, 11.0, DRIFT_LIMITS)[0])
+    with pytest.raises(ValueError):
+        case_checks.judge_drift(trace, skews[:-1], 7.5, 11.0, DRIFT_LIMITS)

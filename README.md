@@ -55,8 +55,8 @@ The figures in the table are from the whole `signoff run` on a clean clone of co
 | Supply jitter, 10 mV ripple from 0.1 to 50 MHz (model) | at most 6 ps pp | 14.8 ps pp, open | 28.9 ps pp, open | 21.8 ps pp, open | `model` |
 | Cold start to lock (model) | at most 25 us | 23.2 us | 23.7 us | 23.3 us | `model` |
 | DCO phase noise at 1 MHz (model, estimate, stretch row) | at most -110 dBc/Hz | -114.8 dBc/Hz | -113.5 dBc/Hz | -113.5 dBc/Hz | `model` |
-| Logic bench failures (cocotb around the model, 27 cases) | 0 | 0 | | | `logic` |
-| Logic bench cases | at least 5 | 27 | | | `logic` |
+| Logic bench failures (cocotb around the model, 35 cases, eight of them a DCO walking with temperature after lock) | 0 | 0 | | | `logic` |
+| Logic bench cases | at least 5 | 35 | | | `logic` |
 | Logic output bits unknown after reset (Icarus, no corner bears on it) | 0 | 0 | | | `logic_reset` |
 | Retimer window after every stage's aperture, 3.5 to 4.2 GHz (project row) | at least 30 ps | 52.4 ps | 65.3 ps | 44.0 ps | `divider` |
 | Reference buffer delay against vdd (project row) | at most 0.02 ps/mV | 0.0015 | 0.0008 | 0.0007 | `ref_buffer` |
@@ -91,11 +91,11 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit 7c28071 it took 94 minutes on 8 cores and ended in SIGNOFF OPEN (73 minutes for the rows, 20 for the planted faults), over the 90 minutes that leave room under CI's 120 (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.720 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit 7c28071 it took 94 minutes on 8 cores and ended in SIGNOFF OPEN (73 minutes for the rows, 20 for the planted faults), over the 90 minutes that leave room under CI's 120 (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.566 ns on the committed logic).
 
 ## Logic
 
-The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with an open-loop step from the mean word (16 units up, or 8 down where the word has no room above it), and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. Acquire runs at the tracking gains. Whenever the loop starts (the preset start and acquire after every restart) the integral path takes no step until the code first comes within one of the target, or for 24 codes, and the proportional path runs throughout. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
+The logic runs on clk_ref. After reset it holds the codes at mid-range for 1 us, finds the coarse band by successive approximation on a ckr count (windows of 64, 64, 128, 256, 512 and 512 reference cycles, then a bracket), restarts the divider, normalises the TDC gain in mode 1 for 64 cycles, restarts again, acquires, estimates the DCO gain with an open-loop step from the mean word (16 units up, or 8 down where the word has no room above it), and tracks. Lock falls when the code saturates for 8 cycles or when the reference stops, which a counter on ckr sees within a few ckr cycles. 256 saturated codes in a row start a 256-cycle hop count, and the band moves one step when every code of that count still saturates on the same side, however small the residual, or when the count is one or more off, so the loop follows a DCO that drifts past the end of its fine range with temperature after calibration, with lock low while it restarts on the next band. A held lock sets the hop count back to 0. The fine lines move five reference edges after a TDC measurement. With `preset_en` high the logic starts from the preset pins and the register gains, which is how the transistor loop benches start it. Acquire runs at the tracking gains. Whenever the loop starts (the preset start and acquire after every restart) the integral path takes no step until the code first comes within one of the target, or for 24 codes, and the proportional path runs throughout. The registers are listed in `doc/registers.md`, and the design and its failures in `doc/notes/logic.md`.
 
 ## Tools
 

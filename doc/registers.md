@@ -18,7 +18,7 @@ The reset values lock the loop with no write. The co-simulation wrapper holds th
 | 0x20 | lock | 4 | 0 | lock output (read only) |
 | 0x20 | cal_fail | 5 | 0 | calibration failed (read only) |
 | 0x20 | acquiring | 6 | 0 | acquire or KDCO estimate in progress, hop counts from acquire included (read only) |
-| 0x20 | hops | 9:7 | 0 | coarse hops since the start (read only) |
+| 0x20 | hops | 9:7 | 0 | coarse hops since the start or since lock was last held (read only) |
 | 0x24 | coarse | 5:0 | 32 | coarse code (read only) |
 | 0x24 | fine_units | 13:8 | 32 | integer part of the integrator (read only) |
 | 0x28 | period_codes | 5:0 | 24 | rounded mode-1 mean less the target (read only) |

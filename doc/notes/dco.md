@@ -209,6 +209,18 @@ Older figures of the 12 fF design, from runs of the earlier testbench at tt_027C
 | ss_125C_1v71: coarse 0, fine 0 and coarse 63, fine 63 | 4.084 and 3.390 GHz | three-code probe, 5 ns start |
 | Coarse 28, fine 44 held for 40 ns | settles to 3.8364 GHz after about 10 ns, 0.3 MHz/ns of drift at 8 ns | single-code probe at T_DCO/200 |
 
+## Drift with temperature at a held code
+
+Each code below is held for 400 ns from the start in the bench's single-code mode (`benches/dco.py --code COARSE FINE --steps 25 --hold-ns 392`), run by hand in the environment of the corner's run of `signoff sim signoff/deltank.toml dco --at temp=-40,125` on commit 872569d (schematic, with the bandgap, dco_ldo, bias_gen, output buffer and divider), one ngspice thread a run. The frequency is over the last two periods, with the warping taken out.
+
+| Process and supply | Code | −40 °C | 125 °C | Drift |
+|---|---|---|---|---|
+| tt, 1.80 V | 25, 32 | 3849.23 MHz | 3834.65 MHz | −14.6 MHz, −0.379 % |
+| ss, 1.71 V | 11, 32 | 3857.53 MHz | 3844.64 MHz | −12.9 MHz, −0.334 % |
+| ff, 1.89 V | 45, 32 | 3839.55 MHz | 3825.00 MHz | −14.6 MHz, −0.379 % |
+
+At −40 °C the tt and ff runs are settled within 0.1 MHz from 250 ns on. Every 125 °C run, and ss at −40 °C, still rises by 0.2 to 0.25 MHz every 50 ns at 400 ns, as the regulator's rail creeps back after the tank's start, so the drifts read up to about 1 MHz large. The same mode held for only 10 ns reads −27.4 MHz at tt and +1.0 MHz at ss, because it reads the start. The band tops (fine 0) of bands 22 to 28 in the tt sweeps of the same `signoff sim` runs move by −0.349 % on average, close to the held code. The logic bench walks the plant by these drifts (`tests/cases/temperature_drift.json`, `doc/notes/logic-bench.md`). With 0.49 MHz a unit the drift is about 30 fine units, about half the fine range, so a lock code more than about 30 units from the end of the range that the drift moves it toward stays in the band, and a code nearer that end needs a band move.
+
 ## Open items
 
 - The worst overlap misses 30 % at ss_125C_1v71 (17.78 %, band 47 against band 48), and bands 55, 15 and 39 miss there too. With the off plates now settled when read, the overlap is lower than the 113 kΩ design showed at every corner. The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.

@@ -43,8 +43,12 @@ Every case starts from reset with fixed seeds, and every limit is a count of ref
 | reference_stop_plus_1pct_preset_tt | the same, returning 1 % fast | R11 | 360, then 3,000 to relock |
 | reference_stop_plus_1pct_cold_tt | cold start, then the same stop and a return 1 % fast | R11 | 3,000, then 3,000 to relock |
 | unreachable_fast_tt, unreachable_slow_tt | DCO table 10 % fast or slow, so no band holds 3.84 GHz | | cal_fail within 3,000 |
+| drift_heat_tt, drift_cool_tt, drift_heat_ff, drift_cool_ff | cold start to lock, then the whole DCO walked at an even rate over 60 µs by its drift from −40 to 125 °C (heat) or from 125 to −40 °C (cool) at the corner's process and supply (tests/cases/temperature_drift.json), and 20 µs more | R35 | 3,000, then lock high at the end |
+| drift_past_fast_end_tt, drift_past_slow_end_tt, drift_past_fast_end_ff, drift_past_slow_end_ff | the same, with the walk taking the locked band's fast end (fine 0) to one mean fine step below 3.84 GHz, or its slow end (fine 63) to one step above it, a residual that a 256-cycle count reads as none | R35 | 3,000, then lock high at the end |
 
 The cold-start limit of 3,000 cycles is the specification's 25 µs, and 360 cycles (3 µs) covers the restart, acquire and track steps of the plan. In a reference-stop case lock must fall within 8 ckr cycles of the first missing reference edge. An unreachable case passes when cal_fail rises within its limit and stays high for 64 cycles, and lock never rises.
+
+A drift case passes when, after the walk and the 20 µs that follow it, lock is high on the last cycle, the plant's phase (ckr less the reference) lies within one TDC step of the lock phase over the last 16 comparisons, and cal_fail never rose. Lock may fall on the way, while the sequencer moves the band, and the case prints how long it was low (`lock_low_cycles`, `lock_low_us`, the longest run and the first and last low cycle) and how often the band moved. The drift of each corner is the relative change of the DCO at one held code near 3.84 GHz from −40 to 125 °C, in the dco bench's single-code mode held for 400 ns at the corner's process and supply: −0.379 % at tt (band 25, fine 32, 3849.23 to 3834.65 MHz), −0.334 % at ss and −0.379 % at ff (`tests/cases/temperature_drift.json` names the runs). The 125 °C runs still rose by 0.2 to 0.25 MHz every 50 ns at 400 ns as the regulator's rail crept back, so these drifts read up to about 1 MHz large. The walk moves the plant's whole table by that share of 3.84 GHz. At tt and ff the fine range is about 20 and 31 MHz, so whether a walk by the drift leaves the range depends on where the band search left the lock code; the past-end walks leave it in every case, by one fine step. There are no drift cases at ss yet, because the slow corner's file has 3.84 GHz in its top band (`signoff/pending`, logic_corner_files).
 
 The search cannot be made to leave a given residual from outside, because its counts decide the band. The residual cases therefore move the whole DCO table once, on the first cycle in mode 1, so that the band kept by the search sits exactly that far from 3.84 GHz at mid fine code. Normalisation, the second restart, acquire and the KDCO estimate then run from that residual.
 
@@ -64,11 +68,24 @@ The bench prints one line per case (pass or FAIL with its reasons and figures), 
 
 ## Results
 
-The figures are from the model plant around the RTL in Icarus, with the corner files above. The `logic` bench run by hand on the committed logic with the refreshed fast-corner file gave failures = 0, cases = 27 (17.9 CPU seconds). The whole `signoff run` before that refresh gave failures = 1 (cold_ff).
+The figures are from the model plant around the RTL in Icarus, with the corner files above. `signoff sim signoff/deltank.toml logic` on the logic with the hop rule for codes saturated through the count gave failures = 0, cases = 35 (88.9 CPU seconds). Before the drift cases, the bench run by hand with the refreshed fast-corner file gave failures = 0, cases = 27 (17.9 CPU seconds), and the whole `signoff run` before that refresh gave failures = 1 (cold_ff).
 
 | Result | Cases |
 |---|---|
-| pass | all 27, among them cold_ff (lock on cycle 2,589 in band 45), both unreachable searches ending in cal_fail with lock low, every cold start at tt within 3,000 cycles (slowest cold_ss on cycle 2,740), the fast corner's residuals from −10 to +10 MHz, and both reference stops |
+| pass | all 35, among them cold_ff (lock on cycle 2,589 in band 45), both unreachable searches ending in cal_fail with lock low, every cold start within 3,000 cycles (slowest cold_ss on cycle 2,806), the fast corner's residuals from −10 to +10 MHz, both reference stops, and the eight drift cases |
+
+| Drift case | Walk | Band moves | Lock low | End code | Phase at the end (worst of 16, from the lock phase) |
+|---|---|---|---|---|---|
+| drift_heat_tt | -0.379 % | 0 | 0.0 µs (0 cycles) | coarse 27, fine 1 | 2.5 ps |
+| drift_cool_tt | +0.380 % | 2 | 16.7 µs (2008 cycles) | coarse 29, fine 43 | 2.7 ps |
+| drift_heat_ff | -0.379 % | 0 | 0.0 µs (0 cycles) | coarse 45, fine 3 | 2.6 ps |
+| drift_cool_ff | +0.380 % | 0 | 0.0 µs (0 cycles) | coarse 45, fine 62 | 2.3 ps |
+| drift_past_fast_end_tt | -0.407 % | 1 | 9.2 µs (1102 cycles) | coarse 26, fine 20 | 2.4 ps |
+| drift_past_slow_end_tt | +0.192 % | 1 | 8.1 µs (977 cycles) | coarse 28, fine 45 | 2.3 ps |
+| drift_past_fast_end_ff | -0.420 % | 1 | 8.2 µs (989 cycles) | coarse 44, fine 23 | 2.8 ps |
+| drift_past_slow_end_ff | +0.405 % | 1 | 7.9 µs (949 cycles) | coarse 46, fine 42 | 2.7 ps |
+
+On the sequencer before the hop rule the same eight cases, run by hand, failed drift_cool_tt and the four past-end walks, each with lock low to the end and the code saturated (`doc/notes/logic.md`).
 
 The KDCO cases judge the gains against alpha 0.080 and rho 0.0007, the tracking gains of the five-cycle logic.
 

@@ -55,13 +55,15 @@ Acquire runs at the tracking gains, and the logic has no separate acquire gain. 
 | band search | six probes from 32, windows of 64, 64, 128, 256, 512 and 512 cycles after 4 settling cycles. A count one or more above its window moves the probe up by 16, 8, 4, 2 and 1 bands in turn, one or more below moves it down, and a count within one keeps the probe for the next, longer window. The last count picks the bracket (the probe and its neighbour on the side of 3.84 GHz). The last two 512-cycle counts are kept, a bracket band without a count is counted, and the band with the smaller count error is kept. On equal errors the higher band is kept when it still counts fast. An end band more than one count off fails. |
 | restart | divider held 4 cycles, the TDC mode moves on the falling edge of the second, release on a rising edge. Codes measured while the divider is held, and the first after a mode change, are dropped. |
 | normalise | 64 mode-1 codes, period_codes = round(mean) − target, norm from a table for 9 to 31 codes, otherwise fail |
-| acquire | at the tracking gains, with the integral path held at the start (see Pipeline). Saturated codes slew the word. It ends when the last eight codes are within one of the target and their errors sum to 0 to 8, within four of the lock point half a code above the target. Before the KDCO estimate the run of near codes must last 32. 256 saturated codes start a 256-cycle count for a hop. acquire_timeout cycles fail it. |
+| acquire | at the tracking gains, with the integral path held at the start (see Pipeline). Saturated codes slew the word. It ends when the last eight codes are within one of the target and their errors sum to 0 to 8, within four of the lock point half a code above the target. Before the KDCO estimate the run of near codes must last 32. 256 saturated codes in a row start a 256-cycle hop count. acquire_timeout cycles fail it. |
 | KDCO estimate | on entry the integrator takes the filter's mean word (see below). An open-loop step of +16 units for eight cycles, or of −8 units when the mean word is 47 units or more, because only 8 codes lie below the target. The sum of the four codes measured after 5 to 8 cycles of the step less the four measured before it, read the other way and doubled for the step down, times norm, picks a scale of 2^(k/4), k from −4 to 4, centred on 74973 (26 step-cycles of 16 units at 0.330 MHz a unit, 1.056 codes of a 24-code period each). A saturated or non-positive reading keeps k = 0. Acquire runs again after it. |
-| track | lock after 64 codes in a row within two of the target, lock low after 8 saturated codes |
-| hop | when the 256-cycle count is one or more off on the side of the saturation, at most four times, then fail |
+| track | lock after 64 codes in a row within two of the target, lock low after 8 saturated codes, and 256 saturated codes in a row start a 256-cycle hop count. A held lock sets the hop count back to 0. |
+| hop | the band moves one step toward the side that pulls the phase in when every code of the 256-cycle count still saturates on the side that started it, or when the count is one or more off on that side; otherwise the loop goes back to acquire or track on the same band. At most four moves since the start or since lock was last held, and none past band 0 or 63, then fail. |
 | loss | the reference monitor flags a stopped reference after three idle ckr edges and gates lock at once. When the reference returns, both starts search again, and the preset start then goes on as a cold start, because the reference can come back at another frequency. |
 
 The sequencer reads registered copies of the code and its checks, the count differences and the bracket choice, one edge after their source.
+
+A hop count starts after 256 saturated codes in a row, in acquire or in track. The slew holds the fine lines at the end of their range on the side that pulls the phase in for as long as the code saturates, so a phase that the range can bring back leaves saturation within the count: d units of slew margin at 0.49 MHz a unit move the phase about 1.06 d ps a cycle, and the 512 cycles of the run and the count bring back half a reference period (4.17 ns) with 8 units of margin. A code that still saturates on the same side through the whole count shows that the end of the fine range cannot hold the DCO, and the band moves one step, however small the residual. A DCO that drifts with temperature past the end of the fine range after calibration is that case: a residual of 0.02 % reads 256 in the count, as no error does. A count one or more off on the saturation's side moves the band too, also when the phase wrapped through the range within the count. After a move the divider restarts, and acquire starts from mid fine code on the new band. A held lock sets the hop count back to 0, so the limit of four moves bounds one search and not the drifts of a chip's life.
 
 In a preset start the bank shows the preset from reset. The coarse register resets to 32 and loads the preset on the first edge in start, but the coarse lines are taken from the preset pins while the sequencer is in start with preset_en and preset_use high, and from the register otherwise. The output is thus known as soon as the pins are, with no clock edge, and a cold start still shows 32. The multiplexer hands over to the register on the edge that leaves start, which has just loaded the same preset. The reason is the coarse bank's bias. Each off plate is held at the rail through its resistor, so a bit that turns on in reset and off again on the first edge leaves its plates refilling for tens of ns. With preset 25 that was bit 5, and the tank started up to 15 MHz slow, a phase error that the loop model does not have. The fine lines still show 32 units in reset and take the preset on the third edge, as the model does bit-true. Showing the fine preset from reset would need a thermometer decode of preset_fine and a 63-line multiplexer, not a change of the select alone.
 
@@ -75,13 +77,13 @@ The reference monitor toggles a flop every other clk_ref edge and counts ckr edg
 
 `make sta` synthesises deltank_logic with yosys (read_slang, Kogge-Stone carries, abc `map` on sky130_fd_sc_hd__ss_100C_1v60) and times it in OpenSTA with clk_ref at 8.333 ns, ckr as an asynchronous clock, therm arriving 7.1 ns after the reference edge and a 5 % derate.
 
-| Run (make sta), logic with the coarse preset shown from reset | Value |
+| Run (make sta), logic with the hop rule for codes saturated through the count | Value |
 |---|---|
-| setup slack | +0.720 ns, state register to the falling-edge TDC mode flop |
+| setup slack | +0.566 ns, state register to the falling-edge TDC mode flop |
 | hold slack | +0.548 ns |
-| cells, area | 9,528, 70,400 µm² |
+| cells, area | 9,644, 72,000 µm² |
 
-The worst setup path is now the half cycle from state[3] to the TDC mode flop. The state decode that selects the coarse preset loads the same state bits, and that path went from +0.966 to +0.720 ns when the multiplexer was added. The logic before it, with the held integral path and no acquire gain, timed at +0.835 ns (therm into the raw capture) with 9,543 cells and 70,600 µm².
+The worst setup path is the half cycle from a state register to the TDC mode flop. The state decode that selects the coarse preset loads the same state bits, and that path went from +0.966 to +0.720 ns when the multiplexer was added (9,528 cells, 70,400 µm²). The hop rule adds one flop and its decode to the state logic, and the hop counter a clear at lock, and the same path now times at +0.566 ns. The logic before it, with the held integral path and no acquire gain, timed at +0.835 ns (therm into the raw capture) with 9,543 cells and 70,600 µm².
 
 The revision before that, with the acquire gain register and its multiplexer, timed at +0.71 ns with 10,019 cells and 74,300 µm².
 
@@ -101,10 +103,12 @@ model/logic.py is bit-true to the RTL at the pins, one call per rising clk_ref e
 | preset start, open loop, codes of 14 | identical over 60 edges | integrator first moves on edge 32, after 24 held codes |
 | preset start, open loop, codes of 14 with 9 on edges 12 to 17 | identical | integrator first moves on edge 17 |
 | DCO not running | identical | search ends on band 0 in cal_fail |
+| cold start, band 25, +2.1 MHz, then the DCO walks 14 MHz slow over 20 µs (about 1 MHz past the fine range), rests for 20 µs and walks back, three times each way | identical over 31,500 edges | six band moves between bands 25 and 24, each after codes saturated through the hop count, lock again after each, hop count 0 at the end |
+| preset start at the target, open loop, codes of 40 from edge 140 with one ckr edge a cycle, then held there or back at the target from edge 420 | identical over 800 edges | band 25 to 24 when the codes saturate through the count, which reads 256; back to track on band 25 when they come back within it |
 
 The search takes 1,580 cycles of windows and settling, and 521 more when the bracket band has no count yet (1,701 or 2,222 edges from reset in these runs).
 
-In the logic bench (`signoff sim signoff/deltank.toml logic`, model plant around the RTL in Icarus, corner files of tests/cases) 26 of 27 cases passed on the revision with the held integral path, in 21.4 CPU s, with the earlier fast-corner file. With the fast-corner file refreshed from the present DCO's fit all 27 pass (17.9 CPU s). Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 308, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,085 to 2,740. The miss with the earlier file is listed below.
+In the logic bench (`signoff sim signoff/deltank.toml logic`, model plant around the RTL in Icarus, corner files of tests/cases) all 35 cases pass on the logic with the hop rule for codes saturated through the count, in 88.9 CPU s. Cold starts at tt lock on cycle 2,253 for every start phase, and the slowest lock is cold_ss on cycle 2,806 (23.4 µs). The KDCO estimate gives α 0.0717 and ρ 0.000628 with the fine step 30 % low (−10 %) and 0.0793 and 0.000694 with it 30 % high (−1 %). The preset start locks on cycle 309, and after a stopped reference every start searches again and relocks within 2,640 cycles. The fast-corner residuals of −10 to +10 MHz lock on cycles 2,082 to 2,493. Of the eight drift cases, the heat walks at tt and ff and the cool walk at ff stay in the fine range (end codes 1, 3 and 62) with lock high throughout; the cool walk at tt moves the band twice (27 to 29) with lock low for 16.7 µs in all; each past-end walk moves the band once with lock low for 7.9 to 9.2 µs. On the sequencer before the hop rule, the same bench failed 5 of these 8 cases (the cool walk at tt and the four past-end walks), each ending with lock low, the code saturated and the loop alternating between track and the hop count, 400 to 2,670 ps from the lock phase. The table below keeps the one miss of an earlier run, with the earlier fast-corner file.
 
 | Case | Cause |
 |---|---|
@@ -183,7 +187,8 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 | Test | What it checks |
 |---|---|
 | tests/test_rtl_latency.py | in Icarus, after acquire, a thermometer step to 18 and to 2 reaches tdc_code after 2 cycles and moves the fine code after exactly 5, by −12 to −13 and +6 to +8 units. tests/rtl/tb_reset.sv finds no unknown output and the reset values of every output with the clocks stopped, running, after a release, and in 200 cycles with ckr running. In each reset phase the coarse lines must read the preset (41) with preset_en high and 32 with it low, with no clock edge between. Without any reset it must find unknown bits. |
-| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, the edge on which the held integrator first moves, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
+| tests/test_logic_trace.py | the RTL against model/logic.py on every edge, in the runs of the table above and in a cold start whose loop settles near 51 units, so the KDCO step goes down, the edge on which the held integrator first moves, the band moves of a DCO walking past the fine range and back, the hop rule on codes saturated through the count or back within it, and that the model raises on a code outside 0 to 40, a negative edge count or an unknown register |
+| tests/test_model_drift.py | the model in the corner plants of tests/cases from a cold start to lock, then the whole DCO walked over 60 µs by its drift from −40 to 125 °C, or from 125 to −40 °C (tests/cases/temperature_drift.json), or just past an end of the locked band's fine range, and run on for 20 µs: lock high at the end, the phase within one TDC step of the lock phase over the last 16 comparisons and no cal_fail; how long lock was low is printed after the run |
 | tests/test_logic_preset.py | the model's coarse lines before the first edge (the preset in a preset start, 32 in a cold start or with preset_use low), and a preset start 100 ps late (codes 16 down to 8, never saturated) in the model and the RTL, against its first 48 edges as recorded after the integral path was held at the start, so a change of the saturation, search or KDCO handling leaves the start that the transistor loop runs on unchanged |
 | tests/test_model_loop.py | the per-cycle model in the corner plants from preset codes and 100 ps: settling within one TDC step of the lock phase for 12 comparisons, against known answers at nominal gain and against 250 ns over gain × 0.85 to × 1.15 and a preset error of ± 0.2 MHz (four listed misses, see Settling from presets) |
 | tests/test_logic_registers.py | reset values of every setting, the status codes, write and read-back, a read-only write ignored, a written gain reaching the filter, and disable |
@@ -219,3 +224,4 @@ A first run with the three-stage RTL and 16 comparisons read residual_lsb 3 (−
 - The step down (integrator above 47 units) moved the code down by about 9 codes and saturated the TDC, so every reading down was rejected, and its difference was read with the sign of a step up. The step down is 8 units and its difference is read the other way and doubled. tests/test_logic_trace.py has a case that takes it.
 - The coarse register reset to 32 and took the preset on the first reference edge, so in the transistor loop's preset start bit 5 turned on for about one edge and off again. Its off plates then refilled through their bias resistors with a time constant near 40 ns, and the tank started up to 15 MHz slow and relaxed over about 150 ns. The coarse lines now show the preset pins in start (see Sequencer).
 - The mean word was first formed from the integrator and step of the same edge, and with 32 edges of averaging the slew of an earlier saturation (word 64 units below the integrator) pulled it about 13 units low. The average takes eight edges and the word from a register.
+- **Lock lost for good when the DCO drifts past the fine range.** A DCO that drifts with temperature after calibration by less than one count in 256 cycles (0.39 %, about one band) past the end of the fine range saturated the code, the 256-cycle hop count read no error, and the sequencer went back to track with the code still saturated. It then alternated between track and the hop count for ever without counting toward the hop limit, or, in acquire, ran into its time-out and cal_fail. In the toy loop of tests/test_logic_trace.py a walk of 14 MHz, about 1 MHz past the range, never moved the band on that sequencer. The band now moves when every code of the hop count still saturates on the side that started it, whatever the count (see Sequencer), and a held lock sets the hop count back to 0, so drifts over a chip's life are not bounded by the four moves of one search.
