@@ -33,12 +33,11 @@ lock: all
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-# Six at a time: a TDC run holds about 2.5 GB, and eight of them with the rest
-# outgrow the machine's 24 GB.
+# One run a core: the largest, a loop deck, peaks near 1.8 GB, so eight fit in 24 GB.
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG) -j 6
+	$(SIGNOFF) run $(CONFIG) -j 8
 
 test: pytest signoff
 

@@ -38,9 +38,10 @@ STEPS = 40              # time steps a DCO cycle, with the trapezoidal warping t
 RAIL = 1.35
 TANK_KICK = 0.05
 HOLD_END_NS = 20.0      # each end code at vdd + PUSH_V and then at vdd, for the amplitude loop
+ENDS_START_NS = 60.0    # end-code run: start-up at the middle code before the first jump
+MIDDLE_CODE = (COARSE_CODES // 2, FINE_UNITS // 2 + 1)
 PUSH_V = 0.05           # vdd step for pushing
 PUSH_PERIODS = 30       # window for pushing, about 0.05 MHz/V of resolution
-PAUSE_AFTER_EDGE_NS = 0.1  # pause past the code edges, never on a breakpoint
 REGULATOR_CELLS = ("bandgap", "dco_ldo")
 
 
@@ -117,10 +118,6 @@ def regulator_includes(netlist):
             if f".subckt {cell} " not in text]
 
 
-def pause_after_edges(start_ns):
-    return start_ns + EDGE_PS * 1e-3 + PAUSE_AFTER_EDGE_NS
-
-
 def write_deck(path, codes, starts, header, netlist, vdd, vdd_offset, pushes=(), saves=()):
     level = f"{{vdd+{vdd_offset}}}" if vdd_offset else "{vdd}"
     vdd_expr = f"vdd+{vdd_offset}" if vdd_offset else "vdd"
@@ -173,12 +170,30 @@ def write_deck(path, codes, starts, header, netlist, vdd, vdd_offset, pushes=(),
         # the top of its range, and the tank would start near 1.4 V a side and take
         # some 40 ns to come down. The preset starts it near its settled current.
         dco_loads.amplitude_ic(),
+        # The kit's res_xhigh_po turns negative at some hundred volts, so the operating
+        # point can also solve with the bias chains far above the rail. A nodeset at the
+        # first code's levels keeps it on the chip's solution.
+        bias_nodesets(codes[0][0]),
         "",
         ".options method=trap klu",
         ".save " + " ".join(["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in saves]),
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
+
+
+def bias_nodesets(coarse):
+    """.nodeset of every off-plate bias node of the coarse bank: the rail for an off bit, 0 for an on one."""
+    text = (ROOT / "circuits" / "dco_coarse_bank.sp").read_text()
+    nodes = sorted(set(re.findall(r"\b(?:bot_[pn]\d|chain_[pn]\d_\d|line_b\d|bias_b\d)\b", text)))
+    if not nodes:
+        raise RuntimeError("no bias nodes found in the coarse bank")
+    levels = []
+    for node in nodes:
+        bit = int(re.search(r"\d", node).group())
+        level = 0.0 if (coarse >> bit) & 1 else RAIL
+        levels.append(f"v(xdco.xcoarse.{node})={level:g}")
+    return ".nodeset " + " ".join(levels)
 
 
 # SIMULATOR
@@ -512,27 +527,13 @@ def run_sweep(folder, args, header, netlist, vdd):
     end_starts, end_stop = segment_times(ends, START_NS, END_NS)
     fine = [(ends[-1][0], code) for code in range(FINE_UNITS + 1)]
     fine_starts, fine_stop = segment_times(fine, JUMP_NS, FINE_NS, end_stop)
-    # Coarse 0, fine 0 and then coarse 63, fine 63, each at vdd + PUSH_V and then at
-    # vdd. A jump up in frequency leaves the swing high, and the amplitude loop takes
-    # tens of ns to bring it down, so coarse 0 comes first, from the lock band. The
-    # loop recovers from the jump down to coarse 63 within about 15 ns. Amplitude and
-    # device voltages are read at the end of each code's second hold.
-    held = [(0, 0)] * 2 + [(COARSE_CODES - 1, FINE_UNITS)] * 2
-    held_starts = [fine_stop + index * HOLD_END_NS for index in range(len(held))]
-    held_stop = fine_stop + len(held) * HOLD_END_NS
-    pushes = [(held_starts[index], held_starts[index] + HOLD_END_NS) for index in (0, 2)]
-
-    devices = dco_transistors(kit_cells_text(kit_cell_names(dco_text())))
-    pairs = voltage_pairs(devices)
-    saves = sorted({node for pair in pairs for node in pair if node != "0"} - {"tank_p", "tank_n"})
     deck = folder / "sweep.sp"
-    write_deck(deck, ends + fine + held, end_starts + fine_starts + held_starts, header, netlist,
-               vdd, args.vdd_offset, pushes, saves)
+    write_deck(deck, ends + fine, end_starts + fine_starts, header, netlist, vdd, args.vdd_offset)
     step = T_DCO / args.steps
     simulator = Simulator(folder, deck)
     try:
         simulator.command(f"stop when time > {end_stop}n",
-                          f"tran {step:.6g} {held_stop:.6g}n 0 {step:.6g}")
+                          f"tran {step:.6g} {fine_stop:.6g}n 0 {step:.6g}")
         frequencies = tank_frequencies(simulator.tank("ends.txt"), end_starts, end_stop)
         tops, bottoms = [0.0] * COARSE_CODES, [0.0] * COARSE_CODES
         for (band, code), frequency in zip(ends, frequencies):
@@ -545,21 +546,43 @@ def run_sweep(folder, args, header, netlist, vdd):
         offsets = [level - last for level, last in zip(coarse_bits(band), coarse_bits(ends[-1][0]))]
         alters = [f"alter vlock{bit} dc = {(vdd + args.vdd_offset) * offset:.4f}"
                   for bit, offset in enumerate(offsets)]
-        # A pause that falls on a breakpoint of the code sources leaves ngspice with
-        # a zero step on resume ("timestep too small"), so the second pause comes a
-        # little after the end codes' edges.
-        simulator.command("delete all", *alters, f"stop when time > {pause_after_edges(held_starts[0]):.4f}n",
-                          "resume")
+        simulator.command("delete all", *alters, "resume", "rusage all")
         frequencies = tank_frequencies(simulator.tank("tank.txt"), fine_starts, fine_stop)
-
-        alters = [f"alter vlock{bit} dc = 0" for bit in range(6)]
-        lines = simulator.command("delete all", *alters, "resume", "rusage all")
-        held_figures = end_code_figures(simulator, simulator.tank("held.txt"), held_starts, held_stop, pairs)
-        held_figures[1][:0] = [f"held codes: {line.strip()}" for line in lines
-                               if "simulation aborted" in line or "Timestep too small" in line][:1]
     finally:
         simulator.close()
-    return tops, bottoms, band, frequencies, held_figures
+    return tops, bottoms, band, frequencies
+
+
+def run_ends(folder, args, header, netlist, vdd):
+    """Coarse 0, fine 0 and then coarse 63, fine 63, each at vdd + PUSH_V and then at vdd,
+    after a start at the middle code.
+
+    A jump up in frequency leaves the swing high, and the amplitude loop takes tens of
+    ns to bring it down, so coarse 0 comes first. The loop recovers from the jump down
+    to coarse 63 within about 15 ns. Amplitude and device voltages are read at the end
+    of each code's second hold.
+    """
+    held = [(0, 0)] * 2 + [(COARSE_CODES - 1, FINE_UNITS)] * 2
+    held_starts = [ENDS_START_NS + index * HOLD_END_NS for index in range(len(held))]
+    held_stop = ENDS_START_NS + len(held) * HOLD_END_NS
+    pushes = [(held_starts[index], held_starts[index] + HOLD_END_NS) for index in (0, 2)]
+
+    devices = dco_transistors(kit_cells_text(kit_cell_names(dco_text())))
+    pairs = voltage_pairs(devices)
+    saves = sorted({node for pair in pairs for node in pair if node != "0"} - {"tank_p", "tank_n"})
+    deck = folder / "ends.sp"
+    write_deck(deck, [MIDDLE_CODE] + held, [0.0] + held_starts, header, netlist, vdd, args.vdd_offset,
+               pushes, saves)
+    step = T_DCO / args.steps
+    simulator = Simulator(folder, deck)
+    try:
+        lines = simulator.command(f"tran {step:.6g} {held_stop:.6g}n 0 {step:.6g}", "rusage all")
+        figures, failures = end_code_figures(simulator, simulator.tank("held.txt"), held_starts, held_stop, pairs)
+        failures[:0] = [f"held codes: {line.strip()}" for line in lines
+                        if "simulation aborted" in line or "Timestep too small" in line][:1]
+    finally:
+        simulator.close()
+    return figures, failures
 
 
 def end_code_figures(simulator, tank, starts, stop_ns, pairs):
@@ -703,6 +726,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--steps", type=int, default=STEPS, help="time steps a DCO cycle")
     parser.add_argument("--vdd-offset", type=float, default=0.0, help="supply offset in V")
+    parser.add_argument("--ends", action="store_true",
+                        help="the end codes alone: amplitude, device voltages, off plates and pushing")
     parser.add_argument("--code", type=int, nargs=2, metavar=("COARSE", "FINE"),
                         help="one code only; prints its frequency")
     parser.add_argument("--hold-ns", type=float, default=HOLD_NS,
@@ -721,12 +746,14 @@ def main():
             frequency = run_code(folder, *args.code, args, header, netlist, vdd)
             print(f"frequency_ghz = {frequency / 1e9:.6f}")
             return 0
-        tops, bottoms, band, fine_sweep, (held, failures) = run_sweep(folder, args, header, netlist, vdd)
-        try:
-            figures = band_figures(tops, bottoms, fine_sweep)
-        except RuntimeError as error:
-            figures, failures = {}, [str(error)] + failures
-        figures.update(held)
+        if args.ends:
+            figures, failures = run_ends(folder, args, header, netlist, vdd)
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}")
+            for failure in failures:
+                print(f"dco bench failed: {failure}".replace("=", ":"), file=sys.stderr)
+            return 1 if failures else 0
+        tops, bottoms, band, fine_sweep = run_sweep(folder, args, header, netlist, vdd)
     except NoLockBand as error:
         # Without a lock band the band ends are still complete, so their figures are
         # printed and the bench fails for the fine step alone.
@@ -745,11 +772,14 @@ def main():
 
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     write_table(folder, tops, bottoms, band, fine_sweep, args.steps, cpu_seconds)
+    try:
+        figures = band_figures(tops, bottoms, fine_sweep)
+    except RuntimeError as error:
+        print(f"dco bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    for failure in failures:
-        print(f"dco bench failed: {failure}".replace("=", ":"), file=sys.stderr)
-    return 1 if failures else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -566,7 +566,7 @@ def main():
     length = os.environ.get("LOOP_LOCK_SLICE_NS")
     if not length:
         raise BenchError("set LOOP_LOCK_SLICE_NS, or run the locking run as benches/model.py --loop")
-    coarse, search_fine, _, _, _ = search(env, env["dir"])
+    coarse, search_fine, *_ = search(env, env["dir"])
     time_slice(env, env["dir"], coarse, search_fine, float(length) * 1e-9)
 
 

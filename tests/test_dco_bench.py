@@ -293,13 +293,6 @@ def test_lowest_plate_in_both_orders_and_none():
         dco.lowest_plate({})
 
 
-def test_pause_falls_after_the_code_edges():
-    start = dco.segment_times([(0, 0), (63, 63)], 10.0, 1.0)[0][1]
-    pause = dco.pause_after_edges(start)
-    assert pause > start + dco.EDGE_PS * 1e-3
-    assert pause < start + 1.0
-
-
 def test_carries_into_the_upper_bits_get_more_time():
     codes = [(0, 0), (3, 0), (4, 0), (8, 0), (8, 63)]
     starts, stop = dco.segment_times(codes, 5.0, 1.0)
@@ -375,3 +368,15 @@ def test_held_codes_without_tank_data_fail(tmp_path):
                                              [0.0, 1.0, 2.0, 3.0], 4.0, [("tank_p", "tank_n")])
     assert "amp_low_code_v" not in figures and "amp_high_code_v" not in figures
     assert any(failure.startswith("amp_low_code_v") for failure in failures)
+
+
+def test_bias_nodesets_follow_the_first_code():
+    off = dco.bias_nodesets(0)
+    assert f"v(xdco.xcoarse.bot_p0)={dco.RAIL:g}" in off
+    assert f"v(xdco.xcoarse.chain_n0_3)={dco.RAIL:g}" in off
+    assert "=0 " not in off + " "
+    mixed = dco.bias_nodesets(0b100001)
+    assert "v(xdco.xcoarse.bot_n0)=0 " in mixed + " "
+    assert "v(xdco.xcoarse.bias_b5)=0 " in mixed + " "
+    assert f"v(xdco.xcoarse.line_b1)={dco.RAIL:g}" in mixed
+    assert f"v(xdco.xcoarse.bot_p4)={dco.RAIL:g}" in mixed

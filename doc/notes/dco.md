@@ -75,9 +75,9 @@ From the operating point without a preset the tank swings 0.6 to 1.1 V a side wi
 
 The `dco` testbench runs one transient at T_DCO/40 (6.51 ps) with every load in place. Its deck comes from `dco_with_loads` (`benches/dco_loads.py`), which the settle and loop benches share: the bandgap and dco_ldo make vdd_dco and vref from the supply node, and bias_gen, the DCO, dco_buffer and the divider sit on them as in the top level. The transient starts from the operating point, where the bandgap and the regulator are already settled, with a ±50 mV split on the tank and amp_out preset to 0.72 V. Without the preset the tail starts at its ceiling, the swing overshoots to about 1.0 V a side and takes some 30 ns to come down, and the first band ends would be read during that. ngspice runs in pipe mode with the KLU solver. The band ends are measured first (tops from band 32 down to band 63, bottoms back up to band 0, then the remaining tops), and the transient is paused there. The lock band is chosen from those figures, the coarse lines are moved to it with `alter` on a source in series with each line, and the transient resumes through fine codes 0 to 63 of that band. Coarse lines pass a kit buffer and fine lines drive the bank's own inverters, as in the top level. The bench's sources drive those inverters' inputs directly, with 40 ps edges and no source impedance, as the logic's bridges do in the loop deck. Every inverter input is static in each measuring window, so only the settling after a code change depends on that drive.
 
-After the fine sweep the testbench holds the two end codes, coarse 63 with fine 63 and then coarse 0 with fine 0, each for 20 ns at vdd + 50 mV and then 20 ns at the corner's vdd. The supply reaches the tank only through the regulator. On each end code it reads the tank amplitude (half the peak-to-peak of each side, the larger side) and the largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the DCO (node pairs taken from the netlists of the DCO's cells and of the kit inverters) over the last two periods at vdd, 40 ns after the jump to the code, because the amplitude loop settles slowly after the jump. At coarse 0 it also prints the lowest voltage of any coarse bottom plate (`off_plate_min_v`), where every bit is off. Pushing is the change of frequency over the last 30 periods of each pair of holds, divided by 50 mV. A figure that cannot be read is left out and the testbench exits non-zero after printing the rest.
+The operating point starts from a `.nodeset` that puts every off-plate bias node of the coarse bank at the rail for an off bit and at 0 V for an on one, for the deck's first code. Without it the operating point at ff_n40C_1v89 of a deck that starts at coarse 32 landed on the kit resistor's second solution (bit 0's inverted line at 3.43 V, its plates at −1.07 V).
 
-The move from the lock band to the end codes is a second pause, placed 0.15 ns after the end codes' edges. A pause on a breakpoint of the code sources leaves ngspice with a zero step when it resumes ("timestep too small"), and the transient then ends there.
+The end codes have their own testbench, `dco_ends`, with the same deck and loads, so that the planted fault `off_plate_to_vss` reruns only that part. It starts at coarse 32, fine 32 for 60 ns, then holds coarse 0 with fine 0 and then coarse 63 with fine 63, each for 20 ns at vdd + 50 mV and then 20 ns at the corner's vdd. The supply reaches the tank only through the regulator. On each end code it reads the tank amplitude (half the peak-to-peak of each side, the larger side) and the largest |Vgs|, |Vgd| and |Vds| of every MOSFET of the DCO (node pairs taken from the netlists of the DCO's cells and of the kit inverters) over the last two periods at vdd, 40 ns after the jump to the code. The amplitude loop settles slowly after the jump, so coarse 0's amplitude depends on the code that it comes from. At coarse 0 it also prints the lowest voltage of any coarse bottom plate (`off_plate_min_v`), where every bit is off. Pushing is the change of frequency over the last 30 periods of each pair of holds, divided by 50 mV. A figure that cannot be read is left out and the testbench exits non-zero after printing the rest.
 
 Every code is measured over the last two whole periods of its segment (five zero crossings of the differential tank voltage). The div_cml2 input loads odd and even tank cycles differently, so a window must hold an even number of periods. Each crossing is found on the cubic through the two samples on either side of it. A segment lasts 0.45 ns of settling plus 2.5 periods at the lowest frequency expected for it, and a segment with under two periods after its settling stops the testbench with an error. A band end below 3.3 GHz or a fine code below 3.78 GHz can do that.
 
@@ -90,7 +90,7 @@ The trapezoidal rule turns an LC tank by 2 atan(ωh/2) in a step h instead of ω
 | Band end | 1.30 ns |
 | Added where coarse bit 3 or above, or every fine line, changes | 6.0 ns |
 | Added where bit 2 is the highest coarse bit that changes | 3.0 ns |
-| Each end code, at vdd + 50 mV and then at vdd | 20 ns |
+| End-code testbench: start at coarse 32, fine 32, then each end code at vdd + 50 mV and then at vdd | 60 ns, then 20 ns each |
 | First fine code, after the jump to the lock band | 16.0 ns |
 | Fine code | 1.11 ns |
 | Settling before a window may start | 0.45 ns |
