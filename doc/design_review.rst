@@ -530,10 +530,11 @@ built yet is also listed in ``signoff/pending``.
        crossings run as operating-point and AC decks.
      - ``doc/notes/simulation-time.md``, restated from the sign-off run
      - partly: the LDO's crossings run as operating-point and AC decks
-       after a 100 ns run of the oscillating DCO, and the divider takes about
-       4.5 CPU minutes a corner; in the sign-off run settle took 11 to 14
-       and the locking run 38 to 42 CPU minutes a corner, and dco 12 to 14
-       minutes of wall time, listed in ``signoff/pending`` (bench_cpu)
+       after a 100 ns run of the oscillating DCO, and the end codes have
+       their own bench; in the sign-off run of commit ff6e5c9 settle took
+       13 to 18, the locking run 44 to 49 and dco 17 to 19 CPU minutes a
+       corner, and the whole run 65.5 minutes, listed in ``signoff/pending``
+       (bench_cpu, ci_time)
    * - R51
      - The plan's gains were set for three edges of latency, and the loop has
        five. There 0.10 and 0.0011 give 3.61 to 5.29 MHz and 1.83 dB over a

@@ -27,7 +27,7 @@ ref_in -> ref_buffer ----------------------------> clk_ref --+--> logic clock
 
 Figures from transistors are from the schematic (no block is drawn yet). Figures marked model come from the loop model (`model/`) fitted by `benches/fit.py` to the schematic blocks at the same corner, and the random-jitter and phase-noise figures are estimates. Corners are tt_027C_1v80, ss_125C_1v71 and ff_n40C_1v89. The rows of the specification that are not met or not built yet are listed in `signoff/pending` with their reasons.
 
-The figures in the table are from the whole `signoff run` on a clean clone of commit 7c28071 (`.ci/run` on 8 cores); the commits after it change only documents and the project's own rows of `signoff/pending`.
+The figures in the table are from the whole `signoff run` on a clean clone of commit ff6e5c9 (`.ci/run` on 8 cores); the commits after it change only documents and the project's own rows of `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -35,10 +35,10 @@ The figures in the table are from the whole `signoff run` on a clean clone of co
 | Highest DCO frequency | at least 3.92 GHz | 4.288 GHz | 4.066 GHz | 4.526 GHz | `dco` |
 | Band overlap | at least 30 % of a fine range | 46.4 % | 34.3 % | 57.8 % | `dco` |
 | Largest fine step | at most 1.0 MHz | 0.62 MHz | 0.60 MHz | 0.57 MHz | `dco` |
-| DCO amplitude a side at coarse 63, fine 63 (project row) | 0.4275 to 0.4725 V | 0.447 V | 0.476 V, open | 0.428 V | `dco` |
-| DCO amplitude a side at coarse 0, fine 0 (project row) | 0.4275 to 0.4725 V | 0.455 V | 0.450 V | 0.432 V | `dco` |
-| Largest DCO device voltage at both end codes (project row) | at most 1.95 V | 1.80 V | 1.74 V | 1.89 V | `dco` |
-| Lowest off coarse plate at the top code (project row) | at least 0 V | 0.96 V | 0.88 V | 0.98 V | `dco` |
+| DCO amplitude a side at coarse 0, fine 0, 40 ns after a jump from coarse 32, fine 32 (project row) | 0.4275 to 0.4725 V | 0.449 V | 0.492 V, open | 0.429 V | `dco_ends` |
+| DCO amplitude a side at coarse 63, fine 63, 40 ns after a jump from coarse 0 (project row) | 0.4275 to 0.4725 V | 0.455 V | 0.443 V | 0.432 V | `dco_ends` |
+| Largest DCO device voltage at both end codes (project row) | at most 1.95 V | 1.80 V | 1.71 V | 1.89 V | `dco_ends` |
+| Lowest off coarse plate at the top code (project row) | at least 0 V | 0.91 V | 0.78 V | 0.93 V | `dco_ends` |
 | Widest TDC bin | at most 18 ps | 11.7 ps | 13.8 ps | 10.2 ps | `tdc` |
 | TDC range | at least 260.5 ps | 438 ps | 517 ps | 378 ps | `tdc` |
 | Widest TDC bin and least range, 10 mismatch samples | at most 18 ps, at least 260.5 ps | 14.1 ps and 423 ps (worst samples) | | | `tdc` |
@@ -75,7 +75,7 @@ The DCO runs on vdd_dco, a 1.35 V rail from `dco_ldo` referred to `bandgap`, wit
 
 The whole transistor loop locks at typical and agrees with the model within 13.8 % of its 100 ps step. At ss and ff it ends 4 and 3 LSB off, because the regulator's rail creeps back for several hundred ns after the tank starts and the loop follows that frequency ramp (`doc/notes/loop.md`). The model's supply jitter misses at every corner. The bandgap's vref follows vdd at -3.5 to -7 dB from 1 to 10 MHz, so the rail's rejection below 10 MHz is the bandgap's, not the regulator's, and vref also reaches the tank through the amplitude loop's reference (`doc/notes/model-fit.md`, `doc/notes/regulator.md`). With the bandgap on a clean source the regulator alone rejects 39.8, 26.9, 26.6 and 33.5 dB at typical.
 
-The sign-off run plants two faults: the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which the `logic_reset` row must catch, and the circuit fault `off_plate_to_vss` (`tests/cases/fault_off_plate_to_vss.patch`), which returns coarse bit 5's bias resistors to vss and must be caught by the `dco_off_plate` row. A pytest case applies every fault patch to the tree, because a sign-off run once failed its fault stage on a patch written against an earlier bank.
+The sign-off run plants two faults: the logic fault `coarse_reset_dropped` (`tests/cases/fault_coarse_reset.patch`), which the `logic_reset` row must catch, and the circuit fault `off_plate_to_vss` (`tests/cases/fault_off_plate_to_vss.patch`), which returns coarse bit 5's bias resistors to vss and must be caught by the `dco_off_plate` row. That row reads the end-code testbench `dco_ends`, so the fault stage reruns only that testbench (about 5 minutes). A pytest case applies every fault patch to the tree, because a sign-off run once failed its fault stage on a patch written against an earlier bank.
 
 The output buffer's converter still runs from vdd (0.15 to 0.20 ps/mV), because six converters on the 1.35 V rail did not toggle cleanly at 3.84 GHz (`doc/notes/dco_buffer.md`). The logic's stock flow and the layout are not built yet.
 
@@ -91,7 +91,7 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit 7c28071 it took 94 minutes on 8 cores and ended in SIGNOFF OPEN (73 minutes for the rows, 20 for the planted faults), over the 90 minutes that leave room under CI's 120 (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.566 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit ff6e5c9 it took 65.5 minutes on 8 cores with eight benches at a time and ended in SIGNOFF OPEN (60 minutes for the rows, 5 for the planted faults). A machine that runs the decks about twice as slowly, as one earlier clean-clone run did, would need about 130 minutes (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.566 ns on the committed logic).
 
 ## Logic
 

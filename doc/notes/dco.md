@@ -106,27 +106,25 @@ The correction was checked on single codes held for 10 ns from the start, measur
 
 ## Results
 
-All figures are from the schematic, from `signoff sim signoff/deltank.toml dco --corner CORNER --out build/work-dco-CORNER`, with the tail ceiling and the coarse bank's off-plate resistors of 14, 28 and 56 kΩ on bits 5, 4 and 3, on a machine shared with other runs.
+The figures are from the `dco` and `dco_ends` runs of the clean-clone sign-off run of commit ff6e5c9, eight runs at a time on 8 cores, on the schematic. A `signoff sim` run of `dco_ends` at the three corners on the same circuits gave the same figures.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| f_low_ghz (at most 3.76) | 3.3931 | 3.1806 | 3.6401 |
-| f_high_ghz (at least 3.92) | 4.2804 | 4.0575 | 4.5185 |
-| overlap_pct (at least 30), band 47 against band 48 | 31.21 | 17.78, misses | 46.17 |
-| fine_step_mhz (at most 0.85 in the plan) | 0.6059 | 0.6053 | 0.5656 |
-| Lock band, fine 0 to 63 | 25, 3857.7 to 3826.8 MHz | 11, 3852.2 to 3827.8 MHz | 45, 3853.6 to 3823.6 MHz |
-| amp_low_code_v (0.4275 to 0.4725) | 0.4546 | 0.4495 | 0.4318 |
-| amp_high_code_v (0.4275 to 0.4725) | 0.4472 | 0.4761, misses | 0.4284 |
-| device_max_v (at most 1.95) | 1.8017 | 1.7378 | 1.8912 |
-| off_plate_min_v | 0.962 | 0.887 | 0.975 |
-| push_low_mhz_v, push_high_mhz_v | -22.1, -65.8 | -92.8, -121.6 | 26.4, -91.4 |
-| CPU | 1,194 s | 1,070 s | 1,110 s |
+| f_low_ghz (at most 3.76) | 3.3931 | 3.1805 | 3.6401 |
+| f_high_ghz (at least 3.92) | 4.2884 | 4.0659 | 4.5256 |
+| overlap_pct (at least 30), band 47 against band 48 | 46.37 | 34.34 | 57.84 |
+| fine_step_mhz (at most 0.85 in the plan) | 0.6187 | 0.5984 | 0.5735 |
+| Lock band, fine 0 to 63 | 25, 3861.2 to 3830.3 MHz | 11, 3854.5 to 3830.1 MHz | 45, 3854.8 to 3824.9 MHz |
+| amp_high_code_v, coarse 0 (0.4275 to 0.4725) | 0.4490 | 0.4923, misses | 0.4289 |
+| amp_low_code_v, coarse 63 (0.4275 to 0.4725) | 0.4550 | 0.4426 | 0.4323 |
+| device_max_v (at most 1.95) | 1.8016 | 1.7113 | 1.8912 |
+| off_plate_min_v | 0.909 | 0.776 | 0.927 |
+| push_high_mhz_v, push_low_mhz_v | -162.3, -27.7 | -472.2, -95.6 | -105.2, 27.8 |
+| CPU, dco and dco_ends | 1,070 s and 335 s | 1,008 s and 289 s | 1,148 s and 258 s |
 
-With the faster off-plate bias the worst overlap fell at every corner, from 39.48 to 31.21 % at typical, from 27.55 to 17.78 % at ss_125C_1v71 and from 51.76 to 46.17 % at ff_n40C_1v89. Band 47's bottom, read after the carry that turns bit 4 off, now reads 5.4 MHz higher at ss (3331.3 against 3325.9 MHz), and its fine range is 24.8 MHz against 28.7. The earlier figures were read while bit 4's plates were still refilling through 113 kΩ, so they overstated the overlap. At ss the bands below the carries into bits 3 and 4 also miss now (band 55 23.7 %, band 15 24.8 %, band 39 28.1 %).
+The worst overlap is that of band 47 against band 48, across the carry into bit 4, at every corner. The off plates have refilled by the time they are read. The pushing figures do not measure the supply. After each jump the swing settles with the amplitude loop, and the tank's frequency follows the swing by about -150 MHz per volt of amplitude a side, so push_high_mhz_v reads that settling after the jump to coarse 0. Band ends read soon after a carry show the same error (see the failures).
 
-The off plates have refilled by the time they are read (0.89 to 0.98 V, against 0.21 to 0.50 V before). The pushing figures still do not measure the supply. After each jump the swing settles with the amplitude loop, and the tank's frequency follows the swing by about -150 MHz per volt of amplitude a side. At coarse 0, fine 0 at typical the swing falls from 0.53 to 0.45 V a side over the 40 ns of the pair and the tank rises by 14 MHz, 3.4 MHz of it between the two pushing windows, so push_high_mhz_v reads that settling. Band ends read soon after a carry show the same error (see the failures).
-
-The tank reaches coarse 0 from the lock band, and the swing there still falls by about 0.8 mV/ns when it is read, so amp_high_code_v reads some 10 mV above the figure of the former testbench, which read it 50 ns after a jump from coarse 63 (0.4472 V at typical against 0.4370 V in the check below).
+Coarse 0 is reached from coarse 32, fine 32, and the swing there still falls by about 0.8 mV/ns when it is read, so amp_high_code_v depends on the jump. Read in the former testbench after a jump from the lock band at fine 63, it was 0.4472, 0.4761 and 0.4284 V at tt, ss and ff.
 
 ### Faster testbench against the present one
 
@@ -223,20 +221,21 @@ At −40 °C the tt and ff runs are settled within 0.1 MHz from 250 ns on. Every
 
 ## Open items
 
-- The worst overlap misses 30 % at ss_125C_1v71 (17.78 %, band 47 against band 48), and bands 55, 15 and 39 miss there too. With the off plates now settled when read, the overlap is lower than the 113 kΩ design showed at every corner. The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.
+- The worst overlap, band 47 against band 48, is 34.3 % at ss_125C_1v71 against 30 %. The carry into bit 4 steps the tank by about twice the neighbouring steps, and the fine range of each group of 16 bands falls faster down the range than the f³ law gives. Neither cause is found yet.
 - The tail ceiling holds the operating point at 6.8 to 9.3 mA, which is 2.7 to 4.6 times the running current at the lock band rather than twice, and it is highest at ff, where the tank needs least. A ceiling referred to bias_gen's current, which rises with temperature as the tank's need does, is the next design.
-- The end-code amplitudes span 0.4284 to 0.4761 V over the corners (amp_high_code_v 0.4761 at ss_125C_1v71 and 0.4284 at ff_n40C_1v89), against 0.4275 to 0.4725, and coarse 0 is read while its swing still falls by about 0.8 mV/ns. The detector, the error amplifier's DC gain (8.4 at ss) and the fine bank's nonlinear off state all move the swing with code and corner.
+- The end-code amplitudes span 0.4289 to 0.4923 V over the corners (amp_high_code_v 0.4923 at ss_125C_1v71 and 0.4289 at ff_n40C_1v89), against 0.4275 to 0.4725, and coarse 0 is read while its swing still falls by about 0.8 mV/ns. The detector, the error amplifier's DC gain (8.4 at ss) and the fine bank's nonlinear off state all move the swing with code and corner.
 - The amplitude loop's gain changes about tenfold over the codes and corners. The capacitance that keeps the top code at ff free of ringing leaves a settling time constant near 20 ns after a jump up in frequency. The tank's frequency follows the swing by about -150 MHz/V, so band ends read soon after a carry and the pushing figures carry that settling.
-- The testbench takes 1,070 to 1,194 CPU s a corner on a busy shared machine (about 710 s at the cost a point of the last sign-off run), against 12 minutes.
+- The `dco` testbench takes 1,008 to 1,148 CPU s a corner with eight runs at a time, against 15 minutes.
 - From a cold start the amplitude loop's output rises with the rail, which the testbench does not simulate. It starts from a preset, and a start from the operating point overshoots to 0.6 to 1.1 V a side for some 30 ns.
 - The older items on the T_DCO/200 check below describe the previous design on vdd.
 
 ## Failures met
 
+- The first `dco_ends` run at ff_n40C_1v89, which starts at coarse 32, found an operating point with bit 0's inverted line at 3.43 V and its plates at -1.07 V, the kit res_xhigh_po's second solution, and read device_max_v 3.72 V and off_plate_min_v -1.07 V. Every DCO deck now sets a `.nodeset` on the coarse bank's bias nodes at the first code's levels, and the same run reads 1.891 V and 0.927 V.
 - The planted fault off_plate_to_vss was written against the bank before its bias resistors were resized, so it no longer applied to the committed bank, and the fault stage of the clean-clone sign-off run of commit 552844e failed with its patch rejected. The patch was regenerated against the committed bank (bit 5's two resistors returned to vss), and `tests/test_fault_patches.py` applies every fault patch to a copy of the tree in pytest, so a stale patch now fails before the sign-off run. In the run of commit 7c28071 both faults were caught.
 - Diode-connected pull-ups from each bit's inverted line to every plate (two 0.42/0.15 µm nfets a cell) were tried against the slow rise of an off bit's plates. With them, and with 4.0 and 2.0 ns after carries instead of 6.0 and 3.0, band 47 of the first sweep read a fine range of 21.8 MHz at typical and 15.9 MHz at ss_125C_1v71 (31.9 and 28.7 MHz without), and the worst overlap fell to 17.7 % and -22.5 % (`build/work-dco2-r3-dco-*`, band ends only). The top code also fell by 23 MHz at typical. The pull-ups were taken out.
 - Every coarse bit's switch gates hung on one inv_1. Bit 4 (16 cells) then took about 4 ns to turn on, and the tops read 1.21 ns after a carry into bits 3 and 4 came out 80 to 250 MHz high, which only the 6 ns added after each carry hid. The drivers now scale with the bit. After a carry into bit 4 (coarse 47 to 48, fine 0, tt) the switches have turned on by 1.5 ns, and the tank then runs about 4 MHz low for some 6 ns while the swing recovers (design deck, `build/work-dco2/runs/c8_tt_47`).
-- The testbench paused for the move back to the end codes exactly on the edges of the code sources. ngspice then resumed with a zero step ("timestep too small") and ended the transient at 413.6 ns, so no end-code figure was read. The pause now falls 0.15 ns after the edges.
+- The testbench paused for the move back to the end codes exactly on the edges of the code sources. ngspice then resumed with a zero step ("timestep too small") and ended the transient at 413.6 ns, so no end-code figure was read. The end codes now run in their own testbench with no pause.
 - The detector reads the single-sided peak, and the tank's second harmonic (common mode, up to about 65 mV at the top code) lowered that peak by its own amplitude, so the swing settled 48 mV higher at the top code than at the bottom code at typical. The fixed capacitor now goes from each side to vss, and the spread is 12 to 25 mV.
 - The error amplifier's pfet pair ran in triode at ss_125C_1v71, with its tail only 0.2 V above amp_out, and its DC gain was 4.4. The swing there then stayed 26 mV under the replica's level, and the loop took over 80 ns to settle. Both taps moved two units up the divider, the pair doubled to 8 µm and the tail resistor fell to 8.5 kΩ, which gives a gain of 8.4.
 - With 0.85 pF on amp_out the envelope at coarse 0, fine 0 at ff_n40C_1v89 rang near 170 MHz between 0.37 and 0.50 V a side without settling. With the tail gate held by a fixed source it settled within a few cycles, so the ringing was the amplitude loop's. The capacitor is now 3.2 pF, and the 1.8 pF on the tail node, which lengthened the ringing, is gone.
@@ -273,4 +272,4 @@ At −40 °C the tt and ff runs are settled within 0.1 MHz from 250 ns on. Every
 - Band-end carries of 3.0 and 1.0 ns instead of 6.0 and 3.0, with 5 ns for the first code and 10 ns after the jump (`build/work-dco-fast1-tt_027C_1v80`), cut the testbench to 391 simulated ns but read every band end after a carry low, by up to 5.8 MHz after the carry that turns bit 5 off. The error decayed over 15 to 25 ns, near the amplitude loop's time constant and far slower than the 5 ns plate RC, and the worst overlap read 28.64 % against 31.37 %. The carries keep 6.0 and 3.0 ns.
 - **Bit 5 turned off at the start of the loop decks.** The sequencer's reset put the coarse code at mid-range until the first reference edge loaded the preset, so an off bit's plates were emptied by its pull-downs and refilled through 113 kOhm with a time constant near 40 ns, and the tank started about 15 MHz slow (`doc/notes/loop.md`). The logic now shows the preset from reset, and the plates of bits 3 to 5 refill through 60, 30 and 15 kΩ. A design deck at typical that steps coarse 63 to 0 now reads the top band within 3 MHz of its final frequency 10 ns after the jump.
 - **Bias resistors on the line driver's input.** The first 15, 30 and 60 kΩ hung on each bit's inverted line, which is also the input of the bit's gate driver. A bit turning off then held its plates at vss through the resistors, pulled that node low enough to turn its own line back on, and latched on: bits 3 to 5 had no effect on the tank (coarse 0 read 3.65 GHz at typical in a `signoff sim` run). Each of those bits now drives its resistors from a kit inverter of its own.
-- **Carry steps from the bias resistors' end capacitance.** The kit poly resistors carry half their substrate capacitance at each terminal, about 2 fF at the plate end of a 120 µm res_high_po_0p35. Bits 0 to 2 then had up to 2 fF of extra off capacitance on one or a few cells, so their cells switched about 14 % (bit 0) to 4 % (bit 2) less capacitance than those of bits 3 to 5, and the carries into bits 4 and 5 stepped the bank by 1.47 and 1.53 times the mean step (AC analysis of the bank at ss_125C_1v71, 3.4 GHz). At ss the overlap of bands 47 and 48 was 2.2 MHz in a design deck with each code settled for 40 ns. The resistors of bits 0 to 3 now start at the plate with a short res_xhigh_po_0p35 segment (16.3 µm for 120 kΩ, 8.1 µm for 60 kΩ), and the same steps are 1.03 and 1.09 times the mean; bands 47 and 48 then overlap by 7.1 MHz in the same deck. A res_xhigh_po_0p35 of 2 µm (15 kΩ) gave a wrong operating point (64.9 V on bit 5's plates), so bits 4 and 5 keep res_high_po_0p35. The present segments still admit such a solution. The kit's res_xhigh_po body resistance falls as the voltage across it grows, and by the model's own equation it turns negative near 195 V across a 16.3 µm segment, so a deck that holds the DCO can also solve with hundreds of volts on the bias chains of bits 0 to 3, which no chip can reach. It has been seen at tt, 125 °C and 1.71 V with the regulator and the top level's loads, at the operating point and in a transient started from `.ic` on the tank, with vdd_dco then above the supply; our dco bench runs at 125 °C (`signoff sim signoff/deltank.toml dco --at temp=-40,125` at tt, ss and ff, with their own supplies) held every chain at the rail, 1.349 V at the operating point. A deck that holds the DCO at 125 °C should place the bias chains at the rail with `.nodeset`, or start the tank with a current kick from the plain operating point rather than with `.ic`, and check vdd_dco and the chains before it reads the tank.
+- **Carry steps from the bias resistors' end capacitance.** The kit poly resistors carry half their substrate capacitance at each terminal, about 2 fF at the plate end of a 120 µm res_high_po_0p35. Bits 0 to 2 then had up to 2 fF of extra off capacitance on one or a few cells, so their cells switched about 14 % (bit 0) to 4 % (bit 2) less capacitance than those of bits 3 to 5, and the carries into bits 4 and 5 stepped the bank by 1.47 and 1.53 times the mean step (AC analysis of the bank at ss_125C_1v71, 3.4 GHz). At ss the overlap of bands 47 and 48 was 2.2 MHz in a design deck with each code settled for 40 ns. The resistors of bits 0 to 3 now start at the plate with a short res_xhigh_po_0p35 segment (16.3 µm for 120 kΩ, 8.1 µm for 60 kΩ), and the same steps are 1.03 and 1.09 times the mean; bands 47 and 48 then overlap by 7.1 MHz in the same deck. A res_xhigh_po_0p35 of 2 µm (15 kΩ) gave a wrong operating point (64.9 V on bit 5's plates), so bits 4 and 5 keep res_high_po_0p35. The present segments still admit such a solution. The kit's res_xhigh_po body resistance falls as the voltage across it grows, and by the model's own equation it turns negative near 195 V across a 16.3 µm segment, so a deck that holds the DCO can also solve with hundreds of volts on the bias chains of bits 0 to 3, which no chip can reach. It has been seen at tt, 125 °C and 1.71 V with the regulator and the top level's loads, at the operating point and in a transient started from `.ic` on the tank, with vdd_dco then above the supply; our dco bench runs at 125 °C (`signoff sim signoff/deltank.toml dco --at temp=-40,125` at tt, ss and ff, with their own supplies) held every chain at the rail, 1.349 V at the operating point. It has also been seen at ff_n40C_1v89 in a deck that starts at coarse 32 (see the failures). The `dco` and `dco_ends` decks place every bias node with `.nodeset` at the first code's levels. Any other deck that holds the DCO should do the same, or start the tank with a current kick from the plain operating point rather than with `.ic`, and check vdd_dco and the chains before it reads the tank.

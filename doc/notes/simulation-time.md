@@ -54,34 +54,37 @@ A coarser step saves 20 % of the points but only about 10 % of the CPU, because 
 
 ## Benches of the loop model
 
-Each figure is from the `tt_027C_1v80` run of the bench in the sign-off run of the CI table below, six runs at a time on 8 cores.
+Each figure is from the `tt_027C_1v80` run of the bench in the sign-off run of the CI table below, eight runs at a time on 8 cores.
 
 | Bench | Step | Parts | CPU |
 |---|---|---|---|
-| `model` | T_DCO/200 for the DCO, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 596 s, model 121 s |
-| `loop_lock` | T_DCO/25 | search, one prerun, fit around the preset (105 s), 34-cycle loop, then the model's comparison | search 67 s, prerun 209 s, loop 1,637 s (32,708 points, 2 rejected, 186,545 Newton iterations), 34 min in all |
-| `settle` | T_DCO/25 for the settling run | search 32 s, DCO and divider fit at T_DCO/100 49 s, prerun 124 s, settling run of 29 comparisons 911 s | 1,117 s |
-| `lock10` | T_DCO/25 | search 44 s, preruns 230 s, ten locked cycles 724 s (11,515 points, 2 rejected, 64,781 Newton iterations), then yosys, the gate-level replay and OpenSTA | about 16 min in all |
-| `logic` | | 27 cocotb cases in Icarus | 25 s |
+| `model` | T_DCO/50 for the fit's DCO deck, T_DCO/200 for its kicks, 7 ps for the TDC | block fit (DCO code table, TDC bins, divider, supply, ISF kicks, `.noise`), then 72 cold starts, the gain probe, 2^17-cycle jitter runs and a 12-point supply sweep in the model | fit 1,238 s (DCO deck 759 s, kicks 249 s), model 115 s |
+| `loop_lock` | T_DCO/25 | search, two preruns, fit around the preset (160 s), 43-cycle loop, then the model's comparison | search 283 s, preruns 412 s, loop 1,948 s (39,281 points, 170,692 Newton iterations), 47 minutes of wall time in all |
+| `settle` | T_DCO/25 for the settling run | search, DCO and divider fit, prerun, settling run of 41 comparisons (756 s, 36,827 points) | 1,092 s |
+| `lock10` | T_DCO/25 | search 177 s, preruns 360 s, ten locked cycles 627 s, then yosys, the gate-level replay and OpenSTA | 20 minutes of wall time in all |
+| `logic` | | 35 cocotb cases in Icarus | under 1 minute |
 | `make sta` | | yosys and OpenSTA | about 20 s |
 
-The settling run costs about 32 ms a point, about half the whole loop's, because the behavioural DCO and divider are events and only the TDC, the reference buffer and the logic boundary are transistors. The TDC's activity sets it.
+The settling run costs about 20 ms a point, about 40 % of the whole loop's 50 ms, because the behavioural DCO and divider are events and only the TDC, the reference buffer and the logic boundary are transistors. The TDC's activity sets it.
 
 ## CI table
 
-From the whole `.ci/run` on a clean clone of commit 7c28071 on 8 cores, with signoff running six benches at a time and nothing else on the machine. It took 94 minutes and ended in SIGNOFF OPEN: 73 minutes for the rows and 20 for the planted faults, whose `off_plate_to_vss` copy runs the dco bench at three corners after every row has finished. The CPU figures are each bench's own prints at tt, ss and ff.
+From the whole `.ci/run` on a clean clone of commit ff6e5c9 on 8 cores, with signoff running eight benches at a time and nothing else on the machine. It took 65.5 minutes and ended in SIGNOFF OPEN: 0.6 minutes for pytest, 59.7 minutes for the rows and 5.1 for the planted faults, whose `off_plate_to_vss` copy runs the `dco_ends` bench at three corners after every row has finished. The CPU figures are each bench's own prints at tt, ss and ff, and the wall times are those of its run folders. The dco run at tt took 913 CPU s in a `signoff sim` run with four runs on the machine, against 1,070 s here.
 
 | CI bench | Runs | CPU a run (tt, ss, ff) | Note |
 |---|---|---|---|
-| `dco` | 3 corners | about 16 CPU minutes (15 minutes of wall time) | T_DCO/40 with the warping taken out of each window, then the end codes for amplitude, device voltages and pushing |
+| `dco` | 3 corners | 1,070, 1,008 and 1,148 CPU s (17 to 19 minutes of wall time) | band ends and the lock band's fine codes, T_DCO/40 with the warping taken out of each window |
+| `dco_ends` | 3 corners | 335, 289 and 258 CPU s | the end codes for amplitude, device voltages, off plates and pushing |
 | `tdc` | 3 corners and 10 samples | about 2 minutes | 40 stages, three cycles at a 7 ps step |
-| `loop_lock` | 3 corners | 2,569, 2,376 and 2,669 CPU s on transistors, plus the fit around the preset (119, 117 and 121 s) | search, two preruns, then 43 loop cycles at every corner (`doc/notes/loop.md`) |
-| `settle` | 3 corners | 1,046, 764 and 1,062 CPU s | T_DCO/25, ended 12 comparisons after the entry |
-| `lock10` | 3 corners | 1,110, 1,076 and 1,211 CPU s on transistors | T_DCO/25 |
-| `model` | 3 corners | fit 1,154, 1,132 and 1,207 CPU s, model 125, 124 and 132 s | the fit's DCO deck carries the vdd step and the rail pulse (`doc/notes/model-fit.md`) |
-| `divider` | 3 corners | about 4.5 minutes | three tank frequencies, a probe copy of every retimer stage |
+| `loop_lock` | 3 corners | 2,642, 2,500 and 2,820 CPU s on transistors, plus the fit around the preset (160, 144 and 140 s); 44 to 50 minutes of wall time | search, two preruns, then 43 loop cycles at every corner (`doc/notes/loop.md`) |
+| `settle` | 3 corners | 1,092, 806 and 1,042 CPU s | T_DCO/25, ended 12 comparisons after the entry |
+| `lock10` | 3 corners | 1,164, 1,089 and 1,300 CPU s on transistors | T_DCO/25, search and two preruns about half of it |
+| `model` | 3 corners | fit 1,238, 1,094 and 1,193 CPU s, model 115, 113 and 120 s | the fit's DCO deck carries the vdd step and the rail pulse (`doc/notes/model-fit.md`) |
+| `divider` | 3 corners | 3.6 to 4.2 minutes | three tank frequencies, a probe copy of every retimer stage |
 | `ref_buffer`, `dco_buffer_supply` | 3 corners each | about 1 minute and 15 s | |
 | `logic`, `logic_reset` | no corners | under 1 minute | Icarus |
 | `bandgap` | 3 corners and four crossings each | seconds | |
-| `dco_ldo` | 3 corners and four crossings each | 45 to 90 CPU s a crossing | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
-| fault `off_plate_to_vss` | `dco` at 3 corners | about 16 CPU minutes a run | starts after the rows, so it adds its whole run to the sign-off time |
+| `dco_ldo` | 3 corners and four crossings each | 0.8 to 1.9 minutes of wall time a run | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
+| fault `off_plate_to_vss` | `dco_ends` at 3 corners | about 5 minutes of wall time | starts after the rows, so it adds its whole run to the sign-off time |
+
+The runs add up to about 447 minutes of one core, so the eight slots are busy until about 56 minutes, and the last row ends with the fast corner's model run at 60 minutes. The transistor loops (`loop_lock`, `lock10` and the settling run) take about half of it, and their searches and preruns about 60 minutes of one core.
