@@ -231,7 +231,7 @@ At −40 °C the tt and ff runs are settled within 0.1 MHz from 250 ns on. Every
 
 ## Failures met
 
-- The first `dco_ends` run at ff_n40C_1v89, which starts at coarse 32, found an operating point with bit 0's inverted line at 3.43 V and its plates at -1.07 V, the kit res_xhigh_po's second solution, and read device_max_v 3.72 V and off_plate_min_v -1.07 V. Every DCO deck now sets a `.nodeset` on the coarse bank's bias nodes at the first code's levels, and the same run reads 1.891 V and 0.927 V.
+- The first `dco_ends` run at ff_n40C_1v89 (`signoff sim`, schematic), which starts at coarse 32, found an operating point with bit 0's inverted line at 3.43 V and its plates at -1.07 V, the kit res_xhigh_po's second solution, and read device_max_v 3.72 V and off_plate_min_v -1.07 V. Every DCO deck now sets a `.nodeset` on the coarse bank's bias nodes at the first code's levels, and the same run reads 1.891 V and 0.927 V.
 - The planted fault off_plate_to_vss was written against the bank before its bias resistors were resized, so it no longer applied to the committed bank, and the fault stage of the clean-clone sign-off run of commit 552844e failed with its patch rejected. The patch was regenerated against the committed bank (bit 5's two resistors returned to vss), and `tests/test_fault_patches.py` applies every fault patch to a copy of the tree in pytest, so a stale patch now fails before the sign-off run. In the run of commit 7c28071 both faults were caught.
 - Diode-connected pull-ups from each bit's inverted line to every plate (two 0.42/0.15 µm nfets a cell) were tried against the slow rise of an off bit's plates. With them, and with 4.0 and 2.0 ns after carries instead of 6.0 and 3.0, band 47 of the first sweep read a fine range of 21.8 MHz at typical and 15.9 MHz at ss_125C_1v71 (31.9 and 28.7 MHz without), and the worst overlap fell to 17.7 % and -22.5 % (`build/work-dco2-r3-dco-*`, band ends only). The top code also fell by 23 MHz at typical. The pull-ups were taken out.
 - Every coarse bit's switch gates hung on one inv_1. Bit 4 (16 cells) then took about 4 ns to turn on, and the tops read 1.21 ns after a carry into bits 3 and 4 came out 80 to 250 MHz high, which only the 6 ns added after each carry hid. The drivers now scale with the bit. After a carry into bit 4 (coarse 47 to 48, fine 0, tt) the switches have turned on by 1.5 ns, and the tank then runs about 4 MHz low for some 6 ns while the swing recovers (design deck, `build/work-dco2/runs/c8_tt_47`).

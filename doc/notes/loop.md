@@ -40,6 +40,7 @@ The bench prints the preset, the frequency of the search, of every prerun and of
 - **Divider start phase.** The first loop run used a fine code 23 units away from its prerun's. The divider's first edge then came one DCO cycle later, and the first comparison read 307 ps instead of 100. The loop deck now runs exactly the integer code of its last prerun.
 - **DCO relaxing after the start, regulated DCO.** With the regulated DCO the loop deck read its preset about 15 MHz slow at typical, 30 ns after the start, and the tank then rose with a time constant near 40 ns to the frequency that a DCO deck gives for the same code (3840.5 MHz at 30 ns, 3855 MHz from 200 ns on, coarse 23 and fine 19.2 units). The loop stayed in acquire and ran its fine code into the bank's end (8 LSB at typical and ss, 3 at ff, `signoff sim` runs of the commit that put the DCO on the rail). The cause is the start from presets. The sequencer's asynchronous reset sets the coarse code to mid-range (32), so bit 5 turns on at the logic's first event and off again when the first reference edge loads the preset. Its pull-downs empty the plates in about 0.15 ns, and the 113 kOhm bias resistors refill them with about 40 ns of time constant (about 0.35 pF a side), while the tank runs slow. A DCO deck that steps the same codes at the same times settles within 20 ns, because it never turns bit 5 on. A DCO deck with the same mid-range pulse (coarse 32 from 0.05 to 1.5 ns, then 23, and fine 19 from 18 ns) shows the same relaxation: 3838.6 MHz at 24 ns, 3847.2 at 55 ns and 3854.4 at 145 ns (design deck at typical, schematic). At ff the preset keeps bit 5 on and the error is 1.7 MHz. We fixed both sides. The sequencer now shows the preset on the coarse lines from reset in a start from presets (the register keeps its reset value and an output mux picks the preset pins while it is in START), and bits 3 to 5 refill their plates through 60, 30 and 15 kOhm with an RC near 5 ns (56, 28 and 14 kOhm in the run below). In a `signoff sim` run at typical on that logic and bank the loop held within one code from its 29th comparison, with residual_lsb 0 and step_error_pct 14.8 % against the model fitted around the preset (entry at comparison 26 in the model), 2,734 CPU s on transistors.
 - **Regulator's slow tail, ss and ff.** With the faster plate bias the loop still ends 4 LSB off at ss_125C_1v71 and 3 LSB at ff_n40C_1v89. At ss the fine code that holds the phase drifts from the preset's 29.0 units to 34.5 over the run, about 2.5 MHz, and the phase ends at −65 ps. A DCO deck with the loop's loads that holds coarse 10 and fine 25 for 400 ns at ss shows the cause. vdd_dco starts at 1.316 V from the operating point, falls to 1.283 V within 30 ns as the tank starts, and then creeps back (1.297 V at 100 ns, 1.319 V at 300 ns, 1.324 V at 380 ns, still rising) while the tank follows from 3838.7 to 3844.3 MHz (design deck, schematic). The regulator's compensation (about 8.5 pF in series with 30 kOhm from ctrl to vdd) puts a pole-zero doublet near 0.6 MHz, and its 255 ns time constant sets the creep. The type-II loop follows that frequency ramp with a phase offset of a few TDC steps. The model fitted around the preset reads its lock band in a short deck during the same creep and puts the preset at 3838.1 MHz instead of the 3840.0 MHz of the prerun, so its own phase also stays 50 ps off for 40 cycles and no comparison is made. A regulator compensation that settles within about 50 ns is the fix.
+- **Time-slice mode.** The search came to return seven results while the time-slice mode of `benches/loop_lock.py` (`make time-slice`) still unpacked five, so a slice stopped with an error after its search. It now takes the first two.
 
 ## Runs
 

@@ -52,6 +52,8 @@ The locking run must now hold for 12 comparisons after its entry, which at typic
 
 A coarser step saves 20 % of the points but only about 10 % of the CPU, because each point then takes more iterations, and the settling bench found that T_DCO/18 already moves TDC codes (`doc/notes/settle.md`). A looser reltol leaves the iterations unchanged. The loop deck stays at T_DCO/25, and its cost is set by the 1,559 MOSFETs of the TDC.
 
+A third setting, `.options bypass=1`, was tried on 30 ns slices of the loop deck at typical from the start, two runs side by side on a machine running six other simulations (`LOOP_LOCK_SLICE_NS=30` in `signoff sim` runs, schematic). Both slices took 2,962 and 2,963 points and about 12,550 Newton iterations, and the one with bypass took 132.9 CPU s against 162.8 s. The identical search decks of the same two runs differed by 16 % (176 against 204 CPU s), so the gain lies within the machine's load, near the 5 % that bypass gave on its own, and it was not adopted.
+
 ## Benches of the loop model
 
 Each figure is from the `tt_027C_1v80` run of the bench in the sign-off run of the CI table below, eight runs at a time on 8 cores.
@@ -88,3 +90,7 @@ From the whole `.ci/run` on a clean clone of commit ff6e5c9 on 8 cores, with sig
 | fault `off_plate_to_vss` | `dco_ends` at 3 corners | about 5 minutes of wall time | starts after the rows, so it adds its whole run to the sign-off time |
 
 The runs add up to about 447 minutes of one core, so the eight slots are busy until about 56 minutes, and the last row ends with the fast corner's model run at 60 minutes. The transistor loops (`loop_lock`, `lock10` and the settling run) take about half of it, and their searches and preruns about 60 minutes of one core.
+
+## Failures met
+
+- **CI time-out.** A clean-clone sign-off run in CI was stopped at 120 minutes before it printed its rows. The planted fault `off_plate_to_vss` reran the whole `dco` bench at three corners after every row had finished (477 simulated ns at T_DCO/40, 16 to 19 minutes a corner on the machine of the table above and about twice that on a slower one), and signoff ran six benches at a time. The end codes now run in their own `dco_ends` bench, which the fault reruns alone (about 5 minutes), and signoff runs eight benches at a time.
