@@ -91,7 +91,7 @@ The tests are run by:
 
     make test
 
-This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit ff6e5c9 it took 65.5 minutes on 8 cores with eight benches at a time and ended in SIGNOFF OPEN (60 minutes for the rows, 5 for the planted faults). A machine that runs the decks about twice as slowly, as one earlier clean-clone run did, would need about 130 minutes (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.566 ns on the committed logic).
+This runs pytest on the measurements, the logic, the model and the behavioural loop, and then `signoff run signoff/deltank.toml` on every bench at every corner, the whole transistor loop included. On a clean clone of commit ff6e5c9 it took 65.5 minutes on 8 cores with eight benches at a time and ended in SIGNOFF OPEN (60 minutes for the rows, 5 for the planted faults); the same run on commit 7390b35 gave the same figures in 53.3 minutes. A machine that runs the decks about twice as slowly, as one earlier clean-clone run did, would need about 130 minutes (`signoff/pending`, ci_time). `make sta` synthesises the logic with yosys and prints its worst setup slack from OpenSTA at ss_100C_1v60 with a 5 % derate (+0.566 ns on the committed logic).
 
 ## Logic
 

@@ -89,7 +89,7 @@ From the whole `.ci/run` on a clean clone of commit ff6e5c9 on 8 cores, with sig
 | `dco_ldo` | 3 corners and four crossings each | 0.8 to 1.9 minutes of wall time a run | operating point and AC with kit resistors for the DCO's current, after a 100 ns oscillating run |
 | fault `off_plate_to_vss` | `dco_ends` at 3 corners | about 5 minutes of wall time | starts after the rows, so it adds its whole run to the sign-off time |
 
-The runs add up to about 447 minutes of one core, so the eight slots are busy until about 56 minutes, and the last row ends with the fast corner's model run at 60 minutes. The transistor loops (`loop_lock`, `lock10` and the settling run) take about half of it, and their searches and preruns about 60 minutes of one core.
+The same run on commit 7390b35, which changes only two benches' minutes and documents, gave the same figures in 53.3 minutes (48.0 for the rows, 4.7 for the faults). In the first run the runs add up to about 447 minutes of one core, so the eight slots are busy until about 56 minutes, and the last row ends with the fast corner's model run at 60 minutes. The transistor loops (`loop_lock`, `lock10` and the settling run) take about half of it, and their searches and preruns about 60 minutes of one core.
 
 ## Failures met
 
